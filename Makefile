@@ -1,0 +1,45 @@
+PYTHON ?= python3
+XSCHEM ?= xschem
+BUILD := build
+
+NETLISTS := $(BUILD)/netlist/dual_osc.spice
+GDS := $(BUILD)/gds/dual_osc.gds
+LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
+
+.PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test clean
+
+all: netlists gds signoff
+
+check: netlists gds test signoff
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder.
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) -N $(@F) $<
+	@test -s $@
+
+# LAYOUT
+gds: $(GDS)
+
+$(GDS): $(LAYOUT_SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/dual_osc.py $@
+
+# NOT BUILT YET
+lef trim verdict verdict-check layout-check:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists gds
+	signoff run signoff/dual_osc.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,35 @@
+# ZARSO and dual_osc
+
+ZARSO is a sizing and trim tool for dual-resonator LC oscillators. We prove it on `dual_osc`, a complementary cross-coupled LC oscillator on the SKY130 3.3 V devices. The block drives an inductive link with two FSK tones, 540 and 660 MHz, and holds whichever tone it was started on. Its tank is two parallel tanks in series, with the inductors off the block on the pins TA, TM and TB.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every netlist and layout from source and runs the sign-off |
+| `make check` | builds what the tests need, runs pytest and runs `signoff run signoff/dual_osc.toml` whole |
+
+`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `trim`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built.
+
+## Tools
+
+The project needs these tools on the machine, as the chip image provides them.
+
+- `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`.
+- xschem, Magic, Netgen, KLayout and ngspice, with the sky130A kit under `PDK_ROOT`.
+- Python 3.11 with numpy, scipy, sympy, klayout and pytest, which `.ci/run` installs into `build/venv`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | schematic and symbol of the block, with an `xschemrc` |
+| `layout/` | KLayout Python primitives and cells |
+| `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
+| `docs/` | design notes, budget and the review table |
+| `tests/` | pytest tests |
+| `zarso/` | the package |
+
+## Status
+
+The first version of the block has the cross-coupled pairs, a fixed tail mirror gated by EN, the two shorting switches and fixed MIM tank capacitors. The tail DAC, the trim banks and ZARSO itself are not built yet. `signoff/pending` lists every open item.
