@@ -1,0 +1,36 @@
+# Review table
+
+This table follows the findings of the plan's design review and of the second review of the plan. For each finding it names the test or run that covers it today, or says that none does yet. Rows that are not covered stay open in `signoff/pending` under the part that will cover them.
+
+## Design review
+
+| Finding | Subject | Covered today by |
+|---|---|---|
+| DR-1 | tone, swing and supply measured before release | none yet, the state benches are not built |
+| DR-2 | hold detector read the forced response as a growing victim | none yet, the state benches are not built |
+| DR-3 | states that cannot exist or start had no outcome | none yet, the predictor and the pair fit are not built |
+| DR-4 | the sign-off run did not fit 60 minutes | partly. The layout uses few, wide fingers and `docs/budget.md` gives the device count of the extracted netlist. No state run has been timed, since the benches are not built |
+| DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
+| DR-6 | trim always picked the top tail code | none yet, trim is not built |
+| DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | none yet, the fault is not planted and the tail DAC is not drawn |
+| DR-8 | removing one contact would not fail LVS | none yet, the trim banks are not drawn |
+| DR-9 | the swapped-loss patch might not reach the verdict | none yet, the margin functions are not built |
+| DR-10 | the trim table was keyed by corner name | none yet, and the second review's first case changes the key again (below) |
+| DR-11 | the hot corner sat near the limit of the state's existence | partly. The corners in the locked limits stop at 85 °C and the sign-off's lock check holds them. The existence check is not built |
+
+## Second review
+
+Both cases held for the plan. We ran the shortest simulation that shows each, on the schematic netlist at tt with the bench's inductors, from the project's root with `ngspice -b reports/second-review/NAME.spice`.
+
+**Fixed trim.** A die is trimmed once and then sees the whole temperature and supply range, but the plan looked up new codes for each bench condition. With the tail bias fixed, state 1 falls below the 1.0 V swing row when the die warms from 27 to 85 °C.
+
+| Run | IBIAS | Swing at 27 °C | Swing at 85 °C |
+|---|---|---|---|
+| `fixed_trim_27`, `fixed_trim_85` | 60 µA | 1.08 V | 0.83 V |
+| `fixed_trim_27`, `fixed_trim_85` | 65 µA | 1.17 V | 0.90 V |
+
+The plan now keys the trim table by die only (process, R and C corner, inductor and reference scales). A code set qualifies only when it meets trim's bars from −40 to 85 °C and from 3.0 to 3.6 V, and every bench uses the die's set at every temperature and supply. Trim is not built yet, so the rule stands in the `zarso:trim:table` row of `signoff/pending`.
+
+**Start-up against the settled swing.** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.81 V against 2.14 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.00 µs, just past the 1.0 µs row.
+
+The start-up figure is now taken against the swing settled over the last 200 ns of the run, and the 90% crossing is searched from EN over the whole run, release included. The state benches are not built yet, so the rule stands in the `startup1` and `startup2` rows of `signoff/pending`.
