@@ -12,7 +12,7 @@ from primitives.guard_ring import draw_ntap_ring, draw_ptap_ring  # noqa: E402
 from primitives.mos import DIFF, MET1, MET2, draw_mos, insert, label, to_dbu, via1_stack  # noqa: E402
 
 # SIZES, um
-N_FINGER_WIDTH = 5.0
+N_FINGER_WIDTH = 6.0
 P_FINGER_WIDTH = 10.0
 LENGTH = 0.5
 BAR_HEIGHT = 0.8

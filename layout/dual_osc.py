@@ -8,35 +8,25 @@ LAYOUT_DIR = Path(__file__).resolve().parent
 if str(LAYOUT_DIR) not in sys.path:
     sys.path.insert(0, str(LAYOUT_DIR))
 
-from core_pair import draw_core_pair  # noqa: E402
-from primitives.mim import VIA3, MET4  # noqa: E402
-from primitives.mos import MET1, MET2, MET3, cut_array, insert, to_dbu, via1_stack, via2_stack  # noqa: E402
+from core_pair import N_FINGER_WIDTH, P_FINGER_WIDTH, draw_core_pair  # noqa: E402
+from primitives.mim import MET4, via3_stack  # noqa: E402
+from primitives.mos import MET1, MET2, MET3, insert, to_dbu, via1_stack, via2_stack  # noqa: E402
 from primitives.switch import draw_switch, port_boxes  # noqa: E402
 from tail_bias import draw_tail_bias  # noqa: E402
 from tank_cap import draw_tank_cap  # noqa: E402
 
 # SIZES, um
-N_FINGER_WIDTH = 6.0
-P_FINGER_WIDTH = 10.0
-TANK1 = (4, 19.1)
-TANK2 = (3, 17.4)
+TANK1 = (4, 18.45)
+TANK2 = (3, 16.75)
 CELL_GAP = 3.0
 RAIL_HEIGHT = 2.0
 STACK_WIDTH = 2.0
 WIRE_WIDTH = 1.0
-TANK_WIRE = 3.0
+PLATE_OVERLAP = 8.0
 PIN_DEPTH = 1.5
 
 LABELS = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PINS = ("VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2")
-
-
-def via3_stack(layout, cell, box):
-    """Fill a box with via3 cuts, keeping met3 and met4 enclosure inside it."""
-    cuts = cut_array(layout, box.enlarged(-to_dbu(layout, 0.1)), 0.2, 0.2)
-    if not cuts:
-        raise ValueError(f"no room for via3 in {box}")
-    insert(layout, cell, VIA3, cuts)
 
 
 def stack(layout, cell, box, low, high):
@@ -139,8 +129,6 @@ def draw_dual_osc(layout):
 
     # SUPPLY RAILS
     insert(layout, top, MET2, [vdd_rail, vss_rail])
-    left_edge = min(left_edge, tank1_frame.left)
-    right_edge = max(right_edge, tank2_frame.right)
 
     # TAIL TO THE N PAIR
     tail_port = tail_ports["TAIL"]
@@ -150,20 +138,19 @@ def draw_dual_osc(layout):
 
     # TA AND TB TO THE TANKS
     # Each tank node rises on met4 from the pair bars into its tank's top plate.
-    tank_wire = um(TANK_WIRE)
     ta_x = n_bars["TA"].left
     tb_x = n_bars["TB"].right - stack_width
     for net, x, tank_frame in (("TA", ta_x, tank1_frame), ("TB", tb_x, tank2_frame)):
         for bars in (n_bars, p_bars):
             stack(layout, top, db.Box(x, bars[net].bottom, x + stack_width, bars[net].top), 2, 4)
         low = min(n_bars[net].bottom, p_bars[net].bottom)
-        insert(layout, top, MET4, db.Box(x, low, x + stack_width, tank_frame.bottom + um(8.0)))
+        insert(layout, top, MET4, db.Box(x, low, x + stack_width, tank_frame.bottom + um(PLATE_OVERLAP)))
 
     # SWITCHES TO THE TANK NODES
     for ports, outer, inner, tank_frame in ((switch1, "A", "B", tank1_frame), (switch2, "B", "A", tank2_frame)):
         outer_box = ports[outer]
         stack(layout, top, db.Box(outer_box.left, outer_box.top - um(3.0), outer_box.right, outer_box.top), 3, 4)
-        insert(layout, top, MET4, db.Box(outer_box.left, outer_box.top - um(3.0), outer_box.right, tank_frame.bottom + um(8.0)))
+        insert(layout, top, MET4, db.Box(outer_box.left, outer_box.top - um(3.0), outer_box.right, tank_frame.bottom + um(PLATE_OVERLAP)))
         inner_box = ports[inner]
         insert(layout, top, MET3, db.Box(inner_box.left, inner_box.top - um(1.0), inner_box.right, tm_bus.top))
     insert(layout, top, MET3, tm_bus)

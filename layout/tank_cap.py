@@ -5,11 +5,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-# run as a script
-if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+LAYOUT_DIR = Path(__file__).resolve().parent
+if str(LAYOUT_DIR) not in sys.path:
+    sys.path.insert(0, str(LAYOUT_DIR))
 
-from layout.primitives.mim import MET3, MET3_OVER_CAPM, MET4, MET4_INSIDE_CAPM, draw_mim, mim_capacitance, to_dbu
+from primitives.mim import MET3_OVER_CAPM, MET4, MET4_INSIDE_CAPM, draw_mim, mim_capacitance  # noqa: E402
+from primitives.mos import MET3, to_dbu  # noqa: E402
 
 # LABEL LAYERS
 MET3_LABEL = (70, 5)

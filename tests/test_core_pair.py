@@ -1,13 +1,9 @@
 import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-
-import core_pair  # noqa: E402
-from primitives import mos  # noqa: E402
+import core_pair
+from primitives import mos
 
 SIZES = {"n": core_pair.N_FINGER_WIDTH, "p": core_pair.P_FINGER_WIDTH}
 

@@ -1,13 +1,8 @@
-import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-
-from primitives import mos  # noqa: E402
-from primitives.guard_ring import draw_ntap_ring, draw_ptap_ring  # noqa: E402
+from primitives import mos
+from primitives.guard_ring import draw_ntap_ring, draw_ptap_ring
 
 INNER_BOXES = [db.Box(0, 0, 5000, 3000), db.Box(-2000, -1000, 12000, 20000)]
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from layout.primitives.mim import CAPM, MET3, MET4, VIA3, draw_mim, mim_capacitance
+from primitives.mim import CAPM, MET3, MET4, VIA3, draw_mim, mim_capacitance
 
 SIZES = [(19.0, 19.0), (2.5, 7.35)]
 

@@ -1,13 +1,8 @@
-import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-
-from primitives import mos  # noqa: E402
-from primitives.switch import draw_switch, port_boxes  # noqa: E402
+from primitives import mos
+from primitives.switch import draw_switch, port_boxes
 
 SIZES = [
     {},

@@ -5,10 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-
-import tail_bias  # noqa: E402
-from primitives import mos  # noqa: E402
+import tail_bias
+from primitives import mos
 
 PORTS = {"TAIL": 3.0, "IBIAS": 1.0, "EN": 1.0, "VDD": 1.0, "VSS": 1.0}
 MET3_LABEL = (70, 5)

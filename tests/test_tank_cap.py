@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout.primitives.mim import CAPM, MET3, MET4
-from layout.tank_cap import draw_tank_cap, grid_shape
+from primitives.mim import CAPM, MET3, MET4
+from tank_cap import draw_tank_cap, grid_shape
 
 ROOT = Path(__file__).resolve().parents[1]
 MET3_LABEL = (70, 5)

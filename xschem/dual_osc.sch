@@ -337,9 +337,9 @@ C {lab_pin.sym} 920 120 2 0 {name=l69 sig_type=std_logic lab=SHORT2B}
 C {lab_pin.sym} 880 150 0 0 {name=l70 sig_type=std_logic lab=SHORT2}
 C {lab_pin.sym} 920 180 2 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 150 2 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 350 0 0 {name=C1 model=cap_mim_m3_1 W=19.1 L=19.1 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 350 0 0 {name=C1 model=cap_mim_m3_1 W=18.45 L=18.45 MF=4 spiceprefix=X}
 C {lab_pin.sym} 500 320 2 0 {name=l73 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 500 380 2 0 {name=l74 sig_type=std_logic lab=TM}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 350 0 0 {name=C2 model=cap_mim_m3_1 W=17.4 L=17.4 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 350 0 0 {name=C2 model=cap_mim_m3_1 W=16.75 L=16.75 MF=3 spiceprefix=X}
 C {lab_pin.sym} 700 320 2 0 {name=l75 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 700 380 2 0 {name=l76 sig_type=std_logic lab=TM}

@@ -1,17 +1,18 @@
 import klayout.db as db
 
+from .mos import MET3, cut_array, insert, to_dbu
+
 # LAYERS
-MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
 
 # SIZES, um
-GRID = 0.005
 MIN_SIDE = 2.0
 MAX_SIDE = 30.0
 VIA3_SIZE = 0.2
 VIA3_SPACE = 0.2
+VIA3_ENCLOSURE = 0.1
 
 # Margins sit above the rule minimums (capm.3 0.14, capm.4 0.14, m4.3 0.065)
 # so that the plates keep the kit PCell's clearances.
@@ -29,23 +30,13 @@ def mim_capacitance(width, length):
     return width * length * AREA_CAPACITANCE + (width + length) * PERIMETER_CAPACITANCE
 
 
-def to_dbu(layout, value):
-    """Convert um to dbu, refusing values off the 5 nm grid."""
-    steps = value / GRID
-    if abs(steps - round(steps)) > 1e-6:
-        raise ValueError(f"{value} um is off the {GRID} um grid")
-    return int(round(value / layout.dbu))
-
-
-def via3_positions(layout, start, stop):
-    """Lower edges of a centred via3 row between start and stop, in dbu."""
-    size = to_dbu(layout, VIA3_SIZE)
-    pitch = size + to_dbu(layout, VIA3_SPACE)
-    grid = to_dbu(layout, GRID)
-    count = (stop - start - size) // pitch + 1
-    extent = (count - 1) * pitch + size
-    offset = (stop - start - extent) // 2 // grid * grid
-    return [start + offset + i * pitch for i in range(count)]
+def via3_stack(layout, cell, box):
+    """Fill a box with via3 cuts, keeping met3 and met4 enclosure inside it."""
+    cuts = cut_array(layout, box.enlarged(-to_dbu(layout, VIA3_ENCLOSURE)), VIA3_SIZE, VIA3_SPACE)
+    if not cuts:
+        raise ValueError(f"no room for via3 in {box}")
+    insert(layout, cell, VIA3, cuts)
+    return cuts
 
 
 def draw_mim(layout, name, width, length):
@@ -73,12 +64,7 @@ def draw_mim(layout, name, width, length):
 
     # via3 array on capm
     inner = capm_box.enlarged(-to_dbu(layout, CAPM_OVER_VIA3))
-    size = to_dbu(layout, VIA3_SIZE)
-    vias = db.Region()
-    for x in via3_positions(layout, inner.left, inner.right):
-        for y in via3_positions(layout, inner.bottom, inner.top):
-            vias.insert(db.Box(x, y, x + size, y + size))
-    cell.shapes(via3).insert(vias)
+    cell.shapes(via3).insert(db.Region(cut_array(layout, inner, VIA3_SIZE, VIA3_SPACE)))
 
     # top plate
     top_box = capm_box.enlarged(-to_dbu(layout, MET4_INSIDE_CAPM))
