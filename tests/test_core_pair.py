@@ -2,6 +2,7 @@ import sys
 import klayout.db as db
 import pytest
 
+from geometry import shapes
 import core_pair
 from primitives import mos
 
@@ -13,10 +14,6 @@ def build(polarity):
     layout.dbu = 0.001
     cell = core_pair.draw_core_pair(layout, polarity, SIZES[polarity])
     return layout, cell
-
-
-def shapes(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
 def under(region, point):

@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from geometry import shapes
 from primitives import mos
 from primitives.guard_ring import draw_ntap_ring, draw_ptap_ring
 
@@ -11,10 +12,6 @@ def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
     return layout
-
-
-def shapes(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
 def hole_box(polygon):

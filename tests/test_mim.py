@@ -1,13 +1,10 @@
 import klayout.db as db
 import pytest
 
+from geometry import merged as region
 from primitives.mim import CAPM, MET3, MET4, VIA3, draw_mim, mim_capacitance
 
 SIZES = [(19.0, 19.0), (2.5, 7.35)]
-
-
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
 def um(layout, value):

@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from geometry import shapes
 from primitives import mos
 from primitives.mos import draw_mos, draw_simple_mos
 
@@ -9,10 +10,6 @@ def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
     return layout
-
-
-def shapes(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
 def diffusion_box(layout, cell):

@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from geometry import check_met3_ports, shapes
 from primitives import mos
 from primitives.switch import draw_switch, port_boxes
 
@@ -10,7 +11,6 @@ SIZES = [
 ]
 DEFAULTS = {"n_width": 10, "n_fingers": 2, "p_width": 10, "p_fingers": 4, "inverter_width": 2, "length": 0.5}
 PORTS = {"A": 3.0, "B": 3.0, "CTRL": 1.0, "VDD": 1.0, "VSS": 1.0}
-MET3_LABEL = (70, 5)
 
 
 def build(size):
@@ -18,22 +18,6 @@ def build(size):
     layout.dbu = 0.001
     cell = draw_switch(layout, "short_switch", **size)
     return layout, cell, {**DEFAULTS, **size}
-
-
-def shapes(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-
-
-def labels(layout, cell):
-    found = {}
-    for shape in cell.shapes(layout.layer(*MET3_LABEL)).each():
-        if shape.is_text():
-            found[shape.text.string] = shape.text.trans.disp
-    return found
-
-
-def touches_edge(box, frame):
-    return box.left == frame.left or box.right == frame.right or box.bottom == frame.bottom or box.top == frame.top
 
 
 # DEVICES
@@ -84,17 +68,7 @@ def test_rings_closed(size):
 @pytest.mark.parametrize("size", SIZES)
 def test_ports_on_met3(size):
     layout, cell, _ = build(size)
-    found = labels(layout, cell)
-    assert set(found) == set(PORTS)
-    boxes = port_boxes(layout, cell)
-    met3 = shapes(layout, cell, mos.MET3).merged()
-    assert met3.count() == len(PORTS)
-    frame = cell.bbox()
-    for net, minimum in PORTS.items():
-        box = boxes[net]
-        assert box.contains(found[net])
-        assert min(box.width(), box.height()) >= round(minimum * 1000), net
-        assert touches_edge(box, frame), net
+    check_met3_ports(layout, cell, port_boxes(layout, cell), PORTS)
 
 
 @pytest.mark.parametrize("size", SIZES)

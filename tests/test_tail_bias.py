@@ -4,12 +4,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[1]
 import tail_bias
+from geometry import check_met3_ports, shapes
 from primitives import mos
 
+ROOT = Path(__file__).resolve().parents[1]
+
 PORTS = {"TAIL": 3.0, "IBIAS": 1.0, "EN": 1.0, "VDD": 1.0, "VSS": 1.0}
-MET3_LABEL = (70, 5)
 
 
 def build():
@@ -17,22 +18,6 @@ def build():
     layout.dbu = 0.001
     cell = tail_bias.draw_tail_bias(layout)
     return layout, cell
-
-
-def shapes(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-
-
-def labels(layout, cell):
-    found = {}
-    for shape in cell.shapes(layout.layer(*MET3_LABEL)).each():
-        if shape.is_text():
-            found[shape.text.string] = shape.text.trans.disp
-    return found
-
-
-def touches_edge(box, frame):
-    return box.left == frame.left or box.right == frame.right or box.bottom == frame.bottom or box.top == frame.top
 
 
 def mirror_channels(layout, cell):
@@ -129,17 +114,7 @@ def test_rings_closed():
 # PORTS
 def test_ports_on_met3():
     layout, cell = build()
-    found = labels(layout, cell)
-    assert set(found) == set(PORTS)
-    boxes = tail_bias.port_boxes(layout, cell)
-    met3 = shapes(layout, cell, mos.MET3).merged()
-    assert met3.count() == len(PORTS)
-    frame = cell.bbox()
-    for net, minimum in PORTS.items():
-        box = boxes[net]
-        assert box.contains(found[net])
-        assert min(box.width(), box.height()) >= round(minimum * 1000), net
-        assert touches_edge(box, frame), net
+    check_met3_ports(layout, cell, tail_bias.port_boxes(layout, cell), PORTS)
 
 
 def test_script_writes_gds(tmp_path):

@@ -5,24 +5,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from geometry import MET3_LABEL, MET4_LABEL, labels, merged as region
 from primitives.mim import CAPM, MET3, MET4
 from tank_cap import draw_tank_cap, grid_shape
 
 ROOT = Path(__file__).resolve().parents[1]
-MET3_LABEL = (70, 5)
-MET4_LABEL = (71, 5)
-
-
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-
-
-def labels(layout, cell, layer):
-    texts = {}
-    for shape in cell.shapes(layout.layer(*layer)).each():
-        if shape.is_text():
-            texts[shape.text_string] = db.Point(shape.text_pos.x, shape.text_pos.y)
-    return texts
 
 
 def draw(units, width=19.0, length=19.0):

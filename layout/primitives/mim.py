@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .mos import MET3, cut_array, insert, to_dbu
+from .mos import MET3, cut_array, to_dbu, via_array
 
 # LAYERS
 VIA3 = (70, 44)
@@ -31,12 +31,7 @@ def mim_capacitance(width, length):
 
 
 def via3_stack(layout, cell, box):
-    """Fill a box with via3 cuts, keeping met3 and met4 enclosure inside it."""
-    cuts = cut_array(layout, box.enlarged(-to_dbu(layout, VIA3_ENCLOSURE)), VIA3_SIZE, VIA3_SPACE)
-    if not cuts:
-        raise ValueError(f"no room for via3 in {box}")
-    insert(layout, cell, VIA3, cuts)
-    return cuts
+    return via_array(layout, cell, box, VIA3, VIA3_SIZE, VIA3_SPACE, VIA3_ENCLOSURE)
 
 
 def draw_mim(layout, name, width, length):

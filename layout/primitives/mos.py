@@ -113,24 +113,21 @@ def label(layout, cell, layer, box, text):
     cell.shapes(index).insert(db.Text(text, db.Trans(centre.x, centre.y)))
 
 
-def via1_stack(layout, cell, box):
-    """Fill a box with via1 cuts, keeping met1 and met2 enclosure inside it."""
-    inner = box.enlarged(-to_dbu(layout, 0.085))
-    cuts = cut_array(layout, inner, VIA1_SIZE, VIA1_SPACE)
+def via_array(layout, cell, box, via, size, space, enclosure):
+    """Fill a box with cuts of one via, keeping the metal enclosure inside it."""
+    cuts = cut_array(layout, box.enlarged(-to_dbu(layout, enclosure)), size, space)
     if not cuts:
-        raise ValueError(f"no room for via1 in {box}")
-    insert(layout, cell, VIA1, cuts)
+        raise ValueError(f"no room for {via} cuts in {box}")
+    insert(layout, cell, via, cuts)
     return cuts
+
+
+def via1_stack(layout, cell, box):
+    return via_array(layout, cell, box, VIA1, VIA1_SIZE, VIA1_SPACE, 0.085)
 
 
 def via2_stack(layout, cell, box):
-    """Fill a box with via2 cuts, keeping met2 and met3 enclosure inside it."""
-    inner = box.enlarged(-to_dbu(layout, 0.085))
-    cuts = cut_array(layout, inner, VIA2_SIZE, VIA2_SPACE)
-    if not cuts:
-        raise ValueError(f"no room for via2 in {box}")
-    insert(layout, cell, VIA2, cuts)
-    return cuts
+    return via_array(layout, cell, box, VIA2, VIA2_SIZE, VIA2_SPACE, 0.085)
 
 
 def mos_pitch(length):
