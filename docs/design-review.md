@@ -9,7 +9,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-1 | tone, swing and supply measured before release | none yet, the state benches are not built |
 | DR-2 | hold detector read the forced response as a growing victim | none yet, the state benches are not built |
 | DR-3 | states that cannot exist or start had no outcome | none yet, the predictor and the pair fit are not built |
-| DR-4 | the sign-off run did not fit 60 minutes | partly. The layout uses few, wide fingers and `docs/budget.md` gives the device count of the extracted netlist. No state run has been timed, since the benches are not built |
+| DR-4 | the sign-off run did not fit 60 minutes | partly. The layout uses few, wide fingers, and `docs/budget.md` gives the device count of the extracted netlist (62 devices) with a time estimate from a plain deck. The state bench itself has not been timed, since it is not built |
 | DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
 | DR-6 | trim always picked the top tail code | none yet, trim is not built |
 | DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | none yet, the fault is not planted and the tail DAC is not drawn |

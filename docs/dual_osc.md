@@ -1,0 +1,49 @@
+# dual_osc, first version
+
+## Design
+
+The block is a complementary cross-coupled LC oscillator on the 5 V thick-oxide devices, run from 3.3 V. The NMOS pair sits on a tail mirror fed from IBIAS, and the PMOS pair's sources go straight to VDD. The tank nodes TA, TM and TB carry the off-block inductors, with C1 across TA and TM and C2 across TB and TM. A transmission gate across each tank shorts it for state selection. EN connects the mirror's gate to its diode and, when low, pulls the gate to VSS.
+
+This version has no tail DAC and no trim banks. The tail is one 12:1 mirror, and C1 and C2 are fixed MIM arrays sized so that the extracted block lands on the two tones at tt.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V and ground |
+| IBIAS | input | reference current into the mirror's diode, 125 µA nominal |
+| TA, TM, TB | inout | tank nodes, L1 between TA and TM, L2 between TM and TB |
+| EN | input | enables the tail mirror |
+| SHORT1, SHORT2 | input | close the switch across tank 1 or tank 2 |
+
+## Devices
+
+W is the finger width and m the number of fingers, since the kit's models are binned by finger width. Every MOS is `nfet_g5v0d10v5` or `pfet_g5v0d10v5`.
+
+| Part | Devices | W, µm | L, µm | m |
+|---|---|---|---|---|
+| NMOS pair | MN1, MN2 | 6 | 0.5 | 4 |
+| PMOS pair | MP1, MP2 | 10 | 0.5 | 4 |
+| tail and diode | MT, MB | 10 | 1.2 | 12 and 1 |
+| enable | MEN, MOFF and the inverter | 2 | 0.5 | 1 |
+| switch NMOS, PMOS | MS1N, MS2N and MS1P, MS2P | 10 | 0.5 | 2 and 4 |
+| switch inverters | MI1N, MI1P, MI2N, MI2P | 2 | 0.5 | 1 |
+| C1 | `cap_mim_m3_1` | 18.45 | 18.45 | 4 |
+| C2 | `cap_mim_m3_1` | 16.75 | 16.75 | 3 |
+
+## Layout
+
+The layout is drawn by `layout/dual_osc.py` from the cells below. The two tank arrays sit at the top, the pairs and tail in a column under the gap between them, and the switches on either side.
+
+| Cell | Contents |
+|---|---|
+| `core_pair_n`, `core_pair_p` | one ABBA row each, with a dummy finger at each end and a guard ring |
+| `tail_bias` | the mirror row with MB in the middle, and the enable logic |
+| `short_switch` | the transmission gate and its inverter, used twice |
+| `tank1`, `tank2` | MIM units joined on met3 (TM) and met4 (TA or TB) |
+
+TA and TB rise on met4 from the pair bars into the top plates, and TM is the met3 rail along the bottom of both arrays. Every pin is labelled on metal in the top cell.
+
+## Status
+
+The CI sign-off run passes DRC on both decks, LVS and extraction, and measures an area of 7,753 µm². The held tones, swing and supply current at tt are in the first extraction report. None of the specification's rows is measured yet, since the benches are not built.
