@@ -27,6 +27,7 @@ The project needs these tools on the machine, as the chip image provides them.
 | `layout/` | KLayout Python primitives and cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
 | `docs/` | design notes, budget and the review table |
+| `reports/` | short run reports with their decks |
 | `tests/` | pytest tests |
 | `zarso/` | the package |
 
