@@ -20,17 +20,17 @@ This table follows the findings of the plan's design review and of the second re
 
 ## Second review
 
-Both cases held for the plan. We ran the shortest simulation that shows each, on the schematic netlist at tt with the bench's inductors, from the project's root with `ngspice -b reports/second-review/NAME.spice`.
+Both cases held for the plan. We ran the shortest simulation that shows each, on the schematic netlist at tt with the bench's inductors, from the project's root with `make netlists` and `ngspice -b reports/second-review/NAME.spice`.
 
-**Fixed trim.** A die is trimmed once and then sees the whole temperature and supply range, but the plan looked up new codes for each bench condition. With the tail bias fixed, state 1 falls below the 1.0 V swing row when the die warms from 27 to 85 °C.
+**Fixed trim.** A die is trimmed once and then sees the whole temperature and supply range, but the plan looked up new codes for each bench condition. With the tail bias fixed at a current that qualifies at 27 °C (swing above trim's 1.1 V), state 1 falls below the 1.0 V swing row when the die warms to 85 °C.
 
 | Run | IBIAS | Swing at 27 °C | Swing at 85 °C |
 |---|---|---|---|
-| `fixed_trim_27`, `fixed_trim_85` | 60 µA | 1.08 V | 0.83 V |
-| `fixed_trim_27`, `fixed_trim_85` | 65 µA | 1.17 V | 0.90 V |
+| `fixed_trim_27`, `fixed_trim_85` | 60 µA | 1.17 V | 0.91 V |
+| `fixed_trim_27`, `fixed_trim_85` | 65 µA | 1.27 V | 0.99 V |
 
 The plan now keys the trim table by die only (process, R and C corner, inductor and reference scales). A code set qualifies only when it meets trim's bars from −40 to 85 °C and from 3.0 to 3.6 V, and every bench uses the die's set at every temperature and supply. Trim is not built yet, so the rule stands in the `zarso:trim:table` row of `signoff/pending`.
 
-**Start-up against the settled swing.** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.81 V against 2.14 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.00 µs, just past the 1.0 µs row.
+**Start-up against the settled swing.** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.91 V against 2.27 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.00 µs, just past the 1.0 µs row.
 
 The start-up figure is now taken against the swing settled over the last 200 ns of the run, and the 90% crossing is searched from EN over the whole run, release included. The state benches are not built yet, so the rule stands in the `startup1` and `startup2` rows of `signoff/pending`.
