@@ -31,6 +31,6 @@ Both cases held for the plan. We ran the shortest simulation that shows each, on
 
 The plan now keys the trim table by die only (process, R and C corner, inductor and reference scales). A code set qualifies only when it meets trim's bars from −40 to 85 °C and from 3.0 to 3.6 V, and every bench uses the die's set at every temperature and supply. Trim is not built yet, so the rule stands in the `zarso:trim:table` row of `signoff/pending`.
 
-**Start-up against the settled swing.** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.91 V against 2.27 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.00 µs, just past the 1.0 µs row.
+**Start-up against the settled swing.** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.91 V against 2.27 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.001 µs, just past the 1.0 µs row.
 
 The start-up figure is now taken against the swing settled over the last 200 ns of the run, and the 90% crossing is searched from EN over the whole run, release included. The state benches are not built yet, so the rule stands in the `startup1` and `startup2` rows of `signoff/pending`.
