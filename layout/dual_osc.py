@@ -10,8 +10,8 @@ if str(LAYOUT_DIR) not in sys.path:
 
 from core_pair import N_FINGER_WIDTH, P_FINGER_WIDTH, draw_core_pair  # noqa: E402
 from primitives.mim import MET4, via3_stack  # noqa: E402
-from primitives.mos import MET1, MET2, MET3, insert, to_dbu, via1_stack, via2_stack  # noqa: E402
-from primitives.switch import draw_switch, port_boxes  # noqa: E402
+from primitives.mos import MET1, MET2, MET3, insert, port_boxes, to_dbu, via1_stack, via2_stack  # noqa: E402
+from primitives.switch import draw_switch  # noqa: E402
 from tail_bias import draw_tail_bias  # noqa: E402
 from tank_cap import draw_tank_cap  # noqa: E402
 
@@ -43,18 +43,6 @@ def pin(layout, cell, layer, box, name):
     insert(layout, cell, layer, box)
     centre = box.center()
     cell.shapes(layout.layer(*LABELS[layer])).insert(db.Text(name, db.Trans(centre.x, centre.y)))
-
-
-def labelled_boxes(layout, cell, drawing, label_layer):
-    """Box of the drawing shape under each label of one layer, cell coordinates."""
-    shapes = db.Region(cell.shapes(layout.layer(*drawing))).merged()
-    boxes = {}
-    for shape in cell.shapes(layout.layer(*label_layer)).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            under = shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-            boxes[shape.text.string] = under.bbox()
-    return boxes
 
 
 def place(top, child, x, y, mirror=False):
@@ -90,8 +78,8 @@ def draw_dual_osc(layout):
     tail_frame = tail.bbox().transformed(tail_trans)
 
     # PAIRS ABOVE THE TAIL, CENTRED ON ITS TAIL PORT
-    n_bars = labelled_boxes(layout, pair_n, MET2, LABELS[MET2])
-    p_bars = labelled_boxes(layout, pair_p, MET2, LABELS[MET2])
+    n_bars = port_boxes(layout, pair_n, MET2)
+    p_bars = port_boxes(layout, pair_p, MET2)
     centre_x = tail_ports["TAIL"].center().x
     pair_x = centre_x - n_bars["TAIL"].center().x
     n_trans = place(top, pair_n, pair_x, tail_frame.top + gap - pair_n.bbox().bottom)

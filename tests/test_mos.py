@@ -121,3 +121,15 @@ def test_rejects_bad_input():
         draw_mos(layout, "d", "n", 5.0001, 0.5, ["G"], ["S", "D"])
     with pytest.raises(ValueError):
         draw_mos(layout, "e", "n", 5.0, 0.5, ["G"], ["S", "D"], heads="left")
+
+
+def test_port_boxes_need_metal_under_each_label():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ports")
+    mos.insert(layout, cell, mos.MET2, db.Box(0, 0, 1000, 400))
+    mos.label(layout, cell, mos.MET2, db.Box(0, 0, 1000, 400), "A")
+    assert mos.port_boxes(layout, cell, mos.MET2) == {"A": db.Box(0, 0, 1000, 400)}
+    mos.label(layout, cell, mos.MET2, db.Box(5000, 5000, 5100, 5100), "B")
+    with pytest.raises(ValueError):
+        mos.port_boxes(layout, cell, mos.MET2)

@@ -113,6 +113,21 @@ def label(layout, cell, layer, box, text):
     cell.shapes(index).insert(db.Text(text, db.Trans(centre.x, centre.y)))
 
 
+def port_boxes(layout, cell, metal=MET3):
+    """Box of the metal shape under each port label of a cell, in dbu."""
+    shapes = db.Region(cell.shapes(layout.layer(*metal))).merged()
+    boxes = {}
+    for shape in cell.shapes(layout.layer(*LABELS[metal])).each():
+        if not shape.is_text():
+            continue
+        point = shape.text.trans.disp
+        under = shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        if under.count() != 1:
+            raise ValueError(f"label {shape.text.string} is not on one {metal} shape")
+        boxes[shape.text.string] = under.bbox()
+    return boxes
+
+
 def via_array(layout, cell, box, via, size, space, enclosure):
     """Fill a box with cuts of one via, keeping the metal enclosure inside it."""
     cuts = cut_array(layout, box.enlarged(-to_dbu(layout, enclosure)), size, space)

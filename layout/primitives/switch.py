@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .guard_ring import draw_ntap_ring, draw_ptap_ring
-from .mos import DIFF, HVI, MET1, MET2, MET3, draw_mos, insert, label, to_dbu, via1_stack, via2_stack
+from .mos import DIFF, HVI, MET1, MET2, MET3, draw_mos, insert, label, port_boxes, to_dbu, via1_stack, via2_stack
 
 # SIZES, um
 RING_WIDTH = 0.6
@@ -20,25 +20,6 @@ PORT_SPACE = 0.4
 # An n-tap and a p-tap keep 0.76 um apart under the thick-oxide rules,
 # more than the well spacing alone asks for.
 RING_GAP = 0.8
-
-MET3_LABEL = (70, 5)
-
-
-def port_boxes(layout, cell):
-    """Met3 box under each met3 port label of a cell, in dbu."""
-    met3 = db.Region(cell.shapes(layout.layer(*MET3))).merged()
-    boxes = {}
-    for shape in cell.shapes(layout.layer(*MET3_LABEL)).each():
-        if not shape.is_text():
-            continue
-        point = shape.text.trans.disp
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        under = met3.interacting(probe)
-        if under.count() != 1:
-            raise ValueError(f"label {shape.text.string} is not on one met3 shape")
-        boxes[shape.text.string] = under.bbox()
-    return boxes
-
 
 def alternating(first, second, fingers):
     """Diffusion nets of a row whose fingers alternate between two nets."""
