@@ -2,11 +2,11 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 BUILD := build
 
-NETLISTS := $(BUILD)/netlist/dual_osc.spice
+NETLISTS := $(BUILD)/netlist/dual_osc.spice $(BUILD)/netlist/tb_state.spice
 GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
-.PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test clean
+.PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test time-step clean
 
 all: netlists gds signoff
 
@@ -22,6 +22,12 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 		-o $(@D) -N $(@F) $<
 	@test -s $@
 
+# Testbenches are netlisted as top level decks, with the block's symbol.
+$(BUILD)/netlist/tb_%.spice: xschem/tb_%.sch xschem/dual_osc.sym xschem/inductor.sym xschem/xschemrc
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
 # LAYOUT
 gds: $(GDS)
 
@@ -33,6 +39,11 @@ $(GDS): $(LAYOUT_SOURCES)
 lef trim verdict verdict-check layout-check:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# STUDIES
+time-step: netlists gds
+	signoff extract signoff/dual_osc.toml
+	$(PYTHON) -m zarso.timestep
 
 # TESTS AND SIGN-OFF
 test:

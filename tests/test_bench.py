@@ -1,0 +1,176 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from zarso import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+TT = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "reference_scale": 1.0}
+
+
+def tt_environment(folder):
+    return bench.tt_environment(folder, ROOT / "build" / "netlist" / "dual_osc.spice")
+
+
+# CODES OF A DIE
+
+def test_committed_codes_cover_the_three_dies():
+    for die in (TT, dict(TT, process="ss", res="high", cap="high", inductor_scale=1.02, reference_scale=0.9),
+                dict(TT, process="ff", res="low", cap="low", inductor_scale=0.98, reference_scale=1.1)):
+        assert bench.codes_for_die(die) == {}
+
+
+def test_codes_are_read_by_die():
+    path = CASES / "codes_two_dies.csv"
+    assert bench.codes_for_die(TT, path) == {"TAIL": 7}
+    assert bench.codes_for_die(dict(TT, inductor_scale=1.02), path) == {"TAIL": 9}
+
+
+@pytest.mark.parametrize("die", [
+    dict(TT, inductor_scale=1.0201),
+    dict(TT, reference_scale=0.9999),
+    dict(TT, res="high"),
+    dict(TT, process="nokit"),
+])
+def test_die_with_no_exact_row(die):
+    with pytest.raises(bench.BenchError, match="0 rows"):
+        bench.codes_for_die(die, CASES / "codes_two_dies.csv")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("codes_repeated_die.csv", "2 rows"),
+    ("codes_garbled.csv", "unparsed row"),
+    ("codes_no_scale.csv", "no column reference_scale"),
+    ("codes_absent.csv", "no codes file"),
+])
+def test_broken_codes_file(name, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.codes_for_die(TT, CASES / name)
+
+
+def test_codes_without_code_pins_stop_the_bench(tmp_path, monkeypatch):
+    environment = tt_environment(tmp_path)
+    environment["SIGNOFF_INDUCTOR_SCALE"] = "1.02"
+    monkeypatch.setattr(bench, "CODES", CASES / "codes_two_dies.csv")
+    with pytest.raises(bench.BenchError, match="no code pins"):
+        bench.run_state(1, environment)
+
+
+def test_environment_without_a_die():
+    with pytest.raises(bench.BenchError, match="SIGNOFF_PROCESS"):
+        bench.die_from_environment({})
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.die_from_environment({"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ",
+                                    "SIGNOFF_INDUCTOR_SCALE": "one", "SIGNOFF_REFERENCE_SCALE": "1"})
+
+
+# DECK
+
+def test_testbench_keeps_the_bench_and_drops_the_block():
+    lines = bench.testbench_lines(CASES / "tb_state_netlist.spice")
+    assert any(line.startswith("x1 ") for line in lines)
+    assert not any(line.lower().startswith((".subckt", ".ends", ".end", ".global", "xmn1")) for line in lines)
+
+
+def test_testbench_without_the_block():
+    with pytest.raises(bench.BenchError, match="no instance x1"):
+        bench.testbench_lines(CASES / "tb_without_block.spice")
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.testbench_lines(CASES / "tb_absent.spice")
+
+
+@pytest.mark.parametrize("state, shorted, victim_tone", [(1, "short2=1", "6.6e+08"), (2, "short1=1", "5.4e+08")])
+def test_deck_shorts_and_kicks_the_victim(tmp_path, state, shorted, victim_tone):
+    deck = bench.state_deck(state, tt_environment(tmp_path))
+    parameters = next(line for line in deck.splitlines() if line.startswith(".param release"))
+    assert shorted in parameters and f"kick{3 - state}=1" in parameters
+    assert f"victim_tone={victim_tone}" in parameters
+    seeds = dict(re.findall(r"v\((\w+)\)=\{seed_cm([-+][0-9.e-]+)\}", deck))
+    across_active = ("TA", "TM") if state == 1 else ("TM", "TB")
+    assert float(seeds[across_active[0]]) - float(seeds[across_active[1]]) == pytest.approx(50e-6)
+    shorted_nodes = ("TM", "TB") if state == 1 else ("TA", "TM")
+    assert seeds[shorted_nodes[0]] == seeds[shorted_nodes[1]]
+    assert "tran 4e-11 3.2e-06 0 4e-11" in deck
+
+
+def test_ngspice_error_stops_the_run(tmp_path):
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.simulate("broken deck\nR1 a\n.end\n", tmp_path, "broken")
+
+
+def test_bench_command_exits_non_zero_on_failure(tmp_path):
+    environment = tt_environment(tmp_path)
+    environment["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")
+    result = subprocess.run([sys.executable, "-m", "zarso.bench", "state1"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ngspice failed" in result.stderr
+    assert "= " not in result.stdout
+
+
+def test_max_step_reads_spice_units():
+    assert bench.spice_number("20p") == pytest.approx(20e-12)
+    assert bench.spice_number("4e-11") == pytest.approx(40e-12)
+    with pytest.raises(Exception):
+        bench.spice_number("twenty")
+
+
+# SECOND SIMULATION
+
+MEASURES = """let vd = v(TA)-v(TB)
+meas tran top max vd from=3.0u to=3.2u
+meas tran bottom min vd from=3.0u to=3.2u
+meas tran middle avg vd from=3.0u to=3.2u
+meas tran first when vd=middle rise=1 from=3.0u
+meas tran last when vd=middle rise=101 from=3.0u
+let freq_mhz = 100/(last-first)/1e6
+let swing_v = max(top, -bottom)
+echo "freq_mhz = $&freq_mhz"
+echo "swing_v = $&swing_v"
+"""
+
+
+def test_bench_agrees_with_ngspice_measures(tmp_path):
+    bench_folder = tmp_path / "bench"
+    meas_folder = tmp_path / "meas"
+    bench_folder.mkdir()
+    meas_folder.mkdir()
+    environment = tt_environment(bench_folder)
+    deck = bench.state_deck(1, environment)
+    assert "wrdata record.txt" in deck
+    (meas_folder / "meas.spice").write_text(re.sub(r"^wrdata .*$", MEASURES, deck, flags=re.MULTILINE))
+    measured = subprocess.Popen(["ngspice", "-b", "meas.spice"], cwd=meas_folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+    result = subprocess.run([sys.executable, "-m", "zarso.bench", "state1"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    meas_output, _ = measured.communicate()
+    assert result.returncode == 0, result.stderr
+    ours = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    theirs = dict(re.findall(r"^(freq_mhz|swing_v) = (\S+)$", meas_output, re.MULTILINE))
+    assert set(theirs) == {"freq_mhz", "swing_v"}, meas_output
+    assert float(ours["freq_mhz"]) == pytest.approx(float(theirs["freq_mhz"]), rel=5e-4)
+    assert float(ours["swing_v"]) == pytest.approx(float(theirs["swing_v"]), rel=5e-3)
+    assert float(ours["hold_us"]) == pytest.approx(2.2)
+
+
+# LOSSY TANK 1
+
+def test_lossy_tank_one_holds_at_q8_and_not_at_q6(tmp_path):
+    runs = {}
+    for loss in (1.5, 2.0):
+        folder = tmp_path / f"loss_{loss}"
+        folder.mkdir()
+        (folder / "state1.spice").write_text(bench.state_deck(1, tt_environment(folder), losses=(loss, 1.0)))
+        runs[loss] = (folder, subprocess.Popen(["ngspice", "-b", "state1.spice"], cwd=folder,
+                                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL))
+    figures = {}
+    for loss, (folder, process) in runs.items():
+        assert process.wait() == 0
+        figures[loss] = bench.state_figures(folder / "record.txt", 1)
+    assert figures[1.5]["hold_us"] == pytest.approx(2.2)
+    assert figures[1.5]["swing_v"] > 1.0
+    assert figures[2.0]["hold_us"] < 2.0

@@ -1,0 +1,249 @@
+import os
+
+# One thread a run, numpy's BLAS included.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from zarso import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+TESTBENCH = ROOT / "build" / "netlist" / "tb_state.spice"
+INDUCTOR_MODEL = ROOT / "models" / "inductor.spice"
+CODES = ROOT / "trim" / "fixed_codes.csv"
+
+TONES = (540e6, 660e6)
+RELEASE = 1.0e-6
+WINDOW = 2.2e-6
+SETTLED = 200e-9
+MAX_STEP = 40e-12
+INITIAL_DIFFERENTIAL = 50e-6
+
+# A settled swing under 10 mV is a block that never started, since the seed and the kick are 1 mV at most.
+STARTED_SWING = 0.01
+
+DIE_KEYS = ("process", "res", "cap", "inductor_scale", "reference_scale")
+RECORD_VECTORS = ("v(ta)", "v(tb)", "i(vsupply)")
+
+
+class BenchError(Exception):
+    pass
+
+
+# DIE AND CODES
+
+def die_from_environment(environment):
+    try:
+        return {
+            "process": environment["SIGNOFF_PROCESS"],
+            "res": environment["SIGNOFF_RES"],
+            "cap": environment["SIGNOFF_CAP"],
+            "inductor_scale": float(environment["SIGNOFF_INDUCTOR_SCALE"]),
+            "reference_scale": float(environment["SIGNOFF_REFERENCE_SCALE"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"no {missing.args[0]} in the environment") from None
+    except ValueError as garbled:
+        raise BenchError(f"a scale in the environment is not a number: {garbled}") from None
+
+
+def codes_for_die(die, path=None):
+    path = Path(path or CODES)
+    if not path.is_file():
+        raise BenchError(f"{path}: no codes file")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        absent = [key for key in DIE_KEYS if key not in (reader.fieldnames or [])]
+        if absent:
+            raise BenchError(f"{path}: no column {', '.join(absent)}")
+        matches = []
+        for row in reader:
+            try:
+                same = (all(row[key] == die[key] for key in DIE_KEYS[:3])
+                        and all(math.isclose(float(row[key]), die[key], abs_tol=1e-9) for key in DIE_KEYS[3:]))
+                codes = {name: int(value) for name, value in row.items() if name not in DIE_KEYS}
+            except (TypeError, ValueError):
+                raise BenchError(f"{path}:{reader.line_num}: unparsed row") from None
+            if same:
+                matches.append(codes)
+    if len(matches) != 1:
+        described = ", ".join(f"{key}={die[key]}" for key in DIE_KEYS)
+        raise BenchError(f"{path}: {len(matches)} rows for the die {described}, where one is needed")
+    return matches[0]
+
+
+# ENVIRONMENT OUTSIDE SIGN-OFF
+
+def tt_environment(folder, netlist):
+    """Environment of one tt run outside sign-off, with the kit's tt library in place of sign-off's header."""
+    folder = Path(folder)
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        "* tt outside sign-off",
+        f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 27",
+        ".param vdd=3.3 inductor_scale=1.0 reference_scale=1.0",
+    ]) + "\n")
+    return dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+                SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_RES="typ", SIGNOFF_CAP="typ",
+                SIGNOFF_INDUCTOR_SCALE="1.0", SIGNOFF_REFERENCE_SCALE="1.0", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27")
+
+
+# DECK
+
+def spice_number(text):
+    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"not a number: {text}")
+    return float(match.group(1)) * suffixes.get(match.group(2), 1.0)
+
+
+def testbench_lines(path=TESTBENCH, cell="dual_osc"):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: testbench netlist missing, run make netlists")
+    kept = []
+    inside_cell = False
+    for line in path.read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            inside_cell = True
+        elif inside_cell and words[:1] == [".ends"]:
+            inside_cell = False
+        elif not inside_cell and words[:1] not in ([".end"], [".global"]):
+            kept.append(line)
+    if not any(line.lower().startswith("x1 ") and line.split()[-1] == cell for line in kept):
+        raise BenchError(f"{path}: no instance x1 of {cell}")
+    return kept
+
+
+def state_deck(state, environment, max_step=MAX_STEP, losses=(1.0, 1.0)):
+    active = state - 1
+    victim = 1 - active
+    half = INITIAL_DIFFERENTIAL / 2
+    seeds = ({"TA": half, "TM": -half, "TB": -half}, {"TA": half, "TM": half, "TB": -half})[active]
+    parameters = {
+        "release": RELEASE,
+        "short1": 1 if victim == 0 else 0,
+        "short2": 1 if victim == 1 else 0,
+        "kick1": 1 if victim == 0 else 0,
+        "kick2": 1 if victim == 1 else 0,
+        "victim_tone": TONES[victim],
+        "seed_cm": 0,
+        "loss1": losses[0],
+        "loss2": losses[1],
+    }
+    try:
+        includes = [environment["SIGNOFF_HEADER"], INDUCTOR_MODEL, environment["SIGNOFF_NETLIST"]]
+    except KeyError as missing:
+        raise BenchError(f"no {missing.args[0]} in the environment") from None
+    deck = [
+        f"state {state} bench of dual_osc at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}",
+        *(f".include {path}" for path in includes),
+        ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
+        *testbench_lines(),
+        ".ic " + " ".join(f"v({node})={{seed_cm{value:+.6g}}}" for node, value in seeds.items()),
+        ".options reltol=1e-4",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* The seed rides on the operating point with EN low.",
+        "op",
+        "let common = v(TM)",
+        "alterparam seed_cm = $&common",
+        "reset",
+        f"tran {max_step:.6g} {RELEASE + WINDOW:.6g} 0 {max_step:.6g}",
+        "wrdata record.txt " + " ".join(RECORD_VECTORS),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+# SIMULATION
+
+def simulate(deck_text, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.spice"
+    log = folder / f"{name}.log"
+    record = folder / "record.txt"
+    record.unlink(missing_ok=True)
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    errors = [line for line in output.splitlines()
+              if re.search(r"\berror\b|timestep too small|singular matrix", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed on {deck}, see {log}: {first}")
+    return record
+
+
+# FIGURES
+
+def state_figures(record_path, state):
+    active = state - 1
+    victim = 1 - active
+    record = measure.read_record(record_path, RECORD_VECTORS)
+    time = record["time"]
+    differential = record["v(ta)"] - record["v(tb)"]
+    stop = RELEASE + WINDOW
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{record_path}: the record ends at {time[-1]:g} s, before {stop:g} s")
+    settled_from = stop - SETTLED
+    figures = {"supply_ma": -measure.average(time, record["i(vsupply)"], settled_from, stop) * 1e3}
+    swing = measure.peak(time, differential, settled_from, stop)
+    if swing < STARTED_SWING:
+        figures.update(swing_v=0.0, hold_us=0.0)
+        return figures
+    held, components = measure.hold(time, differential, RELEASE, WINDOW, TONES, active)
+    figures.update(
+        startup_us=measure.first_reach(time, differential, 0.9 * swing) * 1e6,
+        hold_us=held * 1e6,
+        freq_mhz=measure.frequency(time, differential, settled_from, stop) / 1e6,
+        swing_v=swing,
+        victim_mv=components[victim] * 1e3,
+    )
+    return figures
+
+
+def run_state(state, environment, max_step=MAX_STEP):
+    folder = Path(environment.get("SIGNOFF_DIR") or Path.cwd())
+    codes = codes_for_die(die_from_environment(environment))
+    if codes:
+        raise BenchError(f"codes {', '.join(codes)} given, but dual_osc has no code pins yet")
+    record = simulate(state_deck(state, environment, max_step), folder, f"state{state}")
+    return state_figures(record, state)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zarso.bench")
+    parser.add_argument("bench", choices=["state1", "state2"])
+    parser.add_argument("--max-step", type=spice_number, default=MAX_STEP)
+    options = parser.parse_args(arguments)
+    try:
+        figures = run_state(int(options.bench[-1]), os.environ, options.max_step)
+    except (BenchError, measure.MeasureError) as failure:
+        print(f"{options.bench}: {failure}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,6 +12,26 @@ The extracted netlist of the first layout, written by `signoff extract signoff/d
 
 The pairs are drawn with 4 fingers a device, 6 µm wide for the n pair and 10 µm for the p pair, so that each finger sits inside one model bin. The four dummies of the pairs and the two of the mirror row are counted above. The tail mirror's 12 fingers are the largest group, and the 4-bit DAC will replace them.
 
-## Time of one run
+## Time of one state run
 
-The deck of the first extraction report (1.8 µs at a 40 ps maximum step, one thread) took 41 s for both states, about 20 s a state. Scaled to the state bench's 3.2 µs, one run would take about 37 s, or 0.6 core-minutes, against 0.7 in the plan. The state bench itself is not built yet, so this figure is an estimate until it is timed.
+We timed the state benches on the extracted netlist at tt with `make time-step`, which runs `python3 -m zarso.timestep`. It starts four runs at once on the 8-core machine, one process and one ngspice thread each, and reads each process's own CPU time.
+
+| Run | Core-seconds |
+|---|---|
+| `state1`, 3.2 µs at 40 ps | 36.6 |
+| `state2`, 3.2 µs at 40 ps | 39.0 |
+
+A state run therefore costs 0.61 to 0.65 core-minutes against the plan's 0.7, and no lever was taken. The whole sign-off run of this version, `time signoff run signoff/dual_osc.toml` on 8 cores, made 86 state runs in 496 s of wall time for the spec check and used 53.5 core-minutes in all. On a 2-core machine the spec check alone is therefore about 27 minutes.
+
+## Time step
+
+The same `make time-step` run repeats both states at a 20 ps maximum step. The 40 ps step holds the tones within 0.25% and the swing within 1% of the 20 ps run, so the benches keep 40 ps.
+
+| State | Max step | Tone, MHz | Swing, V | Core-seconds |
+|---|---|---|---|---|
+| 1 | 40 ps | 541.764 | 2.1899 | 36.6 |
+| 1 | 20 ps | 542.385 | 2.1898 | 59.2 |
+| 2 | 40 ps | 659.246 | 2.1995 | 39.0 |
+| 2 | 20 ps | 660.355 | 2.1991 | 58.9 |
+
+The tones differ by 0.114% and 0.168%, and the swings by 0.005% and 0.019%. The coarser step reads the tone low, as the design review found for the feasibility deck.

@@ -6,10 +6,10 @@ This table follows the findings of the plan's design review and of the second re
 
 | Finding | Subject | Covered today by |
 |---|---|---|
-| DR-1 | tone, swing and supply measured before release | none yet, the state benches are not built |
-| DR-2 | hold detector read the forced response as a growing victim | none yet, the state benches are not built |
-| DR-3 | states that cannot exist or start had no outcome | none yet, the predictor and the pair fit are not built |
-| DR-4 | the sign-off run did not fit 60 minutes | partly. The layout uses few, wide fingers, and `docs/budget.md` gives the device count of the extracted netlist (62 devices) with a time estimate from a plain deck. The state bench itself has not been timed, since it is not built |
+| DR-1 | tone, swing and supply measured before release | the state benches take tone, swing and supply over the last 200 ns of the window after release (`docs/benches.md`), and sign-off judges them at every corner on the extracted netlist |
+| DR-2 | hold detector read the forced response as a growing victim | hold is judged by the two tones' components in 20-period windows. `tests/test_measure.py` holds a state whose forced victim voltage is half the aggressor's, and `tests/test_bench.py` runs state 1 with Q1 = 8 on the schematic, which reads as held |
+| DR-3 | states that cannot exist or start had no outcome | partly. A block that never starts prints swing 0 and hold 0 (`tests/test_measure.py`), and state 1 with Q1 = 6 reads as lost in `tests/test_bench.py`. The predictor and the pair fit with its window floor are not built |
+| DR-4 | the sign-off run did not fit 60 minutes | one bench a state, 3.2 µs at 40 ps. `docs/budget.md` gives the timed state run (0.61 to 0.65 core-minutes) and the 40 ps against 20 ps run, both from `make time-step`, and the core-minutes of the whole sign-off run |
 | DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
 | DR-6 | trim always picked the top tail code | none yet, trim is not built |
 | DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | none yet, the fault is not planted and the tail DAC is not drawn |
@@ -33,4 +33,4 @@ The plan now keys the trim table by die only (process, R and C corner, inductor 
 
 **Start-up against the settled swing.** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.91 V against 2.27 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.001 µs, just past the 1.0 µs row.
 
-The start-up figure is now taken against the swing settled over the last 200 ns of the run, and the 90% crossing is searched from EN over the whole run, release included. The state benches are not built yet, so the rule stands in the `startup1` and `startup2` rows of `signoff/pending`.
+The start-up figure is now taken against the swing settled over the last 200 ns of the run, and the 90% crossing is searched from EN over the whole run, release included. The state benches time it this way (`docs/benches.md`), and `tests/test_measure.py` checks the rule against a hand value on a slowly rising record.

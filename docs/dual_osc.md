@@ -46,4 +46,4 @@ TA and TB rise on met4 from the pair bars into the top plates, and TM is the met
 
 ## Status
 
-The CI sign-off run passes DRC on both decks, LVS and extraction, and measures an area of 7,753 µm². The held tones, swing and supply current at tt are in the first extraction report. None of the specification's rows is measured yet, since the benches are not built.
+The CI sign-off run passes DRC on both decks, LVS and extraction, and measures an area of 7,753 µm². The state benches of `docs/benches.md` measure hold, tone, swing, supply current and start-up on the extracted netlist at the three corners and in 40 mismatch samples. Every one of those rows is met except the tones, which are untrimmed and miss the band at ss_hot and ff_cold. The margin rows have no bench yet.
