@@ -124,13 +124,23 @@ def test_figures_of_a_synthetic_record(tmp_path):
     assert figures["hold_us"] == pytest.approx(2.2)
 
 
-def test_block_that_never_starts(tmp_path):
+@pytest.mark.parametrize("amplitude", [1e-4, 0.95 * bench.STARTED_SWING])
+def test_block_that_never_starts(tmp_path, amplitude):
     time = timeline()
-    path = write_record(tmp_path / "record.txt", time, tone(time, TONES[0], 1e-4))
+    path = write_record(tmp_path / "record.txt", time, tone(time, TONES[0], amplitude))
     figures = bench.state_figures(path, 1)
     assert figures["swing_v"] == 0.0
     assert figures["hold_us"] == 0.0
     assert "freq_mhz" not in figures and "startup_us" not in figures
+
+
+def test_weak_block_just_over_the_start_bar_is_measured(tmp_path):
+    time = timeline()
+    amplitude = 1.05 * bench.STARTED_SWING
+    path = write_record(tmp_path / "record.txt", time, tone(time, TONES[0], amplitude))
+    figures = bench.state_figures(path, 1)
+    assert figures["swing_v"] == pytest.approx(amplitude, rel=1e-3)
+    assert figures["hold_us"] == pytest.approx(2.2)
 
 
 def test_peak_takes_the_larger_of_either_sign():
