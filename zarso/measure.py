@@ -20,10 +20,10 @@ def read_record(path, names):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no waveform record")
-    lines = path.read_text().splitlines()
-    if not lines:
+    with path.open() as handle:
+        header = [word.lower() for word in handle.readline().split()]
+    if not header:
         raise MeasureError(f"{path}: empty waveform record")
-    header = [word.lower() for word in lines[0].split()]
     wanted = ["time"] + [name.lower() for name in names]
     missing = [name for name in wanted if name not in header]
     if missing:
