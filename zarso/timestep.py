@@ -8,6 +8,18 @@ from zarso import bench
 NETLIST = bench.ROOT / "build" / "extracted" / "dual_osc.spice"
 FOLDER = bench.ROOT / "build" / "timestep"
 STEPS = (40e-12, 20e-12)
+TONE_PERCENT = 0.25
+SWING_PERCENT = 1.0
+
+
+def step_agreement(coarse, fine):
+    """Tone and swing differences of the coarse run from the fine one, in percent, and whether both are within."""
+    try:
+        tone = abs(coarse["freq_mhz"] / fine["freq_mhz"] - 1) * 100
+        swing = abs(coarse["swing_v"] / fine["swing_v"] - 1) * 100
+    except KeyError as missing:
+        raise ValueError(f"no figure {missing.args[0]} in a run") from None
+    return tone, swing, tone <= TONE_PERCENT and swing <= SWING_PERCENT
 
 
 def main():
@@ -33,7 +45,7 @@ def main():
         if os.waitstatus_to_exitcode(status) != 0:
             print(f"state{state} at {step:g} s failed", file=sys.stderr)
             return 1
-        values = dict(line.split(" = ") for line in output.splitlines())
+        values = dict(line.split(" = ", 1) for line in output.splitlines() if " = " in line)
         figures[state, step] = {name: float(value) for name, value in values.items()}
         figures[state, step]["core_s"] = usage.ru_utime + usage.ru_stime
         figures[state, step]["wall_s"] = time.monotonic() - started
@@ -47,11 +59,10 @@ def main():
     coarse, fine = STEPS
     failed = False
     for state in (1, 2):
-        tone = abs(figures[state, coarse]["freq_mhz"] / figures[state, fine]["freq_mhz"] - 1) * 100
-        swing = abs(figures[state, coarse]["swing_v"] / figures[state, fine]["swing_v"] - 1) * 100
-        verdict = "within" if tone <= 0.25 and swing <= 1.0 else "outside"
-        failed |= verdict == "outside"
-        print(f"state {state}: tone differs by {tone:.3f}% and swing by {swing:.3f}%, {verdict} 0.25% and 1%")
+        tone, swing, within = step_agreement(figures[state, coarse], figures[state, fine])
+        failed |= not within
+        print(f"state {state}: tone differs by {tone:.3f}% and swing by {swing:.3f}%, "
+              f"{'within' if within else 'outside'} {TONE_PERCENT}% and {SWING_PERCENT}%")
     return 1 if failed else 0
 
 
