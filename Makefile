@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 BUILD := build
 
-NETLISTS := $(BUILD)/netlist/dual_osc.spice $(BUILD)/netlist/tb_state.spice
+NETLISTS := $(BUILD)/netlist/dual_osc.spice $(addprefix $(BUILD)/netlist/,tb_state.spice tb_pair.spice tb_tank.spice)
 GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 

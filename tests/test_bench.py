@@ -86,7 +86,7 @@ def test_testbench_without_the_block():
 @pytest.mark.parametrize("state, shorted, victim_tone", [(1, "short2=1", "6.6e+08"), (2, "short1=1", "5.4e+08")])
 def test_deck_shorts_and_kicks_the_victim(tmp_path, state, shorted, victim_tone):
     deck = bench.state_deck(state, tt_environment(tmp_path))
-    parameters = next(line for line in deck.splitlines() if line.startswith(".param release"))
+    parameters = next(line for line in deck.splitlines() if line.startswith(".param ibias_nominal"))
     assert shorted in parameters and f"kick{3 - state}=1" in parameters
     assert f"victim_tone={victim_tone}" in parameters
     seeds = dict(re.findall(r"v\((\w+)\)=\{seed_cm([-+][0-9.e-]+)\}", deck))

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {State bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
-T {short1, short2, kick1, kick2, victim_tone, release, loss1 and loss2 are set by the state bench for each state.} -400 -370 0 0 0.3 0.3 {}
+T {ibias_nominal, short1, short2, kick1, kick2, kick_mv, victim_tone, release, loss1 and loss2 are set by the state bench for each state.} -400 -370 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 0 -130 1 0 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} 0 130 0 0 {name=l2 lab=GND}
@@ -43,8 +43,7 @@ C {gnd.sym} -450 130 0 0 {name=l25 lab=GND}
 C {vsource.sym} -300 100 0 0 {name=VSHORT2 value="PWL(0 \{vdd*short2\} \{release\} \{vdd*short2\} \{release+1n\} 0)" savecurrent=false}
 C {lab_pin.sym} -300 70 0 0 {name=l26 sig_type=std_logic lab=SHORT2}
 C {gnd.sym} -300 130 0 0 {name=l27 lab=GND}
-C {code_shown.sym} -400 250 0 0 {name=PARAMETERS only_toplevel=false value=".param ibias_nominal=125u
-* Amplitude of the 20, 60, 20 ps kick pulse that leaves kick_mv on the victim tank
+C {code_shown.sym} -400 250 0 0 {name=PARAMETERS only_toplevel=false value="* Amplitude of the 20, 60, 20 ps kick pulse that leaves kick_mv on the victim tank
 * Numparam has no pi.
-.param two_pi=6.283185307 kick_mv=1
+.param two_pi=6.283185307
 .param kick_current=\{kick_mv*1m/((two_pi*victim_tone)**2*inductance*inductor_scale)/80p\}"}

@@ -25,6 +25,8 @@ WINDOW = 2.2e-6
 SETTLED = 200e-9
 MAX_STEP = 40e-12
 INITIAL_DIFFERENTIAL = 50e-6
+KICK_MV = 1.0
+IBIAS_NOMINAL = 125e-6
 
 # A settled swing under 10 mV is a block that never started, since the seed and the kick are 1 mV at most.
 STARTED_SWING = 0.01
@@ -126,7 +128,30 @@ def testbench_lines(path=TESTBENCH, cell="dual_osc"):
     return kept
 
 
-def state_deck(state, environment, max_step=MAX_STEP, losses=(1.0, 1.0)):
+def bench_deck(title, environment, testbench, parameters, control, initial=()):
+    try:
+        includes = [environment["SIGNOFF_HEADER"], INDUCTOR_MODEL, environment["SIGNOFF_NETLIST"]]
+    except KeyError as missing:
+        raise BenchError(f"no {missing.args[0]} in the environment") from None
+    parameters = {"ibias_nominal": IBIAS_NOMINAL, **parameters}
+    deck = [
+        f"{title} at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}",
+        *(f".include {path}" for path in includes),
+        ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
+        *testbench_lines(testbench),
+        *initial,
+        ".options reltol=1e-4",
+        "",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+def state_deck(state, environment, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv=KICK_MV):
     active = state - 1
     victim = 1 - active
     half = INITIAL_DIFFERENTIAL / 2
@@ -137,25 +162,13 @@ def state_deck(state, environment, max_step=MAX_STEP, losses=(1.0, 1.0)):
         "short2": 1 if victim == 1 else 0,
         "kick1": 1 if victim == 0 else 0,
         "kick2": 1 if victim == 1 else 0,
+        "kick_mv": kick_mv,
         "victim_tone": TONES[victim],
         "seed_cm": 0,
         "loss1": losses[0],
         "loss2": losses[1],
     }
-    try:
-        includes = [environment["SIGNOFF_HEADER"], INDUCTOR_MODEL, environment["SIGNOFF_NETLIST"]]
-    except KeyError as missing:
-        raise BenchError(f"no {missing.args[0]} in the environment") from None
-    deck = [
-        f"state {state} bench of dual_osc at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}",
-        *(f".include {path}" for path in includes),
-        ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
-        *testbench_lines(),
-        ".ic " + " ".join(f"v({node})={{seed_cm{value:+.6g}}}" for node, value in seeds.items()),
-        ".options reltol=1e-4",
-        "",
-        ".control",
-        "set num_threads=1",
+    control = [
         "set wr_singlescale",
         "set wr_vecnames",
         "",
@@ -166,10 +179,9 @@ def state_deck(state, environment, max_step=MAX_STEP, losses=(1.0, 1.0)):
         "reset",
         f"tran {max_step:.6g} {RELEASE + WINDOW:.6g} 0 {max_step:.6g}",
         "wrdata record.txt " + " ".join(RECORD_VECTORS),
-        ".endc",
-        ".end",
     ]
-    return "\n".join(deck) + "\n"
+    initial = [".ic " + " ".join(f"v({node})={{seed_cm{value:+.6g}}}" for node, value in seeds.items())]
+    return bench_deck(f"state {state} bench of dual_osc", environment, TESTBENCH, parameters, control, initial)
 
 
 # SIMULATION

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Pair bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
+T {The pair bench sweeps VPAIR. The 1 G resistors hold TM at the common mode, which the inductors would do.} -400 -370 0 0 0.3 0.3 {}
+C {dual_osc.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} 0 -130 1 0 {name=l1 sig_type=std_logic lab=VDD}
+C {gnd.sym} 0 130 0 0 {name=l2 lab=GND}
+C {lab_pin.sym} -140 -80 0 0 {name=l3 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -140 -40 0 0 {name=l4 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -140 0 0 0 {name=l5 sig_type=std_logic lab=SHORT1}
+C {lab_pin.sym} -140 40 0 0 {name=l6 sig_type=std_logic lab=SHORT2}
+C {lab_pin.sym} 140 -40 2 0 {name=l7 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 140 0 2 0 {name=l8 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 140 40 2 0 {name=l9 sig_type=std_logic lab=TB}
+C {vsource.sym} -600 -100 0 0 {name=VSUPPLY value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 -130 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {gnd.sym} -600 -70 0 0 {name=l19 lab=GND}
+C {isource.sym} -450 -100 0 0 {name=IREF value="\{ibias_nominal*reference_scale\}"}
+C {lab_pin.sym} -450 -130 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -450 -70 0 0 {name=l21 sig_type=std_logic lab=IBIAS}
+C {vsource.sym} -450 100 0 0 {name=VSHORT1 value=0 savecurrent=false}
+C {lab_pin.sym} -450 70 0 0 {name=l24 sig_type=std_logic lab=SHORT1}
+C {gnd.sym} -450 130 0 0 {name=l25 lab=GND}
+C {vsource.sym} -300 100 0 0 {name=VSHORT2 value=0 savecurrent=false}
+C {lab_pin.sym} -300 70 0 0 {name=l26 sig_type=std_logic lab=SHORT2}
+C {gnd.sym} -300 130 0 0 {name=l27 lab=GND}
+C {gnd.sym} -600 130 0 0 {name=l23 lab=GND}
+C {lab_pin.sym} -600 70 0 0 {name=l22 sig_type=std_logic lab=EN}
+C {vsource.sym} -600 100 0 0 {name=VEN value="\{vdd\}" savecurrent=false}
+C {vsource.sym} 400 0 0 0 {name=VPAIR value="DC 0 AC 1" savecurrent=false}
+C {lab_pin.sym} 400 -30 2 0 {name=l10 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 400 30 2 0 {name=l11 sig_type=std_logic lab=TB}
+C {res.sym} 600 -100 0 0 {name=RMIDA value=1G m=1}
+C {lab_pin.sym} 600 -130 2 0 {name=l12 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 600 -70 2 0 {name=l13 sig_type=std_logic lab=TM}
+C {res.sym} 600 100 0 0 {name=RMIDB value=1G m=1}
+C {lab_pin.sym} 600 70 2 0 {name=l14 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 600 130 2 0 {name=l15 sig_type=std_logic lab=TB}
