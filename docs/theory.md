@@ -1,0 +1,92 @@
+# Theory of state hold
+
+`zarso/theory.py` re-derives the stability conditions of Analysis and Measurement of the Stability of Dual-Resonator Oscillators, Section II, eqs. 8 to 12, in sympy, and gives the two state margins as numeric functions. The margin step of ZARSO uses these forms.
+
+## Model
+
+We follow the paper's Fig. 1b. The running tank is the aggressor. Until the victim has grown, the aggressor is taken as a sinusoid of constant amplitude A1 at ω1. The victim is a parallel tank C2, L2, R2 at ω2 = 1/√(L2 C2). The pair is a current source f(v) = k1 v + k3 v³ into the series tanks, so that k1 > 0 is the magnitude of the negative conductance and k3 < 0 limits the swing. The node equation of the victim, differentiated once, is eq. 6 of the paper.
+
+$$C_2 \ddot v_2 + \frac{\dot v_2}{R_2} + \frac{v_2}{L_2} = \frac{d}{dt} f(v), \qquad v = v_2 + A_1 \sin(\omega_1 t)$$
+
+The same equation with tank 1's values and no other tone describes the aggressor alone, which sets A1.
+
+## Derivation
+
+We use Krylov-Bogoliubov averaging at first order. The victim is written with a slowly varying amplitude and phase.
+
+$$v_2 = a\cos\psi, \quad \dot v_2 = -a\,\omega_2 \sin\psi, \quad \psi = \omega_2 t + \varphi, \quad \theta = \omega_1 t$$
+
+With the constraint $\dot a\cos\psi - a\dot\varphi\sin\psi = 0$, eq. 6 becomes two exact first-order equations, in which F holds the pair's term and the victim's loss.
+
+$$\dot a = -\frac{F \sin\psi}{C_2\,\omega_2}, \qquad a\,\dot\varphi = -\frac{F\cos\psi}{C_2\,\omega_2}, \qquad F = f'(v)\,\dot v - \frac{\dot v_2}{R_2}$$
+
+Both right sides are averaged over θ and ψ as independent angles on the torus. This is valid when no product of the cubic that contains the aggressor falls on the victim tone. The products of f(v) are listed below, with s = A1 sin θ.
+
+| Term of f(v) | Tones |
+|---|---|
+| v2, v2³ | ω2, 3ω2 |
+| s, s³ | ω1, 3ω1 |
+| s v2² | ω1, ω1 ± 2ω2 |
+| s² v2 | ω2, 2ω1 ± ω2 |
+
+At 540 and 660 MHz the aggressor products lie at 540, 1620, 1860, 780, 1740 and 420 MHz, and none is 660 MHz. The ratio is 9/11 exactly, so no product of order 3 or lower is resonant. The mean gives the amplitude equation, whose bracket is that of eq. 8, and a constant phase.
+
+$$\dot a = \frac{a}{2C_2}\left(k_1 + \tfrac34 k_3 a^2 + \tfrac32 k_3 A_1^2 - \frac1{R_2}\right), \qquad \dot\varphi = 0$$
+
+A victim small enough that its own cubic term is negligible grows at the rate σ, which gives eq. 9.
+
+$$\sigma = -\frac{\lambda}{2C_2}, \qquad \lambda = \frac1{R_2} - \tfrac32 k_3 A_1^2 - k_1$$
+
+The aggressor alone follows the same amplitude equation with A1 = 0, R1 and C1. Its limit cycle and the slope there are as follows.
+
+$$\tfrac34 k_3 A_1^2 = \frac1{R_1} - k_1 \;\Rightarrow\; \tfrac32 k_3 A_1^2 = \frac2{R_1} - 2k_1, \qquad \left.\frac{\partial \dot a_1}{\partial a_1}\right|_{A_1} = \frac{1/R_1 - k_1}{C_1}$$
+
+The cycle is stable only when k1 > 1/R1, which is the start condition. A1² = 4(1/R1 − k1)/(3k3) is then positive only with k3 < 0. Substituting the limit cycle into eq. 9 gives the margin of state 1, and exchanging the tanks gives that of state 2.
+
+$$\lambda_1 = k_1 + \frac1{R_2} - \frac2{R_1}, \qquad \lambda_2 = k_1 + \frac1{R_1} - \frac2{R_2}$$
+
+A state holds when its margin is positive, that is when k1 > 2/R1 − 1/R2 for state 1. More negative conductance therefore holds a state better, because a larger aggressor compresses the gain that the victim sees.
+
+### Checks
+
+`tests/test_theory.py` asserts the following, each symbolic result as a sympy difference that simplifies to zero.
+
+- The averaged amplitude equation, the zero phase rate, σ and λ are as written above.
+- The mixing products are those of the table, none of them falls on the victim tone at 540 and 660 MHz, and the check does find a product when one is placed there (3ω1 = ω2 and ω1 = ω2).
+- The limit-cycle term is 2/R1 − 2k1, and the slope at the cycle is (1/R1 − k1)/C1. A started cycle with k3 < 0 is real and stable, with k3 > 0 it is not real, and an unstarted cycle is unstable.
+- The two margins are λ1 and λ2, and the printed eq. 11 and eq. 12, written as margins, are exactly their negatives.
+- `numeric_margins(3 mS, 1000 Ω, 1500 Ω)` gives 1.6667 mS and 2.6667 mS, as by hand.
+- The printed eq. 10 adds a conductance to a resistance, and at k1 = 3 mS and R1 = 1 kΩ it gives −666.7 where the derived form gives −4 mS.
+- Eq. 6 integrated with scipy's `solve_ivp` (DOP853, fixed tolerances, a 0.5 maximum step over a fixed span and a cap on evaluations) grows or decays at −λ/(2C2) within 10%.
+
+The integrated check uses normalised units with C2 = L2 = 1, ω2 = 1, ω1 = 9/11, A1 = 1, k3 = −0.004 and 1/R2 = 0.01. It runs 10 windows of 22π, each holding 11 victim and 9 aggressor periods, so that every mixing product is orthogonal to the victim tone over a window. The victim's component at ω2 is taken in each window and its logarithm fitted with a line. With k1 = 0.008 the predicted rate is −0.004 and the fit gave −0.004001. With k1 = 0.024 the predicted rate is +0.004 and the fit gave +0.003995.
+
+We ran `build/venv/bin/python -m pytest tests/test_theory.py`, and all 16 tests passed in about 4 s. `python3 -m zarso.theory` prints the derived equations and the mixing products, and exits non-zero if a product falls on 660 MHz.
+
+## Where the printed paper differs
+
+We checked each of the following against the printed text of Section II and of eq. 13.
+
+- Eq. 7 prints $\dot v_2 = A_2\cos(\omega_2 t)$ without the factor ω2. Eq. 8 carries the factor ω2, as the derivation does.
+- Eq. 10 prints 2/k1 where the limit cycle gives 2k1. The printed form adds a resistance to a conductance.
+- The text says "Substituting Eqn. (9) into Eqn. (8)", where eq. 10 is substituted into eq. 9 to reach eq. 11.
+- Eq. 11 prints 2/R1 − 1/R2 > gm, and the substitution gives k1 > 2/R1 − 1/R2, the reverse direction. Eq. 12 is reversed in the same way. The substitution is algebraic and gives this direction whatever the sign of k3, and k3 < 0 is what makes the limit cycle real once the oscillator has started.
+- The text after eq. 11 and Section III follow the printed direction. They advise a smaller gm and a smaller R1 for a state to hold, where the derived margin falls with both.
+- Eq. 13 prints "−0.79 mmho > 0" for the first chip and "+0.74 mmho < 0" for the second, and both inequalities are false as written. The values agree with the text, which says the condition of eq. 9 is met only on the second chip, and with the measured loss of the upper state on the first chip. We read −0.79 mS as the failed condition and +0.74 mS as the met one.
+
+## Forms ZARSO uses
+
+The derivation holds only for an aggressor that exists and has started, so these checks come first. The state exists when the series network has a zero-phase point near the tone, and it starts when k1 is above the tank's conductance there. The fitted k3 must be negative. A state that fails a check is predicted as such, and no margin is given for it.
+
+The margins are the derived forms, with each resistance taken at its own tone. A state is predicted to hold when its margin is positive.
+
+| Function | Paper's condition | Form |
+|---|---|---|
+| `margin_state1` | eq. 11 | k1 + 1/R2(ω2) − 2/R1(ω1) |
+| `margin_state2` | eq. 12 | k1 + 1/R1(ω1) − 2/R2(ω2) |
+
+`theory.numeric_margins(k1, R1, R2)` returns both, in siemens from k1 in siemens and the two resistances in ohms, and accepts numpy arrays. `theory.printed_forms()` holds eqs. 10 to 12 as printed, so that a study can report both.
+
+## Second simulation
+
+The comparison of these forms with a second simulation is written here by the margin study.
