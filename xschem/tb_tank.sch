@@ -5,38 +5,83 @@ V {}
 S {}
 E {}
 T {Tank bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
-T {EN is low, so the pair is off. IPROBE drives 1 A of AC current into TA and out of TB.} -400 -370 0 0 0.3 0.3 {}
+T {EN is low, so the pair is off. x1 gives the series network, x2 tank 1 with tank 2 shorted by its switch, and x3 tank 2 with tank 1 shorted. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
+T {loss1 and loss2 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} 0 -130 1 0 {name=l1 sig_type=std_logic lab=VDD}
-C {gnd.sym} 0 130 0 0 {name=l2 lab=GND}
-C {lab_pin.sym} -140 -80 0 0 {name=l3 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -140 -40 0 0 {name=l4 sig_type=std_logic lab=EN}
-C {lab_pin.sym} -140 0 0 0 {name=l5 sig_type=std_logic lab=SHORT1}
-C {lab_pin.sym} -140 40 0 0 {name=l6 sig_type=std_logic lab=SHORT2}
-C {lab_pin.sym} 140 -40 2 0 {name=l7 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 140 0 2 0 {name=l8 sig_type=std_logic lab=TM}
-C {lab_pin.sym} 140 40 2 0 {name=l9 sig_type=std_logic lab=TB}
-C {vsource.sym} -600 -100 0 0 {name=VSUPPLY value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} -600 -130 0 0 {name=l18 sig_type=std_logic lab=VDD}
-C {gnd.sym} -600 -70 0 0 {name=l19 lab=GND}
-C {isource.sym} -450 -100 0 0 {name=IREF value="\{ibias_nominal*reference_scale\}"}
-C {lab_pin.sym} -450 -130 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -450 -70 0 0 {name=l21 sig_type=std_logic lab=IBIAS}
-C {vsource.sym} -450 100 0 0 {name=VSHORT1 value=0 savecurrent=false}
-C {lab_pin.sym} -450 70 0 0 {name=l24 sig_type=std_logic lab=SHORT1}
-C {gnd.sym} -450 130 0 0 {name=l25 lab=GND}
-C {vsource.sym} -300 100 0 0 {name=VSHORT2 value=0 savecurrent=false}
-C {lab_pin.sym} -300 70 0 0 {name=l26 sig_type=std_logic lab=SHORT2}
-C {gnd.sym} -300 130 0 0 {name=l27 lab=GND}
-C {gnd.sym} -600 130 0 0 {name=l23 lab=GND}
-C {lab_pin.sym} -600 70 0 0 {name=l22 sig_type=std_logic lab=EN}
-C {vsource.sym} -600 100 0 0 {name=VEN value=0 savecurrent=false}
-C {inductor.sym} 400 -100 0 0 {name=L1 spiceprefix=X scale="\{inductor_scale\}" loss="\{loss1\}"}
-C {lab_pin.sym} 400 -130 2 0 {name=l10 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 400 -70 2 0 {name=l11 sig_type=std_logic lab=TM}
-C {inductor.sym} 400 100 0 0 {name=L2 spiceprefix=X scale="\{inductor_scale\}" loss="\{loss2\}"}
-C {lab_pin.sym} 400 70 2 0 {name=l12 sig_type=std_logic lab=TM}
-C {lab_pin.sym} 400 130 2 0 {name=l13 sig_type=std_logic lab=TB}
+C {lab_pin.sym} -140 -80 0 0 {name=lx1IBIAS sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -140 -40 0 0 {name=lx1EN sig_type=std_logic lab=EN}
+C {lab_pin.sym} -140 0 0 0 {name=lx1SHORT1 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} -140 40 0 0 {name=lx1SHORT2 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 140 -40 2 0 {name=lx1TA sig_type=std_logic lab=TA}
+C {lab_pin.sym} 140 0 2 0 {name=lx1TM sig_type=std_logic lab=TM}
+C {lab_pin.sym} 140 40 2 0 {name=lx1TB sig_type=std_logic lab=TB}
+C {lab_pin.sym} 0 -130 1 0 {name=lx1VDD sig_type=std_logic lab=VDD}
+C {gnd.sym} 0 130 0 0 {name=lx1VSS lab=GND}
+C {dual_osc.sym} 1000 0 0 0 {name=x2}
+C {lab_pin.sym} 860 -80 0 0 {name=lx2IBIAS sig_type=std_logic lab=IBIAS2}
+C {lab_pin.sym} 860 -40 0 0 {name=lx2EN sig_type=std_logic lab=EN}
+C {lab_pin.sym} 860 0 0 0 {name=lx2SHORT1 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 860 40 0 0 {name=lx2SHORT2 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 1140 -40 2 0 {name=lx2TA sig_type=std_logic lab=A1}
+C {lab_pin.sym} 1140 0 2 0 {name=lx2TM sig_type=std_logic lab=M1}
+C {lab_pin.sym} 1140 40 2 0 {name=lx2TB sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1000 -130 1 0 {name=lx2VDD sig_type=std_logic lab=VDD}
+C {gnd.sym} 1000 130 0 0 {name=lx2VSS lab=GND}
+C {dual_osc.sym} 2000 0 0 0 {name=x3}
+C {lab_pin.sym} 1860 -80 0 0 {name=lx3IBIAS sig_type=std_logic lab=IBIAS3}
+C {lab_pin.sym} 1860 -40 0 0 {name=lx3EN sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1860 0 0 0 {name=lx3SHORT1 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 1860 40 0 0 {name=lx3SHORT2 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 2140 -40 2 0 {name=lx3TA sig_type=std_logic lab=A2}
+C {lab_pin.sym} 2140 0 2 0 {name=lx3TM sig_type=std_logic lab=M2}
+C {lab_pin.sym} 2140 40 2 0 {name=lx3TB sig_type=std_logic lab=B2}
+C {lab_pin.sym} 2000 -130 1 0 {name=lx3VDD sig_type=std_logic lab=VDD}
+C {gnd.sym} 2000 130 0 0 {name=lx3VSS lab=GND}
+C {inductor.sym} 400 -100 0 0 {name=L1a spiceprefix=X scale="\{inductor_scale\}" loss="\{loss1\}"}
+C {lab_pin.sym} 400 -130 2 0 {name=lL1ap sig_type=std_logic lab=TA}
+C {lab_pin.sym} 400 -70 2 0 {name=lL1am sig_type=std_logic lab=TM}
+C {inductor.sym} 400 100 0 0 {name=L2a spiceprefix=X scale="\{inductor_scale\}" loss="\{loss2\}"}
+C {lab_pin.sym} 400 70 2 0 {name=lL2ap sig_type=std_logic lab=TM}
+C {lab_pin.sym} 400 130 2 0 {name=lL2am sig_type=std_logic lab=TB}
+C {inductor.sym} 1400 -100 0 0 {name=L1b spiceprefix=X scale="\{inductor_scale\}" loss="\{loss1\}"}
+C {lab_pin.sym} 1400 -130 2 0 {name=lL1bp sig_type=std_logic lab=A1}
+C {lab_pin.sym} 1400 -70 2 0 {name=lL1bm sig_type=std_logic lab=M1}
+C {inductor.sym} 1400 100 0 0 {name=L2b spiceprefix=X scale="\{inductor_scale\}" loss="\{loss2\}"}
+C {lab_pin.sym} 1400 70 2 0 {name=lL2bp sig_type=std_logic lab=M1}
+C {lab_pin.sym} 1400 130 2 0 {name=lL2bm sig_type=std_logic lab=B1}
+C {inductor.sym} 2400 -100 0 0 {name=L1c spiceprefix=X scale="\{inductor_scale\}" loss="\{loss1\}"}
+C {lab_pin.sym} 2400 -130 2 0 {name=lL1cp sig_type=std_logic lab=A2}
+C {lab_pin.sym} 2400 -70 2 0 {name=lL1cm sig_type=std_logic lab=M2}
+C {inductor.sym} 2400 100 0 0 {name=L2c spiceprefix=X scale="\{inductor_scale\}" loss="\{loss2\}"}
+C {lab_pin.sym} 2400 70 2 0 {name=lL2cp sig_type=std_logic lab=M2}
+C {lab_pin.sym} 2400 130 2 0 {name=lL2cm sig_type=std_logic lab=B2}
 C {isource.sym} 600 0 0 0 {name=IPROBE value="DC 0 AC 1"}
-C {lab_pin.sym} 600 -30 2 0 {name=l14 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 600 30 2 0 {name=l15 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 600 -30 2 0 {name=lIPROBEp sig_type=std_logic lab=TB}
+C {lab_pin.sym} 600 30 2 0 {name=lIPROBEm sig_type=std_logic lab=TA}
+C {isource.sym} 1600 0 0 0 {name=IPROBE1 value="DC 0 AC 1"}
+C {lab_pin.sym} 1600 -30 2 0 {name=lIPROBE1p sig_type=std_logic lab=M1}
+C {lab_pin.sym} 1600 30 2 0 {name=lIPROBE1m sig_type=std_logic lab=A1}
+C {isource.sym} 2600 0 0 0 {name=IPROBE2 value="DC 0 AC 1"}
+C {lab_pin.sym} 2600 -30 2 0 {name=lIPROBE2p sig_type=std_logic lab=B2}
+C {lab_pin.sym} 2600 30 2 0 {name=lIPROBE2m sig_type=std_logic lab=M2}
+C {vsource.sym} -600 -100 0 0 {name=VSUPPLY value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 -130 2 0 {name=lVSUPPLYp sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -600 -70 2 0 {name=lVSUPPLYm sig_type=std_logic lab=GND}
+C {isource.sym} -450 -250 0 0 {name=IREF1 value="\{ibias_nominal*reference_scale\}"}
+C {lab_pin.sym} -450 -280 2 0 {name=lIREF1p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -450 -220 2 0 {name=lIREF1m sig_type=std_logic lab=IBIAS}
+C {isource.sym} -350 -250 0 0 {name=IREF2 value="\{ibias_nominal*reference_scale\}"}
+C {lab_pin.sym} -350 -280 2 0 {name=lIREF2p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -350 -220 2 0 {name=lIREF2m sig_type=std_logic lab=IBIAS2}
+C {isource.sym} -250 -250 0 0 {name=IREF3 value="\{ibias_nominal*reference_scale\}"}
+C {lab_pin.sym} -250 -280 2 0 {name=lIREF3p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -250 -220 2 0 {name=lIREF3m sig_type=std_logic lab=IBIAS3}
+C {vsource.sym} -600 100 0 0 {name=VEN value=0 savecurrent=false}
+C {lab_pin.sym} -600 70 2 0 {name=lVENp sig_type=std_logic lab=EN}
+C {lab_pin.sym} -600 130 2 0 {name=lVENm sig_type=std_logic lab=GND}
+C {vsource.sym} -450 100 0 0 {name=VOFF value=0 savecurrent=false}
+C {lab_pin.sym} -450 70 2 0 {name=lVOFFp sig_type=std_logic lab=OFF}
+C {lab_pin.sym} -450 130 2 0 {name=lVOFFm sig_type=std_logic lab=GND}
+C {vsource.sym} -300 100 0 0 {name=VON value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -300 70 2 0 {name=lVONp sig_type=std_logic lab=ON}
+C {lab_pin.sym} -300 130 2 0 {name=lVONm sig_type=std_logic lab=GND}

@@ -233,27 +233,64 @@ def state_figures(record_path, state):
     return figures
 
 
-def run_state(state, environment, max_step=MAX_STEP):
+def folder_and_codes(environment):
     folder = Path(environment.get("SIGNOFF_DIR") or Path.cwd())
     codes = codes_for_die(die_from_environment(environment))
     if codes:
         raise BenchError(f"codes {', '.join(codes)} given, but dual_osc has no code pins yet")
+    return folder
+
+
+def run_state(state, environment, max_step=MAX_STEP):
+    folder = folder_and_codes(environment)
     record = simulate(state_deck(state, environment, max_step), folder, f"state{state}")
     return state_figures(record, state)
 
 
+def run_margin(environment):
+    # Imported here, since the margin steps import this module for their decks.
+    from zarso import margin, pair, tank
+
+    folder = folder_and_codes(environment)
+    voltage, current = pair.run_sweep(environment, folder)
+    network = tank.run_network(environment, folder)
+    resistances = margin.Resistances.from_network(network)
+    predictions = [margin.predict_state(state, voltage, current, network, resistances) for state in (1, 2)]
+
+    figures = {}
+    for prediction in predictions:
+        state = prediction.state
+        if prediction.margin is None:
+            raise BenchError(f"state {state} {prediction.verdict}: {prediction.reason}")
+        suffix = "" if state == 1 else "_state2"
+        figures[f"margin{state}_ms"] = prediction.margin * 1e3
+        figures[f"k1{suffix}_ms"] = prediction.fit.k1 * 1e3
+        figures[f"k3{suffix}"] = prediction.fit.k3 * 1e3
+        figures[f"amplitude{state}_v"] = prediction.amplitude
+        figures[f"zero{state}_mhz"] = prediction.zero_phase / 1e6
+    figures["k1_start_ms"] = pair.fit_cubic(voltage, current, pair.WINDOW_FLOOR).k1 * 1e3
+    figures.update({f"{name}_ohm": value for name, value in vars(resistances).items()})
+    return figures
+
+
+def figure_lines(figures):
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m zarso.bench")
-    parser.add_argument("bench", choices=["state1", "state2"])
+    parser.add_argument("bench", choices=["state1", "state2", "margin"])
     parser.add_argument("--max-step", type=spice_number, default=MAX_STEP)
     options = parser.parse_args(arguments)
     try:
-        figures = run_state(int(options.bench[-1]), os.environ, options.max_step)
+        if options.bench == "margin":
+            figures = run_margin(os.environ)
+        else:
+            figures = run_state(int(options.bench[-1]), os.environ, options.max_step)
     except (BenchError, measure.MeasureError) as failure:
         print(f"{options.bench}: {failure}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(figure_lines(figures)))
     return 0
 
 

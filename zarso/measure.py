@@ -16,7 +16,7 @@ class MeasureError(Exception):
 
 # RECORD
 
-def read_record(path, names):
+def read_record(path, names, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no waveform record")
@@ -24,7 +24,7 @@ def read_record(path, names):
         header = [word.lower() for word in handle.readline().split()]
     if not header:
         raise MeasureError(f"{path}: empty waveform record")
-    wanted = ["time"] + [name.lower() for name in names]
+    wanted = [scale] + [name.lower() for name in names]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in the header")
@@ -38,10 +38,9 @@ def read_record(path, names):
         raise MeasureError(f"{path}: fewer than two samples")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a sample is not a finite number")
-    time = table[:, header.index("time")]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise at every sample")
-    return {name: table[:, header.index(name.lower())] for name in ["time"] + list(names)}
+    if np.any(np.diff(table[:, header.index(scale)]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not rise at every sample")
+    return {name: table[:, header.index(name.lower())] for name in [scale] + list(names)}
 
 
 def span(time, start, stop):

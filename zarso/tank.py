@@ -1,0 +1,137 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from zarso import bench, measure
+
+TESTBENCH = bench.ROOT / "build" / "netlist" / "tb_tank.spice"
+NODES = ("v(ta)", "v(tb)", "v(a1)", "v(m1)", "v(m2)", "v(b2)")
+
+SWEEP_START = 400e6
+SWEEP_STOP = 850e6
+SWEEP_POINTS = 901
+
+# A zero-phase point of the series network counts for a state only within 3% of the tank's own resonance.
+EXISTENCE_SPAN = 0.03
+
+
+@dataclass(frozen=True)
+class Network:
+    """Impedances of the series network and of each tank with the other one shorted, for 1 A of probe current."""
+    frequency: np.ndarray
+    series: np.ndarray
+    tank1: np.ndarray
+    tank2: np.ndarray
+
+    def tank(self, number):
+        return (self.tank1, self.tank2)[number - 1]
+
+    def resonance(self, number):
+        """The tank's own resonance, where its reactance falls through zero, closest to the middle of the sweep."""
+        crossings = falling_zeros(self.frequency, self.tank(number).imag)
+        if not crossings:
+            raise measure.MeasureError(f"tank {number} has no resonance between "
+                                       f"{self.frequency[0] / 1e6:.0f} and {self.frequency[-1] / 1e6:.0f} MHz")
+        if len(crossings) > 1:
+            raise measure.MeasureError(f"tank {number} has {len(crossings)} resonances in the sweep, where one is expected")
+        return crossings[0]
+
+    def resistance(self, number, frequency):
+        """Parallel resistance of the tank at a frequency, from the real part of its admittance."""
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            raise measure.MeasureError(f"{frequency / 1e6:.1f} MHz is outside the sweep")
+        admittance = 1 / self.tank(number)
+        conductance = np.interp(frequency, self.frequency, admittance.real)
+        if conductance <= 0:
+            raise measure.MeasureError(f"tank {number} has no loss at {frequency / 1e6:.1f} MHz")
+        return 1 / conductance
+
+    def zero_phase(self, number):
+        """Zero-phase point of the series network near tank number's resonance, or None where the state cannot exist."""
+        tone = self.resonance(number)
+        crossings = [frequency for frequency in falling_zeros(self.frequency, self.series.imag)
+                     if abs(frequency - tone) <= EXISTENCE_SPAN * tone]
+        return min(crossings, key=lambda frequency: abs(frequency - tone)) if crossings else None
+
+    def series_conductance(self, frequency):
+        return float(np.interp(frequency, self.frequency, (1 / self.series).real))
+
+
+def falling_zeros(frequency, reactance):
+    """Frequencies where the reactance falls through zero, as a parallel resonance does, by linear interpolation."""
+    falling = np.nonzero((reactance[:-1] > 0) & (reactance[1:] <= 0))[0]
+    return [float(frequency[i] + (frequency[i + 1] - frequency[i]) * reactance[i] / (reactance[i] - reactance[i + 1]))
+            for i in falling]
+
+
+# RECORD
+
+def read_network(path):
+    """Read wrdata output of the complex node voltages, where each complex vector fills two columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no AC record")
+    with path.open() as handle:
+        header = [word.lower() for word in handle.readline().split()]
+    expected = ["frequency"] + [name for node in NODES for name in (node, node)]
+    if header != expected:
+        raise measure.MeasureError(f"{path}: header {' '.join(header) or 'empty'}, where {' '.join(expected)} is expected")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: unparsed line: {error}") from None
+    if table.shape[1] != len(header) or table.shape[0] < 3:
+        raise measure.MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"{path}: a value is not a finite number")
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError(f"{path}: frequency does not rise at every row")
+    voltage = [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(len(NODES))]
+    return Network(frequency, voltage[0] - voltage[1], voltage[2] - voltage[3], voltage[4] - voltage[5])
+
+
+# SIMULATION
+
+def tank_deck(environment, losses=(1.0, 1.0)):
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
+        "wrdata network.txt " + " ".join(NODES),
+    ]
+    parameters = {"loss1": losses[0], "loss2": losses[1]}
+    return bench.bench_deck("tank bench of dual_osc", environment, TESTBENCH, parameters, control)
+
+
+def run_network(environment, folder, losses=(1.0, 1.0)):
+    folder = Path(folder)
+    bench.simulate(tank_deck(environment, losses), folder, "tank")
+    return read_network(folder / "network.txt")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zarso.tank")
+    parser.add_argument("--loss", type=float, nargs=2, default=(1.0, 1.0), metavar=("LOSS1", "LOSS2"))
+    options = parser.parse_args(arguments)
+    try:
+        network = run_network(os.environ, os.environ.get("SIGNOFF_DIR") or Path.cwd(), tuple(options.loss))
+        tones = [network.resonance(number) for number in (1, 2)]
+        for number in (1, 2):
+            resistances = ", ".join(f"{network.resistance(number, tone):.1f} ohm at {tone / 1e6:.2f} MHz"
+                                    for tone in tones)
+            exists = network.zero_phase(number)
+            where = f"zero phase at {exists / 1e6:.2f} MHz" if exists else "no zero-phase point within 3%"
+            print(f"tank {number}: {resistances}, {where}")
+    except (bench.BenchError, measure.MeasureError) as failure:
+        print(f"tank: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
