@@ -1,0 +1,168 @@
+import os
+
+# One thread a run, numpy's BLAS included.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from zarso import bench, measure
+
+NETLIST = bench.ROOT / "build" / "extracted" / "dual_osc.spice"
+FOLDER = bench.ROOT / "build" / "growth"
+
+# Windows are 12 periods of the victim tone, so that the aggressor lies at least 2.1 Hann bins away,
+# past the main lobe. At 8 periods it lies inside it, and the log readings on the state benches
+# scatter by 0.1 neper.
+PERIODS = 12
+STEP_FRACTION = 1 / 8
+MINIMUM_WINDOWS = 6
+MINIMUM_QUIET_WINDOWS = 8
+
+# A window is kept when the victim reads over 4 times the floor and under 5% of the aggressor.
+FLOOR_MARGIN = 4.0
+CEILING = 0.05
+
+# The floor is read over the last 100 ns before release, while the victim tank is still shorted.
+# Fit windows start 1 ns after the kick, which ends 10.1 ns after release.
+KICK_MV = 20.0
+QUIET = 100e-9
+FIT_FROM = 11e-9
+FIT_TO = 200e-9
+
+
+@dataclass
+class Rate:
+    sigma: float
+    error: float
+    residual: float
+    first_centre: float
+    last_centre: float
+    windows: int
+    length: float
+    floor: float
+
+
+# WINDOWS
+
+def window_starts(start, stop, length, step):
+    count = math.floor((stop - start - length) / step + 1e-9) + 1
+    return start + step * np.arange(max(count, 0))
+
+
+def components(time, differential, tones, state, start, stop, periods, step_fraction):
+    """Start of each window between start and stop, its length and both tones' components in it."""
+    length = periods / tones[1 - state]
+    starts = window_starts(start, stop, length, step_fraction * length)
+    found = [measure.tone_components(time, differential, window, length, tuple(tones)) for window in starts]
+    return starts, length, np.array(found, dtype=float).reshape(-1, 2)
+
+
+# RATE
+
+def victim_rate(time, differential, tones, state, start, stop, quiet, periods=PERIODS, step_fraction=STEP_FRACTION,
+                margin=FLOOR_MARGIN, ceiling=CEILING, minimum=MINIMUM_WINDOWS, minimum_quiet=MINIMUM_QUIET_WINDOWS):
+    """Exponential rate of the victim tone's component between start and stop, tones[state] being the held tone.
+
+    The floor is the largest victim component read in quiet, a (start, stop) span in which the victim
+    tank holds no tone of its own, such as the shorted tank before release.
+    """
+    if minimum < 3:
+        raise ValueError("a rate and its error need at least three windows")
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    if time.ndim != 1 or time.shape != differential.shape:
+        raise measure.MeasureError("time and differential are not one record")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(differential))):
+        raise measure.MeasureError("a sample is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time does not rise at every sample")
+    measure.span(time, *quiet)
+    measure.span(time, start, stop)
+    victim = 1 - state
+
+    # Floor
+    _, length, quiet_components = components(time, differential, tones, state, *quiet, periods, step_fraction)
+    if len(quiet_components) < minimum_quiet:
+        raise measure.MeasureError(f"{len(quiet_components)} windows of {length:.4g} s fit in the quiet span "
+                                   f"{quiet[0]:g} to {quiet[1]:g} s, where {minimum_quiet} are needed")
+    floor = float(np.max(quiet_components[:, victim]))
+
+    # Windows well above the floor
+    starts, length, found = components(time, differential, tones, state, start, stop, periods, step_fraction)
+    if not np.all(np.isfinite(found)):
+        raise measure.MeasureError("a tone component is not a finite number")
+    readings = found[:, victim]
+    kept = (readings > margin * floor) & (readings < ceiling * found[:, state])
+    if np.count_nonzero(kept) < minimum:
+        raise measure.MeasureError(
+            f"{np.count_nonzero(kept)} of {len(starts)} windows between {start:g} and {stop:g} s read the victim "
+            f"over {margin:g} times the floor of {floor:.3g} V and under {ceiling:g} of the aggressor, "
+            f"where {minimum} are needed")
+
+    # Log-linear fit
+    centres = starts[kept] + length / 2
+    offsets = centres - centres.mean()
+    logarithms = np.log(readings[kept])
+    sigma = float(offsets @ logarithms / (offsets @ offsets))
+    residuals = logarithms - logarithms.mean() - sigma * offsets
+
+    # The windows overlap, so this error understates the scatter of independent readings.
+    error = math.sqrt(float(residuals @ residuals) / (len(centres) - 2) / float(offsets @ offsets))
+    return Rate(sigma=sigma, error=error, residual=float(np.sqrt(np.mean(residuals ** 2))),
+                first_centre=float(centres[0]), last_centre=float(centres[-1]), windows=len(centres),
+                length=length, floor=floor)
+
+
+# STUDY
+
+def run(state, kick_mv, netlist):
+    folder = FOLDER / f"state{state}" / f"kick_{kick_mv:g}mv"
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = bench.tt_environment(folder, netlist)
+    record_path = bench.simulate(bench.state_deck(state, environment, kick_mv=kick_mv), folder, f"state{state}")
+    record = measure.read_record(record_path, bench.RECORD_VECTORS)
+    differential = record["v(ta)"] - record["v(tb)"]
+    release = bench.RELEASE
+    return victim_rate(record["time"], differential, bench.TONES, state - 1, release + FIT_FROM, release + FIT_TO,
+                       (release - QUIET, release))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zarso.growth")
+    parser.add_argument("state", type=int, choices=[1, 2])
+    parser.add_argument("--kick-mv", type=float, default=KICK_MV)
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    options = parser.parse_args(arguments)
+    if not options.netlist.is_file():
+        print(f"{options.netlist}: no netlist, run signoff extract signoff/dual_osc.toml", file=sys.stderr)
+        return 1
+    try:
+        rate = run(options.state, options.kick_mv, options.netlist.resolve())
+    except (bench.BenchError, measure.MeasureError) as failure:
+        print(f"state{options.state}: {failure}", file=sys.stderr)
+        return 1
+    figures = {
+        "kick_mv": options.kick_mv,
+        "sigma_per_s": rate.sigma,
+        "sigma_error_per_s": rate.error,
+        "residual_neper": rate.residual,
+        "first_centre_ns": (rate.first_centre - bench.RELEASE) * 1e9,
+        "last_centre_ns": (rate.last_centre - bench.RELEASE) * 1e9,
+        "window_ns": rate.length * 1e9,
+        "windows": rate.windows,
+        "floor_mv": rate.floor * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
