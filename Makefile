@@ -6,7 +6,7 @@ NETLISTS := $(BUILD)/netlist/dual_osc.spice $(addprefix $(BUILD)/netlist/,tb_sta
 GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
-.PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test time-step clean
+.PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test time-step margin-study clean
 
 all: netlists gds signoff
 
@@ -44,6 +44,10 @@ lef trim verdict verdict-check layout-check:
 time-step: netlists gds
 	signoff extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.timestep
+
+margin-study: netlists gds
+	signoff extract signoff/dual_osc.toml
+	$(PYTHON) -m zarso.growth compare
 
 # TESTS AND SIGN-OFF
 test:

@@ -128,3 +128,25 @@ def test_ceiling(victim, kept):
     else:
         with pytest.raises(measure.MeasureError, match="0 of"):
             rate(time, differential, 0)
+
+
+# MARGIN BESIDE THE TRANSIENT
+
+def test_net_conductance_by_hand():
+    # C = 1 / ((2 pi 660 MHz)^2 27 nH) = 2.1537 pF, so a decay of 1e8 /s is 0.43074 mS
+    assert growth.net_conductance(-1e8, 660e6) == pytest.approx(0.43074e-3, rel=1e-4)
+    assert growth.net_conductance(2e7, 540e6) == pytest.approx(-2 * 3.2173e-12 * 2e7, rel=1e-4)
+
+
+@pytest.mark.parametrize("predicted, measured, agree", [
+    (1.0e-4, 1.49e-4, True), (1.49e-4, 1.0e-4, True),
+    (1.0e-4, 1.51e-4, False), (1.51e-4, 1.0e-4, False),
+    (-1.0e-4, -1.2e-4, True), (1.0e-4, -1.0e-4, False), (-1.0e-4, 1.0e-4, False), (0.0, 1.0e-4, False),
+])
+def test_agreement_in_sign_and_factor(predicted, measured, agree):
+    assert growth.agreement(predicted, measured) == agree
+
+
+def test_agreement_of_no_number_fails():
+    with pytest.raises(measure.MeasureError):
+        growth.agreement(float("nan"), 1e-4)

@@ -119,3 +119,18 @@ def test_margin_bench_on_the_schematic(tmp_path):
     assert expected <= set(figures)
     assert float(figures["k3"]) < 0
     assert float(figures["r1_w1_ohm"]) < float(figures["r1_w2_ohm"])
+
+
+# AVERAGE WITHOUT THE CUBIC
+
+def test_averaged_slope_of_a_cubic_is_its_eq_8_term():
+    # k1 + (3/2) k3 A^2 = 2 - 1.5 * 0.2 * 4 = 0.8 mS
+    voltage = np.arange(-5000, 5001) * 1e-3
+    current = 2e-3 * voltage - 0.2e-3 * voltage**3
+    assert margin.averaged_slope(voltage, current, 2.0) == pytest.approx(0.8e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 5.5])
+def test_averaged_slope_outside_the_sweep(amplitude):
+    with pytest.raises(measure.MeasureError, match="outside"):
+        margin.averaged_slope(SWEEP, SWEEP, amplitude)

@@ -7,15 +7,19 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from zarso import bench, measure
+from zarso import bench, margin, measure, pair
 
 NETLIST = bench.ROOT / "build" / "extracted" / "dual_osc.spice"
 FOLDER = bench.ROOT / "build" / "growth"
+
+# The predicted margin and the transient's net conductance must agree in sign and within a factor of 1.5.
+AGREEMENT_FACTOR = 1.5
 
 # Windows are 12 periods of the victim tone, so that the aggressor lies at least 2.1 Hann bins away,
 # past the main lobe. At 8 periods it lies inside it, and the log readings on the state benches
@@ -33,6 +37,7 @@ CEILING = 0.05
 # Fit windows start 1 ns after the kick, which ends 10.1 ns after release.
 KICK_MV = 20.0
 QUIET = 100e-9
+INDUCTANCE = 27e-9
 FIT_FROM = 11e-9
 FIT_TO = 200e-9
 
@@ -130,26 +135,49 @@ def run(state, kick_mv, netlist):
     record = measure.read_record(record_path, bench.RECORD_VECTORS)
     differential = record["v(ta)"] - record["v(tb)"]
     release = bench.RELEASE
-    return victim_rate(record["time"], differential, bench.TONES, state - 1, release + FIT_FROM, release + FIT_TO,
+    rate = victim_rate(record["time"], differential, bench.TONES, state - 1, release + FIT_FROM, release + FIT_TO,
                        (release - QUIET, release))
+    stop = release + bench.WINDOW
+    return rate, measure.peak(record["time"], differential, stop - bench.SETTLED, stop)
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m zarso.growth")
-    parser.add_argument("state", type=int, choices=[1, 2])
-    parser.add_argument("--kick-mv", type=float, default=KICK_MV)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    options = parser.parse_args(arguments)
-    if not options.netlist.is_file():
-        print(f"{options.netlist}: no netlist, run signoff extract signoff/dual_osc.toml", file=sys.stderr)
-        return 1
-    try:
-        rate = run(options.state, options.kick_mv, options.netlist.resolve())
-    except (bench.BenchError, measure.MeasureError) as failure:
-        print(f"state{options.state}: {failure}", file=sys.stderr)
-        return 1
+def net_conductance(sigma, tone, inductance=INDUCTANCE):
+    """Net conductance that damps the victim, -2 C sigma, with C the capacitance that tunes its inductor to the tone."""
+    capacitance = 1 / ((2 * math.pi * tone) ** 2 * inductance)
+    return -2 * capacitance * sigma
+
+
+def agreement(predicted, measured, factor=AGREEMENT_FACTOR):
+    """True when the two conductances have one sign and lie within factor of each other."""
+    values = (predicted, measured)
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"a conductance is not a finite number: {predicted}, {measured}")
+    if predicted == 0 or measured == 0 or (predicted > 0) != (measured > 0):
+        return False
+    return max(abs(value) for value in values) <= factor * min(abs(value) for value in values)
+
+
+def compare(netlist):
+    """Eq. 9 margins of the margin bench beside the net conductance of each state's victim in a transient, at tt."""
+    folder = FOLDER / "margin"
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = bench.run_margin(bench.tt_environment(folder, netlist))
+    voltage, current = pair.read_sweep(folder / "sweep.txt")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda state: run(state, KICK_MV, netlist), (1, 2)))
+    rows = []
+    for state, (rate, swing) in zip((1, 2), runs):
+        predicted = figures[f"margin{state}_ms"] * 1e-3
+        victim_resistance = figures["r2_w2_ohm"] if state == 1 else figures["r1_w1_ohm"]
+        averaged = 1 / victim_resistance - margin.averaged_slope(voltage, current, swing)
+        measured = net_conductance(rate.sigma, bench.TONES[2 - state])
+        rows.append((state, predicted, swing, averaged, rate.sigma, measured, agreement(predicted, measured)))
+    return rows
+
+
+def print_rate(rate, kick_mv):
     figures = {
-        "kick_mv": options.kick_mv,
+        "kick_mv": kick_mv,
         "sigma_per_s": rate.sigma,
         "sigma_error_per_s": rate.error,
         "residual_neper": rate.residual,
@@ -159,8 +187,35 @@ def main(arguments=None):
         "windows": rate.windows,
         "floor_mv": rate.floor * 1e3,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(bench.figure_lines(figures)))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zarso.growth")
+    parser.add_argument("study", choices=["1", "2", "compare"], help="a state's rate, or both beside the margins")
+    parser.add_argument("--kick-mv", type=float, default=KICK_MV)
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    options = parser.parse_args(arguments)
+    if not options.netlist.is_file():
+        print(f"{options.netlist}: no netlist, run signoff extract signoff/dual_osc.toml", file=sys.stderr)
+        return 1
+    try:
+        if options.study == "compare":
+            rows = compare(options.netlist.resolve())
+        else:
+            rate, _ = run(int(options.study), options.kick_mv, options.netlist.resolve())
+    except (bench.BenchError, measure.MeasureError) as failure:
+        print(f"{options.study}: {failure}", file=sys.stderr)
+        return 1
+    if options.study != "compare":
+        print_rate(rate, options.kick_mv)
+        return 0
+    print("| State | Eq. 9 margin, mS | Transient swing, V | Margin averaged at that swing, mS "
+          "| Victim rate, 1/s | Net conductance, mS | Agree |")
+    print("|---|---|---|---|---|---|---|")
+    for state, predicted, swing, averaged, sigma, measured, agree in rows:
+        print(f"| {state} | {predicted * 1e3:.3f} | {swing:.3f} | {averaged * 1e3:.3f} | {sigma:.4g} "
+              f"| {measured * 1e3:.3f} | {'yes' if agree else 'no'} |")
     return 0
 
 

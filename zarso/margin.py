@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from zarso import measure, pair, tank
 
 TONES = (540e6, 660e6)
@@ -38,6 +40,14 @@ def margin_state2(k1, k3, r1, r2):
 
 
 MARGINS = {1: margin_state1, 2: margin_state2}
+
+
+def averaged_slope(voltage, current, amplitude, points=720):
+    """Mean slope of the swept pair over one cycle of amplitude sin(theta), the victim's gain without the cubic fit."""
+    if not 0 < amplitude <= np.max(np.abs(voltage)):
+        raise measure.MeasureError(f"amplitude {amplitude:.4g} V is outside the sweep")
+    theta = 2 * np.pi * np.arange(points) / points
+    return float(np.mean(np.interp(amplitude * np.sin(theta), voltage, np.gradient(current, voltage))))
 
 
 # PREDICTION

@@ -9,7 +9,7 @@ ZARSO is a sizing and trim tool for dual-resonator LC oscillators. We prove it o
 | `make` | builds every netlist and layout from source and runs the sign-off |
 | `make check` | builds what the tests need, runs pytest and runs `signoff run signoff/dual_osc.toml` whole |
 
-`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `trim`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built. `make time-step` times both state benches on the extracted netlist and compares a 40 ps step with 20 ps.
+`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `trim`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built. `make time-step` times both state benches on the extracted netlist and compares a 40 ps step with 20 ps. `make margin-study` sets the margins of the margin bench beside the victim's decay in a transient at tt (`docs/theory.md`).
 
 ## Tools
 
@@ -23,16 +23,16 @@ The project needs these tools on the machine, as the chip image provides them.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | schematic and symbol of the block, the state testbench and the inductor's symbol, with an `xschemrc` |
+| `xschem/` | schematic and symbol of the block, the state, pair and tank testbenches and the inductor's symbol, with an `xschemrc` |
 | `models/` | the off-block inductor model of the benches |
 | `trim/` | the fixed codes that the benches use until trim exists |
 | `layout/` | KLayout Python primitives and cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `docs/` | design notes, budget and the review table |
+| `docs/` | design notes, benches, theory, budget and the review table |
 | `reports/` | short run reports with their decks |
 | `tests/` | pytest tests, with their written inputs in `cases/` |
-| `zarso/` | the package, with the state benches and their measures |
+| `zarso/` | the package: the derivation, the pair fit, the tank resistances, the margins, the benches and their measures |
 
 ## Status
 
-The first version of the block has the cross-coupled pairs, a fixed tail mirror gated by EN, the two shorting switches and fixed MIM tank capacitors. The state benches `state1` and `state2` measure it in sign-off at every corner and in 40 mismatch samples, as `docs/benches.md` describes. The tail DAC, the trim banks and the rest of ZARSO are not built yet, so the tones are untrimmed. `signoff/pending` lists every open item.
+The first version of the block has the cross-coupled pairs, a fixed tail mirror gated by EN, the two shorting switches and fixed MIM tank capacitors. The state benches `state1` and `state2` measure it in sign-off at every corner and in 40 mismatch samples, as `docs/benches.md` describes. ZARSO's analysis core is built. It re-derives the paper's conditions, fits the pair, reads the tanks' resistances and gives the eq. 9 margins, which the bench `margin` prints in sign-off at every corner. The tail DAC, the trim banks, sizing and trim are not built yet, so the tones are untrimmed and state 1's margin misses its row at ss_hot. `signoff/pending` lists every open item.

@@ -9,6 +9,7 @@ A run goes as follows.
 - The operating point is solved with EN low. The active tank's two nodes are then set 50 µV apart on it, and the other tank's nodes are set equal.
 - EN rises at 0 with the other tank shorted, and the active tank builds up.
 - The shorting switch opens at 1.0 µs. After 10 ns a current pulse leaves about 1 mV on the victim tank.
+- Opening the switch itself leaves 30 to 45 mV on the victim by 20 ns after release at tt, in the runs of `python3 -m zarso.growth` with kicks of 0, 20 and 60 mV. The kick therefore matters only where the release leaves less.
 - The run ends 2.2 µs after release, at 3.2 µs, with a 40 ps maximum step.
 
 The bench looks up the die's codes in `trim/fixed_codes.csv` by process, R and C corner and the two scale parameters, and stops when the die has no row or more than one. This version of the block has no code pins, so the file holds only the dies. Trim will take its place.
@@ -45,8 +46,54 @@ Both states held for the whole window in all 40 mismatch samples at tt. The swin
 
 The victim's component at the window's end is 0.001 to 0.13 mV at tt and ss_hot. At ff_cold in state 1 it stays near 1.6 mV from the second window on, without growing, which is 65 dB under the held tone. It is a floor of the reading there rather than a free victim oscillation.
 
+## Margin bench
+
+The bench `margin` predicts each state's hold from the paper's eq. 9, in the derived forms of `docs/theory.md`. Sign-off runs it as `python3 -m zarso.bench margin` at each corner on the extracted netlist. It makes two ngspice runs, each one process.
+
+- The pair bench `xschem/tb_pair.sch` holds EN high and both switches open, and drives v(TA) − v(TB) from VPAIR with the inductors removed. Two 1 GΩ resistors hold TM at the common mode, as the inductors would. A DC sweep from −5 to 5 V in 10 mV steps gives the current that the pair drives into TA.
+- The tank bench `xschem/tb_tank.sch` holds EN low, so the pair is off, and has three copies of the block with the bench's inductors. The first gives the series network between TA and TB. The second gives tank 1 with tank 2 shorted by its own switch, and the third tank 2 with tank 1 shorted. A 1 A AC current probe drives each, from 400 to 850 MHz in 0.5 MHz steps.
+
+From these runs the bench takes the following, in this order.
+
+1. Each tank's parallel resistance at 540 and 660 MHz is the inverse of the real part of its admittance.
+2. A state exists when the series network's reactance falls through zero within 3% of the tank's own resonance. The tank's own resonance is read with the other tank shorted, which is the start-up tone.
+3. A state starts when k1 of a fit over ±0.3 V is above the series network's conductance at that zero-phase point.
+4. k1 and k3 are fitted by least squares over ±1.2 times the limit-cycle amplitude of eq. 10, and never less than ±0.3 V. The amplitude comes from the same fit, so the fit is repeated until the window moves less than 1%, at most 12 times. Each state has its own fit, since the victim's gain depends on the aggressor's swing.
+5. The margins are `margin_state1` and `margin_state2` of `zarso/margin.py`.
+
+A state that cannot exist or start has no margin, and the bench then stops with a non-zero exit that names the state and the reason. So does any ngspice error, a missing record, an unparsed line or a fit window that does not settle.
+
+| Figure | Meaning |
+|---|---|
+| `margin1_ms`, `margin2_ms` | eq. 9 margin of the victim against state 1 and state 2 |
+| `k1_ms`, `k3` | state 1's fit, k3 in mA/V³ |
+| `k1_state2_ms`, `k3_state2` | state 2's fit |
+| `k1_start_ms` | k1 of the ±0.3 V fit, used for the start check |
+| `amplitude1_v`, `amplitude2_v` | limit-cycle amplitude of eq. 10, peak differential |
+| `zero1_mhz`, `zero2_mhz` | zero-phase point of the series network with the pair off |
+| `r1_w1_ohm`, `r1_w2_ohm`, `r2_w1_ohm`, `r2_w2_ohm` | parallel resistance of tank 1 and tank 2 at 540 and 660 MHz |
+
+With the pair off the tanks lack the pair's capacitance, so the zero-phase points lie 0.5 to 1.7% above the held tones of the state benches. The resistances are read at the nominal tones, where a trimmed die runs.
+
+### Results
+
+These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of this version, on the extracted netlist. The resistances are in ohms.
+
+| Corner | margin1, mS | margin2, mS | k1, mS | k3, mA/V³ | k1 state 2, mS | R1 at 540 | R1 at 660 | R2 at 540 | R2 at 660 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.262 | 0.983 | 1.602 | −0.221 | 1.350 | 984.5 | 1431.3 | 981.3 | 1446.4 |
+| ss_hot | 0.016 | 0.908 | 1.597 | −0.371 | 1.330 | 837.7 | 1217.4 | 836.3 | 1238.6 |
+| ff_cold | 0.373 | 1.105 | 1.405 | −0.111 | 1.396 | 1274.4 | 1853.8 | 1270.3 | 1859.6 |
+
+The small-signal k1 of the ±0.3 V fit is 2.13, 1.66 and 2.70 mS at the three corners, and every state exists and starts.
+
+margin2 is met at every corner. margin1 misses the 0.1 mS row at ss_hot, while the state-1 bench holds there for the whole window. The tail is still the fixed 12:1 mirror, and the pair and tail are sized from these margins later. `docs/theory.md` sets the margins at tt beside the victim's decay in a transient.
+
 ## Checks of the measures
 
 - `tests/test_measure.py` runs the measures on synthetic two-tone records. It covers a held state whose forced victim voltage is half the aggressor's, losses at 1.95, 2.05 and 2.15 µs and either side of the 2.0 µs row, a loss just past the window, unequal tones in both orders, a start on the wrong tone, hand values of tone, swing, supply and start-up, a block that never starts, and missing and garbled records.
 - `tests/test_bench.py` sets one `state1` run at tt on the schematic beside the same deck measured by plain ngspice `meas` statements. The tone agrees within 0.05% and the swing within 0.5%. It also runs state 1 with tank 1's Q lowered to 8, which holds, and to 6, which is lost.
 - `tests/test_inductor.py` compares the inductor model's Q from an ngspice AC run with the hand values, 12 at 600 MHz and 27 °C and 9.79 at 85 °C.
+- `tests/test_pair.py` recovers a synthetic cubic to 1e-6 and the Taylor terms of I·tanh(v/Vx) within 2% over the ±0.3 V window. It holds the window's floor from both sides, a fit one point short of its 21, a window past the sweep, and missing and garbled sweeps. On the schematic at tt the k1 of the ±0.3 V fit, 2.105 mS, lies within 0.03% of ngspice's small-signal conductance of the pair at v = 0 from an AC run.
+- `tests/test_tank.py` reads 1 kΩ and 1.5 kΩ parallel RLC tanks within 1% through the same AC record. On the block's tank bench at tt it reads R1 and R2 at 540 MHz within 2% of Q·ωL by hand (989.6 Ω), and finds state 1's zero-phase point at Q1 = 12 and none at Q1 = 5.
+- `tests/test_margin.py` checks the margins against a hand calculation and against the derivation's expressions, swaps R1 and R2 in both orders, and prints margins of 0.099 and 0.101 mS either side of the row. It also predicts synthetic states that hold, cannot exist and cannot start, and runs the margin bench on the schematic.

@@ -8,15 +8,15 @@ This table follows the findings of the plan's design review and of the second re
 |---|---|---|
 | DR-1 | tone, swing and supply measured before release | the state benches take tone, swing and supply over the last 200 ns of the window after release (`docs/benches.md`), and sign-off judges them at every corner on the extracted netlist |
 | DR-2 | hold detector read the forced response as a growing victim | hold is judged by the two tones' components in 20-period windows. `tests/test_measure.py` holds a state whose forced victim voltage is half the aggressor's, and `tests/test_bench.py` runs state 1 with Q1 = 8 on the schematic, which reads as held |
-| DR-3 | states that cannot exist or start had no outcome | partly. A block that never starts prints swing 0 and hold 0 (`tests/test_measure.py`), and state 1 with Q1 = 6 reads as lost in `tests/test_bench.py`. The predictor and the pair fit with its window floor are not built |
+| DR-3 | states that cannot exist or start had no outcome | the margin step checks existence and start before any margin and gives them as verdicts of their own (`zarso/margin.py`). `tests/test_tank.py` runs the tank bench on the schematic, where state 1 has no zero-phase point within 3% at Q1 = 5 and has one at Q1 = 12. `tests/test_margin.py` predicts a synthetic state that cannot exist and one that cannot start. The fit window has its ±0.3 V floor (`tests/test_pair.py`). A block that never starts prints swing 0 and hold 0 (`tests/test_measure.py`), and state 1 with Q1 = 6 reads as lost in `tests/test_bench.py`. The verdict sweep that keeps every generated case is not built |
 | DR-4 | the sign-off run did not fit 60 minutes | one bench a state, 3.2 µs at 40 ps. `docs/budget.md` gives the timed state run (0.61 to 0.65 core-minutes) and the 40 ps against 20 ps run, both from `make time-step`, and the core-minutes of the whole sign-off run |
 | DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
 | DR-6 | trim always picked the top tail code | none yet, trim is not built |
 | DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | none yet, the fault is not planted and the tail DAC is not drawn |
 | DR-8 | removing one contact would not fail LVS | none yet, the trim banks are not drawn |
-| DR-9 | the swapped-loss patch might not reach the verdict | none yet, the margin functions are not built |
+| DR-9 | the swapped-loss patch might not reach the verdict | partly. `margin_state1` and `margin_state2` are the only margin functions, in full form, and the margin bench calls them. `tests/test_margin.py` swaps R1 and R2 in both orders and finds that the sign of the state-2 margin changes exactly when k1 lies between the two boundaries. The generator with three cases of 12 in that band and the fault are not built |
 | DR-10 | the trim table was keyed by corner name | none yet, and the second review's first case changes the key again (below) |
-| DR-11 | the hot corner sat near the limit of the state's existence | partly. The corners in the locked limits stop at 85 °C and the sign-off's lock check holds them. The existence check is not built |
+| DR-11 | the hot corner sat near the limit of the state's existence | the corners in the locked limits stop at 85 °C, and the sign-off's lock check holds them. The margin bench checks existence at every corner in sign-off and stops where a state cannot exist. Both states exist at ss_hot, and state 1's margin there is 0.016 mS |
 
 ## Second review
 

@@ -78,7 +78,7 @@ We checked each of the following against the printed text of Section II and of e
 
 The derivation holds only for an aggressor that exists and has started, so these checks come first. The state exists when the series network has a zero-phase point near the tone, and it starts when k1 is above the tank's conductance there. The fitted k3 must be negative. A state that fails a check is predicted as such, and no margin is given for it.
 
-The margins are the derived forms, with each resistance taken at its own tone. A state is predicted to hold when its margin is positive.
+The margins are the derived forms, with each resistance taken at its own tone. A state is predicted to hold when its margin is positive. How the margin bench finds k1, k3 and the resistances on the block is in the bench notes.
 
 | Function | Paper's condition | Form |
 |---|---|---|
@@ -89,4 +89,18 @@ The margins are the derived forms, with each resistance taken at its own tone. A
 
 ## Second simulation
 
-The comparison of these forms with a second simulation is written here by the margin study.
+We set the margins of the margin bench beside the victim's decay in a transient, at tt on the extracted netlist. `make margin-study` runs `python3 -m zarso.growth compare`, which runs the margin bench and then each state bench with a 20 mV kick on the victim. The victim's tone component is read in windows of 12 victim periods, stepped by an eighth of a window, from 11 to 200 ns after release, and a line is fitted to its logarithm. Windows under 4 times the victim's floor before release, or over 5% of the aggressor, are left out. The decay rate σ gives the net conductance that damps the victim as −2Cσ, where C tunes 27 nH to the victim's nominal tone (2.154 pF at 660 MHz and 3.217 pF at 540 MHz). The two must agree in sign and within a factor of 1.5.
+
+| State | Eq. 9 margin, mS | Transient swing, V | Margin averaged at that swing, mS | Victim rate, 1/s | Net conductance, mS | Agree |
+|---|---|---|---|---|---|---|
+| 1 | 0.262 | 2.190 | 0.302 | −1.108e8 | 0.477 | no |
+| 2 | 0.983 | 2.199 | 0.630 | −1.035e8 | 0.666 | yes |
+
+Both agree in sign, so both predictions say held, as the transients do. State 2 lies within the factor (1.48). State 1 does not, since the transient damps the victim 1.82 times more than eq. 9 predicts. We record this as a finding and keep the derived form, which errs on the safe side for state 1.
+
+The fourth column takes the exact mean slope of the swept pair over one cycle at the transient's swing, in place of the cubic and eq. 10. It shows where each difference lies.
+
+- In state 2 the error is the aggressor's amplitude. Eq. 10 predicts 2.59 V where the transient settles at 2.20 V, and at the transient's swing the averaged margin agrees with the transient within 6%.
+- In state 1 neither the fit nor the amplitude explains it, because the averaged margin stays at 0.302 mS. The model takes the aggressor as a voltage source, while at 660 MHz tank 1 is a capacitive reactance of about 240 Ω in series with the victim, by hand for 27 nH tuned to 545 MHz. We have not split this remaining part further.
+
+Rates do not depend on the kick. Kicks of 0, 20 and 60 mV gave rates within 0.2% in state 1 and 0.7% in state 2, with `python3 -m zarso.growth N --kick-mv K`. Opening the switch leaves 30 to 45 mV on the victim by the first fit window, far more than the kick, so the fit reads the release's own disturbance in state 1.
