@@ -85,14 +85,17 @@ def test_broken_sweep_record(name, message):
 
 # SECOND SIMULATION
 
-def test_fitted_k1_matches_small_signal_conductance(tmp_path):
+def test_fit_matches_small_signal_conductance(tmp_path):
     environment = tt_environment(tmp_path)
     voltage, current = pair.run_sweep(environment, tmp_path)
     fit = pair.fit_cubic(voltage, current, pair.fit_window(0.0))
 
-    control = ["set wr_singlescale", "set wr_vecnames", "ac lin 1 1k 1k", "wrdata small.txt i(vpair)"]
+    # The conductance k1 + 3 k3 v^2 at 0 and at 0.2 V gives k1 and k3 by hand.
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "ac lin 1 1k 1k", "wrdata centre.txt i(vpair)",
+               "alter vpair dc = 0.2", "ac lin 1 1k 1k", "wrdata offset.txt i(vpair)"]
     bench.simulate(pair.pair_deck(environment, control), tmp_path, "small")
-    row = np.loadtxt(tmp_path / "small.txt", skiprows=1, ndmin=2)[0]
-    conductance = row[1]
-    assert conductance == pytest.approx(fit.k1, rel=0.05)
-    assert 1e-3 < conductance < 5e-3
+    centre, offset = (np.loadtxt(tmp_path / name, skiprows=1, ndmin=2)[0, 1] for name in ("centre.txt", "offset.txt"))
+    assert centre == pytest.approx(fit.k1, rel=0.05)
+    assert 1e-3 < centre < 5e-3
+    assert (offset - centre) / (3 * 0.2**2) == pytest.approx(fit.k3, rel=0.1)

@@ -94,6 +94,6 @@ margin2 is met at every corner. margin1 misses the 0.1 mS row at ss_hot, while t
 - `tests/test_measure.py` runs the measures on synthetic two-tone records. It covers a held state whose forced victim voltage is half the aggressor's, losses at 1.95, 2.05 and 2.15 µs and either side of the 2.0 µs row, a loss just past the window, unequal tones in both orders, a start on the wrong tone, hand values of tone, swing, supply and start-up, a block that never starts, and missing and garbled records.
 - `tests/test_bench.py` sets one `state1` run at tt on the schematic beside the same deck measured by plain ngspice `meas` statements. The tone agrees within 0.05% and the swing within 0.5%. It also runs state 1 with tank 1's Q lowered to 8, which holds, and to 6, which is lost.
 - `tests/test_inductor.py` compares the inductor model's Q from an ngspice AC run with the hand values, 12 at 600 MHz and 27 °C and 9.79 at 85 °C.
-- `tests/test_pair.py` recovers a synthetic cubic to 1e-6 and the Taylor terms of I·tanh(v/Vx) within 2% over the ±0.3 V window. It holds the window's floor from both sides, a fit one point short of its 21, a window past the sweep, and missing and garbled sweeps. On the schematic at tt the k1 of the ±0.3 V fit, 2.105 mS, lies within 0.03% of ngspice's small-signal conductance of the pair at v = 0 from an AC run.
+- `tests/test_pair.py` recovers a synthetic cubic to 1e-6 and the Taylor terms of I·tanh(v/Vx) within 2% over the ±0.3 V window. It holds the window's floor from both sides, a fit one point short of its 21, a window past the sweep, and missing and garbled sweeps. On the schematic at tt the ±0.3 V fit gives k1 = 2.105 mS and k3 = −0.424 mA/V³. ngspice's small-signal conductance of the pair from AC runs is 2.105 mS at v = 0, and its rise to 0.2 V gives k3 = −0.414 mA/V³ by hand.
 - `tests/test_tank.py` reads 1 kΩ and 1.5 kΩ parallel RLC tanks within 1% through the same AC record. On the block's tank bench at tt it reads R1 and R2 at 540 MHz within 2% of Q·ωL by hand (989.6 Ω), and finds state 1's zero-phase point at Q1 = 12 and none at Q1 = 5.
 - `tests/test_margin.py` checks the margins against a hand calculation and against the derivation's expressions, swaps R1 and R2 in both orders, and prints margins of 0.099 and 0.101 mS either side of the row. It also predicts synthetic states that hold, cannot exist and cannot start, and runs the margin bench on the schematic.
