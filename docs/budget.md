@@ -21,7 +21,9 @@ We timed the state benches on the extracted netlist at tt with `make time-step`,
 | `state1`, 3.2 µs at 40 ps | 36.6 |
 | `state2`, 3.2 µs at 40 ps | 39.0 |
 
-A state run therefore costs 0.61 to 0.65 core-minutes against the plan's 0.7, and no lever was taken. The whole sign-off run of this version, `time signoff run signoff/dual_osc.toml` on 8 cores, made 86 state runs in 496 s of wall time for the spec check and used 53.5 core-minutes in all. On a 2-core machine the spec check alone is therefore about 27 minutes.
+A state run therefore costs 0.61 to 0.65 core-minutes against the plan's 0.7, and no lever was taken. The margin bench is cheap beside it. One margin run at tt on the extracted netlist, `python3 -m zarso.bench margin` with the tt header of `bench.tt_environment`, took 9.8 core-seconds for its DC sweep and AC run.
+
+The whole sign-off run with the margin bench, `time signoff run signoff/dual_osc.toml` on 8 cores, made 86 state runs and 3 margin runs. Its spec check took 332 s of wall time, and the run used 41.5 core-minutes in all. pytest ran on the same machine during part of it. On a 2-core machine the spec check alone is therefore about 21 minutes.
 
 ## Time step
 
