@@ -93,6 +93,25 @@ def test_tank_without_a_resonance_fails():
         shifted.resonance(1)
 
 
+def test_tank_with_two_resonances_fails():
+    frequency = np.linspace(1.0, 5.0, 5)
+    reactance = 1j * np.array([1.0, -1.0, 1.0, -1.0, -2.0])
+    with pytest.raises(measure.MeasureError, match="2 resonances"):
+        tank.Network(frequency, reactance, reactance, reactance).resonance(1)
+
+
+@pytest.mark.parametrize("series, closest", [
+    ([1, 1, 1, 1, -1, -1, 1, 1, 1, 1, 1, -1, -1], 98.75),
+    ([1, 1, -1, -1, 1, 1, 1, 1, 1, -1, -1, -1, -1], 101.25),
+])
+def test_closest_zero_phase_point_is_taken(series, closest):
+    frequency = 97.0 + 0.5 * np.arange(13)
+    own = 1j * (100.0 - frequency + 0.01)
+    network = tank.Network(frequency, 1j * np.array(series, dtype=float), own, own)
+    assert network.resonance(1) == pytest.approx(100.01)
+    assert network.zero_phase(1) == pytest.approx(closest)
+
+
 def test_resistance_outside_the_sweep_fails():
     with pytest.raises(measure.MeasureError, match="outside"):
         synthetic_network().resistance(1, 900e6)

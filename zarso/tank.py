@@ -31,7 +31,7 @@ class Network:
         return (self.tank1, self.tank2)[number - 1]
 
     def resonance(self, number):
-        """The tank's own resonance, where its reactance falls through zero, closest to the middle of the sweep."""
+        """The tank's own resonance, where its reactance falls through zero, which must happen once in the sweep."""
         crossings = falling_zeros(self.frequency, self.tank(number).imag)
         if not crossings:
             raise measure.MeasureError(f"tank {number} has no resonance between "
