@@ -266,6 +266,8 @@ def run_margin(environment):
         figures[f"margin{state}_ms"] = prediction.margin * 1e3
         figures[f"k1{suffix}_ms"] = prediction.fit.k1 * 1e3
         figures[f"k3{suffix}"] = prediction.fit.k3 * 1e3
+        figures[f"window{state}_v"] = prediction.fit.window
+        figures[f"residual{state}_ua"] = prediction.fit.residual * 1e6
         figures[f"amplitude{state}_v"] = prediction.amplitude
         figures[f"zero{state}_mhz"] = prediction.zero_phase / 1e6
     figures["k1_start_ms"] = pair.fit_cubic(voltage, current, pair.WINDOW_FLOOR).k1 * 1e3

@@ -11,7 +11,7 @@ from zarso import bench, measure
 TESTBENCH = bench.ROOT / "build" / "netlist" / "tb_pair.spice"
 SWEEP_VECTORS = ("i(vpair)",)
 
-# The sweep reaches the devices' 5 V rating, beyond any swing the block can reach.
+# The sweep reaches the devices' 5 V rating, past the widest fit window of the corners (3.9 V at ff_cold).
 SWEEP_LIMIT = 5.0
 SWEEP_STEP = 0.01
 WINDOW_FACTOR = 1.2

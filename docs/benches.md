@@ -68,6 +68,7 @@ A state that cannot exist or start has no margin, and the bench then stops with 
 | `margin1_ms`, `margin2_ms` | eq. 9 margin of the victim against state 1 and state 2 |
 | `k1_ms`, `k3` | state 1's fit, k3 in mA/V³ |
 | `k1_state2_ms`, `k3_state2` | state 2's fit |
+| `window1_v`, `window2_v`, `residual1_ua`, `residual2_ua` | half-width of each state's fit window and the rms residual of its fit |
 | `k1_start_ms` | k1 of the ±0.3 V fit, used for the start check |
 | `amplitude1_v`, `amplitude2_v` | limit-cycle amplitude of eq. 10, peak differential |
 | `zero1_mhz`, `zero2_mhz` | zero-phase point of the series network with the pair off |
