@@ -174,3 +174,22 @@ def test_lossy_tank_one_holds_at_q8_and_not_at_q6(tmp_path):
     assert figures[1.5]["hold_us"] == pytest.approx(2.2)
     assert figures[1.5]["swing_v"] > 1.0
     assert figures[2.0]["hold_us"] < 2.0
+
+
+# INDUCTOR MODEL
+
+def test_model_inductance_is_read_from_the_model():
+    assert bench.model_inductance() == pytest.approx(27e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* no parameter\n", "no .param inductance"),
+    (".param inductance=27x9\n", "not a number"),
+])
+def test_model_without_its_inductance(tmp_path, text, message):
+    path = tmp_path / "inductor.spice"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.model_inductance(path)
+    with pytest.raises(bench.BenchError, match="no inductor model"):
+        bench.model_inductance(tmp_path / "absent.spice")

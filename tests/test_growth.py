@@ -134,8 +134,8 @@ def test_ceiling(victim, kept):
 
 def test_net_conductance_by_hand():
     # C = 1 / ((2 pi 660 MHz)^2 27 nH) = 2.1537 pF, so a decay of 1e8 /s is 0.43074 mS
-    assert growth.net_conductance(-1e8, 660e6) == pytest.approx(0.43074e-3, rel=1e-4)
-    assert growth.net_conductance(2e7, 540e6) == pytest.approx(-2 * 3.2173e-12 * 2e7, rel=1e-4)
+    assert growth.net_conductance(-1e8, 660e6, 27e-9) == pytest.approx(0.43074e-3, rel=1e-4)
+    assert growth.net_conductance(2e7, 540e6, 27e-9) == pytest.approx(-2 * 3.2173e-12 * 2e7, rel=1e-4)
 
 
 @pytest.mark.parametrize("predicted, measured, agree", [

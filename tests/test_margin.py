@@ -134,3 +134,22 @@ def test_averaged_slope_of_a_cubic_is_its_eq_8_term():
 def test_averaged_slope_outside_the_sweep(amplitude):
     with pytest.raises(measure.MeasureError, match="outside"):
         margin.averaged_slope(SWEEP, SWEEP, amplitude)
+
+
+@pytest.mark.parametrize("scale, verdict", [(1.01, "held"), (0.99, "cannot start")])
+def test_start_either_side_of_the_series_conductance(scale, verdict):
+    network = synthetic_network()
+    conductance = network.series_conductance(network.zero_phase(1))
+    knee = 1.0
+    current = scale * conductance * knee * np.tanh(SWEEP / knee)
+    small_signal = pair.fit_cubic(SWEEP, current, pair.WINDOW_FLOOR).k1
+    assert (small_signal > conductance) == (scale > 1)
+    prediction = margin.predict_state(1, SWEEP, current, network, margin.Resistances.from_network(network))
+    assert (prediction.verdict != "cannot start") == (verdict != "cannot start")
+
+
+def test_fit_window_that_does_not_settle(monkeypatch):
+    monkeypatch.setattr(margin, "FIT_PASSES", 1)
+    voltage, current = tanh_pair()
+    with pytest.raises(measure.MeasureError, match="did not settle"):
+        margin.settled_fit(voltage, current, 1000)

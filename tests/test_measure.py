@@ -164,7 +164,7 @@ def test_missing_record(tmp_path):
     ("time v(ta) v(tb) i(vsupply)\n0 1 2\n1e-9 1 2\n", "columns where"),
     ("time v(ta) v(tb) i(vsupply)\n0 1 2 3\n0 1 2 3\n", "does not rise"),
     ("time v(ta) v(tb) i(vsupply)\n0 1 2 3\n1e-9 nan 2 3\n", "finite"),
-    ("time v(ta) v(tb) i(vsupply)\n0 1 2 3\n", "fewer than two"),
+    ("time v(ta) v(tb) i(vsupply)\n0 1 2 3\n", "fewer than 2"),
 ])
 def test_garbled_record(tmp_path, text, message):
     path = tmp_path / "record.txt"

@@ -134,3 +134,11 @@ def test_lossless_tank_fails():
 def test_broken_network_record(name, message):
     with pytest.raises(measure.MeasureError, match=message):
         tank.read_network(CASES / name)
+
+
+@pytest.mark.parametrize("offset, exists", [(0.029, True), (0.031, False), (-0.029, True), (-0.031, False)])
+def test_zero_phase_point_either_side_of_the_span(offset, exists):
+    frequency = np.linspace(90.0, 110.0, 2001)
+    own = 1j * (100.0 - frequency)
+    series = 1j * (100.0 * (1 + offset) - frequency)
+    assert (tank.Network(frequency, series, own, own).zero_phase(1) is not None) == exists

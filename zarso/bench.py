@@ -1,12 +1,7 @@
-import os
-
-# One thread a run, numpy's BLAS included.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-os.environ.setdefault("OMP_NUM_THREADS", "1")
-
 import argparse
 import csv
 import math
+import os
 import re
 import subprocess
 import sys
@@ -107,6 +102,21 @@ def spice_number(text):
     if not match:
         raise argparse.ArgumentTypeError(f"not a number: {text}")
     return float(match.group(1)) * suffixes.get(match.group(2), 1.0)
+
+
+def model_inductance(path=INDUCTOR_MODEL):
+    """The bench inductor's nominal inductance, read from the model's .param line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no inductor model")
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\.param\s+inductance\s*=\s*(\S+)\s*", line.strip(), re.IGNORECASE)
+        if match:
+            try:
+                return spice_number(match.group(1))
+            except argparse.ArgumentTypeError as garbled:
+                raise BenchError(f"{path}: {garbled}") from None
+    raise BenchError(f"{path}: no .param inductance line")
 
 
 def testbench_lines(path=TESTBENCH, cell="dual_osc"):

@@ -1,9 +1,3 @@
-import os
-
-# One thread a run, numpy's BLAS included.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-os.environ.setdefault("OMP_NUM_THREADS", "1")
-
 import argparse
 import math
 import sys
@@ -37,7 +31,6 @@ CEILING = 0.05
 # Fit windows start 1 ns after the kick, which ends 10.1 ns after release.
 KICK_MV = 20.0
 QUIET = 100e-9
-INDUCTANCE = 27e-9
 FIT_FROM = 11e-9
 FIT_TO = 200e-9
 
@@ -141,7 +134,7 @@ def run(state, kick_mv, netlist):
     return rate, measure.peak(record["time"], differential, stop - bench.SETTLED, stop)
 
 
-def net_conductance(sigma, tone, inductance=INDUCTANCE):
+def net_conductance(sigma, tone, inductance):
     """Net conductance that damps the victim, -2 C sigma, with C the capacitance that tunes its inductor to the tone."""
     capacitance = 1 / ((2 * math.pi * tone) ** 2 * inductance)
     return -2 * capacitance * sigma
@@ -170,7 +163,7 @@ def compare(netlist):
         predicted = figures[f"margin{state}_ms"] * 1e-3
         victim_resistance = figures["r2_w2_ohm"] if state == 1 else figures["r1_w1_ohm"]
         averaged = 1 / victim_resistance - margin.averaged_slope(voltage, current, swing)
-        measured = net_conductance(rate.sigma, bench.TONES[2 - state])
+        measured = net_conductance(rate.sigma, bench.TONES[2 - state], bench.model_inductance())
         rows.append((state, predicted, swing, averaged, rate.sigma, measured, agreement(predicted, measured)))
     return rows
 

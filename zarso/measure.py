@@ -28,19 +28,25 @@ def read_record(path, names, scale="time"):
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in the header")
+    table = load_table(path, header, scale_column=header.index(scale))
+    return {name: table[:, header.index(name.lower())] for name in [scale] + list(names)}
+
+
+def load_table(path, header, scale_column=0, minimum_rows=2):
+    """The numbers under a wrdata header, with the scale column rising at every row."""
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: unparsed line: {error}") from None
     if table.shape[1] != len(header):
         raise MeasureError(f"{path}: {table.shape[1]} columns where the header has {len(header)}")
-    if table.shape[0] < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
+    if table.shape[0] < minimum_rows:
+        raise MeasureError(f"{path}: fewer than {minimum_rows} samples")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a sample is not a finite number")
-    if np.any(np.diff(table[:, header.index(scale)]) <= 0):
-        raise MeasureError(f"{path}: {scale} does not rise at every sample")
-    return {name: table[:, header.index(name.lower())] for name in [scale] + list(names)}
+    if np.any(np.diff(table[:, scale_column]) <= 0):
+        raise MeasureError(f"{path}: {header[scale_column]} does not rise at every sample")
+    return table
 
 
 def span(time, start, stop):

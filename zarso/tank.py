@@ -80,17 +80,8 @@ def read_network(path):
     expected = ["frequency"] + [name for node in NODES for name in (node, node)]
     if header != expected:
         raise measure.MeasureError(f"{path}: header {' '.join(header) or 'empty'}, where {' '.join(expected)} is expected")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: unparsed line: {error}") from None
-    if table.shape[1] != len(header) or table.shape[0] < 3:
-        raise measure.MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
-    if not np.all(np.isfinite(table)):
-        raise measure.MeasureError(f"{path}: a value is not a finite number")
+    table = measure.load_table(path, header, minimum_rows=3)
     frequency = table[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise measure.MeasureError(f"{path}: frequency does not rise at every row")
     voltage = [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(len(NODES))]
     return Network(frequency, voltage[0] - voltage[1], voltage[2] - voltage[3], voltage[4] - voltage[5])
 
@@ -120,10 +111,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         network = run_network(os.environ, os.environ.get("SIGNOFF_DIR") or Path.cwd(), tuple(options.loss))
-        tones = [network.resonance(number) for number in (1, 2)]
         for number in (1, 2):
-            resistances = ", ".join(f"{network.resistance(number, tone):.1f} ohm at {tone / 1e6:.2f} MHz"
-                                    for tone in tones)
+            resistances = ", ".join(f"{network.resistance(number, tone):.1f} ohm at {tone / 1e6:.0f} MHz"
+                                    for tone in bench.TONES)
             exists = network.zero_phase(number)
             where = f"zero phase at {exists / 1e6:.2f} MHz" if exists else "no zero-phase point within 3%"
             print(f"tank {number}: {resistances}, {where}")
