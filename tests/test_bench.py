@@ -21,7 +21,9 @@ def tt_environment(folder):
 def test_committed_codes_cover_the_three_dies():
     for die in (TT, dict(TT, process="ss", res="high", cap="high", inductor_scale=1.02, reference_scale=0.9),
                 dict(TT, process="ff", res="low", cap="low", inductor_scale=0.98, reference_scale=1.1)):
-        assert bench.codes_for_die(die) == {}
+        codes = bench.codes_for_die(die)
+        assert set(codes) == {"tail"}
+        assert 0 <= codes["tail"] < 16
 
 
 def test_codes_are_read_by_die():
@@ -56,8 +58,45 @@ def test_codes_without_code_pins_stop_the_bench(tmp_path, monkeypatch):
     environment = tt_environment(tmp_path)
     environment["SIGNOFF_INDUCTOR_SCALE"] = "1.02"
     monkeypatch.setattr(bench, "CODES", CASES / "codes_two_dies.csv")
-    with pytest.raises(bench.BenchError, match="no code pins"):
+    with pytest.raises(bench.BenchError, match="no such code pins"):
         bench.run_state(1, environment)
+
+
+def test_codes_without_a_tail_code_stop_the_bench(tmp_path, monkeypatch):
+    path = tmp_path / "codes.csv"
+    path.write_text("process,res,cap,inductor_scale,reference_scale\ntt,typ,typ,1.0,1.0\n")
+    monkeypatch.setattr(bench, "CODES", path)
+    with pytest.raises(bench.BenchError, match="no tail code"):
+        bench.run_state(1, tt_environment(tmp_path))
+
+
+def tt_code():
+    return bench.codes_for_die(TT)["tail"]
+
+
+@pytest.mark.parametrize("code, bits", [(0, (0, 0, 0, 0)), (1, (1, 0, 0, 0)), (8, (0, 0, 0, 1)), (15, (1, 1, 1, 1))])
+def test_tail_code_bits(code, bits):
+    assert bench.tail_parameters(code) == {f"tail{bit}": value for bit, value in enumerate(bits)}
+
+
+@pytest.mark.parametrize("code", [-1, 16, 7.0, True, "7"])
+def test_tail_code_out_of_range(code):
+    with pytest.raises(bench.BenchError, match="tail code"):
+        bench.tail_parameters(code)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[tail_dac]\nibias_nominal_ua = 0\n", "not a positive number"),
+    ("[tail_dac]\nunit_width = 10.0\n", "no ibias_nominal_ua"),
+    ("[tail_dac\n", "sizes.toml"),
+])
+def test_broken_sizes_file(tmp_path, text, message):
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.ibias_nominal(path)
+    with pytest.raises(bench.BenchError, match="no sizes file"):
+        bench.ibias_nominal(tmp_path / "absent.toml")
 
 
 def test_environment_without_a_die():
@@ -85,7 +124,7 @@ def test_testbench_without_the_block():
 
 @pytest.mark.parametrize("state, shorted, victim_tone", [(1, "short2=1", "6.6e+08"), (2, "short1=1", "5.4e+08")])
 def test_deck_shorts_and_kicks_the_victim(tmp_path, state, shorted, victim_tone):
-    deck = bench.state_deck(state, tt_environment(tmp_path))
+    deck = bench.state_deck(state, tt_environment(tmp_path), tt_code())
     parameters = next(line for line in deck.splitlines() if line.startswith(".param ibias_nominal"))
     assert shorted in parameters and f"kick{3 - state}=1" in parameters
     assert f"victim_tone={victim_tone}" in parameters
@@ -140,7 +179,7 @@ def test_bench_agrees_with_ngspice_measures(tmp_path):
     bench_folder.mkdir()
     meas_folder.mkdir()
     environment = tt_environment(bench_folder)
-    deck = bench.state_deck(1, environment)
+    deck = bench.state_deck(1, environment, tt_code())
     assert "wrdata record.txt" in deck
     (meas_folder / "meas.spice").write_text(re.sub(r"^wrdata .*$", MEASURES, deck, flags=re.MULTILINE))
     measured = subprocess.Popen(["ngspice", "-b", "meas.spice"], cwd=meas_folder, stdout=subprocess.PIPE,
@@ -164,7 +203,7 @@ def test_lossy_tank_one_holds_at_q8_and_not_at_q6(tmp_path):
     for loss in (1.5, 2.0):
         folder = tmp_path / f"loss_{loss}"
         folder.mkdir()
-        (folder / "state1.spice").write_text(bench.state_deck(1, tt_environment(folder), losses=(loss, 1.0)))
+        (folder / "state1.spice").write_text(bench.state_deck(1, tt_environment(folder), tt_code(), losses=(loss, 1.0)))
         runs[loss] = (folder, subprocess.Popen(["ngspice", "-b", "state1.spice"], cwd=folder,
                                                stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL))
     figures = {}

@@ -5,6 +5,8 @@ import pytest
 
 from zarso import bench, measure, pair
 
+TT = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "reference_scale": 1.0}
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SWEEP = np.arange(-500, 501) * 0.01
@@ -87,14 +89,15 @@ def test_broken_sweep_record(name, message):
 
 def test_fit_matches_small_signal_conductance(tmp_path):
     environment = tt_environment(tmp_path)
-    voltage, current = pair.run_sweep(environment, tmp_path)
+    code = bench.codes_for_die(TT)["tail"]
+    voltage, current = pair.run_sweep(environment, tmp_path, code)
     fit = pair.fit_cubic(voltage, current, pair.fit_window(0.0))
 
     # The conductance k1 + 3 k3 v^2 at 0 and at 0.2 V gives k1 and k3 by hand.
     control = ["set wr_singlescale", "set wr_vecnames",
                "ac lin 1 1k 1k", "wrdata centre.txt i(vpair)",
                "alter vpair dc = 0.2", "ac lin 1 1k 1k", "wrdata offset.txt i(vpair)"]
-    bench.simulate(pair.pair_deck(environment, control), tmp_path, "small")
+    bench.simulate(pair.pair_deck(environment, code, control), tmp_path, "small")
     centre, offset = (np.loadtxt(tmp_path / name, skiprows=1, ndmin=2)[0, 1] for name in ("centre.txt", "offset.txt"))
     assert centre == pytest.approx(fit.k1, rel=0.05)
     assert 1e-3 < centre < 5e-3

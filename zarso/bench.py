@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from zarso import measure
@@ -21,7 +22,9 @@ SETTLED = 200e-9
 MAX_STEP = 40e-12
 INITIAL_DIFFERENTIAL = 50e-6
 KICK_MV = 1.0
-IBIAS_NOMINAL = 125e-6
+SIZES = ROOT / "sizes" / "dual_osc.toml"
+TAIL_BITS = 4
+CODE_NAMES = ("tail",)
 
 # A settled swing under 10 mV is a block that never started, since the seed and the kick are 1 mV at most.
 STARTED_SWING = 0.01
@@ -119,6 +122,27 @@ def model_inductance(path=INDUCTOR_MODEL):
     raise BenchError(f"{path}: no .param inductance line")
 
 
+def read_sizes(path=SIZES):
+    """The generated sizes file, as nested tables."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no sizes file, run zarso sizing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as garbled:
+        raise BenchError(f"{path}: {garbled}") from None
+
+
+def ibias_nominal(path=SIZES):
+    try:
+        value = read_sizes(path)["tail_dac"]["ibias_nominal_ua"]
+    except KeyError:
+        raise BenchError(f"{path}: no ibias_nominal_ua under [tail_dac]") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise BenchError(f"{path}: ibias_nominal_ua {value!r} is not a positive number")
+    return value * 1e-6
+
+
 def testbench_lines(path=TESTBENCH, cell="dual_osc"):
     path = Path(path)
     if not path.is_file():
@@ -138,17 +162,24 @@ def testbench_lines(path=TESTBENCH, cell="dual_osc"):
     return kept
 
 
-def bench_deck(title, environment, testbench, parameters, control, initial=()):
+def tail_parameters(code):
+    """The four bit parameters tail0 to tail3 that drive TAIL[3:0] in every testbench."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** TAIL_BITS:
+        raise BenchError(f"tail code {code!r} is not an integer from 0 to {2 ** TAIL_BITS - 1}")
+    return {f"tail{bit}": (code >> bit) & 1 for bit in range(TAIL_BITS)}
+
+
+def bench_deck(title, environment, testbench, parameters, control, tail_code, initial=(), cell="dual_osc"):
     try:
         includes = [environment["SIGNOFF_HEADER"], INDUCTOR_MODEL, environment["SIGNOFF_NETLIST"]]
     except KeyError as missing:
         raise BenchError(f"no {missing.args[0]} in the environment") from None
-    parameters = {"ibias_nominal": IBIAS_NOMINAL, **parameters}
+    parameters = {"ibias_nominal": ibias_nominal(), **tail_parameters(tail_code), **parameters}
     deck = [
         f"{title} at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}",
         *(f".include {path}" for path in includes),
         ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
-        *testbench_lines(testbench),
+        *testbench_lines(testbench, cell),
         *initial,
         ".options reltol=1e-4",
         "",
@@ -161,7 +192,7 @@ def bench_deck(title, environment, testbench, parameters, control, initial=()):
     return "\n".join(deck) + "\n"
 
 
-def state_deck(state, environment, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv=KICK_MV):
+def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv=KICK_MV):
     active = state - 1
     victim = 1 - active
     half = INITIAL_DIFFERENTIAL / 2
@@ -191,7 +222,8 @@ def state_deck(state, environment, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv
         "wrdata record.txt " + " ".join(RECORD_VECTORS),
     ]
     initial = [".ic " + " ".join(f"v({node})={{seed_cm{value:+.6g}}}" for node, value in seeds.items())]
-    return bench_deck(f"state {state} bench of dual_osc", environment, TESTBENCH, parameters, control, initial)
+    return bench_deck(f"state {state} bench of dual_osc", environment, TESTBENCH, parameters, control, tail_code,
+                      initial)
 
 
 # SIMULATION
@@ -246,14 +278,17 @@ def state_figures(record_path, state):
 def folder_and_codes(environment):
     folder = Path(environment.get("SIGNOFF_DIR") or Path.cwd())
     codes = codes_for_die(die_from_environment(environment))
-    if codes:
-        raise BenchError(f"codes {', '.join(codes)} given, but dual_osc has no code pins yet")
-    return folder
+    unknown = sorted(set(codes) - set(CODE_NAMES))
+    if unknown:
+        raise BenchError(f"codes {', '.join(unknown)} given, but dual_osc has no such code pins")
+    if "tail" not in codes:
+        raise BenchError("no tail code for the die")
+    return folder, codes
 
 
 def run_state(state, environment, max_step=MAX_STEP):
-    folder = folder_and_codes(environment)
-    record = simulate(state_deck(state, environment, max_step), folder, f"state{state}")
+    folder, codes = folder_and_codes(environment)
+    record = simulate(state_deck(state, environment, codes["tail"], max_step), folder, f"state{state}")
     return state_figures(record, state)
 
 
@@ -261,8 +296,8 @@ def run_margin(environment):
     # Imported here, since the margin steps import this module for their decks.
     from zarso import margin, pair, tank
 
-    folder = folder_and_codes(environment)
-    voltage, current = pair.run_sweep(environment, folder)
+    folder, codes = folder_and_codes(environment)
+    voltage, current = pair.run_sweep(environment, folder, codes["tail"])
     network = tank.run_network(environment, folder)
     resistances = margin.Resistances.from_network(network)
     predictions = [margin.predict_state(state, voltage, current, network, resistances) for state in (1, 2)]

@@ -124,7 +124,9 @@ def run(state, kick_mv, netlist):
     folder = FOLDER / f"state{state}" / f"kick_{kick_mv:g}mv"
     folder.mkdir(parents=True, exist_ok=True)
     environment = bench.tt_environment(folder, netlist)
-    record_path = bench.simulate(bench.state_deck(state, environment, kick_mv=kick_mv), folder, f"state{state}")
+    _, codes = bench.folder_and_codes(environment)
+    deck = bench.state_deck(state, environment, codes["tail"], kick_mv=kick_mv)
+    record_path = bench.simulate(deck, folder, f"state{state}")
     record = measure.read_record(record_path, bench.RECORD_VECTORS)
     differential = record["v(ta)"] - record["v(tb)"]
     release = bench.RELEASE

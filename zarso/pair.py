@@ -62,14 +62,14 @@ def fit_cubic(voltage, current, window):
 
 # SWEEP
 
-def pair_deck(environment, control=None):
+def pair_deck(environment, tail_code, control=None):
     control = control or [
         "set wr_singlescale",
         "set wr_vecnames",
         f"dc vpair {-SWEEP_LIMIT:g} {SWEEP_LIMIT:g} {SWEEP_STEP:g}",
         "wrdata sweep.txt " + " ".join(SWEEP_VECTORS),
     ]
-    return bench.bench_deck("pair bench of dual_osc", environment, TESTBENCH, {}, control)
+    return bench.bench_deck("pair bench of dual_osc", environment, TESTBENCH, {}, control, tail_code)
 
 
 def read_sweep(path):
@@ -77,10 +77,10 @@ def read_sweep(path):
     return record["v-sweep"], record["i(vpair)"]
 
 
-def run_sweep(environment, folder):
+def run_sweep(environment, folder, tail_code):
     """Differential I-V of the pair, as the current the pair drives into TA against v(TA) - v(TB)."""
     folder = Path(folder)
-    bench.simulate(pair_deck(environment), folder, "pair")
+    bench.simulate(pair_deck(environment, tail_code), folder, "pair")
     return read_sweep(folder / "sweep.txt")
 
 
@@ -89,7 +89,8 @@ def main(arguments=None):
     parser.add_argument("--expected-swing", type=float, default=0.0, help="peak differential swing, V")
     options = parser.parse_args(arguments)
     try:
-        voltage, current = run_sweep(os.environ, os.environ.get("SIGNOFF_DIR") or Path.cwd())
+        folder, codes = bench.folder_and_codes(os.environ)
+        voltage, current = run_sweep(os.environ, folder, codes["tail"])
         fit = fit_cubic(voltage, current, fit_window(options.expected_swing))
     except (bench.BenchError, measure.MeasureError) as failure:
         print(f"pair: {failure}", file=sys.stderr)

@@ -96,7 +96,9 @@ def tank_deck(environment, losses=(1.0, 1.0)):
         "wrdata network.txt " + " ".join(NODES),
     ]
     parameters = {"loss1": losses[0], "loss2": losses[1]}
-    return bench.bench_deck("tank bench of dual_osc", environment, TESTBENCH, parameters, control)
+
+    # EN is low in this bench, so the tail code moves nothing.
+    return bench.bench_deck("tank bench of dual_osc", environment, TESTBENCH, parameters, control, 0)
 
 
 def run_network(environment, folder, losses=(1.0, 1.0)):
