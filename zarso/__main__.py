@@ -1,0 +1,5 @@
+import sys
+
+from zarso.cli import main
+
+sys.exit(main())

@@ -1,0 +1,417 @@
+import argparse
+import itertools
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from zarso import bench, envelope, margin, measure, pair, tank, trim
+
+NETLIST = bench.ROOT / "build" / "netlist" / "dual_osc.spice"
+FOLDER = bench.ROOT / "build" / "sizing"
+GENERATOR = "zarso sizing (python3 -m zarso sizing)"
+
+# GRID
+# Every candidate costs two ngspice runs at each point of each die, so the grid is bounded by count.
+N_FINGERS = (4, 6, 8)
+P_FINGERS = (4, 6, 8)
+DACS = ((1, 2, 50.0), (2, 2, 100.0), (1, 2, 60.0))
+MAX_CANDIDATES = 27
+
+# Fixed parts of the block, which sizing does not search
+N_WIDTH = 6.0
+P_WIDTH = 10.0
+PAIR_LENGTH = 0.5
+UNIT_WIDTH = 10.0
+UNIT_LENGTH = 1.0
+BASE_LSB = 8
+DUMMY_FINGERS = 4
+
+# The lowest qualifying code must lie this many codes inside the DAC's range at both ends.
+CODE_GUARD = 2
+
+SWEEP_VECTORS = ("i(vpair)", "i(vsupply)")
+
+
+class SizingError(Exception):
+    pass
+
+
+# SIZES
+
+@dataclass(frozen=True)
+class Sizes:
+    n_fingers: int
+    p_fingers: int
+    reference_fingers: int
+    lsb_fingers: int
+    ibias_nominal_ua: float
+    n_width: float = N_WIDTH
+    p_width: float = P_WIDTH
+    length: float = PAIR_LENGTH
+    unit_width: float = UNIT_WIDTH
+    unit_length: float = UNIT_LENGTH
+    base_lsb: int = BASE_LSB
+    dummy_fingers: int = DUMMY_FINGERS
+
+    @property
+    def name(self):
+        return (f"n{self.n_fingers}_p{self.p_fingers}_r{self.reference_fingers}_u{self.lsb_fingers}"
+                f"_i{self.ibias_nominal_ua:g}")
+
+    @property
+    def lsb(self):
+        return self.ibias_nominal_ua * 1e-6 * self.lsb_fingers / self.reference_fingers
+
+    def tail_current(self, code, reference_scale=1.0):
+        return (self.base_lsb + code) * self.lsb * reference_scale
+
+    def tables(self):
+        return {
+            "pair": {"n_fingers": self.n_fingers, "n_width": self.n_width, "p_fingers": self.p_fingers,
+                     "p_width": self.p_width, "length": self.length},
+            "tail_dac": {"unit_width": self.unit_width, "unit_length": self.unit_length,
+                         "reference_fingers": self.reference_fingers, "lsb_fingers": self.lsb_fingers,
+                         "base_lsb": self.base_lsb, "dummy_fingers": self.dummy_fingers,
+                         "ibias_nominal_ua": self.ibias_nominal_ua},
+        }
+
+    @classmethod
+    def from_tables(cls, tables):
+        try:
+            values = {**tables["pair"], **tables["tail_dac"]}
+            return cls(**{name: values[name] for name in cls.__dataclass_fields__})
+        except (KeyError, TypeError) as garbled:
+            raise SizingError(f"sizes lack or garble {garbled}") from None
+
+
+def read_sizes(path=bench.SIZES):
+    try:
+        return Sizes.from_tables(bench.read_sizes(path))
+    except bench.BenchError as failure:
+        raise SizingError(str(failure)) from None
+
+
+def device_sizes(sizes):
+    """W, L and multiplier of every sized device, by subcircuit and instance."""
+    unit = (sizes.unit_width, sizes.unit_length)
+    found = {
+        ("core_pair_n", "xma"): (sizes.n_width, sizes.length, sizes.n_fingers),
+        ("core_pair_n", "xmb"): (sizes.n_width, sizes.length, sizes.n_fingers),
+        ("core_pair_p", "xma"): (sizes.p_width, sizes.length, sizes.p_fingers),
+        ("core_pair_p", "xmb"): (sizes.p_width, sizes.length, sizes.p_fingers),
+        ("tail_dac", "xmref"): (*unit, sizes.reference_fingers),
+        ("tail_dac", "xmbase"): (*unit, sizes.base_lsb * sizes.lsb_fingers),
+        ("tail_dac", "xmdum"): (*unit, sizes.dummy_fingers),
+    }
+    for bit in range(bench.TAIL_BITS):
+        found[("tail_dac", f"xmu{bit}")] = (*unit, sizes.lsb_fingers * 2 ** bit)
+    return found
+
+
+# NETLIST
+
+def _instances(text):
+    """Each device line of the netlist with its subcircuit, joined over continuation lines."""
+    lines = text.replace("\n+", " ").splitlines()
+    subcircuit = None
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            subcircuit = words[1]
+        elif words[:1] == [".ends"]:
+            subcircuit = None
+        elif words and words[0].startswith("x") and subcircuit:
+            yield index, subcircuit, words[0], lines
+
+
+def _parameter(line, name):
+    match = re.search(rf"(?<![\w.]){name}=([^\s']+)", line, re.IGNORECASE)
+    return match.group(1) if match else None
+
+
+def netlist_mismatches(text, sizes):
+    """Every sized device whose W, L or multiplier in the netlist differs from the sizes, as text."""
+    expected = device_sizes(sizes)
+    seen = set()
+    mismatches = []
+    for index, subcircuit, instance, lines in _instances(text):
+        key = (subcircuit, instance)
+        if key not in expected:
+            continue
+        seen.add(key)
+        line = lines[index]
+        width, length, count = expected[key]
+        for name, value in (("W", width), ("L", length), ("mult", count), ("m", count)):
+            found = _parameter(line, name)
+            try:
+                agrees = found is not None and math.isclose(float(found), value, rel_tol=1e-9)
+            except ValueError:
+                agrees = False
+            if not agrees:
+                mismatches.append(f"{subcircuit} {instance} {name}={found}, where the sizes give {value:g}")
+    for key in sorted(set(expected) - seen):
+        mismatches.append(f"{key[0]} {key[1]} is not in the netlist")
+    return mismatches
+
+
+def apply_sizes(text, sizes):
+    """The netlist with every sized device set to the sizes."""
+    expected = device_sizes(sizes)
+    lines = text.replace("\n+", " ").splitlines()
+    for index, subcircuit, instance, _ in list(_instances(text)):
+        key = (subcircuit, instance)
+        if key not in expected:
+            continue
+        width, length, count = expected[key]
+        line = lines[index]
+        for name, value in (("W", width), ("L", length), ("mult", count), ("m", count)):
+            line, replaced = re.subn(rf"(?<![\w.]){name}=[^\s']+", f"{name}={value:g}", line, flags=re.IGNORECASE)
+            if replaced != 1:
+                raise SizingError(f"{subcircuit} {instance}: {replaced} values of {name} in the netlist")
+        lines[index] = line
+    missing = set(expected) - {(subcircuit, instance) for _, subcircuit, instance, _ in _instances(text)}
+    if missing:
+        raise SizingError(f"the netlist has no {', '.join(' '.join(key) for key in sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+# POINT HEADER
+
+def point_header(die, point):
+    """Kit models of a die at one temperature and supply, laid out as sign-off lays out its corners."""
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    if not combined.is_dir():
+        raise SizingError(f"{combined}: no kit models under PDK_ROOT")
+    rescap = f"res_{die.res}__cap_{die.cap}"
+    lines = [
+        f"* {die.describe()} at {trim.describe_point(point)}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {combined}/continuous/parameters_fet_{die.process}.spice",
+        f".include {combined}/continuous/parameters_res_{die.res}.spice",
+        f".include {combined}/continuous/parameters_cap_{die.cap}.spice",
+        *(f".include {combined}/continuous/models_{kind}.spice"
+          for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f".include {combined}/corners/{die.process}.spice",
+        f".include {combined}/corners/{die.process}/specialized_cells.spice",
+        f".include {combined}/rescap/{rescap}.spice",
+        f".include {combined}/rescap/{rescap}__lin.spice",
+        f".temp {point[0]:g}",
+        f".param vdd={point[1]:g}",
+        f".param inductor_scale={die.inductor_scale:g}",
+        f".param reference_scale={die.reference_scale:g}",
+    ]
+    for line in lines:
+        if line.startswith(".include") and not Path(line.split()[1]).is_file():
+            raise SizingError(f"{line.split()[1]}: no such kit file for {die.describe()}")
+    return "\n".join(lines) + "\n"
+
+
+def point_environment(folder, netlist, die, point):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(point_header(die, point))
+    return dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+                SIGNOFF_CORNER=f"{die.process} {trim.describe_point(point)}")
+
+
+# RUNS AT ONE POINT
+
+def code_sweep_deck(environment, ibias_nominal):
+    """One ngspice process that sweeps the pair at every tail code."""
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for code in trim.CODES:
+        control += [*(f"alterparam {name}={value}" for name, value in bench.tail_parameters(code).items()),
+                    "reset",
+                    f"dc vpair {-pair.SWEEP_LIMIT:g} {pair.SWEEP_LIMIT:g} {pair.SWEEP_STEP:g}",
+                    f"wrdata sweep_{code}.txt " + " ".join(SWEEP_VECTORS)]
+    return bench.bench_deck("pair bench of dual_osc at every tail code", environment, pair.TESTBENCH,
+                            {"ibias_nominal": ibias_nominal}, control, 0)
+
+
+def read_code_sweep(folder, code):
+    record = measure.read_record(Path(folder) / f"sweep_{code}.txt", SWEEP_VECTORS, scale="v-sweep")
+    return record["v-sweep"], record["i(vpair)"], -record["i(vsupply)"]
+
+
+def run_point(netlist, sizes, die, point, folder):
+    """The pair at every code and the tank network of one die at one point."""
+    folder = Path(folder)
+    environment = point_environment(folder / "pair", netlist, die, point)
+    bench.simulate(code_sweep_deck(environment, sizes.ibias_nominal_ua * 1e-6), folder / "pair", "pair")
+    sweeps = {code: read_code_sweep(folder / "pair", code) for code in trim.CODES}
+    environment = point_environment(folder / "tank", netlist, die, point)
+    network = tank.run_network(environment, folder / "tank")
+    return sweeps, network
+
+
+# PREDICTION
+
+def predict_state(state, voltage, current, supply, network, resistances):
+    """Margin, swing, start-up and supply current of one state, all from the pair sweep and the network."""
+    prediction = margin.predict_state(state, voltage, current, network, resistances)
+    if prediction.margin is None:
+        return prediction, 0.0, math.inf, envelope.cycle_average(voltage, supply, 0.0)
+    after = envelope.load_at(network.frequency, network.series, prediction.zero_phase)
+    before = envelope.load_at(network.frequency, network.tank(state), network.resonance(state))
+    swing = envelope.settled_amplitude(voltage, current, after[0])
+    if swing is None:
+        return prediction, 0.0, math.inf, envelope.cycle_average(voltage, supply, 0.0)
+    startup = envelope.startup_time(voltage, current, before, after, bench.INITIAL_DIFFERENTIAL, bench.RELEASE)
+    return prediction, swing, startup, envelope.cycle_average(voltage, supply, swing)
+
+
+def predict_code(code, voltage, current, supply, network):
+    resistances = margin.Resistances.from_network(network)
+    states = [predict_state(state, voltage, current, supply, network, resistances) for state in (1, 2)]
+    return trim.Prediction(
+        code=code,
+        margins=tuple(prediction.margin for prediction, *_ in states),
+        swings=tuple(swing for _, swing, _, _ in states),
+        startups=tuple(startup for _, _, startup, _ in states),
+        supplies=tuple(supply for *_, supply in states),
+        verdicts=tuple(prediction.verdict for prediction, *_ in states),
+        reasons=tuple(prediction.reason for prediction, *_ in states),
+    )
+
+
+def predict_point(sweeps, network):
+    return {code: predict_code(code, *sweeps[code], network) for code in trim.CODES}
+
+
+# CHOICE
+
+@dataclass(frozen=True)
+class Outcome:
+    sizes: Sizes
+    codes: dict
+    supply: float | None
+    reason: str
+
+
+def judge(sizes, dies, predictions):
+    """Codes of every die for one candidate, or the reason it is rejected.
+
+    predictions maps each die to what trim.lowest_code takes.
+    """
+    codes = {}
+    for die in dies:
+        try:
+            code = trim.lowest_code(die, predictions[die])
+        except trim.TrimError as failure:
+            return Outcome(sizes, codes, None, str(failure))
+        if not CODE_GUARD <= code <= trim.CODES[-1] - CODE_GUARD:
+            return Outcome(sizes, codes, None, f"die {die.describe()} takes code {code}, fewer than {CODE_GUARD} "
+                                               f"codes inside the DAC's range")
+        codes[die] = code
+    nominal = predictions[dies[0]][trim.NOMINAL_POINT][codes[dies[0]]]
+    return Outcome(sizes, codes, nominal.supply, "")
+
+
+def choose(outcomes):
+    """The qualifying candidate with the lowest supply current at the nominal die, the first on a tie."""
+    qualifying = [outcome for outcome in outcomes if not outcome.reason]
+    if not qualifying:
+        raise SizingError("no candidate qualifies:\n" + "\n".join(f"  {outcome.sizes.name}: {outcome.reason}"
+                                                                   for outcome in outcomes))
+    return min(qualifying, key=lambda outcome: outcome.supply)
+
+
+def grid():
+    candidates = [Sizes(n_fingers=n, p_fingers=p, reference_fingers=reference, lsb_fingers=lsb,
+                        ibias_nominal_ua=ibias)
+                  for n, p, (reference, lsb, ibias) in itertools.product(N_FINGERS, P_FINGERS, DACS)]
+    if len(candidates) > MAX_CANDIDATES:
+        raise SizingError(f"the grid holds {len(candidates)} candidates, over the bound of {MAX_CANDIDATES}")
+    return candidates
+
+
+# SEARCH
+
+def evaluate(candidates, dies, netlist, folder, jobs, log=print):
+    """Run every candidate at every point of every die, jobs runs at a time, and judge each."""
+    base = Path(netlist).read_text()
+    folder = Path(folder)
+    tasks = []
+    for sizes in candidates:
+        candidate_netlist = folder / sizes.name / "dual_osc.spice"
+        candidate_netlist.parent.mkdir(parents=True, exist_ok=True)
+        candidate_netlist.write_text(apply_sizes(base, sizes))
+        for die_index, die in enumerate(dies):
+            for point in trim.POINTS:
+                where = folder / sizes.name / f"die{die_index}" / f"t{point[0]:g}_v{point[1]:g}"
+                tasks.append((sizes, die, point, candidate_netlist, where))
+
+    def work(task):
+        sizes, die, point, candidate_netlist, where = task
+        sweeps, network = run_point(candidate_netlist, sizes, die, point, where)
+        return predict_point(sweeps, network)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(work, tasks))
+
+    outcomes = []
+    by_candidate = {}
+    for (sizes, die, point, _, _), predicted in zip(tasks, results):
+        by_candidate.setdefault(sizes, {}).setdefault(die, {})[point] = predicted
+    for sizes in candidates:
+        outcome = judge(sizes, dies, by_candidate[sizes])
+        outcomes.append(outcome)
+        if outcome.reason:
+            log(f"{sizes.name}: rejected, {outcome.reason}")
+        else:
+            codes = " ".join(str(code) for code in outcome.codes.values())
+            log(f"{sizes.name}: qualifies with codes {codes}, {outcome.supply * 1e3:.3f} mA at the nominal die")
+    return outcomes
+
+
+# SIZES FILE
+
+def sizes_text(outcome, dies):
+    lines = [f"# Generated by {GENERATOR}. Do not edit: rerun the command.", ""]
+    for table, values in outcome.sizes.tables().items():
+        lines.append(f"[{table}]")
+        lines += [f"{name} = {value!r}" for name, value in values.items()]
+        lines.append("")
+    lines.append("# Lowest qualifying tail code of each die")
+    for die in dies:
+        lines += ["[[die]]", f"process = \"{die.process}\"", f"res = \"{die.res}\"", f"cap = \"{die.cap}\"",
+                  f"inductor_scale = {die.inductor_scale!r}", f"reference_scale = {die.reference_scale!r}",
+                  f"tail = {outcome.codes[die]}", ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="zarso sizing")
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help="schematic netlist of dual_osc")
+    parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--output", type=Path, default=bench.SIZES)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    options = parser.parse_args(arguments)
+    try:
+        if not options.netlist.is_file():
+            raise SizingError(f"{options.netlist}: no schematic netlist, run make netlists")
+        dies = trim.read_dies()
+        candidates = grid()
+        print(f"sizing: {len(candidates)} candidates at {len(dies)} dies and {len(trim.POINTS)} points, "
+              f"{options.jobs} runs at a time")
+        chosen = choose(evaluate(candidates, dies, options.netlist, options.folder, options.jobs))
+    except (SizingError, trim.TrimError, bench.BenchError, measure.MeasureError, envelope.EnvelopeError) as failure:
+        print(f"sizing: {failure}", file=sys.stderr)
+        return 1
+    options.output.write_text(sizes_text(chosen, dies))
+    print(f"sizing: chose {chosen.sizes.name}, {chosen.supply * 1e3:.3f} mA at the nominal die, "
+          f"written to {options.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
