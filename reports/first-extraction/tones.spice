@@ -1,5 +1,5 @@
 held tones of the extracted block at tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/extracted/dual_osc.spice
 .param rs=8.482 short1=0 short2=1
 .temp 27

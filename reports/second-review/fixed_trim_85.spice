@@ -1,5 +1,5 @@
 state 1 at a fixed bias code, 85 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/dual_osc.spice
 .param rs=8.482 ib=60u
 .temp 85

@@ -1,5 +1,5 @@
 state 1 start-up with a slow bias reference
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/netlist/dual_osc.spice
 .param rs=8.482
 .temp 27
