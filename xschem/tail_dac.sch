@@ -232,7 +232,8 @@ N -750 300 -750 360 {lab=EN}
 N -750 360 -750 420 {lab=EN}
 N -750 420 -720 420 {lab=EN}
 N -900 360 -750 360 {lab=EN}
-C {lab_pin.sym} -680 450 2 0 {name=l16 sig_type=std_logic lab=VSS}
+N -680 450 -680 470 {lab=VSS}
+C {lab_pin.sym} -680 470 3 0 {name=l16 sig_type=std_logic lab=VSS}
 C {ipin.sym} -900 360 0 0 {name=p4 lab=EN}
 C {ipin.sym} -900 -120 0 0 {name=p3 lab=IBIAS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 300 0 0 {name=MPASS0
@@ -265,7 +266,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} -80 420 2 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 560 0 0 {name=MINVP0
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 640 0 0 {name=MINVP0
 L=0.5
 W=2
 nf=1
@@ -279,8 +280,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} -80 560 2 0 {name=l19 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 680 0 0 {name=MINVN0
+C {lab_pin.sym} -80 640 2 0 {name=l19 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 760 0 0 {name=MINVN0
 L=0.5
 W=2
 nf=1
@@ -294,7 +295,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} -80 680 2 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 760 2 0 {name=l20 sig_type=std_logic lab=VSS}
 N -80 270 -80 240 {lab=NBIAS}
 C {lab_pin.sym} -120 300 0 0 {name=l21 sig_type=std_logic lab=TAIL[0]}
 N -80 330 -80 360 {lab=G0}
@@ -304,19 +305,22 @@ N -40 360 -40 0 {lab=G0}
 N -40 0 -20 0 {lab=G0}
 C {lab_pin.sym} -40 360 2 0 {name=l22 sig_type=std_logic lab=G0}
 C {lab_pin.sym} -120 420 0 0 {name=l23 sig_type=std_logic lab=TAILB0}
-C {lab_pin.sym} -80 450 2 0 {name=l24 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 530 2 0 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -80 710 2 0 {name=l26 sig_type=std_logic lab=VSS}
-N -80 590 -80 620 {lab=TAILB0}
-N -80 620 -80 650 {lab=TAILB0}
-N -80 620 -40 620 {lab=TAILB0}
-C {lab_pin.sym} -40 620 2 0 {name=l27 sig_type=std_logic lab=TAILB0}
-N -120 560 -150 560 {lab=TAIL[0]}
-N -150 560 -150 620 {lab=TAIL[0]}
-N -150 620 -150 680 {lab=TAIL[0]}
-N -150 680 -120 680 {lab=TAIL[0]}
-N -150 620 -180 620 {lab=TAIL[0]}
-C {lab_pin.sym} -180 620 0 0 {name=l28 sig_type=std_logic lab=TAIL[0]}
+N -80 450 -80 470 {lab=VSS}
+C {lab_pin.sym} -80 470 3 0 {name=l24 sig_type=std_logic lab=VSS}
+N -80 610 -80 590 {lab=VDD}
+C {lab_pin.sym} -80 590 1 0 {name=l25 sig_type=std_logic lab=VDD}
+N -80 790 -80 810 {lab=VSS}
+C {lab_pin.sym} -80 810 3 0 {name=l26 sig_type=std_logic lab=VSS}
+N -80 670 -80 700 {lab=TAILB0}
+N -80 700 -80 730 {lab=TAILB0}
+N -80 700 -40 700 {lab=TAILB0}
+C {lab_pin.sym} -40 700 2 0 {name=l27 sig_type=std_logic lab=TAILB0}
+N -120 640 -150 640 {lab=TAIL[0]}
+N -150 640 -150 700 {lab=TAIL[0]}
+N -150 700 -150 760 {lab=TAIL[0]}
+N -150 760 -120 760 {lab=TAIL[0]}
+N -150 700 -180 700 {lab=TAIL[0]}
+C {lab_pin.sym} -180 700 0 0 {name=l28 sig_type=std_logic lab=TAIL[0]}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 300 0 0 {name=MPASS1
 L=0.5
 W=2
@@ -347,7 +351,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 220 420 2 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 560 0 0 {name=MINVP1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 640 0 0 {name=MINVP1
 L=0.5
 W=2
 nf=1
@@ -361,8 +365,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 560 2 0 {name=l31 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 680 0 0 {name=MINVN1
+C {lab_pin.sym} 220 640 2 0 {name=l31 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 760 0 0 {name=MINVN1
 L=0.5
 W=2
 nf=1
@@ -376,7 +380,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 220 680 2 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 760 2 0 {name=l32 sig_type=std_logic lab=VSS}
 N 220 270 220 240 {lab=NBIAS}
 C {lab_pin.sym} 180 300 0 0 {name=l33 sig_type=std_logic lab=TAIL[1]}
 N 220 330 220 360 {lab=G1}
@@ -386,19 +390,22 @@ N 260 360 260 0 {lab=G1}
 N 260 0 280 0 {lab=G1}
 C {lab_pin.sym} 260 360 2 0 {name=l34 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 180 420 0 0 {name=l35 sig_type=std_logic lab=TAILB1}
-C {lab_pin.sym} 220 450 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 530 2 0 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 710 2 0 {name=l38 sig_type=std_logic lab=VSS}
-N 220 590 220 620 {lab=TAILB1}
-N 220 620 220 650 {lab=TAILB1}
-N 220 620 260 620 {lab=TAILB1}
-C {lab_pin.sym} 260 620 2 0 {name=l39 sig_type=std_logic lab=TAILB1}
-N 180 560 150 560 {lab=TAIL[1]}
-N 150 560 150 620 {lab=TAIL[1]}
-N 150 620 150 680 {lab=TAIL[1]}
-N 150 680 180 680 {lab=TAIL[1]}
-N 150 620 120 620 {lab=TAIL[1]}
-C {lab_pin.sym} 120 620 0 0 {name=l40 sig_type=std_logic lab=TAIL[1]}
+N 220 450 220 470 {lab=VSS}
+C {lab_pin.sym} 220 470 3 0 {name=l36 sig_type=std_logic lab=VSS}
+N 220 610 220 590 {lab=VDD}
+C {lab_pin.sym} 220 590 1 0 {name=l37 sig_type=std_logic lab=VDD}
+N 220 790 220 810 {lab=VSS}
+C {lab_pin.sym} 220 810 3 0 {name=l38 sig_type=std_logic lab=VSS}
+N 220 670 220 700 {lab=TAILB1}
+N 220 700 220 730 {lab=TAILB1}
+N 220 700 260 700 {lab=TAILB1}
+C {lab_pin.sym} 260 700 2 0 {name=l39 sig_type=std_logic lab=TAILB1}
+N 180 640 150 640 {lab=TAIL[1]}
+N 150 640 150 700 {lab=TAIL[1]}
+N 150 700 150 760 {lab=TAIL[1]}
+N 150 760 180 760 {lab=TAIL[1]}
+N 150 700 120 700 {lab=TAIL[1]}
+C {lab_pin.sym} 120 700 0 0 {name=l40 sig_type=std_logic lab=TAIL[1]}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 300 0 0 {name=MPASS2
 L=0.5
 W=2
@@ -429,7 +436,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 520 420 2 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 560 0 0 {name=MINVP2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 640 0 0 {name=MINVP2
 L=0.5
 W=2
 nf=1
@@ -443,8 +450,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 520 560 2 0 {name=l43 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 680 0 0 {name=MINVN2
+C {lab_pin.sym} 520 640 2 0 {name=l43 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 760 0 0 {name=MINVN2
 L=0.5
 W=2
 nf=1
@@ -458,7 +465,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 520 680 2 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 760 2 0 {name=l44 sig_type=std_logic lab=VSS}
 N 520 270 520 240 {lab=NBIAS}
 C {lab_pin.sym} 480 300 0 0 {name=l45 sig_type=std_logic lab=TAIL[2]}
 N 520 330 520 360 {lab=G2}
@@ -468,19 +475,22 @@ N 560 360 560 0 {lab=G2}
 N 560 0 580 0 {lab=G2}
 C {lab_pin.sym} 560 360 2 0 {name=l46 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 480 420 0 0 {name=l47 sig_type=std_logic lab=TAILB2}
-C {lab_pin.sym} 520 450 2 0 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 530 2 0 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 710 2 0 {name=l50 sig_type=std_logic lab=VSS}
-N 520 590 520 620 {lab=TAILB2}
-N 520 620 520 650 {lab=TAILB2}
-N 520 620 560 620 {lab=TAILB2}
-C {lab_pin.sym} 560 620 2 0 {name=l51 sig_type=std_logic lab=TAILB2}
-N 480 560 450 560 {lab=TAIL[2]}
-N 450 560 450 620 {lab=TAIL[2]}
-N 450 620 450 680 {lab=TAIL[2]}
-N 450 680 480 680 {lab=TAIL[2]}
-N 450 620 420 620 {lab=TAIL[2]}
-C {lab_pin.sym} 420 620 0 0 {name=l52 sig_type=std_logic lab=TAIL[2]}
+N 520 450 520 470 {lab=VSS}
+C {lab_pin.sym} 520 470 3 0 {name=l48 sig_type=std_logic lab=VSS}
+N 520 610 520 590 {lab=VDD}
+C {lab_pin.sym} 520 590 1 0 {name=l49 sig_type=std_logic lab=VDD}
+N 520 790 520 810 {lab=VSS}
+C {lab_pin.sym} 520 810 3 0 {name=l50 sig_type=std_logic lab=VSS}
+N 520 670 520 700 {lab=TAILB2}
+N 520 700 520 730 {lab=TAILB2}
+N 520 700 560 700 {lab=TAILB2}
+C {lab_pin.sym} 560 700 2 0 {name=l51 sig_type=std_logic lab=TAILB2}
+N 480 640 450 640 {lab=TAIL[2]}
+N 450 640 450 700 {lab=TAIL[2]}
+N 450 700 450 760 {lab=TAIL[2]}
+N 450 760 480 760 {lab=TAIL[2]}
+N 450 700 420 700 {lab=TAIL[2]}
+C {lab_pin.sym} 420 700 0 0 {name=l52 sig_type=std_logic lab=TAIL[2]}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=MPASS3
 L=0.5
 W=2
@@ -511,7 +521,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 820 420 2 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 560 0 0 {name=MINVP3
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 640 0 0 {name=MINVP3
 L=0.5
 W=2
 nf=1
@@ -525,8 +535,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 820 560 2 0 {name=l55 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 680 0 0 {name=MINVN3
+C {lab_pin.sym} 820 640 2 0 {name=l55 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 760 0 0 {name=MINVN3
 L=0.5
 W=2
 nf=1
@@ -540,7 +550,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 820 680 2 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 760 2 0 {name=l56 sig_type=std_logic lab=VSS}
 N 820 270 820 240 {lab=NBIAS}
 C {lab_pin.sym} 780 300 0 0 {name=l57 sig_type=std_logic lab=TAIL[3]}
 N 820 330 820 360 {lab=G3}
@@ -550,19 +560,22 @@ N 860 360 860 0 {lab=G3}
 N 860 0 880 0 {lab=G3}
 C {lab_pin.sym} 860 360 2 0 {name=l58 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 780 420 0 0 {name=l59 sig_type=std_logic lab=TAILB3}
-C {lab_pin.sym} 820 450 2 0 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 530 2 0 {name=l61 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 710 2 0 {name=l62 sig_type=std_logic lab=VSS}
-N 820 590 820 620 {lab=TAILB3}
-N 820 620 820 650 {lab=TAILB3}
-N 820 620 860 620 {lab=TAILB3}
-C {lab_pin.sym} 860 620 2 0 {name=l63 sig_type=std_logic lab=TAILB3}
-N 780 560 750 560 {lab=TAIL[3]}
-N 750 560 750 620 {lab=TAIL[3]}
-N 750 620 750 680 {lab=TAIL[3]}
-N 750 680 780 680 {lab=TAIL[3]}
-N 750 620 720 620 {lab=TAIL[3]}
-C {lab_pin.sym} 720 620 0 0 {name=l64 sig_type=std_logic lab=TAIL[3]}
+N 820 450 820 470 {lab=VSS}
+C {lab_pin.sym} 820 470 3 0 {name=l60 sig_type=std_logic lab=VSS}
+N 820 610 820 590 {lab=VDD}
+C {lab_pin.sym} 820 590 1 0 {name=l61 sig_type=std_logic lab=VDD}
+N 820 790 820 810 {lab=VSS}
+C {lab_pin.sym} 820 810 3 0 {name=l62 sig_type=std_logic lab=VSS}
+N 820 670 820 700 {lab=TAILB3}
+N 820 700 820 730 {lab=TAILB3}
+N 820 700 860 700 {lab=TAILB3}
+C {lab_pin.sym} 860 700 2 0 {name=l63 sig_type=std_logic lab=TAILB3}
+N 780 640 750 640 {lab=TAIL[3]}
+N 750 640 750 700 {lab=TAIL[3]}
+N 750 700 750 760 {lab=TAIL[3]}
+N 750 760 780 760 {lab=TAIL[3]}
+N 750 700 720 700 {lab=TAIL[3]}
+C {lab_pin.sym} 720 700 0 0 {name=l64 sig_type=std_logic lab=TAIL[3]}
 N -400 240 -80 240 {lab=NBIAS}
 N -80 240 220 240 {lab=NBIAS}
 N 220 240 520 240 {lab=NBIAS}
