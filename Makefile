@@ -2,7 +2,9 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 BUILD := build
 
-NETLISTS := $(BUILD)/netlist/dual_osc.spice $(addprefix $(BUILD)/netlist/,tb_state.spice tb_pair.spice tb_tank.spice)
+NETLISTS := $(BUILD)/netlist/dual_osc.spice $(addprefix $(BUILD)/netlist/,tb_state.spice tb_pair.spice tb_tank.spice \
+	tb_dac.spice)
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
@@ -16,14 +18,15 @@ check: netlists gds test signoff
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
-$(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
+# Every netlist depends on every schematic and symbol, since xschem writes the subcircuits of the whole hierarchy.
+$(BUILD)/netlist/%.spice: xschem/%.sch $(SCHEMATICS) xschem/xschemrc
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(@D) -N $(@F) $<
 	@test -s $@
 
-# Testbenches are netlisted as top level decks, with the block's symbol.
-$(BUILD)/netlist/tb_%.spice: xschem/tb_%.sch xschem/dual_osc.sym xschem/inductor.sym xschem/xschemrc
+# Testbenches are netlisted as top level decks.
+$(BUILD)/netlist/tb_%.spice: xschem/tb_%.sch $(SCHEMATICS) xschem/xschemrc
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@

@@ -6,6 +6,7 @@ S {}
 E {}
 T {Pair bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
 T {The pair bench sweeps VPAIR. The 1 G resistors hold TM at the common mode, which the inductors would do.} -400 -370 0 0 0.3 0.3 {}
+T {ibias_nominal and tail0 to tail3 are set by the pair bench.} -400 -330 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 0 -130 1 0 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} 0 130 0 0 {name=l2 lab=GND}
@@ -40,3 +41,16 @@ C {lab_pin.sym} 600 -70 2 0 {name=l13 sig_type=std_logic lab=TM}
 C {res.sym} 600 100 0 0 {name=RMIDB value=1G m=1}
 C {lab_pin.sym} 600 70 2 0 {name=l14 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 600 130 2 0 {name=l15 sig_type=std_logic lab=TB}
+C {lab_pin.sym} -140 80 0 0 {name=l28 sig_type=std_logic lab=TAIL[3:0]}
+C {vsource.sym} -600 -250 0 0 {name=VTAIL0 value="\{tail0*vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 -280 0 0 {name=lVTAIL0p sig_type=std_logic lab=TAIL[0]}
+C {gnd.sym} -600 -220 0 0 {name=lVTAIL0m lab=GND}
+C {vsource.sym} -450 -250 0 0 {name=VTAIL1 value="\{tail1*vdd\}" savecurrent=false}
+C {lab_pin.sym} -450 -280 0 0 {name=lVTAIL1p sig_type=std_logic lab=TAIL[1]}
+C {gnd.sym} -450 -220 0 0 {name=lVTAIL1m lab=GND}
+C {vsource.sym} -300 -250 0 0 {name=VTAIL2 value="\{tail2*vdd\}" savecurrent=false}
+C {lab_pin.sym} -300 -280 0 0 {name=lVTAIL2p sig_type=std_logic lab=TAIL[2]}
+C {gnd.sym} -300 -220 0 0 {name=lVTAIL2m lab=GND}
+C {vsource.sym} -150 -250 0 0 {name=VTAIL3 value="\{tail3*vdd\}" savecurrent=false}
+C {lab_pin.sym} -150 -280 0 0 {name=lVTAIL3p sig_type=std_logic lab=TAIL[3]}
+C {gnd.sym} -150 -220 0 0 {name=lVTAIL3m lab=GND}

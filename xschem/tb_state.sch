@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {State bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
-T {ibias_nominal, short1, short2, kick1, kick2, kick_mv, victim_tone, release, loss1 and loss2 are set by the state bench for each state.} -400 -370 0 0 0.3 0.3 {}
+T {ibias_nominal, tail0 to tail3, short1, short2, kick1, kick2, kick_mv, victim_tone, release, loss1 and loss2 are set by the state bench for each state.} -400 -370 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 0 -130 1 0 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} 0 130 0 0 {name=l2 lab=GND}
@@ -47,3 +47,16 @@ C {code_shown.sym} -400 250 0 0 {name=PARAMETERS only_toplevel=false value="* Am
 * Numparam has no pi.
 .param two_pi=6.283185307
 .param kick_current=\{kick_mv*1m/((two_pi*victim_tone)**2*inductance*inductor_scale)/80p\}"}
+C {lab_pin.sym} -140 80 0 0 {name=l28 sig_type=std_logic lab=TAIL[3:0]}
+C {vsource.sym} -600 -250 0 0 {name=VTAIL0 value="\{tail0*vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 -280 0 0 {name=lVTAIL0p sig_type=std_logic lab=TAIL[0]}
+C {gnd.sym} -600 -220 0 0 {name=lVTAIL0m lab=GND}
+C {vsource.sym} -450 -250 0 0 {name=VTAIL1 value="\{tail1*vdd\}" savecurrent=false}
+C {lab_pin.sym} -450 -280 0 0 {name=lVTAIL1p sig_type=std_logic lab=TAIL[1]}
+C {gnd.sym} -450 -220 0 0 {name=lVTAIL1m lab=GND}
+C {vsource.sym} -300 -250 0 0 {name=VTAIL2 value="\{tail2*vdd\}" savecurrent=false}
+C {lab_pin.sym} -300 -280 0 0 {name=lVTAIL2p sig_type=std_logic lab=TAIL[2]}
+C {gnd.sym} -300 -220 0 0 {name=lVTAIL2m lab=GND}
+C {vsource.sym} -150 -250 0 0 {name=VTAIL3 value="\{tail3*vdd\}" savecurrent=false}
+C {lab_pin.sym} -150 -280 0 0 {name=lVTAIL3p sig_type=std_logic lab=TAIL[3]}
+C {gnd.sym} -150 -220 0 0 {name=lVTAIL3m lab=GND}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Tank bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
 T {EN is low, so the pair is off. x1 gives the series network, x2 tank 1 with tank 2 shorted by its switch, and x3 tank 2 with tank 1 shorted. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
-T {loss1 and loss2 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
+T {loss1, loss2 and tail0 to tail3 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -140 -80 0 0 {name=lx1IBIAS sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -140 -40 0 0 {name=lx1EN sig_type=std_logic lab=EN}
@@ -85,3 +85,18 @@ C {lab_pin.sym} -450 130 2 0 {name=lVOFFm sig_type=std_logic lab=GND}
 C {vsource.sym} -300 100 0 0 {name=VON value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -300 70 2 0 {name=lVONp sig_type=std_logic lab=ON}
 C {lab_pin.sym} -300 130 2 0 {name=lVONm sig_type=std_logic lab=GND}
+C {lab_pin.sym} -140 80 0 0 {name=lx1TAIL sig_type=std_logic lab=TAIL[3:0]}
+C {lab_pin.sym} 860 80 0 0 {name=lx2TAIL sig_type=std_logic lab=TAIL[3:0]}
+C {lab_pin.sym} 1860 80 0 0 {name=lx3TAIL sig_type=std_logic lab=TAIL[3:0]}
+C {vsource.sym} -600 250 0 0 {name=VTAIL0 value="\{tail0*vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 220 0 0 {name=lVTAIL0p sig_type=std_logic lab=TAIL[0]}
+C {gnd.sym} -600 280 0 0 {name=lVTAIL0m lab=GND}
+C {vsource.sym} -450 250 0 0 {name=VTAIL1 value="\{tail1*vdd\}" savecurrent=false}
+C {lab_pin.sym} -450 220 0 0 {name=lVTAIL1p sig_type=std_logic lab=TAIL[1]}
+C {gnd.sym} -450 280 0 0 {name=lVTAIL1m lab=GND}
+C {vsource.sym} -300 250 0 0 {name=VTAIL2 value="\{tail2*vdd\}" savecurrent=false}
+C {lab_pin.sym} -300 220 0 0 {name=lVTAIL2p sig_type=std_logic lab=TAIL[2]}
+C {gnd.sym} -300 280 0 0 {name=lVTAIL2m lab=GND}
+C {vsource.sym} -150 250 0 0 {name=VTAIL3 value="\{tail3*vdd\}" savecurrent=false}
+C {lab_pin.sym} -150 220 0 0 {name=lVTAIL3p sig_type=std_logic lab=TAIL[3]}
+C {gnd.sym} -150 280 0 0 {name=lVTAIL3m lab=GND}
