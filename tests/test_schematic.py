@@ -1,71 +1,392 @@
+import math
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PINS = ["VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2"]
+CASES = ROOT / "tests" / "cases"
+SIZES = ROOT / "sizes" / "dual_osc.toml"
+INDUCTOR_MODEL = ROOT / "models" / "inductor.spice"
+TESTBENCHES = ("tb_state", "tb_pair", "tb_tank", "tb_dac")
+TAIL = ["TAIL[3]", "TAIL[2]", "TAIL[1]", "TAIL[0]"]
+PINS = ["VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2"] + TAIL
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+KIT = {NFET, PFET, MIM}
+PARAMETER = re.compile(r"(\w+)=('[^']*'|\S+)")
+AREA_EXPRESSIONS = {
+    "ad": "'int((nf+1)/2) * W/nf * 0.29'",
+    "as": "'int((nf+2)/2) * W/nf * 0.29'",
+    "pd": "'2*int((nf+1)/2) * (W/nf + 0.29)'",
+    "ps": "'2*int((nf+2)/2) * (W/nf + 0.29)'",
+    "nrd": "'0.29 / W'",
+    "nrs": "'0.29 / W'",
+}
+
+
+class NetlistError(Exception):
+    pass
+
+
+class SizeError(AssertionError):
+    pass
+
+
+# NETLISTS
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    assert shutil.which("make"), "make is not on PATH"
+    folder = tmp_path_factory.mktemp("build")
+
+    # The empty HOME has no .xschem folder, which the Makefile must make itself.
+    home = tmp_path_factory.mktemp("home")
+    environment = dict(os.environ, HOME=str(home))
+    result = subprocess.run(["make", "-B", "netlists", f"BUILD={folder}"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {path.stem: path.read_text() for path in (folder / "netlist").glob("*.spice")}
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    assert shutil.which("xschem"), "xschem is not on PATH"
-    folder = tmp_path_factory.mktemp("netlist")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    environment = dict(os.environ, HOME=str(home))
-    subprocess.run(
-        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc", "--tcl", "set top_is_subckt 1",
-         "-o", str(folder), "-N", "dual_osc.spice", "xschem/dual_osc.sch"],
-        cwd=ROOT, env=environment, check=True, capture_output=True, timeout=60)
-    text = (folder / "dual_osc.spice").read_text()
-    return text.replace("\n+", " ")
+def netlist(netlists):
+    return netlists["dual_osc"]
 
 
-def devices(text):
-    found = {}
-    for line in text.splitlines():
-        if line.startswith("X"):
-            words = line.split()
-            parameters = dict(re.findall(r"(\w+)=([^\s']+|'[^']*')", line))
-            found[words[0]] = (words[1:-1], words[5] if "fet" in line else words[3], parameters)
-    return found
+@pytest.fixture(scope="module")
+def cells(netlist):
+    return parse(netlist)
 
 
-def test_ports_in_pin_table_order(netlist):
-    line = next(line for line in netlist.splitlines() if line.startswith(".subckt"))
-    assert line.split()[1:] == ["dual_osc"] + PINS
+def parse(text):
+    """Ports, instances and other elements of every subcircuit, with the top level under None."""
+    cells = {None: {"ports": [], "instances": {}, "elements": []}}
+    current = None
+    for number, line in enumerate(text.replace("\n+", " ").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise NetlistError(f"line {number}: unexpected {line!r}")
+            current = words[1]
+            cells[current] = {"ports": words[2:], "instances": {}, "elements": []}
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"line {number}: .ends outside a subcircuit")
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif keyword.startswith("x"):
+            positional = PARAMETER.sub("", line).split()
+            if len(positional) < 3:
+                raise NetlistError(f"line {number}: unparsed instance {line!r}")
+            cells[current]["instances"][words[0]] = (positional[1:-1], positional[-1], dict(PARAMETER.findall(line)))
+        else:
+            cells[current]["elements"].append(line)
+    if current is not None:
+        raise NetlistError(f".subckt {current} has no .ends")
+    return cells
 
 
-def test_cross_coupled_pairs(netlist):
-    found = devices(netlist)
-    assert found["XMN1"][0][:4] == ["TA", "TB", "TAIL", "VSS"]
-    assert found["XMN2"][0][:4] == ["TB", "TA", "TAIL", "VSS"]
-    assert found["XMP1"][0][:4] == ["TA", "TB", "VDD", "VDD"]
-    assert found["XMP2"][0][:4] == ["TB", "TA", "VDD", "VDD"]
-    for name in ("XMN1", "XMN2", "XMP1", "XMP2"):
-        assert "g5v0d10v5" in found[name][1]
+def connections(cell):
+    return {name: (nodes, model) for name, (nodes, model, _) in cell["instances"].items()}
 
 
-def test_tank_capacitors_share_the_bottom_plate_on_tm(netlist):
-    found = devices(netlist)
-    assert found["XC1"][0][:2] == ["TA", "TM"]
-    assert found["XC2"][0][:2] == ["TB", "TM"]
-    assert found["XC1"][1] == "sky130_fd_pr__cap_mim_m3_1"
+def sizes_of(cell):
+    return {name: tuple(float(parameters[key]) for key in ("W", "L", "mult"))
+            for name, (_, _, parameters) in cell["instances"].items()}
 
 
-def test_switches_close_each_tank(netlist):
-    found = devices(netlist)
-    assert sorted(found["XMS1N"][0][0:3:2]) == ["TA", "TM"]
-    assert sorted(found["XMS2N"][0][0:3:2]) == ["TB", "TM"]
-    assert found["XMS1N"][0][1] == "SHORT1"
-    assert found["XMS2N"][0][1] == "SHORT2"
+# SIZES
+
+def expected_sizes(path):
+    """W, L and multiplier of every sized device, by subcircuit and instance, from the sizes file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: no sizes file")
+    try:
+        sizes = tomllib.loads(path.read_text())
+        pair = sizes["pair"]
+        dac = sizes["tail_dac"]
+        n = (pair["n_width"], pair["length"], pair["n_fingers"])
+        p = (pair["p_width"], pair["length"], pair["p_fingers"])
+        unit = (dac["unit_width"], dac["unit_length"])
+        expected = {
+            ("core_pair_n", "XMA"): n,
+            ("core_pair_n", "XMB"): n,
+            ("core_pair_p", "XMA"): p,
+            ("core_pair_p", "XMB"): p,
+            ("tail_dac", "XMREF"): (*unit, dac["reference_fingers"]),
+            ("tail_dac", "XMBASE"): (*unit, dac["base_lsb"] * dac["lsb_fingers"]),
+            ("tail_dac", "XMDUM"): (*unit, dac["dummy_fingers"]),
+        }
+        for bit in range(4):
+            expected[("tail_dac", f"XMU{bit}")] = (*unit, dac["lsb_fingers"] * 2 ** bit)
+    except tomllib.TOMLDecodeError as garbled:
+        raise SizeError(f"{path}: {garbled}") from None
+    except KeyError as missing:
+        raise SizeError(f"{path}: no {missing.args[0]}") from None
+    for key, values in expected.items():
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 for value in values):
+            raise SizeError(f"{path}: {key[1]} of {key[0]} gets {values}, not three positive numbers")
+    return expected
 
 
-def test_only_kit_devices(netlist):
-    for line in netlist.splitlines():
-        if line and line[0] in "RCLVIEGFBH":
-            pytest.fail(f"ideal element in the block: {line}")
+def check_sizes(text, path):
+    """Raise SizeError naming every sized device whose W, L, mult or m differs from the sizes file."""
+    expected = expected_sizes(path)
+    try:
+        cells = parse(text)
+    except NetlistError as failure:
+        raise SizeError(str(failure)) from None
+    mismatches = []
+    for (cell, device), (width, length, count) in expected.items():
+        if device not in cells.get(cell, {"instances": {}})["instances"]:
+            mismatches.append(f"{cell} has no {device}")
+            continue
+        parameters = cells[cell]["instances"][device][2]
+        for name, value in (("W", width), ("L", length), ("mult", count), ("m", count)):
+            found = parameters.get(name)
+            try:
+                agrees = found is not None and math.isclose(float(found), value, rel_tol=1e-9)
+            except ValueError:
+                agrees = False
+            if not agrees:
+                mismatches.append(f"{cell} {device} {name}={found}, where the sizes give {value}")
+    if mismatches:
+        raise SizeError("; ".join(mismatches))
+
+
+def changed(text, cell, device, name, step):
+    """The netlist text with one parameter of one device moved by step."""
+    lines = text.replace("\n+", " ").splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words[:1] == [device]:
+            pattern = rf"(?<![\w.]){name}=([^\s']+)"
+            value = float(re.search(pattern, line).group(1))
+            lines[index] = re.sub(pattern, f"{name}={value + step:g}", line, count=1)
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"{cell} {device} not found")
+
+
+def test_sizes_match_the_sizes_file(netlist):
+    check_sizes(netlist, SIZES)
+
+
+def test_every_size_is_written_as_a_literal(cells):
+    for cell, device in expected_sizes(SIZES):
+        parameters = cells[cell]["instances"][device][2]
+        for name in ("W", "L", "mult"):
+            assert re.fullmatch(r"\d+(\.\d+)?", parameters[name]), (cell, device, name, parameters[name])
+
+
+CHANGES = [(cell, device, name, step) for cell, device in expected_sizes(SIZES) for name in ("W", "L", "mult")
+           for step in ((1, -1) if name == "mult" else (0.01, -0.01))]
+
+
+@pytest.mark.parametrize("cell, device, name, step", CHANGES)
+def test_one_changed_size_fails(netlist, cell, device, name, step):
+    with pytest.raises(SizeError, match=rf"{cell} {device} {name}="):
+        check_sizes(changed(netlist, cell, device, name, step), SIZES)
+
+
+def test_missing_sizes_file_fails(netlist, tmp_path):
+    with pytest.raises(SizeError, match="no sizes file"):
+        check_sizes(netlist, tmp_path / "dual_osc.toml")
+
+
+def test_garbled_sizes_file_fails(netlist):
+    with pytest.raises(SizeError, match="sizes_garbled.toml"):
+        check_sizes(netlist, CASES / "sizes_garbled.toml")
+
+
+def test_sizes_file_without_a_size_fails(netlist):
+    with pytest.raises(SizeError, match="no dummy_fingers"):
+        check_sizes(netlist, CASES / "sizes_without_dummy_fingers.toml")
+
+
+def test_netlist_without_a_sized_device_fails(netlist):
+    text = "\n".join(line for line in netlist.replace("\n+", " ").splitlines() if not line.startswith("XMDUM "))
+    with pytest.raises(SizeError, match="tail_dac has no XMDUM"):
+        check_sizes(text, SIZES)
+
+
+def test_size_given_as_an_expression_fails(netlist):
+    text = netlist.replace("\n+", " ")
+    assert text.count("mult=8 m=8") == 1
+    text = text.replace("mult=8 m=8", "mult=8 m='4*2'")
+    with pytest.raises(SizeError, match="XMU2 m='4\\*2'"):
+        check_sizes(text, SIZES)
+
+
+def test_unterminated_subcircuit_fails(netlist):
+    with pytest.raises(SizeError, match="has no .ends"):
+        check_sizes(netlist[:netlist.rindex(".ends")], SIZES)
+
+
+def test_nested_subcircuit_fails(netlist):
+    with pytest.raises(SizeError, match="unexpected '.subckt core_pair_p"):
+        check_sizes(netlist.replace(".ends", "*.ends", 1), SIZES)
+
+
+# TOP LEVEL
+
+def test_ports_in_pin_table_order(cells):
+    assert cells["dual_osc"]["ports"] == PINS
+
+
+def test_block_instances(cells):
+    assert connections(cells["dual_osc"]) == {
+        "xcore_p": (["TA", "TB", "VDD"], "core_pair_p"),
+        "xcore_n": (["TA", "TB", "SINK", "VSS"], "core_pair_n"),
+        "xdac": (["VDD", "VSS", "IBIAS", "EN", *TAIL, "SINK"], "tail_dac"),
+        "xshort1": (["TA", "TM", "SHORT1", "VDD", "VSS"], "short_switch"),
+        "xshort2": (["TM", "TB", "SHORT2", "VDD", "VSS"], "short_switch"),
+        "XC1": (["TA", "TM"], MIM),
+        "XC2": (["TB", "TM"], MIM),
+    }
+
+
+def test_tank_capacitors_kept(cells):
+    instances = cells["dual_osc"]["instances"]
+    assert instances["XC1"][2] == {"W": "18.45", "L": "18.45", "MF": "4", "m": "4"}
+    assert instances["XC2"][2] == {"W": "16.75", "L": "16.75", "MF": "3", "m": "3"}
+
+
+# SUBCIRCUITS
+
+def test_subcircuit_ports(cells):
+    assert cells["core_pair_n"]["ports"] == ["TA", "TB", "SINK", "VSS"]
+    assert cells["core_pair_p"]["ports"] == ["TA", "TB", "VDD"]
+    assert cells["short_switch"]["ports"] == ["A", "B", "CTRL", "VDD", "VSS"]
+    assert cells["tail_dac"]["ports"] == ["VDD", "VSS", "IBIAS", "EN", *TAIL, "SINK"]
+
+
+def test_cross_coupled_pairs(cells):
+    assert connections(cells["core_pair_n"]) == {
+        "XMA": (["TA", "TB", "SINK", "VSS"], NFET),
+        "XMB": (["TB", "TA", "SINK", "VSS"], NFET),
+    }
+    assert connections(cells["core_pair_p"]) == {
+        "XMA": (["TA", "TB", "VDD", "VDD"], PFET),
+        "XMB": (["TB", "TA", "VDD", "VDD"], PFET),
+    }
+
+
+def test_shorting_switch(cells):
+    cell = cells["short_switch"]
+    assert connections(cell) == {
+        "XMSN": (["A", "CTRL", "B", "VSS"], NFET),
+        "XMSP": (["A", "CTRLB", "B", "VDD"], PFET),
+        "XMIP": (["CTRLB", "CTRL", "VDD", "VDD"], PFET),
+        "XMIN": (["CTRLB", "CTRL", "VSS", "VSS"], NFET),
+    }
+    assert sizes_of(cell) == {"XMSN": (10, 0.5, 2), "XMSP": (10, 0.5, 4), "XMIP": (2, 0.5, 1), "XMIN": (2, 0.5, 1)}
+
+
+def test_tail_dac(cells):
+    cell = cells["tail_dac"]
+    expected = {
+        "XMREF": (["IBIAS", "IBIAS", "VSS", "VSS"], NFET),
+        "XMEN": (["IBIAS", "EN", "NBIAS", "VSS"], NFET),
+        "XMOFF": (["NBIAS", "ENB", "VSS", "VSS"], NFET),
+        "XMENP": (["ENB", "EN", "VDD", "VDD"], PFET),
+        "XMENN": (["ENB", "EN", "VSS", "VSS"], NFET),
+        "XMBASE": (["SINK", "NBIAS", "VSS", "VSS"], NFET),
+        "XMDUM": (["VSS", "VSS", "VSS", "VSS"], NFET),
+    }
+    for bit in range(4):
+        expected.update({
+            f"XMU{bit}": (["SINK", f"G{bit}", "VSS", "VSS"], NFET),
+            f"XMPASS{bit}": (["NBIAS", f"TAIL[{bit}]", f"G{bit}", "VSS"], NFET),
+            f"XMPULL{bit}": ([f"G{bit}", f"TAILB{bit}", "VSS", "VSS"], NFET),
+            f"XMINVP{bit}": ([f"TAILB{bit}", f"TAIL[{bit}]", "VDD", "VDD"], PFET),
+            f"XMINVN{bit}": ([f"TAILB{bit}", f"TAIL[{bit}]", "VSS", "VSS"], NFET),
+        })
+    assert connections(cell) == expected
+
+    # switches and logic
+    for name, size in sizes_of(cell).items():
+        if not re.fullmatch(r"XM(REF|BASE|DUM|U\d)", name):
+            assert size == (2, 0.5, 1), name
+
+
+def test_mos_area_expressions(cells):
+    for name, cell in cells.items():
+        for device, (_, model, parameters) in cell["instances"].items():
+            if model in (NFET, PFET):
+                assert {key: parameters[key] for key in AREA_EXPRESSIONS} == AREA_EXPRESSIONS, (name, device)
+                assert parameters["nf"] == "1" and parameters["mult"] == parameters["m"], (name, device)
+
+
+def test_only_kit_devices(cells):
+    for name, cell in cells.items():
+        if name is None:
+            continue
+        assert not cell["elements"], f"ideal element in {name}: {cell['elements'][0]}"
+        for device, (_, model, _) in cell["instances"].items():
+            assert model in KIT or model in cells, f"{name} {device} is neither a kit device nor a subcircuit: {model}"
+            assert model != name, f"{name} instantiates itself"
+
+
+def test_every_net_named(netlists):
+    for name, text in netlists.items():
+        assert not re.search(r"\bnet\d+\b", text), f"{name} has an unnamed net, a pin or wire left open"
+
+
+# TESTBENCHES
+
+def test_testbenches_hold_every_subcircuit(netlists):
+    defined = set(parse(INDUCTOR_MODEL.read_text())) - {None}
+    assert defined == {"inductor"}
+    for bench in TESTBENCHES:
+        cells = parse(netlists[bench])
+        used = {model for cell in cells.values() for _, model, _ in cell["instances"].values()}
+        missing = used - KIT - defined - set(cells)
+        assert not missing, f"{bench} lacks {', '.join(sorted(missing))}"
+        assert len(cells) > 1, f"{bench} defines no subcircuit"
+
+
+def test_testbenches_drive_the_tail_code(netlists):
+    for bench in TESTBENCHES:
+        cells = parse(netlists[bench])
+        top = cells[None]
+        for bit in range(4):
+            assert f"VTAIL{bit} TAIL[{bit}] GND {{tail{bit}*vdd}}" in top["elements"], bench
+        block = "tail_dac" if bench == "tb_dac" else "dual_osc"
+        instances = [nodes for nodes, model, _ in top["instances"].values() if model == block]
+        assert instances, f"{bench} has no {block}"
+        for nodes in instances:
+            ports = cells[block]["ports"]
+            assert [nodes[ports.index(bit)] for bit in TAIL] == TAIL, bench
+        assert not re.search(r"^\.param\s.*\btail\d", netlists[bench], re.MULTILINE | re.IGNORECASE), bench
+
+
+def test_dac_bench(netlists):
+    top = parse(netlists["tb_dac"])[None]
+    assert connections(top) == {"x1": (["VDD", "GND", "IBIAS", "EN", *TAIL, "SINK"], "tail_dac")}
+    for element in ("VSUPPLY VDD GND {vdd}", "IREF VDD IBIAS {ibias_nominal*reference_scale}", "VEN EN GND {vdd}",
+                    "VSINK SINK GND {sink_voltage}"):
+        assert element in top["elements"]
+    assert len(top["elements"]) == 8
+
+
+def test_switches_close_each_tank(cells):
+    found = connections(cells["dual_osc"])
+    assert found["xshort1"][0][:3] == ["TA", "TM", "SHORT1"]
+    assert found["xshort2"][0][:3] == ["TM", "TB", "SHORT2"]
