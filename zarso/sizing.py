@@ -16,10 +16,10 @@ GENERATOR = "zarso sizing (python3 -m zarso sizing)"
 
 # GRID
 # Every candidate costs two ngspice runs at each point of each die, so the grid is bounded by count.
-N_FINGERS = (4, 6, 8)
-P_FINGERS = (4, 6, 8)
-DACS = ((1, 2, 50.0), (2, 2, 100.0), (1, 2, 60.0))
-MAX_CANDIDATES = 27
+N_FINGERS = (4, 8)
+P_FINGERS = (4, 8)
+DACS = ((2, 2, 100.0), (2, 2, 120.0), (2, 4, 50.0), (2, 4, 60.0))
+MAX_CANDIDATES = 16
 
 # Fixed parts of the block, which sizing does not search
 N_WIDTH = 6.0
