@@ -23,7 +23,7 @@ The project needs these tools on the machine, as the chip image provides them.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | schematic and symbol of the block, the state, pair and tank testbenches and the inductor's symbol, with an `xschemrc` |
+| `xschem/` | schematics and symbols of the block and of its subcircuits `core_pair_n`, `core_pair_p`, `short_switch` and `tail_dac`, the state, pair, tank and DAC testbenches and the inductor's symbol, with an `xschemrc` |
 | `models/` | the off-block inductor model of the benches |
 | `trim/` | the fixed codes that the benches use until trim exists |
 | `layout/` | KLayout Python primitives and cells |
