@@ -112,7 +112,7 @@ def test_environment_without_a_die():
 def test_testbench_keeps_the_bench_and_drops_the_block():
     lines = bench.testbench_lines(CASES / "tb_state_netlist.spice")
     assert any(line.startswith("x1 ") for line in lines)
-    assert not any(line.lower().startswith((".subckt", ".ends", ".end", ".global", "xmn1")) for line in lines)
+    assert not any(line.lower().startswith((".subckt", ".ends", ".end", ".global", "xmn1", "xmref")) for line in lines)
 
 
 def test_testbench_without_the_block():

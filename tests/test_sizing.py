@@ -25,7 +25,7 @@ def parallel_tank(resistance, resonance):
 
 def network(resistance):
     first, second = parallel_tank(resistance, 540e6), parallel_tank(resistance, 660e6)
-    return tank.Network(FREQUENCY, first + second, first, second)
+    return tank.Network(FREQUENCY, first + second, first, second, first, second)
 
 
 def analytic_predictions(sizes, resistance):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarso import bench, measure, tank
+from zarso import bench, envelope, measure, tank
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -45,6 +45,13 @@ def test_parallel_rlc_resistances(tmp_path):
     for tone in (540e6, 660e6):
         assert network.resistance(1, tone) == pytest.approx(1000, rel=0.01)
         assert network.resistance(2, tone) == pytest.approx(1500, rel=0.01)
+
+    # Before release the pair sees its tank in series with the 20 ohm of the closed switch.
+    for number, resistance in ((1, 1000), (2, 1500)):
+        resonance = network.started_resonance(number)
+        assert resonance == pytest.approx(network.resonance(number), rel=1e-3)
+        conductance, _ = envelope.load_at(network.frequency, network.started(number), resonance)
+        assert conductance == pytest.approx(1 / (resistance + 20), rel=0.01)
 
 
 def test_synthetic_network_matches_its_parts():

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Tank bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
-T {EN is low, so the pair is off. x1 gives the series network, x2 tank 1 with tank 2 shorted by its switch, and x3 tank 2 with tank 1 shorted. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
+T {EN is low, so the pair is off. x1 gives the series network, x2 tank 1 with tank 2 shorted by its switch, and x3 tank 2 with tank 1 shorted. x4 and x5 are the same two states, probed across TA and TB, where the pair sees them before release. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
 T {loss1, loss2 and tail0 to tail3 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -140 -80 0 0 {name=lx1IBIAS sig_type=std_logic lab=IBIAS}
@@ -100,3 +100,49 @@ C {gnd.sym} -300 280 0 0 {name=lVTAIL2m lab=GND}
 C {vsource.sym} -150 250 0 0 {name=VTAIL3 value="\{tail3*vdd\}" savecurrent=false}
 C {lab_pin.sym} -150 220 0 0 {name=lVTAIL3p sig_type=std_logic lab=TAIL[3]}
 C {gnd.sym} -150 280 0 0 {name=lVTAIL3m lab=GND}
+C {dual_osc.sym} 5000 0 0 0 {name=x4}
+C {lab_pin.sym} 4860 -80 0 0 {name=lx4IBIAS sig_type=std_logic lab=IBIAS4}
+C {lab_pin.sym} 4860 -40 0 0 {name=lx4EN sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4860 0 0 0 {name=lx4SHORT1 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 4860 40 0 0 {name=lx4SHORT2 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 4860 80 0 0 {name=lx4TAIL sig_type=std_logic lab=TAIL[3:0]}
+C {lab_pin.sym} 5140 -40 2 0 {name=lx4TA sig_type=std_logic lab=A3}
+C {lab_pin.sym} 5140 0 2 0 {name=lx4TM sig_type=std_logic lab=M3}
+C {lab_pin.sym} 5140 40 2 0 {name=lx4TB sig_type=std_logic lab=B3}
+C {lab_pin.sym} 5000 -130 1 0 {name=lx4VDD sig_type=std_logic lab=VDD}
+C {gnd.sym} 5000 130 0 0 {name=lx4VSS lab=GND}
+C {inductor.sym} 5400 -100 0 0 {name=L1d spiceprefix=X scale="\{inductor_scale\}" loss="\{loss1\}"}
+C {lab_pin.sym} 5400 -130 2 0 {name=lL1dp sig_type=std_logic lab=A3}
+C {lab_pin.sym} 5400 -70 2 0 {name=lL1dm sig_type=std_logic lab=M3}
+C {inductor.sym} 5400 100 0 0 {name=L2d spiceprefix=X scale="\{inductor_scale\}" loss="\{loss2\}"}
+C {lab_pin.sym} 5400 70 2 0 {name=lL2dp sig_type=std_logic lab=M3}
+C {lab_pin.sym} 5400 130 2 0 {name=lL2dm sig_type=std_logic lab=B3}
+C {isource.sym} 5600 0 0 0 {name=IPROBE3 value="DC 0 AC 1"}
+C {lab_pin.sym} 5600 -30 2 0 {name=lIPROBE3p sig_type=std_logic lab=B3}
+C {lab_pin.sym} 5600 30 2 0 {name=lIPROBE3m sig_type=std_logic lab=A3}
+C {isource.sym} -150 -250 0 0 {name=IREF4 value="\{ibias_nominal*reference_scale\}"}
+C {lab_pin.sym} -150 -280 2 0 {name=lIREF4p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -150 -220 2 0 {name=lIREF4m sig_type=std_logic lab=IBIAS4}
+C {dual_osc.sym} 6000 0 0 0 {name=x5}
+C {lab_pin.sym} 5860 -80 0 0 {name=lx5IBIAS sig_type=std_logic lab=IBIAS5}
+C {lab_pin.sym} 5860 -40 0 0 {name=lx5EN sig_type=std_logic lab=EN}
+C {lab_pin.sym} 5860 0 0 0 {name=lx5SHORT1 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 5860 40 0 0 {name=lx5SHORT2 sig_type=std_logic lab=OFF}
+C {lab_pin.sym} 5860 80 0 0 {name=lx5TAIL sig_type=std_logic lab=TAIL[3:0]}
+C {lab_pin.sym} 6140 -40 2 0 {name=lx5TA sig_type=std_logic lab=A4}
+C {lab_pin.sym} 6140 0 2 0 {name=lx5TM sig_type=std_logic lab=M4}
+C {lab_pin.sym} 6140 40 2 0 {name=lx5TB sig_type=std_logic lab=B4}
+C {lab_pin.sym} 6000 -130 1 0 {name=lx5VDD sig_type=std_logic lab=VDD}
+C {gnd.sym} 6000 130 0 0 {name=lx5VSS lab=GND}
+C {inductor.sym} 6400 -100 0 0 {name=L1e spiceprefix=X scale="\{inductor_scale\}" loss="\{loss1\}"}
+C {lab_pin.sym} 6400 -130 2 0 {name=lL1ep sig_type=std_logic lab=A4}
+C {lab_pin.sym} 6400 -70 2 0 {name=lL1em sig_type=std_logic lab=M4}
+C {inductor.sym} 6400 100 0 0 {name=L2e spiceprefix=X scale="\{inductor_scale\}" loss="\{loss2\}"}
+C {lab_pin.sym} 6400 70 2 0 {name=lL2ep sig_type=std_logic lab=M4}
+C {lab_pin.sym} 6400 130 2 0 {name=lL2em sig_type=std_logic lab=B4}
+C {isource.sym} 6600 0 0 0 {name=IPROBE4 value="DC 0 AC 1"}
+C {lab_pin.sym} 6600 -30 2 0 {name=lIPROBE4p sig_type=std_logic lab=B4}
+C {lab_pin.sym} 6600 30 2 0 {name=lIPROBE4m sig_type=std_logic lab=A4}
+C {isource.sym} 50 -250 0 0 {name=IREF5 value="\{ibias_nominal*reference_scale\}"}
+C {lab_pin.sym} 50 -280 2 0 {name=lIREF5p sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 50 -220 2 0 {name=lIREF5m sig_type=std_logic lab=IBIAS5}

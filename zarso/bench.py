@@ -144,18 +144,19 @@ def ibias_nominal(path=SIZES):
 
 
 def testbench_lines(path=TESTBENCH, cell="dual_osc"):
+    """The testbench's own lines, without any subcircuit, since the block and its parts come from the netlist."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: testbench netlist missing, run make netlists")
     kept = []
-    inside_cell = False
+    inside = False
     for line in path.read_text().splitlines():
         words = line.lower().split()
-        if words[:2] == [".subckt", cell]:
-            inside_cell = True
-        elif inside_cell and words[:1] == [".ends"]:
-            inside_cell = False
-        elif not inside_cell and words[:1] not in ([".end"], [".global"]):
+        if words[:1] == [".subckt"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif not inside and words[:1] not in ([".end"], [".global"]):
             kept.append(line)
     if not any(line.lower().startswith("x1 ") and line.split()[-1] == cell for line in kept):
         raise BenchError(f"{path}: no instance x1 of {cell}")

@@ -186,7 +186,9 @@ def point_header(die, point):
     combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
     if not combined.is_dir():
         raise SizingError(f"{combined}: no kit models under PDK_ROOT")
-    rescap = f"res_{die.res}__cap_{die.cap}"
+    parameters = {"typ": "nom"}
+    rescaps = {"typ": "typical"}
+    rescap = f"res_{rescaps.get(die.res, die.res)}__cap_{rescaps.get(die.cap, die.cap)}"
     lines = [
         f"* {die.describe()} at {trim.describe_point(point)}",
         ".param MC_MM_SWITCH=0",
@@ -195,8 +197,8 @@ def point_header(die, point):
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
         f".include {combined}/continuous/parameters_fet_{die.process}.spice",
-        f".include {combined}/continuous/parameters_res_{die.res}.spice",
-        f".include {combined}/continuous/parameters_cap_{die.cap}.spice",
+        f".include {combined}/continuous/parameters_res_{parameters.get(die.res, die.res)}.spice",
+        f".include {combined}/continuous/parameters_cap_{parameters.get(die.cap, die.cap)}.spice",
         *(f".include {combined}/continuous/models_{kind}.spice"
           for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
         f".include {combined}/corners/{die.process}.spice",
@@ -261,7 +263,7 @@ def predict_state(state, voltage, current, supply, network, resistances):
     if prediction.margin is None:
         return prediction, 0.0, math.inf, envelope.cycle_average(voltage, supply, 0.0)
     after = envelope.load_at(network.frequency, network.series, prediction.zero_phase)
-    before = envelope.load_at(network.frequency, network.tank(state), network.resonance(state))
+    before = envelope.load_at(network.frequency, network.started(state), network.started_resonance(state))
     swing = envelope.settled_amplitude(voltage, current, after[0])
     if swing is None:
         return prediction, 0.0, math.inf, envelope.cycle_average(voltage, supply, 0.0)

@@ -9,7 +9,7 @@ import numpy as np
 from zarso import bench, measure
 
 TESTBENCH = bench.ROOT / "build" / "netlist" / "tb_tank.spice"
-NODES = ("v(ta)", "v(tb)", "v(a1)", "v(m1)", "v(m2)", "v(b2)")
+NODES = ("v(ta)", "v(tb)", "v(a1)", "v(m1)", "v(m2)", "v(b2)", "v(a3)", "v(b3)", "v(a4)", "v(b4)")
 
 SWEEP_START = 400e6
 SWEEP_STOP = 850e6
@@ -21,14 +21,26 @@ EXISTENCE_SPAN = 0.03
 
 @dataclass(frozen=True)
 class Network:
-    """Impedances of the series network and of each tank with the other one shorted, for 1 A of probe current."""
+    """Impedances of the series network and of each tank with the other one shorted, for 1 A of probe current.
+
+    started1 and started2 are the loads across TA and TB with the other tank shorted, as the pair sees them
+    before release.
+    """
     frequency: np.ndarray
     series: np.ndarray
     tank1: np.ndarray
     tank2: np.ndarray
+    started1: np.ndarray | None = None
+    started2: np.ndarray | None = None
 
     def tank(self, number):
         return (self.tank1, self.tank2)[number - 1]
+
+    def started(self, number):
+        load = (self.started1, self.started2)[number - 1]
+        if load is None:
+            raise measure.MeasureError(f"the network has no load across TA and TB for state {number} before release")
+        return load
 
     def resonance(self, number):
         """The tank's own resonance, where its reactance falls through zero, which must happen once in the sweep."""
@@ -39,6 +51,14 @@ class Network:
         if len(crossings) > 1:
             raise measure.MeasureError(f"tank {number} has {len(crossings)} resonances in the sweep, where one is expected")
         return crossings[0]
+
+    def started_resonance(self, number):
+        """Resonance of the load before release, the falling zero closest to the tank's own."""
+        tone = self.resonance(number)
+        crossings = falling_zeros(self.frequency, self.started(number).imag)
+        if not crossings:
+            raise measure.MeasureError(f"the load of state {number} before release has no resonance in the sweep")
+        return min(crossings, key=lambda frequency: abs(frequency - tone))
 
     def resistance(self, number, frequency):
         """Parallel resistance of the tank at a frequency, from the real part of its admittance."""
@@ -83,7 +103,8 @@ def read_network(path):
     table = measure.load_table(path, header, minimum_rows=3)
     frequency = table[:, 0]
     voltage = [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(len(NODES))]
-    return Network(frequency, voltage[0] - voltage[1], voltage[2] - voltage[3], voltage[4] - voltage[5])
+    return Network(frequency, voltage[0] - voltage[1], voltage[2] - voltage[3], voltage[4] - voltage[5],
+                   voltage[6] - voltage[7], voltage[8] - voltage[9])
 
 
 # SIMULATION
