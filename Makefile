@@ -8,11 +8,12 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
-.PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test time-step margin-study clean
+.PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
+	margin-study clean
 
 all: netlists gds signoff
 
-check: netlists gds test signoff
+check: netlists gds test dac-check signoff
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -42,6 +43,14 @@ $(GDS): $(LAYOUT_SOURCES)
 lef trim verdict verdict-check layout-check:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# TAIL DAC AND SIZING
+dac-check: netlists
+	$(PYTHON) -m zarso.dac
+
+# Sizing runs outside CI, about 5 minutes on 8 cores.
+sizes: netlists
+	$(PYTHON) -m zarso sizing
 
 # STUDIES
 time-step: netlists gds

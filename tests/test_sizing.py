@@ -247,3 +247,10 @@ def test_pair_that_cannot_start_has_no_swing():
     assert envelope.settled_amplitude(SWEEP, current, 1e-3) is None
     with pytest.raises(envelope.EnvelopeError, match="outside the sweep"):
         envelope.describing_conductance(SWEEP, current, 6.0)
+
+
+@pytest.mark.parametrize("worst", [trim.POINTS[1], trim.POINTS[2]])
+def test_binding_point_in_both_orders(worst):
+    predictions = table(lambda point, code: prediction(code, margin=0.3e-3 if code >= (9 if point == worst else 4)
+                                                       else 0.1e-3))
+    assert trim.binding_point(predictions) == worst

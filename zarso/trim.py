@@ -118,6 +118,14 @@ def describe_point(point):
 
 # QUALIFIER
 
+def binding_point(predictions):
+    """The point that sets a die's code, the one whose own lowest passing code is highest, the first on a tie."""
+    def own_lowest(point):
+        passing = [each for each, prediction in predictions[point].items() if not prediction.shortfalls()]
+        return min(passing) if passing else len(CODES)
+    return max(POINTS, key=own_lowest)
+
+
 def lowest_code(die, predictions):
     """The lowest tail code that meets every bar at every point of one die.
 
