@@ -10,11 +10,9 @@ if str(LAYOUT_DIR) not in sys.path:
 
 from primitives.guard_ring import draw_ntap_ring, draw_ptap_ring  # noqa: E402
 from primitives.mos import DIFF, MET1, MET2, draw_mos, insert, label, to_dbu, via1_stack  # noqa: E402
+from sizes import read_sizes  # noqa: E402
 
 # SIZES, um
-N_FINGER_WIDTH = 6.0
-P_FINGER_WIDTH = 10.0
-LENGTH = 0.5
 BAR_HEIGHT = 0.8
 BAR_GAP = 0.15
 RING_CLEARANCE = 0.6
@@ -24,33 +22,52 @@ DUMMY_STRAP_OVERLAP = 0.4
 # Source bar height as a share of the finger width
 SOURCE_BAR_SHARE = 0.4
 
-SOURCE = {"n": "TAIL", "p": "VDD"}
+SOURCE = {"n": "SINK", "p": "VDD"}
 BULK = {"n": "VSS", "p": "VDD"}
-PORTS = {"n": ("TA", "TB", "TAIL", "VSS"), "p": ("TA", "TB", "VDD")}
+PORTS = {"n": ("TA", "TB", "SINK", "VSS"), "p": ("TA", "TB", "VDD")}
+
+# Device A has drain TA and gate TB, device B drain TB and gate TA.
+DEVICES = {"A": ("TA", "TB"), "B": ("TB", "TA")}
 
 
-def finger_order(polarity):
-    """Gate and diffusion nets of the ABBA row, left to right.
+def pair_sizes(polarity, sizes):
+    """Fingers of each device, finger width and length of one pair, from the [pair] table."""
+    return sizes[f"{polarity}_fingers"], sizes[f"{polarity}_width"], sizes["length"]
 
-    Device A (drain TA, gate TB) takes the outer unit pairs and device B
-    (drain TB, gate TA) the inner ones, with a dummy finger at each end.
+
+def finger_order(polarity, fingers):
+    """Gate and diffusion nets of the common-centroid row, left to right.
+
+    A unit is two fingers around one drain. The units run ABBA, repeated,
+    so that both devices share one centroid, with a dummy finger at each end.
     """
+    if fingers < 4 or fingers % 4:
+        raise ValueError(f"{fingers} fingers a device do not make a common-centroid row, use a multiple of 4")
     source = SOURCE[polarity]
 
     # The dummy gates sit on the source net, not on VSS, because LVS drops
     # a dummy only when its drain, gate and source are one net.
-    gates = [source, "TB", "TB", "TA", "TA", "TA", "TA", "TB", "TB", source]
-    diffusions = [source, source, "TA", source, "TB", source, "TB", source, "TA", source, source]
+    gates = [source]
+    diffusions = [source, source]
+    for unit in "ABBA" * (fingers // 4):
+        drain, gate = DEVICES[unit]
+        gates += [gate, gate]
+        diffusions += [drain, source]
+    gates.append(source)
+    diffusions.append(source)
     return gates, diffusions
 
 
-def draw_core_pair(layout, polarity, finger_width, length=LENGTH):
+def draw_core_pair(layout, polarity, sizes=None):
     """Draw the cross-coupled pair core_pair_n or core_pair_p with its ring."""
+    if sizes is None:
+        sizes = read_sizes()["pair"]
+    fingers, finger_width, length = pair_sizes(polarity, sizes)
     name = f"core_pair_{polarity}"
     cell = layout.create_cell(name)
     source = SOURCE[polarity]
     bulk = BULK[polarity]
-    gates, diffusions = finger_order(polarity)
+    gates, diffusions = finger_order(polarity, fingers)
 
     # Gates of device A (net TB) take their heads above the row and those of
     # device B (net TA) below it, so that each drain strip leaves the
@@ -128,8 +145,9 @@ def main():
         sys.exit("usage: core_pair.py OUT.gds")
     layout = db.Layout()
     layout.dbu = 0.001
-    draw_core_pair(layout, "n", N_FINGER_WIDTH)
-    draw_core_pair(layout, "p", P_FINGER_WIDTH)
+    sizes = read_sizes()["pair"]
+    draw_core_pair(layout, "n", sizes)
+    draw_core_pair(layout, "p", sizes)
     layout.write(sys.argv[1])
 
 

@@ -8,11 +8,13 @@ LAYOUT_DIR = Path(__file__).resolve().parent
 if str(LAYOUT_DIR) not in sys.path:
     sys.path.insert(0, str(LAYOUT_DIR))
 
-from core_pair import N_FINGER_WIDTH, P_FINGER_WIDTH, draw_core_pair  # noqa: E402
+from core_pair import draw_core_pair  # noqa: E402
+from primitives.guard_ring import DEFAULT_WIDTH as RING_WIDTH  # noqa: E402
 from primitives.mim import MET4, via3_stack  # noqa: E402
-from primitives.mos import MET1, MET2, MET3, insert, port_boxes, to_dbu, via1_stack, via2_stack  # noqa: E402
+from primitives.mos import MET1, MET2, MET3, TAP, insert, port_boxes, to_dbu, via1_stack, via2_stack  # noqa: E402
 from primitives.switch import draw_switch  # noqa: E402
-from tail_bias import draw_tail_bias  # noqa: E402
+from sizes import read_sizes  # noqa: E402
+from tail_dac import draw_tail_dac, ptap_frame, tail_dac_ports  # noqa: E402
 from tank_cap import draw_tank_cap  # noqa: E402
 
 # SIZES, um
@@ -21,12 +23,14 @@ TANK2 = (3, 16.75)
 CELL_GAP = 3.0
 RAIL_HEIGHT = 2.0
 STACK_WIDTH = 2.0
-WIRE_WIDTH = 1.0
+BRIDGE_WIDTH = 2.0
+SINK_MARGIN = 1.0
 PLATE_OVERLAP = 8.0
 PIN_DEPTH = 1.5
 
 LABELS = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-PINS = ("VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2")
+CODE_PINS = tuple(f"TAIL[{bit}]" for bit in range(4))
+PINS = ("VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2") + CODE_PINS
 
 
 def stack(layout, cell, box, low, high):
@@ -45,14 +49,25 @@ def pin(layout, cell, layer, box, name):
     cell.shapes(layout.layer(*LABELS[layer])).insert(db.Text(name, db.Trans(centre.x, centre.y)))
 
 
-def place(top, child, x, y, mirror=False):
-    rotation = db.Trans.M0 if mirror else db.Trans.R0
-    trans = db.Trans(rotation, x, y)
+def place(top, child, x, y):
+    trans = db.Trans(x, y)
     top.insert(db.CellInstArray(child.cell_index(), trans))
     return trans
 
 
-def draw_dual_osc(layout):
+def ring_frame(layout, cell, trans):
+    """Outer box of the tap ring of a cell whose only tap is its guard ring."""
+    return db.Region(cell.begin_shapes_rec(layout.layer(*TAP))).bbox().transformed(trans)
+
+
+def mirrored(box, axis):
+    """A box reflected about the vertical line x = axis."""
+    return db.Box(2 * axis - box.right, box.bottom, 2 * axis - box.left, box.top)
+
+
+def draw_dual_osc(layout, sizes=None):
+    if sizes is None:
+        sizes = read_sizes()
     top = layout.create_cell("dual_osc")
 
     def um(value):
@@ -60,79 +75,96 @@ def draw_dual_osc(layout):
 
     gap = um(CELL_GAP)
     stack_width = um(STACK_WIDTH)
-    wire = um(WIRE_WIDTH)
+    bridge = um(BRIDGE_WIDTH)
+    ring = um(RING_WIDTH)
 
     # CELLS
-    tail = draw_tail_bias(layout)
-    pair_n = draw_core_pair(layout, "n", N_FINGER_WIDTH)
-    pair_p = draw_core_pair(layout, "p", P_FINGER_WIDTH)
+    dac = draw_tail_dac(layout, sizes["tail_dac"])
+    pair_n = draw_core_pair(layout, "n", sizes["pair"])
+    pair_p = draw_core_pair(layout, "p", sizes["pair"])
     switch = draw_switch(layout, "short_switch")
     tank1 = draw_tank_cap(layout, "tank1", *TANK1, TANK1[1])
     tank2 = draw_tank_cap(layout, "tank2", *TANK2, TANK2[1])
 
-    # TAIL BIAS, TURNED SO THAT TAIL FACES THE PAIRS
+    # DAC ON THE VSS RAIL
+    # The DAC's reference diode sits at its own x = 0, which is the block's centre line.
+    axis = 0
     vss_rail_top = um(RAIL_HEIGHT)
-    tail_box = tail.bbox().transformed(db.Trans.M0)
-    tail_trans = place(top, tail, 0, vss_rail_top + gap - tail_box.bottom, mirror=True)
-    tail_ports = {net: box.transformed(tail_trans) for net, box in port_boxes(layout, tail).items()}
-    tail_frame = tail.bbox().transformed(tail_trans)
+    dac_trans = place(top, dac, axis, vss_rail_top + gap - dac.bbox().bottom)
+    dac_frame = dac.bbox().transformed(dac_trans)
+    dac_ports = {net: [box.transformed(dac_trans) for box in boxes] for net, boxes in tail_dac_ports(layout, dac).items()}
+    dac_ring = ptap_frame(layout, dac).transformed(dac_trans)
 
-    # PAIRS ABOVE THE TAIL, CENTRED ON ITS TAIL PORT
-    n_bars = port_boxes(layout, pair_n, MET2)
-    p_bars = port_boxes(layout, pair_p, MET2)
-    centre_x = tail_ports["TAIL"].center().x
-    pair_x = centre_x - n_bars["TAIL"].center().x
-    n_trans = place(top, pair_n, pair_x, tail_frame.top + gap - pair_n.bbox().bottom)
-    n_frame = pair_n.bbox().transformed(n_trans)
-    p_trans = place(top, pair_p, pair_x, n_frame.top + gap - pair_p.bbox().bottom)
-    p_frame = pair_p.bbox().transformed(p_trans)
-    n_bars = {net: box.transformed(n_trans) for net, box in n_bars.items()}
-    p_bars = {net: box.transformed(p_trans) for net, box in p_bars.items()}
+    # PAIRS ABOVE THE DAC, EACH CENTRED ON THE AXIS
+    bars = {}
+    frames = {}
+    rings = {}
+    y = dac_frame.top + gap
+    for polarity, pair in (("n", pair_n), ("p", pair_p)):
+        local = port_boxes(layout, pair, MET2)
+        x = axis - (local["TA"].left + local["TA"].right) // 2
+        trans = place(top, pair, x, y - pair.bbox().bottom)
+        frames[polarity] = pair.bbox().transformed(trans)
+        rings[polarity] = ring_frame(layout, pair, trans)
+        bars[polarity] = {net: box.transformed(trans) for net, box in local.items()}
+        y = frames[polarity].top + gap
+    n_frame, p_frame = frames["n"], frames["p"]
 
-    # SWITCHES BESIDE THE TAIL AND PAIRS
+    # SWITCHES BESIDE THE PAIRS
+    # Switch 2 is placed so that its outer port, B on TB, is the mirror image
+    # of switch 1's outer port, A on TA.
+    local = port_boxes(layout, switch)
     switch_frame = switch.bbox()
-    switch_y = vss_rail_top + gap - switch_frame.bottom
-    left_x = tail_frame.left - gap - switch_frame.right
-    right_x = tail_frame.right + gap - switch_frame.left
-    switch1_trans = place(top, switch, left_x, switch_y)
-    switch2_trans = place(top, switch, right_x, switch_y)
-    switch1 = {net: box.transformed(switch1_trans) for net, box in port_boxes(layout, switch).items()}
-    switch2 = {net: box.transformed(switch2_trans) for net, box in port_boxes(layout, switch).items()}
+    pairs_left = min(n_frame.left, p_frame.left)
+    pairs_right = max(n_frame.right, p_frame.right)
+    x1 = min(pairs_left - gap - switch_frame.right,
+             2 * axis - local["A"].right - local["B"].left + switch_frame.left - pairs_right - gap)
+    x2 = 2 * axis - x1 - local["A"].right - local["B"].left
+    switch_y = dac_frame.top + gap - switch_frame.bottom
+    switch1_trans = place(top, switch, x1, switch_y)
+    switch2_trans = place(top, switch, x2, switch_y)
+    switch1 = {net: box.transformed(switch1_trans) for net, box in local.items()}
+    switch2 = {net: box.transformed(switch2_trans) for net, box in local.items()}
     active_top = max(p_frame.top, switch1["VDD"].top)
 
-    # VDD RAIL ABOVE THE ACTIVE AREA
-    left_edge = switch1["A"].left - gap
-    right_edge = switch2["B"].right + gap
+    # RAILS, SYMMETRIC ABOUT THE AXIS
+    tank_width = max(tank1.bbox().width(), tank2.bbox().width()) + gap // 2
+    reach = max(axis - dac_frame.left, dac_frame.right - axis, axis - switch1["A"].left, switch2["B"].right - axis, tank_width)
+    left_edge = axis - reach - gap
+    right_edge = axis + reach + gap
     vdd_rail = db.Box(left_edge, active_top + gap, right_edge, active_top + gap + um(RAIL_HEIGHT))
     vss_rail = db.Box(left_edge, 0, right_edge, vss_rail_top)
+    insert(layout, top, MET2, [vdd_rail, vss_rail])
 
     # TANKS ABOVE THE RAIL
     tank_y = vdd_rail.top + gap - min(tank1.bbox().bottom, tank2.bbox().bottom)
-    tank1_trans = place(top, tank1, centre_x - gap // 2 - tank1.bbox().right, tank_y)
-    tank2_trans = place(top, tank2, centre_x + gap // 2 - tank2.bbox().left, tank_y)
+    tank1_trans = place(top, tank1, axis - gap // 2 - tank1.bbox().right, tank_y)
+    tank2_trans = place(top, tank2, axis + gap // 2 - tank2.bbox().left, tank_y)
     tank1_frame = tank1.bbox().transformed(tank1_trans)
     tank2_frame = tank2.bbox().transformed(tank2_trans)
-    rail_height = um(1.0)
-    tm_bus = db.Box(tank1_frame.left, tank1_frame.bottom, tank2_frame.right, tank1_frame.bottom + rail_height)
-
-    # SUPPLY RAILS
-    insert(layout, top, MET2, [vdd_rail, vss_rail])
-
-    # TAIL TO THE N PAIR
-    tail_port = tail_ports["TAIL"]
-    tail_wire = db.Box(n_bars["TAIL"].left + um(3.0), tail_port.top - um(1.0), n_bars["TAIL"].right - um(3.0), n_bars["TAIL"].top)
-    insert(layout, top, MET3, tail_wire)
-    stack(layout, top, db.Box(tail_wire.left, n_bars["TAIL"].bottom, tail_wire.right, n_bars["TAIL"].top), 2, 3)
+    tm_bus = db.Box(tank1_frame.left, tank1_frame.bottom, tank2_frame.right, tank1_frame.bottom + um(1.0))
+    insert(layout, top, MET3, tm_bus)
 
     # TA AND TB TO THE TANKS
-    # Each tank node rises on met4 from the pair bars into its tank's top plate.
-    ta_x = n_bars["TA"].left
-    tb_x = n_bars["TB"].right - stack_width
-    for net, x, tank_frame in (("TA", ta_x, tank1_frame), ("TB", tb_x, tank2_frame)):
-        for bars in (n_bars, p_bars):
-            stack(layout, top, db.Box(x, bars[net].bottom, x + stack_width, bars[net].top), 2, 4)
-        low = min(n_bars[net].bottom, p_bars[net].bottom)
-        insert(layout, top, MET4, db.Box(x, low, x + stack_width, tank_frame.bottom + um(PLATE_OVERLAP)))
+    # Each tank node rises on met4 from the pair bars into its tank's top
+    # plate. The pairs put TA's bars below TB's, so both risers start at
+    # the lowest bar, which keeps their met4 a mirror image.
+    inset = min(axis - bars["n"]["TA"].left, axis - bars["p"]["TA"].left,
+                bars["n"]["TB"].right - axis, bars["p"]["TB"].right - axis)
+    low = min(bars[polarity][net].bottom for polarity in ("n", "p") for net in ("TA", "TB"))
+    ta_riser = db.Box(axis - inset, low, axis - inset + stack_width, tank1_frame.bottom + um(PLATE_OVERLAP))
+    for net, riser in (("TA", ta_riser), ("TB", mirrored(ta_riser, axis))):
+        for polarity in ("n", "p"):
+            bar = bars[polarity][net]
+            stack(layout, top, db.Box(riser.left, bar.bottom, riser.right, bar.top), 2, 4)
+        insert(layout, top, MET4, riser)
+
+    # SINK FROM THE DAC TO THE N PAIR, CLEAR OF THE TA AND TB STACKS
+    sink_bar = bars["n"]["SINK"]
+    sink_port = dac_ports["SINK"][0]
+    half = inset - stack_width - um(SINK_MARGIN)
+    insert(layout, top, MET3, db.Box(axis - half, sink_port.top - um(1.0), axis + half, sink_bar.top))
+    stack(layout, top, db.Box(axis - half, sink_bar.bottom, axis + half, sink_bar.top), 2, 3)
 
     # SWITCHES TO THE TANK NODES
     for ports, outer, inner, tank_frame in ((switch1, "A", "B", tank1_frame), (switch2, "B", "A", tank2_frame)):
@@ -141,45 +173,42 @@ def draw_dual_osc(layout):
         insert(layout, top, MET4, db.Box(outer_box.left, outer_box.top - um(3.0), outer_box.right, tank_frame.bottom + um(PLATE_OVERLAP)))
         inner_box = ports[inner]
         insert(layout, top, MET3, db.Box(inner_box.left, inner_box.top - um(1.0), inner_box.right, tm_bus.top))
-    insert(layout, top, MET3, tm_bus)
 
     # SUPPLIES
-    for ports in (switch1, switch2):
-        box = ports["VDD"]
-        insert(layout, top, MET3, db.Box(box.left, box.top - um(1.0), box.right, vdd_rail.top))
-        stack(layout, top, db.Box(box.left, vdd_rail.bottom, box.right, vdd_rail.top), 2, 3)
-        box = ports["VSS"]
+    # The DAC's VSS leaves at both ends of its rows straight down to the
+    # rail, and its VDD at both sides up to the VDD rail.
+    for box in dac_ports["VSS"]:
         insert(layout, top, MET3, db.Box(box.left, vss_rail.bottom, box.right, box.bottom + um(1.0)))
         stack(layout, top, db.Box(box.left, vss_rail.bottom, box.right, vss_rail.top), 2, 3)
+    for box in dac_ports["VDD"] + [switch1["VDD"], switch2["VDD"]]:
+        insert(layout, top, MET3, db.Box(box.left, box.top - um(1.0), box.right, vdd_rail.top))
+        stack(layout, top, db.Box(box.left, vdd_rail.bottom, box.right, vdd_rail.top), 2, 3)
 
-    box = tail_ports["VSS"]
-    column = db.Box(box.left - um(2.0), vss_rail.bottom, box.left - um(2.0) + wire, box.top)
-    insert(layout, top, MET3, [column, db.Box(column.left, box.bottom, box.right, box.top)])
-    stack(layout, top, db.Box(column.left, vss_rail.bottom, column.right, vss_rail.top), 2, 3)
+    # RINGS
+    # The rings of the n pair and of both switches meet the DAC's ring on
+    # met1, and the p pair's ring joins the VDD rail.
+    bridge_top = dac_ring.top - ring
+    n_ring = rings["n"]
+    for column in (n_ring.left, n_ring.right - bridge):
+        insert(layout, top, MET1, db.Box(column, bridge_top, column + bridge, n_ring.bottom + ring))
+    switch_taps = db.Region(switch.begin_shapes_rec(layout.layer(*TAP))).merged()
+    switch_ring = min((polygon.bbox() for polygon in switch_taps.each()), key=lambda box: box.bottom)
+    for trans in (switch1_trans, switch2_trans):
+        lowest = switch_ring.transformed(trans)
+        middle = (lowest.left + lowest.right) // 2 // 10 * 10
+        insert(layout, top, MET1, db.Box(middle - bridge // 2, bridge_top, middle + bridge // 2, lowest.bottom + ring))
+    p_ring = rings["p"]
+    for column in (p_ring.left + um(3.0), p_ring.right - um(3.0) - bridge):
+        insert(layout, top, MET2, db.Box(column, p_ring.top - ring, column + bridge, vdd_rail.top))
+        via1_stack(layout, top, db.Box(column, p_ring.top - ring, column + bridge, p_ring.top))
 
-    box = tail_ports["VDD"]
-    column = db.Box(box.left, box.bottom, box.right, vdd_rail.top)
-    insert(layout, top, MET3, column)
-    stack(layout, top, db.Box(column.left, vdd_rail.bottom, column.right, vdd_rail.top), 2, 3)
-
-    # P PAIR RING TO VDD, N PAIR RING TO THE TAIL RING
-    p_metal = db.Region(pair_p.begin_shapes_rec(layout.layer(*MET1))).merged().transformed(p_trans)
-    p_ring = p_metal.bbox()
-    p_ring_top = db.Box(p_ring.left, p_ring.top - um(0.6), p_ring.right, p_ring.top)
-    insert(layout, top, MET2, db.Box(p_ring_top.left + um(3.0), p_ring_top.bottom, p_ring_top.left + um(5.0), vdd_rail.top))
-    via1_stack(layout, top, db.Box(p_ring_top.left + um(3.0), p_ring_top.bottom, p_ring_top.left + um(5.0), p_ring_top.top))
-    n_ring_bottom = db.Box(n_frame.left, n_frame.bottom, n_frame.right, n_frame.bottom + um(0.6))
-    insert(layout, top, MET1, db.Box(n_ring_bottom.right - um(2.0), tail_frame.top - um(0.6), n_ring_bottom.right, n_ring_bottom.top))
-
-    # CONTROL AND BIAS PINS
+    # CONTROL AND BIAS PINS TO THE BOTTOM EDGE
     depth = um(PIN_DEPTH)
     pins = {}
-    for name, box in (("SHORT1", switch1["CTRL"]), ("SHORT2", switch2["CTRL"]), ("IBIAS", tail_ports["IBIAS"])):
+    leads = [("SHORT1", switch1["CTRL"]), ("SHORT2", switch2["CTRL"]), ("IBIAS", dac_ports["IBIAS"][0]),
+             ("EN", dac_ports["EN"][0])] + [(name, dac_ports[name][0]) for name in CODE_PINS]
+    for name, box in leads:
         pins[name] = (MET3, db.Box(box.left, -depth, box.right, box.bottom + um(1.0)))
-    box = tail_ports["EN"]
-    en_x = box.right + um(1.0)
-    insert(layout, top, MET3, db.Box(box.left, box.bottom, en_x + wire, box.top))
-    pins["EN"] = (MET3, db.Box(en_x, -depth, en_x + wire, box.top))
     pins["VSS"] = (MET2, vss_rail)
     pins["VDD"] = (MET2, vdd_rail)
     pins["TM"] = (MET3, tm_bus)

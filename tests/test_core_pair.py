@@ -5,14 +5,25 @@ import pytest
 from geometry import shapes
 import core_pair
 from primitives import mos
+from sizes import read_sizes
 
-SIZES = {"n": core_pair.N_FINGER_WIDTH, "p": core_pair.P_FINGER_WIDTH}
+COMMITTED = read_sizes()["pair"]
+
+# The sizing picks 4 or 8 fingers a device for each pair.
+FINGERS = (4, 8)
 
 
-def build(polarity):
+def sizes_with(fingers):
+    return {**COMMITTED, "n_fingers": fingers, "p_fingers": fingers}
+
+
+def build(polarity, fingers=None):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = core_pair.draw_core_pair(layout, polarity, SIZES[polarity])
+    if fingers is None:
+        cell = core_pair.draw_core_pair(layout, polarity)
+    else:
+        cell = core_pair.draw_core_pair(layout, polarity, sizes_with(fingers))
     return layout, cell
 
 
@@ -29,39 +40,59 @@ def texts(layout, cell, layer):
 
 
 # FINGER ORDER
+@pytest.mark.parametrize("fingers", FINGERS)
 @pytest.mark.parametrize("polarity", ["n", "p"])
-def test_finger_order(polarity):
-    gates, diffusions = core_pair.finger_order(polarity)
+def test_finger_order(polarity, fingers):
+    gates, diffusions = core_pair.finger_order(polarity, fingers)
     source = core_pair.SOURCE[polarity]
-    assert len(gates) == 10 and len(diffusions) == 11
+    assert len(gates) == 2 * fingers + 2 and len(diffusions) == len(gates) + 1
     assert gates[0] == gates[-1] == source
     assert diffusions[:2] == diffusions[-2:] == [source, source]
-    assert gates[1:9] == ["TB", "TB", "TA", "TA", "TA", "TA", "TB", "TB"]
-    assert [net for net in diffusions if net != source] == ["TA", "TB", "TB", "TA"]
+    assert source not in gates[1:-1]
 
-    # Each device has four fingers, each drain between two of its gates.
+    # Each device has its fingers, each drain between two of its gates.
     for drain, gate in (("TA", "TB"), ("TB", "TA")):
         positions = [index for index, net in enumerate(diffusions) if net == drain]
         assert all(gates[index - 1] == gates[index] == gate for index in positions)
-        assert gates.count(gate) == 4
+        assert gates.count(gate) == fingers
 
 
+@pytest.mark.parametrize("fingers", FINGERS)
 @pytest.mark.parametrize("polarity", ["n", "p"])
-def test_fingers_drawn(polarity):
-    layout, cell = build(polarity)
+def test_devices_share_one_centroid(polarity, fingers):
+    gates, _ = core_pair.finger_order(polarity, fingers)
+    centre = (len(gates) - 1) / 2
+    for gate in ("TA", "TB"):
+        places = [index for index, net in enumerate(gates) if net == gate]
+        assert sum(places) / len(places) == centre
+
+
+@pytest.mark.parametrize("fingers", [2, 6, 10])
+def test_fingers_off_the_common_centroid_refused(fingers):
+    with pytest.raises(ValueError):
+        core_pair.finger_order("n", fingers)
+
+
+@pytest.mark.parametrize("fingers", FINGERS + (None,))
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_fingers_drawn(polarity, fingers):
+    layout, cell = build(polarity, fingers)
+    sizes = COMMITTED if fingers is None else sizes_with(fingers)
+    count, width, length = core_pair.pair_sizes(polarity, sizes)
     diffusion = shapes(layout, cell, mos.DIFF).merged()
     assert diffusion.count() == 1
     channels = (shapes(layout, cell, mos.POLY) & diffusion).merged()
-    assert channels.count() == 10
+    assert channels.count() == 2 * count + 2
     for polygon in channels.each():
-        assert polygon.bbox().width() == round(core_pair.LENGTH * 1000)
-        assert polygon.bbox().height() == round(SIZES[polarity] * 1000)
+        assert polygon.bbox().width() == round(length * 1000)
+        assert polygon.bbox().height() == round(width * 1000)
 
 
 # DUMMIES
+@pytest.mark.parametrize("fingers", FINGERS)
 @pytest.mark.parametrize("polarity", ["n", "p"])
-def test_dummies_tied_to_end_sources(polarity):
-    layout, cell = build(polarity)
+def test_dummies_tied_to_end_sources(polarity, fingers):
+    layout, cell = build(polarity, fingers)
     diffusion = shapes(layout, cell, mos.DIFF).bbox()
     gates = sorted(shapes(layout, cell, mos.POLY).merged().each(), key=lambda polygon: polygon.bbox().left)
     met1 = shapes(layout, cell, mos.MET1).merged()
@@ -85,9 +116,10 @@ def test_ports_labelled_on_metal(polarity):
     assert set(labels) == set(core_pair.PORTS[polarity])
 
 
+@pytest.mark.parametrize("fingers", FINGERS)
 @pytest.mark.parametrize("polarity", ["n", "p"])
-def test_cross_coupled_bars_match(polarity):
-    layout, cell = build(polarity)
+def test_cross_coupled_bars_match(polarity, fingers):
+    layout, cell = build(polarity, fingers)
     met2 = shapes(layout, cell, mos.MET2).merged()
     via1 = shapes(layout, cell, mos.VIA1)
     bars = {}
@@ -99,9 +131,10 @@ def test_cross_coupled_bars_match(polarity):
 
 
 # GUARD RING
+@pytest.mark.parametrize("fingers", FINGERS)
 @pytest.mark.parametrize("polarity", ["n", "p"])
-def test_ring_encloses_pair(polarity):
-    layout, cell = build(polarity)
+def test_ring_encloses_pair(polarity, fingers):
+    layout, cell = build(polarity, fingers)
     diffusion = shapes(layout, cell, mos.DIFF).bbox()
     taps = shapes(layout, cell, mos.TAP).merged()
     assert taps.count() == 1

@@ -1,18 +1,47 @@
+import itertools
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 import dual_osc
+import sizes as layout_sizes
 
+CASES = Path(__file__).resolve().parent / "cases"
 DRAWING = {(69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+
+# Port names exactly as the netlist of the block gives them
+NETLIST_PORTS = ["VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2",
+                 "TAIL[3]", "TAIL[2]", "TAIL[1]", "TAIL[0]"]
+BOTTOM_PINS = ["SHORT1", "SHORT2", "IBIAS", "EN", "TAIL[0]", "TAIL[1]", "TAIL[2]", "TAIL[3]"]
+
+# The sizing picks 4 or 8 fingers a pair device and 2 or 4 a DAC LSB.
+COMBINATIONS = list(itertools.product((4, 8), (4, 8), (2, 4)))
+
+
+def draw(sizes=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = dual_osc.draw_dual_osc(layout, sizes)
+    dual_osc.strip_inner_labels(layout, top)
+    return layout, top
+
+
+def combination(n_fingers, p_fingers, lsb_fingers):
+    sizes = layout_sizes.read_sizes()
+    sizes["pair"].update(n_fingers=n_fingers, p_fingers=p_fingers)
+    sizes["tail_dac"].update(lsb_fingers=lsb_fingers, reference_fingers=2, base_lsb=8, dummy_fingers=4)
+    return sizes
 
 
 @pytest.fixture(scope="module")
 def block():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = dual_osc.draw_dual_osc(layout)
-    dual_osc.strip_inner_labels(layout, top)
-    return layout, top
+    return draw()
 
 
 def top_labels(layout, top):
@@ -26,15 +55,68 @@ def top_labels(layout, top):
     return found
 
 
-def test_every_pin_labelled_once_on_metal(block):
-    layout, top = block
+def own(layout, top, layer):
+    """Shapes drawn in the top cell itself, not in its children."""
+    return db.Region(top.shapes(layout.layer(*layer)))
+
+
+def mirrored(region, frame):
+    """A region reflected about the block's vertical centre line."""
+    return region.transformed(db.Trans(db.Trans.M90, frame.left + frame.right, 0))
+
+
+def check_pins(layout, top):
     found = top_labels(layout, top)
-    assert sorted(found) == sorted(dual_osc.PINS)
+    assert sorted(found) == sorted(NETLIST_PORTS)
     for name, places in found.items():
         assert len(places) == 1, name
         label_layer, point = places[0]
         metal = db.Region(top.begin_shapes_rec(layout.layer(*DRAWING[label_layer])))
-        assert not metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty(), name
+        assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
+
+
+def check_tank_routes_mirrored(layout, top):
+    """TA and TB leave the pairs and switches on met4 paths that mirror each other."""
+    frame = top.bbox()
+    pins = db.Region()
+    for name, places in top_labels(layout, top).items():
+        if name in ("TA", "TB"):
+            point = places[0][1]
+            pins += own(layout, top, MET4).interacting(db.Region(db.Box(point, point).enlarged(1)))
+    routes = own(layout, top, MET4) - pins
+    assert routes.merged().count() == 4
+    assert (routes ^ mirrored(routes, frame)).is_empty()
+
+    # The vias onto each route mirror across in x, at the heights of the
+    # bars that the pair cells give TA and TB.
+    vias = own(layout, top, VIA3)
+    assert not vias.is_empty()
+    middle = frame.left + frame.right
+    for route in routes.merged().each():
+        mine = vias.interacting(db.Region(route))
+        theirs = vias.interacting(mirrored(db.Region(route), frame))
+        assert mine.count() == theirs.count() > 0
+        assert sorted({(box.left, box.right) for box in (polygon.bbox() for polygon in mine.each())}) == \
+            sorted({(middle - box.right, middle - box.left) for box in (polygon.bbox() for polygon in theirs.each())})
+
+
+# PINS
+def test_pins_are_the_netlist_ports():
+    assert sorted(dual_osc.PINS) == sorted(NETLIST_PORTS)
+
+
+def test_every_pin_labelled_once_on_metal(block):
+    check_pins(*block)
+
+
+def test_control_pins_reach_the_bottom_edge(block):
+    layout, top = block
+    frame = top.bbox()
+    found = top_labels(layout, top)
+    for name in BOTTOM_PINS:
+        label_layer, point = found[name][0]
+        metal = own(layout, top, DRAWING[label_layer]).interacting(db.Region(db.Box(point, point).enlarged(1)))
+        assert metal.bbox().bottom == frame.bottom, name
 
 
 def test_inner_labels_removed(block):
@@ -47,10 +129,11 @@ def test_inner_labels_removed(block):
                 assert cell.shapes(index).is_empty(), cell.name
 
 
+# CELLS
 def test_cells_placed(block):
     layout, top = block
     children = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
-    assert children == {"tail_bias", "core_pair_n", "core_pair_p", "short_switch", "tank1", "tank2"}
+    assert children == {"tail_dac", "core_pair_n", "core_pair_p", "short_switch", "tank1", "tank2"}
     switches = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name == "short_switch"]
     assert len(switches) == 2
 
@@ -70,3 +153,65 @@ def test_pairs_inside_guard_rings(block):
         ring = db.Region(cell.begin_shapes_rec(layout.layer(65, 44))).merged()
         assert ring.count() == 1, name
         assert ring.holes().covering(diffusion).count() == 1, name
+
+
+def test_dac_and_pairs_on_the_centre_line(block):
+    layout, top = block
+    frame = top.bbox()
+    for instance in top.each_inst():
+        name = layout.cell(instance.cell_index).name
+        if name in ("tail_dac", "core_pair_n", "core_pair_p"):
+            box = instance.bbox()
+            assert abs(box.left + box.right - frame.left - frame.right) <= 10, name
+
+
+# ROUTES
+def test_ta_and_tb_routes_are_mirror_images(block):
+    check_tank_routes_mirrored(*block)
+
+
+def test_dac_vss_strapped_to_the_rail_on_both_sides(block):
+    layout, top = block
+    frame = top.bbox()
+    rail = next(box for box in own(layout, top, MET2).each() if box.bbox().bottom == 0).bbox()
+    dac = next(instance for instance in top.each_inst() if layout.cell(instance.cell_index).name == "tail_dac").bbox()
+    vias = own(layout, top, VIA2) & db.Region(rail)
+    straps = [polygon.bbox() for polygon in own(layout, top, MET3).merged().each()
+              if not vias.interacting(db.Region(polygon)).is_empty() and polygon.bbox().top > dac.bottom]
+    assert len(straps) == 2
+    left, right = sorted(straps, key=lambda box: box.left)
+    assert left.right < (frame.left + frame.right) // 2 < right.left
+    assert left.left + right.right == frame.left + frame.right
+    for strap in straps:
+        assert strap.bottom <= rail.bottom and strap.left >= dac.left and strap.right <= dac.right
+
+
+# SIZE COMBINATIONS
+@pytest.mark.parametrize("n_fingers, p_fingers, lsb_fingers", COMBINATIONS)
+def test_every_size_combination_draws(n_fingers, p_fingers, lsb_fingers):
+    layout, top = draw(combination(n_fingers, p_fingers, lsb_fingers))
+    check_pins(layout, top)
+    check_tank_routes_mirrored(layout, top)
+    channels = db.Region(layout.cell("core_pair_n").begin_shapes_rec(layout.layer(66, 20))) & \
+        db.Region(layout.cell("core_pair_n").begin_shapes_rec(layout.layer(65, 20)))
+    assert channels.merged().count() == 2 * n_fingers + 2
+
+
+# SIZES FILE
+def test_sizes_read_from_the_file():
+    sizes = layout_sizes.read_sizes(CASES / "layout_sizes_healthy.toml")
+    assert sizes["pair"]["n_fingers"] == 4 and sizes["tail_dac"]["lsb_fingers"] == 2
+    assert isinstance(sizes["tail_dac"]["dummy_fingers"], int)
+
+
+@pytest.mark.parametrize("case", [
+    "layout_sizes_garbled.toml",
+    "layout_sizes_without_pair.toml",
+    "layout_sizes_fractional_fingers.toml",
+    "layout_sizes_zero_width.toml",
+    "layout_sizes_text_fingers.toml",
+    "layout_sizes_missing.toml",
+])
+def test_bad_sizes_refused(case):
+    with pytest.raises(layout_sizes.SizesError):
+        layout_sizes.read_sizes(CASES / case)

@@ -33,16 +33,24 @@ W is the finger width and m the number of fingers, since the kit's models are bi
 
 ## Layout
 
-The layout is drawn by `layout/dual_osc.py` from the cells below. The two tank arrays sit at the top, the pairs and tail in a column under the gap between them, and the switches on either side.
+The layout is drawn by `layout/dual_osc.py` from the cells below, with the finger counts and unit sizes read from `sizes/dual_osc.toml`. The tail DAC sits on the VSS rail along the bottom of the block, with the pairs in a column above its centre and a shorting switch on either side of them. The two tank arrays sit above the VDD rail. The pairs and the DAC are centred on the block's centre line, and the rails reach equally far on both sides of it.
 
 | Cell | Contents |
 |---|---|
-| `core_pair_n`, `core_pair_p` | one ABBA row each, with a dummy finger at each end and a guard ring |
-| `tail_bias` | the mirror row with MB in the middle, and the enable logic |
+| `core_pair_n`, `core_pair_p` | one common-centroid row each, its units in ABBA order repeated, with a dummy finger at each end and a guard ring |
+| `tail_dac` | the output rows and the reference diode of the DAC, the enable switch and the four code switches |
 | `short_switch` | the transmission gate and its inverter, used twice |
 | `tank1`, `tank2` | MIM units joined on met3 (TM) and met4 (TA or TB) |
 
-TA and TB rise on met4 from the pair bars into the top plates, and TM is the met3 rail along the bottom of both arrays. Every pin is labelled on metal in the top cell.
+TA and TB rise on met4 from the pair bars into the top plates on paths that mirror each other about the centre line, and so do the leads from the two switches. TM is the met3 rail along the bottom of both arrays. Every pin is labelled on metal in the top cell, and the control and bias pins leave on met3 at the bottom edge.
+
+### Tail DAC
+
+The output units and the dummies sit in one row when the LSB has two fingers, and in two rows when it has four, so that every net splits evenly over the half rows. The gate order of each row is a palindrome, so the base, each binary weight and the reference share the row's centre. In two rows the second row is the first mirrored about the gate bus between them. The dummies sit at the row ends, each between two VSS strips. The reference diode is a diffusion island of its own at the centre of each row, which lets the output units be resized without touching it.
+
+The output gates drop onto a bus of met2 tracks, under the row or between the two rows, one for each of NBIAS, G0 to G3 and IBIAS. The enable switch and the switches of bits 2 and 3 sit right of the rows, and those of bits 0 and 1 left of them. Each switch is one NMOS island holding the pass, pull-down and inverter devices, with its inverter PMOS level with it. A channel of met1 verticals on each side lifts the bus tracks to the switches. All NMOS share one p-tap ring, and the PMOS of each side sit in an n-tap ring of their own outside it.
+
+VSS leaves both ends of the rows on met3 straight down to the VSS rail, and VDD leaves both n-tap rings up to the VDD rail, so each supply reaches the cell twice. IBIAS enters at the middle of the bottom edge, under the reference diode.
 
 ## Status
 
