@@ -35,7 +35,7 @@ $(BUILD)/netlist/tb_%.spice: xschem/tb_%.sch $(SCHEMATICS) xschem/xschemrc
 # LAYOUT
 gds: $(GDS)
 
-$(GDS): $(LAYOUT_SOURCES)
+$(GDS): $(LAYOUT_SOURCES) sizes/dual_osc.toml
 	@mkdir -p $(@D)
 	$(PYTHON) layout/dual_osc.py $@
 
