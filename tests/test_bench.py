@@ -232,3 +232,10 @@ def test_model_without_its_inductance(tmp_path, text, message):
         bench.model_inductance(path)
     with pytest.raises(bench.BenchError, match="no inductor model"):
         bench.model_inductance(tmp_path / "absent.spice")
+
+
+def test_committed_tail_codes_are_the_sizing_codes():
+    dies = bench.read_sizes()["die"]
+    for row in dies[:3]:
+        die = {key: row[key] for key in bench.DIE_KEYS}
+        assert bench.codes_for_die(die)["tail"] == row["tail"], die

@@ -227,10 +227,12 @@ def test_netlist_without_a_sized_device_fails(netlist):
 
 
 def test_size_given_as_an_expression_fails(netlist):
-    text = netlist.replace("\n+", " ")
-    assert text.count("mult=8 m=8") == 1
-    text = text.replace("mult=8 m=8", "mult=8 m='4*2'")
-    with pytest.raises(SizeError, match="XMU2 m='4\\*2'"):
+    lines = netlist.replace("\n+", " ").splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith("XMU2 "))
+    count = re.search(r" m=(\d+)", lines[index]).group(1)
+    lines[index] = lines[index].replace(f" m={count}", f" m='{count}*1'")
+    text = "\n".join(lines)
+    with pytest.raises(SizeError, match="XMU2 m='[0-9]+\\*1'"):
         check_sizes(text, SIZES)
 
 

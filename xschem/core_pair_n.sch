@@ -8,7 +8,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} -150 0 0 0 {name=MA
 L=0.5
 W=6
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -23,7 +23,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 150 0 0 1 {name=MB
 L=0.5
 W=6
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

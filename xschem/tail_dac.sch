@@ -53,7 +53,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 0 0 0 {name=MBASE
 L=1
 W=10
 nf=1
-mult=16
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -68,7 +68,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MU0
 L=1
 W=10
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -83,7 +83,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MU1
 L=1
 W=10
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -98,7 +98,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MU2
 L=1
 W=10
 nf=1
-mult=8
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=MU3
 L=1
 W=10
 nf=1
-mult=16
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
