@@ -1,0 +1,54 @@
+# Sizing of dual_osc
+
+## What is sized
+
+`zarso sizing` chooses the finger counts of the two cross-coupled pairs, the tail DAC's reference and LSB finger counts and the nominal IBIAS. Everything else is held fixed in `zarso/sizing.py`, as the table shows. The chosen sizes are written to `sizes/dual_osc.toml`, a generated file that names its generator. The layout scripts read it, and `tests/test_schematic.py` fails when a size in the schematic differs from it.
+
+| Part | Searched | Fixed |
+|---|---|---|
+| n pair | fingers a device, 4 or 8 | W = 6 µm, L = 0.5 µm |
+| p pair | fingers a device, 4 or 8 | W = 10 µm, L = 0.5 µm |
+| tail DAC | LSB fingers and nominal IBIAS, in four pairs | unit W = 10 µm, L = 1 µm, 2 reference fingers, a base of 8 LSB, 4 dummies |
+
+The finger counts are multiples of four so that each pair keeps its common-centroid ABBA order. The tail current at code c is (8 + c) LSB, and the LSB is IBIAS times the LSB fingers over the reference fingers. The grid holds 16 candidates and is refused when it holds more than that.
+
+## Qualifier
+
+Sizing calls trim's own qualifier, `trim.lowest_code`. A die is a process, an R and C corner and the two scale parameters, read from the limits copy and from `signoff/crossings.toml`. The five dies are tt, ss and ff from the limits, and ss with low R and C and ff with high R and C from the crossings. An implant keeps its code over temperature and supply, so each die is predicted at five points, −40 and 85 °C at 3.0 and 3.6 V, and 27 °C at 3.3 V.
+
+At each point one ngspice process sweeps the pair's differential I-V at all 16 codes, and a second runs the tank networks in AC. A code qualifies at a point when both states meet every bar of the table. The die's code is the lowest that qualifies at all five points.
+
+| Bar | Value |
+|---|---|
+| eq. 9 margin of each state | at least 0.2 mS |
+| predicted swing of each state | at least 1.1 V |
+| predicted start-up of each state | at most 0.8 µs |
+| predicted supply current of each state | at most 2.7 mA |
+
+The margins come from `margin_state1` and `margin_state2` after the existence and start checks. The swing is the amplitude at which the describing function of the swept I-V equals the conductance of the series network at its zero-phase point. The start-up integrates the envelope from the 50 µV seed, first against the load across TA and TB with the other tank shorted and after release against the series network, up to 90% of the swing after release. The supply current is the swept supply current averaged over one cycle at that swing.
+
+A candidate qualifies when every die has a code and each code lies at least two codes inside the DAC's range, from 2 to 13. Of the qualifying candidates the one with the lowest predicted supply current at the tt die and 27 °C is taken.
+
+## Result
+
+The run is `make sizes`, which runs `python3 -m zarso sizing` on the schematic netlist. It made 800 ngspice runs in about 13 minutes with 5 runs at a time.
+
+| Candidate | Outcome |
+|---|---|
+| n4 p4, 100 µA LSB | rejected, tt takes code 14 |
+| n4 p4, 120 µA from 120 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.172 mS at code 15) |
+| n4 p4, 100 µA from 50 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.165 mS at code 15) |
+| n4 p4, 120 µA from 60 µA | rejected, ss takes code 15 |
+| n4 p8, all four DACs | rejected, tt or ff with high C takes code 1 |
+| n8 p4, 100 µA from 100 µA | codes 6, 9, 4, 10, 4, 1.477 mA |
+| n8 p4, 120 µA from 120 µA | codes 4, 6, 2, 7, 2, 1.531 mA |
+| n8 p4, 100 µA from 50 µA | codes 6, 8, 4, 9, 3, 1.433 mA |
+| n8 p4, 120 µA from 60 µA | codes 3, 6, 2, 7, 2, 1.368 mA, chosen |
+| n8 p8, 100 µA from 100 µA | codes 7, 4, 11, 12, 5, 1.592 mA |
+| n8 p8, 120 µA from 120 µA | codes 5, 2, 8, 9, 3, 1.666 mA |
+| n8 p8, 100 µA from 50 µA | codes 8, 4, 11, 12, 5, 1.642 mA |
+| n8 p8, 120 µA from 60 µA | codes 5, 2, 8, 8, 3, 1.613 mA |
+
+The codes are given for tt, ss, ff, ss with low C and ff with high C, in that order, and the current is the predicted supply current at the tt die and 27 °C. The chosen block has 8 n fingers and 4 p fingers a device and a 120 µA LSB mirrored from 60 µA of IBIAS. Its tail is 1.32 mA at the tt code of 3.
+
+At every die of the chosen candidate the code is set by margin1 at 85 °C and 3.0 V, where one code lower misses 0.2 mS by 0.005 to 0.025 mS. The other bars hold there with room, with swings of 1.51 to 2.18 V, start-ups under 0.05 µs and supply currents under 1.6 mA. We read this from the run's saved sweeps with `trim.binding_point`. The wider n pair is what lets the ss die pass. Both ff dies sit at code 2, the lowest that the two-code guard allows.
