@@ -104,3 +104,86 @@ The fourth column takes the exact mean slope of the swept pair over one cycle at
 - In state 1 neither the fit nor the amplitude explains it, because the averaged margin stays at 0.302 mS. The model takes the aggressor as a voltage source, while at 660 MHz tank 1 is a capacitive reactance of about 240 Ω in series with the victim, by hand for 27 nH tuned to 545 MHz. We have not split this remaining part further.
 
 Rates do not depend on the kick. Kicks of 0, 20 and 60 mV gave rates within 0.2% in state 1 and 0.7% in state 2, with `python3 -m zarso.growth N --kick-mv K`. Opening the switch leaves 30 to 45 mV on the victim by the first fit window, far more than the kick, so the fit reads the release's own disturbance in state 1.
+
+## Predicted swing and start-up against the transient
+
+Trim takes a die's code from the predicted swing and start-up, and the swing bar of 1.1 V guards the 1.0 V row by only 10%. We therefore set the prediction beside the state bench's transient. `python3 -m zarso.swing_study` applies the sizes file to the schematic netlist and runs sizing's pair and tank benches at all five points of each corner die (tt, ss and ff). It takes each die's lowest qualifying code and its binding point, and runs both state benches there with the die's models at that temperature and supply. The predicted swing must lie within 9% of the transient's, and the study exits non-zero when one does not. A die on which no code qualifies is run at the top code, marked (top). The study runs in about 4 minutes on 2 cores, and its runs are kept under `build/swing_study`.
+
+We ran it on the sizes of the first sizing run, `n8_p4_r2_u4_i60`.
+
+| Die | Point | Code | State | Predicted swing, V | Transient swing, V | Ratio | Predicted start-up, us | Transient start-up, us | Within 9% |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 85 C and 3 V | 3 | 1 | 1.668 | 1.798 | 0.928 | 0.042 | 0.055 | yes |
+| tt | 85 C and 3 V | 3 | 2 | 1.630 | 1.628 | 1.001 | 0.025 | 0.048 | yes |
+| ss | 85 C and 3 V | 6 | 1 | 1.683 | 1.818 | 0.926 | 0.046 | 0.071 | yes |
+| ss | 85 C and 3 V | 6 | 2 | 1.727 | 1.715 | 1.007 | 0.028 | 0.068 | yes |
+| ff | 85 C and 3 V | 2 | 1 | 1.881 | 1.959 | 0.960 | 0.039 | 0.048 | yes |
+| ff | 85 C and 3 V | 2 | 2 | 1.738 | 1.658 | 1.048 | 0.022 | 0.039 | yes |
+
+All six swings lie within 9%. The codes are set by the margin bar, so the swings are 1.6 to 2.0 V, well above the swing bar. The predicted start-up is 1.2 to 2.4 times shorter than the transient's, the larger factors in state 2. This errs on the unsafe side, but every transient starts within 0.08 us against the bar of 0.8 us. We have not split this difference further.
+
+### Where the difference lies
+
+The study prints a second table for each run. It gives the swing that the DC I-V would give at the transient's own tone, and the pair's conductance when the pair bench drives a sine of the transient's tone and swing across TA and TB. The driven run lasts 300 ns and is read in phase with the drive over whole periods of its last 100 ns.
+
+| Die | State | Zero-phase point, MHz | Transient tone, MHz | Swing at the transient's tone, V | Its ratio | Pair conductance from DC, mS | Driven, mS | Driven over DC |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 557.86 | 553.39 | 1.732 | 0.963 | 0.887 | 0.930 | 1.048 |
+| tt | 2 | 677.51 | 671.40 | 1.448 | 0.889 | 0.976 | 1.047 | 1.073 |
+| ss | 1 | 523.87 | 520.13 | 1.744 | 0.960 | 0.983 | 1.031 | 1.049 |
+| ss | 2 | 636.02 | 630.43 | 1.547 | 0.902 | 1.039 | 1.106 | 1.065 |
+| ff | 1 | 595.84 | 588.70 | 1.973 | 1.007 | 0.819 | 0.819 | 0.999 |
+| ff | 2 | 723.60 | 715.65 | 1.494 | 0.901 | 0.966 | 1.018 | 1.054 |
+
+Two effects act, and they act against each other in state 2.
+
+- The tank bench runs with the pair off, so the pair's own capacitance pulls the running tone 0.7 to 1.2% below the zero-phase point. Below that point the series network's conductance falls in state 1 and rises in state 2. At the running tone alone, the DC I-V would give state 2 swings 10 to 11% under the transient.
+- The pair driven at the tone conducts up to 7% more than the DC describing function says, so the DC I-V understates the swing in both states.
+
+In state 2 the two cancel to within 5%. In state 1 both leave the prediction low, by 4 to 7% together.
+
+### Near the swing bar
+
+`python3 -m zarso.swing_study --code 1 --folder build/swing_study_code1` runs every die at code 1 instead, marked (set), where the ss die's predictions of 1.081 and 1.113 V lie on either side of the swing bar.
+
+| Die | Point | Code | State | Predicted swing, V | Transient swing, V | Ratio | Predicted start-up, us | Transient start-up, us | Within 9% |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 85 C and 3 V | 1 (set) | 1 | 1.370 | 1.537 | 0.891 | 0.046 | 0.054 | no |
+| tt | 85 C and 3 V | 1 (set) | 2 | 1.338 | 1.429 | 0.936 | 0.027 | 0.047 | yes |
+| ss | 85 C and 3 V | 1 (set) | 1 | 1.081 | 1.251 | 0.864 | 0.056 | 0.065 | no |
+| ss | 85 C and 3 V | 1 (set) | 2 | 1.113 | 1.252 | 0.889 | 0.033 | 0.059 | no |
+| ff | 85 C and 3 V | 1 (set) | 1 | 1.705 | 1.816 | 0.939 | 0.040 | 0.049 | yes |
+| ff | 85 C and 3 V | 1 (set) | 2 | 1.571 | 1.558 | 1.008 | 0.022 | 0.037 | yes |
+
+| Die | State | Zero-phase point, MHz | Transient tone, MHz | Swing at the transient's tone, V | Its ratio | Pair conductance from DC, mS | Driven, mS | Driven over DC |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 557.86 | 555.04 | 1.406 | 0.914 | 0.858 | 0.943 | 1.099 |
+| tt | 2 | 677.51 | 672.78 | 1.217 | 0.852 | 0.918 | 1.016 | 1.106 |
+| ss | 1 | 523.87 | 522.54 | 1.098 | 0.877 | 0.933 | 1.053 | 1.129 |
+| ss | 2 | 636.02 | 630.43 | 1.039 | 0.829 | 0.932 | 1.060 | 1.136 |
+| ff | 1 | 595.84 | 589.90 | 1.778 | 0.979 | 0.803 | 0.828 | 1.032 |
+| ff | 2 | 723.60 | 716.57 | 1.372 | 0.881 | 0.931 | 0.999 | 1.073 |
+
+Three swings miss 9%, at worst by 13.6% in ss state 1. All three are low, so at the bar the predictor errs towards more tail current than the block needs. The driven excess grows to 14% at this lower tail current and is the main cause.
+
+We looked for its source with four runs of the driven deck at ss, code 1 and the state 1 tone, made by hand from `build/swing_study_code1`. The DC describing conductance at 1.251 V is 0.933 mS.
+
+| Driven run | Pair conductance, mS |
+|---|---|
+| 5 MHz | 0.944 |
+| 522.54 MHz | 1.052 |
+| 522.54 MHz, 20 pF from the tail node to ground | 1.089 |
+| 522.54 MHz, 20 pF from each of TA and TB to ground | 1.041 |
+
+At 5 MHz the pair follows its DC I-V within 1.2%, so the excess is dynamic. It rises with capacitance on the tail node and not with capacitance on the tank nodes. We read it as the tail node's own capacitance, of the DAC's drains and the pair's sources, carrying current at twice the tone that the DC sweep cannot see. The excess falls as the code rises, from 3 to 14% at code 1 to 0 to 7% at the codes of the first table.
+
+### Mend
+
+We made no mend. No swing misses 9% at the codes that trim takes, and the misses at code 1 are on the conservative side. A mend confined to `zarso/envelope.py` or `predict_state` cannot reach the cause either, because the DC sweep and the tank network of `sizing.run_point` hold neither the pair's capacitance nor its dynamic conductance. Moving the load to the running tone alone would make it worse, taking state 2 at code 1 to 0.83 to 0.88 of the transient.
+
+We propose two additions to `sizing.run_point`, which must come together.
+
+- An AC run of the pair bench with EN high, whose susceptance moves the load from the zero-phase point to the running tone.
+- A driven pair run at the zero-phase tone for each code, whose ratio to the DC describing conductance scales the describing function.
+
+As a check, we took the running tone and the driven ratio from the study's own runs and solved the DC I-V, scaled by that ratio, against the load at that tone. All twelve swings of both tables then lie within 5% of the transient, from 0.952 to 1.013. This check uses the transient's tone and swing, so it shows that the two effects account for the difference but is not itself a prediction.
