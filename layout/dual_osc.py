@@ -21,6 +21,11 @@ from tank_cap import draw_tank_cap  # noqa: E402
 TANK1 = (4, 18.45)
 TANK2 = (3, 16.75)
 CELL_GAP = 3.0
+
+# The shorting switch is kept small. Its on-resistance in series with the running tank before release brings
+# the swing there within 5% of the swing after release, which the start-up figure needs.
+SWITCH_N_WIDTH = 5.0
+SWITCH_P_WIDTH = 10.0
 RAIL_HEIGHT = 2.0
 STACK_WIDTH = 2.0
 BRIDGE_WIDTH = 2.0
@@ -82,7 +87,7 @@ def draw_dual_osc(layout, sizes=None):
     dac = draw_tail_dac(layout, sizes["tail_dac"])
     pair_n = draw_core_pair(layout, "n", sizes["pair"])
     pair_p = draw_core_pair(layout, "p", sizes["pair"])
-    switch = draw_switch(layout, "short_switch")
+    switch = draw_switch(layout, "short_switch", n_width=SWITCH_N_WIDTH, n_fingers=1, p_width=SWITCH_P_WIDTH, p_fingers=1)
     tank1 = draw_tank_cap(layout, "tank1", *TANK1, TANK1[1])
     tank2 = draw_tank_cap(layout, "tank2", *TANK2, TANK2[1])
 

@@ -298,7 +298,7 @@ def test_shorting_switch(cells):
         "XMIP": (["CTRLB", "CTRL", "VDD", "VDD"], PFET),
         "XMIN": (["CTRLB", "CTRL", "VSS", "VSS"], NFET),
     }
-    assert sizes_of(cell) == {"XMSN": (10, 0.5, 2), "XMSP": (10, 0.5, 4), "XMIP": (2, 0.5, 1), "XMIN": (2, 0.5, 1)}
+    assert sizes_of(cell) == {"XMSN": (5, 0.5, 1), "XMSP": (10, 0.5, 1), "XMIP": (2, 0.5, 1), "XMIN": (2, 0.5, 1)}
 
 
 def test_tail_dac(cells):

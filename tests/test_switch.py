@@ -8,6 +8,7 @@ from primitives.switch import draw_switch, port_boxes
 SIZES = [
     {},
     {"n_width": 5, "n_fingers": 3, "p_width": 8, "p_fingers": 5, "inverter_width": 1.5, "length": 0.6},
+    {"n_width": 5, "n_fingers": 1, "p_width": 10, "p_fingers": 1},
 ]
 DEFAULTS = {"n_width": 10, "n_fingers": 2, "p_width": 10, "p_fingers": 4, "inverter_width": 2, "length": 0.5}
 PORTS = {"A": 3.0, "B": 3.0, "CTRL": 1.0, "VDD": 1.0, "VSS": 1.0}
