@@ -1,0 +1,136 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from zarso import bench, dac
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+TAIL_WIDTH_DOUBLED = FAULTS / "tail_width_doubled.patch"
+TT = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "reference_scale": 1.0}
+
+TAIL_FILES = ["xschem/tail_dac.sch", "layout/tail_dac.py"]
+DOUBLED_DEVICES = {("tail_dac", name) for name in ("XMBASE", "XMU0", "XMU1", "XMU2", "XMU3", "XMDUM")}
+HEADER_LINES = 3
+
+
+# PATCH FILE
+
+def patch_text(path=TAIL_WIDTH_DOUBLED):
+    if not path.is_file():
+        pytest.fail(f"{path}: no patch")
+    return path.read_text()
+
+
+def named_files(text):
+    """Files of the patch's --- and +++ lines, without their a/ and b/ prefixes, in order."""
+    found = {"---": [], "+++": []}
+    for line in text.splitlines():
+        for marker, prefix in (("---", "a/"), ("+++", "b/")):
+            if line.startswith(marker + " "):
+                path = line.split()[1]
+                if not path.startswith(prefix):
+                    pytest.fail(f"{line!r} does not name a path under {prefix}")
+                found[marker].append(path[len(prefix):])
+    if found["---"] != found["+++"]:
+        pytest.fail(f"old files {found['---']} and new files {found['+++']} differ")
+    return found["+++"]
+
+
+def test_patch_says_it_is_a_deliberate_test_bug():
+    lines = patch_text().splitlines()
+    assert "deliberate test bug" in " ".join(lines[:HEADER_LINES]).lower()
+    assert not any(line.startswith(("--- ", "+++ ", "@@")) for line in lines[:HEADER_LINES])
+
+
+def test_patch_touches_only_the_tail_dac():
+    assert named_files(patch_text()) == TAIL_FILES
+
+
+def test_patch_applies_cleanly_to_a_copy(tmp_path):
+    for name in named_files(patch_text()):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(TAIL_WIDTH_DOUBLED)],
+                            cwd=tmp_path, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+
+    # patch reports a hunk only when it needs an offset or fuzz, or fails.
+    assert "Hunk" not in output, output
+
+
+# TAIL CURRENT WITH THE PATCH
+
+def netlist(project, name, home, subcircuit):
+    """Netlist one schematic of a copy with xschem, as the Makefile does."""
+    options = "set top_is_subckt 1; set undo_type memory" if subcircuit else "set undo_type memory"
+    result = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc", "--tcl", options,
+                             "-o", "build", "-N", f"{name}.spice", f"xschem/{name}.sch"],
+                            cwd=project, capture_output=True, text=True, env=dict(os.environ, HOME=str(home)))
+    path = project / "build" / f"{name}.spice"
+    assert result.returncode == 0 and path.is_file() and path.stat().st_size > 0, result.stdout + result.stderr
+    return path
+
+
+def copy_for_netlist(target):
+    shutil.copytree(ROOT / "xschem", target / "xschem")
+    (target / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "tail_dac.py", target / "layout" / "tail_dac.py")
+    return target
+
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder, so each run gets a HOME of its own.
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    home = tmp_path_factory.mktemp("home")
+    (home / ".xschem").mkdir()
+    clean = copy_for_netlist(tmp_path_factory.mktemp("clean"))
+    patched = copy_for_netlist(tmp_path_factory.mktemp("patched"))
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(TAIL_WIDTH_DOUBLED)], cwd=patched,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {
+        "clean": netlist(clean, "dual_osc", home, True),
+        "patched": netlist(patched, "dual_osc", home, True),
+        "testbench": netlist(clean, "tb_dac", home, False),
+    }
+
+
+def device_lines(path):
+    """Each MOS line of a netlist by its subcircuit and instance name."""
+    devices = {}
+    subcircuit = None
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            subcircuit = words[1]
+        elif words and words[0].upper().startswith("XM"):
+            devices[subcircuit, words[0]] = line
+    return devices
+
+
+def test_patch_doubles_only_the_output_units_and_dummies(netlists):
+    clean = device_lines(netlists["clean"])
+    patched = device_lines(netlists["patched"])
+    assert clean.keys() == patched.keys()
+    changed = {name for name in clean if clean[name] != patched[name]}
+    assert changed == DOUBLED_DEVICES
+    for name in changed:
+        assert " W=10 " in clean[name]
+        assert patched[name] == clean[name].replace(" W=10 ", " W=20 ")
+
+
+def test_patch_doubles_the_tail_current_at_the_tt_code(netlists, tmp_path, monkeypatch):
+    monkeypatch.setattr(dac, "TESTBENCH", netlists["testbench"])
+    code = bench.codes_for_die(TT)["tail"]
+    currents = {}
+    for name in ("clean", "patched"):
+        folder = tmp_path / name
+        folder.mkdir()
+        currents[name] = dac.run_dac(bench.tt_environment(folder, netlists[name]), folder)[code]
+    assert currents["clean"] > 0
+    assert currents["patched"] / currents["clean"] == pytest.approx(2.0, rel=0.1)
