@@ -9,7 +9,7 @@ GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
-	margin-study clean
+	margin-study swing-study tail-sweep clean
 
 all: netlists gds signoff
 
@@ -60,6 +60,12 @@ time-step: netlists gds
 margin-study: netlists gds
 	signoff extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.growth compare
+
+swing-study: netlists
+	$(PYTHON) -m zarso.swing_study
+
+tail-sweep: netlists gds
+	$(PYTHON) -m zarso.tail_sweep
 
 # TESTS AND SIGN-OFF
 test:
