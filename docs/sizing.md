@@ -31,24 +31,23 @@ A candidate qualifies when every die has a code and each code lies at least two 
 
 ## Result
 
-The run is `make sizes`, which runs `python3 -m zarso sizing` on the schematic netlist. It made 800 ngspice runs in about 13 minutes with 5 runs at a time.
+The run is `make sizes`, which runs `python3 -m zarso sizing` on the schematic netlist. It made 800 ngspice runs in about 8 minutes with 7 runs at a time.
 
 | Candidate | Outcome |
 |---|---|
-| n4 p4, 100 µA LSB | rejected, tt takes code 14 |
-| n4 p4, 120 µA from 120 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.172 mS at code 15) |
-| n4 p4, 100 µA from 50 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.165 mS at code 15) |
-| n4 p4, 120 µA from 60 µA | rejected, ss takes code 15 |
-| n4 p8, all four DACs | rejected, tt or ff with high C takes code 1 |
-| n8 p4, 100 µA from 100 µA | codes 6, 9, 4, 10, 4, 1.477 mA |
-| n8 p4, 120 µA from 120 µA | codes 4, 6, 2, 7, 2, 1.531 mA |
-| n8 p4, 100 µA from 50 µA | codes 6, 8, 4, 9, 3, 1.433 mA |
-| n8 p4, 120 µA from 60 µA | codes 3, 6, 2, 7, 2, 1.368 mA, chosen |
-| n8 p8, 100 µA from 100 µA | codes 7, 4, 11, 12, 5, 1.592 mA |
-| n8 p8, 120 µA from 120 µA | codes 5, 2, 8, 9, 3, 1.666 mA |
-| n8 p8, 100 µA from 50 µA | codes 8, 4, 11, 12, 5, 1.642 mA |
-| n8 p8, 120 µA from 60 µA | codes 5, 2, 8, 8, 3, 1.613 mA |
+| n4 p4, 100 µA LSB from 100 µA | rejected, tt takes code 14 |
+| n4 p4, 120 µA LSB from 120 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.174 mS at code 15) |
+| n4 p4, 100 µA LSB from 50 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.165 mS at code 15) |
+| n4 p4, 120 µA LSB from 60 µA | rejected, ss takes code 15 |
+| n4 p8, all four DACs | rejected, tt or ff takes code 1 |
+| n8 p4, 100 µA LSB from 100 µA | codes 6, 9, 4, 10, 4, 1.477 mA |
+| n8 p4, 120 µA LSB from 120 µA | codes 4, 7, 2, 7, 2, 1.531 mA |
+| n8 p4, 100 µA LSB from 50 µA | codes 6, 9, 3, 8, 4, 1.433 mA, chosen |
+| n8 p4, 120 µA LSB from 60 µA | codes 4, 6, 2, 6, 2, 1.478 mA |
+| n8 p8, all four DACs | rejected, tt or ff takes code 0 or 1 |
 
-The codes are given for tt, ss, ff, ss with low C and ff with high C, in that order, and the current is the predicted supply current at the tt die and 27 °C. The chosen block has 8 n fingers and 4 p fingers a device and a 120 µA LSB mirrored from 60 µA of IBIAS. Its tail is 1.32 mA at the tt code of 3.
+The codes are given for tt, ss, ff, ss with low C and ff with high C, in that order, and the current is the predicted supply current at the tt die and 27 °C. The chosen block has 8 n fingers and 4 p fingers a device and a 100 µA LSB mirrored from 50 µA of IBIAS. Its tail is 1.4 mA at the tt code of 6.
 
-At every die of the chosen candidate the code is set by margin1 at 85 °C and 3.0 V, where one code lower misses 0.2 mS by 0.005 to 0.025 mS. The other bars hold there with room, with swings of 1.51 to 2.18 V, start-ups under 0.05 µs and supply currents under 1.6 mA. We read this from the run's saved sweeps with `trim.binding_point`. The wider n pair is what lets the ss die pass. Both ff dies sit at code 2, the lowest that the two-code guard allows.
+We read the saved sweeps of the chosen candidate again with `trim.binding_point`. At every die the code is set by margin1 at 85 °C and 3.0 V, where one code lower reads 0.175 to 0.196 mS. At the chosen codes the other bars hold at every point with room. The least predicted swing is 1.52 V, the longest start-up 0.041 µs and the largest supply current 1.57 mA. The wider n pair is what lets the ss die pass.
+
+An earlier run with the shorting switch at four times its present width chose the 120 µA LSB from 60 µA. On that block state 1 at ff_cold missed its start-up row on the extracted netlist, which led to the smaller switch (`docs/theory.md`).
