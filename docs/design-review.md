@@ -11,16 +11,21 @@ This table follows the findings of the plan's design review and of the second re
 | DR-3 | states that cannot exist or start had no outcome | the margin step checks existence and start before any margin and gives them as verdicts of their own (`zarso/margin.py`). `tests/test_tank.py` runs the tank bench on the schematic, where state 1 has no zero-phase point within 3% at Q1 = 5 and has one at Q1 = 12. `tests/test_margin.py` predicts a synthetic state that cannot exist and one that cannot start. The fit window has its ±0.3 V floor (`tests/test_pair.py`). A block that never starts prints swing 0 and hold 0 (`tests/test_measure.py`), and state 1 with Q1 = 6 reads as lost in `tests/test_bench.py`. The verdict sweep that keeps every generated case is not built |
 | DR-4 | the sign-off run did not fit 60 minutes | one bench a state, 3.2 µs at 40 ps. `docs/budget.md` gives the timed state run (0.61 to 0.65 core-minutes) and the 40 ps against 20 ps run, both from `make time-step`, and the core-minutes of the whole sign-off run |
 | DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
-| DR-6 | trim always picked the top tail code | none yet, trim is not built |
-| DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | none yet, the fault is not planted and the tail DAC is not drawn |
+| DR-6 | trim always picked the top tail code | trim's qualifier, `trim.lowest_code`, takes the lowest code that meets all four bars (both margins at least 0.2 mS, swing at least 1.1 V, start-up at most 0.8 µs, supply at most 2.7 mA) at all five points of a die, and stops naming the die and the point where none does. `tests/test_sizing.py` covers code 0 and code 15, each bar just inside and just outside, and points whose codes never meet. Sizing calls it and keeps each die's code two codes inside the DAC's range (`docs/sizing.md`). The trim table itself is not built |
+| DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | the entry has `fails = "spec:hold2"` and is built with `make netlists gds` on the committed codes. The tail-current sweep with the real DAC (`reports/tail-sweep.md`) holds state 2 at every code and corner with the patch, so the fault cannot be caught. It stays listed in `signoff/pending` and blocks the release |
 | DR-8 | removing one contact would not fail LVS | none yet, the trim banks are not drawn |
 | DR-9 | the swapped-loss patch might not reach the verdict | partly. `margin_state1` and `margin_state2` are the only margin functions, in full form, and the margin bench calls them. `tests/test_margin.py` swaps R1 and R2 in both orders and finds that the sign of the state-2 margin changes exactly when k1 lies between the two boundaries. The generator with three cases of 12 in that band and the fault are not built |
 | DR-10 | the trim table was keyed by corner name | none yet, and the second review's first case changes the key again (below) |
-| DR-11 | the hot corner sat near the limit of the state's existence | the corners in the locked limits stop at 85 °C, and the sign-off's lock check holds them. The margin bench checks existence at every corner in sign-off and stops where a state cannot exist. Both states exist at ss_hot, and state 1's margin there is 0.016 mS |
+| DR-11 | the hot corner sat near the limit of the state's existence | the corners in the locked limits stop at 85 °C, and the sign-off's lock check holds them. The margin bench checks existence at every corner in sign-off and stops where a state cannot exist. Both states exist at ss_hot |
+| DR-12 | the tail fault did not change the tail current | the patch doubles W of the output units and dummies only. `tests/test_faults.py` runs the DAC's DC run on the clean and the patched schematic at the tt code and finds twice the current within 10%. The sweep runs state 2 at each corner's code on the extracted netlist with the same patch |
+| DR-13 | sizing could accept a design that trim then refuses | sizing calls trim's qualifier at the five dies of the corners and of `signoff/crossings.toml`, with all four bars, and applies the two-code guard to that code set (`docs/sizing.md`). The banks are not built, so their codes and loss are not in it yet |
+| DR-14 | the swing guard was smaller than the accepted prediction error | `make swing-study` sets the predicted swing beside the transient at each corner die's binding point, and all lie within 9% (`docs/theory.md`). Trim's own transient check is not built |
+| DR-15 | the verdict transients depended on the trim table | none yet, the verdict sweep is not built |
+| DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check is not built |
 
 ## Second review
 
-Both cases held for the plan. We ran the shortest simulation that shows each, on the schematic netlist at tt with the bench's inductors, from the project's root with `make netlists` and `ngspice -b reports/second-review/NAME.spice`.
+Both cases held for the plan. We ran the shortest simulation that shows each, on the schematic netlist at tt with the bench's inductors, from the project's root with `make netlists` and `ngspice -b reports/second-review/NAME.spice`. Those runs were made on the first version of the block, with nine pins and the fixed mirror. The decks instantiate that block, so they no longer run on the present netlist with its TAIL pins.
 
 **Fixed trim.** A die is trimmed once and then sees the whole temperature and supply range, but the plan looked up new codes for each bench condition. With the tail bias fixed at a current that qualifies at 27 °C (swing above trim's 1.1 V), state 1 falls below the 1.0 V swing row when the die warms to 85 °C.
 

@@ -2,7 +2,7 @@
 
 We ran the extracted netlist of the first layout in both states at tt, with the bench's inductors (Q = 12 at 600 MHz), IBIAS at 125 µA and the other tank shorted until 1.0 µs. Figures are taken over 1.6 to 1.8 µs, after release. This is a plain ngspice deck, not the state bench, which is not built yet.
 
-The run is `signoff extract signoff/dual_osc.toml` followed by `ngspice -b reports/first-extraction/tones.spice` from the project's root.
+The run is `signoff extract signoff/dual_osc.toml` followed by `ngspice -b reports/first-extraction/tones.spice` from the project's root. It was made on the first version of the block, whose nine pins the deck instantiates, so it no longer runs on the present netlist.
 
 | State | Held tone | Differential swing, peak | Supply current |
 |---|---|---|---|
