@@ -9,7 +9,17 @@ ZARSO is a sizing and trim tool for dual-resonator LC oscillators. We prove it o
 | `make` | builds every netlist and layout from source and runs the sign-off |
 | `make check` | builds what the tests need, runs pytest and runs `signoff run signoff/dual_osc.toml` whole |
 
-`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `trim`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built. `make time-step` times both state benches on the extracted netlist and compares a 40 ps step with 20 ps. `make margin-study` sets the margins of the margin bench beside the victim's decay in a transient at tt (`docs/theory.md`).
+`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`). The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `trim`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built.
+
+These targets run outside CI.
+
+| Target | What it does |
+|---|---|
+| `make sizes` | `zarso sizing`, which sizes the pairs and the tail DAC and rewrites `sizes/dual_osc.toml` (`docs/sizing.md`) |
+| `make swing-study` | sets the predicted swing and start-up beside the state benches' transients (`docs/theory.md`) |
+| `make tail-sweep` | the tail-current sweep with and without the tail_width_doubled patch (`reports/tail-sweep.md`) |
+| `make margin-study` | sets the margins of the margin bench beside the victim's decay in a transient at tt (`docs/theory.md`) |
+| `make time-step` | times both state benches on the extracted netlist and compares a 40 ps step with 20 ps |
 
 ## Tools
 
@@ -25,14 +35,17 @@ The project needs these tools on the machine, as the chip image provides them.
 |---|---|
 | `xschem/` | schematics and symbols of the block and of its subcircuits `core_pair_n`, `core_pair_p`, `short_switch` and `tail_dac`, the state, pair, tank and DAC testbenches and the inductor's symbol, with an `xschemrc` |
 | `models/` | the off-block inductor model of the benches |
-| `trim/` | the fixed codes that the benches use until trim exists |
+| `sizes/` | `dual_osc.toml`, the sizes that `zarso sizing` writes and the schematic and layout follow |
+| `trim/` | the fixed codes that the benches use until trim exists, the tail codes of the sizing run |
 | `layout/` | KLayout Python primitives and cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
 | `docs/` | design notes, benches, theory, budget and the review table |
 | `reports/` | short run reports with their decks |
-| `tests/` | pytest tests, with their written inputs in `cases/` |
-| `zarso/` | the package: the derivation, the pair fit, the tank resistances, the margins, the benches and their measures |
+| `tests/` | pytest tests, with their written inputs in `cases/` and the patches that plant faults in `faults/` |
+| `zarso/` | the package: the derivation, the pair fit, the tank resistances, the margins, the envelope predictor, trim's qualifier, sizing, the benches and their measures and the studies |
 
 ## Status
 
-The first version of the block has the cross-coupled pairs, a fixed tail mirror gated by EN, the two shorting switches and fixed MIM tank capacitors. The state benches `state1` and `state2` measure it in sign-off at every corner and in 40 mismatch samples, as `docs/benches.md` describes. ZARSO's analysis core is built. It re-derives the paper's conditions, fits the pair, reads the tanks' resistances and gives the eq. 9 margins, which the bench `margin` prints in sign-off at every corner. The tail DAC, the trim banks, sizing and trim are not built yet, so the tones are untrimmed and state 1's margin misses its row at ss_hot. `signoff/pending` lists every open item.
+The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and fixed MIM tank capacitors. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The trim banks and trim are not built yet, so the tones are untrimmed and miss their rows at ss_hot and ff_cold. `signoff/pending` lists every open item.
+
+The fault `tail_width_doubled` cannot be caught. Its tail-current sweep holds state 2 at every code and corner with the output units doubled (`reports/tail-sweep.md`), so `spec:hold2` does not fail under it. The entry stays as written, the fault is listed in `signoff/pending`, and it blocks the release.
