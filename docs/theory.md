@@ -109,18 +109,18 @@ Rates do not depend on the kick. Kicks of 0, 20 and 60 mV gave rates within 0.2%
 
 Trim takes a die's code from the predicted swing and start-up, and the swing bar of 1.1 V guards the 1.0 V row by only 10%. We therefore set the prediction beside the state bench's transient. `python3 -m zarso.swing_study` applies the sizes file to the schematic netlist and runs sizing's pair and tank benches at all five points of each corner die (tt, ss and ff). It takes each die's lowest qualifying code and its binding point, and runs both state benches there with the die's models at that temperature and supply. The predicted swing must lie within 9% of the transient's, and the study exits non-zero when one does not. A die on which no code qualifies is run at the top code, marked (top). The study runs in about 4 minutes on 2 cores, and its runs are kept under `build/swing_study`.
 
-We ran it on the sizes of the first sizing run, `n8_p4_r2_u4_i60`.
+We ran it on the committed sizes, `n8_p4_r2_u4_i50` with the smaller shorting switch.
 
 | Die | Point | Code | State | Predicted swing, V | Transient swing, V | Ratio | Predicted start-up, us | Transient start-up, us | Within 9% |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 85 C and 3 V | 3 | 1 | 1.668 | 1.798 | 0.928 | 0.042 | 0.055 | yes |
-| tt | 85 C and 3 V | 3 | 2 | 1.630 | 1.628 | 1.001 | 0.025 | 0.048 | yes |
-| ss | 85 C and 3 V | 6 | 1 | 1.683 | 1.818 | 0.926 | 0.046 | 0.071 | yes |
-| ss | 85 C and 3 V | 6 | 2 | 1.727 | 1.715 | 1.007 | 0.028 | 0.068 | yes |
-| ff | 85 C and 3 V | 2 | 1 | 1.881 | 1.959 | 0.960 | 0.039 | 0.048 | yes |
-| ff | 85 C and 3 V | 2 | 2 | 1.738 | 1.658 | 1.048 | 0.022 | 0.039 | yes |
+| tt | 85 C and 3 V | 6 | 1 | 1.771 | 1.895 | 0.934 | 0.036 | 0.066 | yes |
+| tt | 85 C and 3 V | 6 | 2 | 1.772 | 1.723 | 1.029 | 0.028 | 0.078 | yes |
+| ss | 85 C and 3 V | 9 | 1 | 1.709 | 1.851 | 0.923 | 0.041 | 0.086 | yes |
+| ss | 85 C and 3 V | 9 | 2 | 1.792 | 1.762 | 1.017 | 0.031 | 0.109 | yes |
+| ff | 85 C and 3 V | 3 | 1 | 1.745 | 1.858 | 0.939 | 0.032 | 0.053 | yes |
+| ff | 85 C and 3 V | 3 | 2 | 1.649 | 1.613 | 1.022 | 0.025 | 0.062 | yes |
 
-All six swings lie within 9%. The codes are set by the margin bar, so the swings are 1.6 to 2.0 V, well above the swing bar. The predicted start-up is 1.2 to 2.4 times shorter than the transient's, the larger factors in state 2. This errs on the unsafe side, but every transient starts within 0.08 us against the bar of 0.8 us. We have not split this difference further.
+All six swings lie within 9%. The codes are set by the margin bar, so the swings are 1.6 to 2.0 V, well above the swing bar. The predicted start-up is 1.7 to 3.5 times shorter than the transient's, the larger factors in state 2. This errs on the unsafe side, but every transient starts within 0.11 us against the bar of 0.8 us. We have not split this difference further.
 
 ### Where the difference lies
 
@@ -128,23 +128,23 @@ The study prints a second table for each run. It gives the swing that the DC I-V
 
 | Die | State | Zero-phase point, MHz | Transient tone, MHz | Swing at the transient's tone, V | Its ratio | Pair conductance from DC, mS | Driven, mS | Driven over DC |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 557.86 | 553.39 | 1.732 | 0.963 | 0.887 | 0.930 | 1.048 |
-| tt | 2 | 677.51 | 671.40 | 1.448 | 0.889 | 0.976 | 1.047 | 1.073 |
-| ss | 1 | 523.87 | 520.13 | 1.744 | 0.960 | 0.983 | 1.031 | 1.049 |
-| ss | 2 | 636.02 | 630.43 | 1.547 | 0.902 | 1.039 | 1.106 | 1.065 |
-| ff | 1 | 595.84 | 588.70 | 1.973 | 1.007 | 0.819 | 0.819 | 0.999 |
-| ff | 2 | 723.60 | 715.65 | 1.494 | 0.901 | 0.966 | 1.018 | 1.054 |
+| tt | 1 | 560.06 | 554.77 | 1.849 | 0.976 | 0.890 | 0.915 | 1.029 |
+| tt | 2 | 681.76 | 675.31 | 1.572 | 0.912 | 0.976 | 1.031 | 1.056 |
+| ss | 1 | 525.77 | 521.72 | 1.776 | 0.960 | 0.977 | 1.022 | 1.046 |
+| ss | 2 | 639.75 | 634.18 | 1.612 | 0.915 | 1.025 | 1.088 | 1.062 |
+| ff | 1 | 598.37 | 591.91 | 1.826 | 0.983 | 0.799 | 0.818 | 1.023 |
+| ff | 2 | 728.47 | 721.42 | 1.447 | 0.897 | 0.917 | 0.981 | 1.069 |
 
 Two effects act, and they act against each other in state 2.
 
-- The tank bench runs with the pair off, so the pair's own capacitance pulls the running tone 0.7 to 1.2% below the zero-phase point. Below that point the series network's conductance falls in state 1 and rises in state 2. At the running tone alone, the DC I-V would give state 2 swings 10 to 11% under the transient.
+- The tank bench runs with the pair off, so the pair's own capacitance pulls the running tone 0.8 to 1.1% below the zero-phase point. Below that point the series network's conductance falls in state 1 and rises in state 2. At the running tone alone, the DC I-V would give state 2 swings 8.5 to 10% under the transient.
 - The pair driven at the tone conducts up to 7% more than the DC describing function says, so the DC I-V understates the swing in both states.
 
-In state 2 the two cancel to within 5%. In state 1 both leave the prediction low, by 4 to 7% together.
+In state 2 the two cancel to within 3%. In state 1 both leave the prediction low, by 6 to 8% together.
 
 ### Near the swing bar
 
-`python3 -m zarso.swing_study --code 1 --folder build/swing_study_code1` runs every die at code 1 instead, marked (set), where the ss die's predictions of 1.081 and 1.113 V lie on either side of the swing bar.
+`python3 -m zarso.swing_study --code 1 --folder build/swing_study_code1` runs every die at code 1 instead, marked (set). We ran it on the sizes of the first sizing run, `n8_p4_r2_u4_i60` with the shorting switch at four times its present width, where the ss die's predictions of 1.081 and 1.113 V lie on either side of the swing bar. It was not repeated on the committed sizes.
 
 | Die | Point | Code | State | Predicted swing, V | Transient swing, V | Ratio | Predicted start-up, us | Transient start-up, us | Within 9% |
 |---|---|---|---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ In state 2 the two cancel to within 5%. In state 1 both leave the prediction low
 
 Three swings miss 9%, at worst by 13.6% in ss state 1. All three are low, so at the bar the predictor errs towards more tail current than the block needs. The driven excess grows to 14% at this lower tail current and is the main cause.
 
-We looked for its source with four runs of the driven deck at ss, code 1 and the state 1 tone, made by hand from `build/swing_study_code1`. The DC describing conductance at 1.251 V is 0.933 mS.
+We looked for its source with four runs of the driven deck at ss, code 1 and the state 1 tone, edited from the decks in `build/swing_study_code1` and run outside the study. The DC describing conductance at 1.251 V is 0.933 mS.
 
 | Driven run | Pair conductance, mS |
 |---|---|
@@ -175,7 +175,7 @@ We looked for its source with four runs of the driven deck at ss, code 1 and the
 | 522.54 MHz, 20 pF from the tail node to ground | 1.089 |
 | 522.54 MHz, 20 pF from each of TA and TB to ground | 1.041 |
 
-At 5 MHz the pair follows its DC I-V within 1.2%, so the excess is dynamic. It rises with capacitance on the tail node and not with capacitance on the tank nodes. We read it as the tail node's own capacitance, of the DAC's drains and the pair's sources, carrying current at twice the tone that the DC sweep cannot see. The excess falls as the code rises, from 3 to 14% at code 1 to 0 to 7% at the codes of the first table.
+At 5 MHz the pair follows its DC I-V within 1.2%, so the excess is dynamic. It rises with capacitance on the tail node and not with capacitance on the tank nodes. We read it as the tail node's own capacitance, of the DAC's drains and the pair's sources, carrying current at twice the tone that the DC sweep cannot see. The excess falls as the code rises, from 3 to 14% at code 1 to 0 to 7% at the codes that sizing took on those sizes.
 
 ### Mend
 
@@ -187,3 +187,12 @@ We propose two additions to `sizing.run_point`, which must come together.
 - A driven pair run at the zero-phase tone for each code, whose ratio to the DC describing conductance scales the describing function.
 
 As a check, we took the running tone and the driven ratio from the study's own runs and solved the DC I-V, scaled by that ratio, against the load at that tone. All twelve swings of both tables then lie within 5% of the transient, from 0.952 to 1.013. This check uses the transient's tone and swing, so it shows that the two effects account for the difference but is not itself a prediction.
+
+### Start-up at the cold corner
+
+The binding point of every die is 85 °C and 3.0 V, where the margin sets the code, so the study above never looks at the cold corner. There the bench's start-up figure has a trap. It is timed to 90% of the swing settled after release, so a state whose swing before release is less than 90% of the swing after it reads the release time or later, however fast it started.
+
+On the first sizes, with the shorting switch at four times its present width, sign-off's state 1 at ff_cold read a start-up of 1.00044 µs against the 1.0 µs row. The swing was 2.43 V before release and 2.758 V after it, a ratio of 0.881. The same run on the schematic netlist at the ff die, −40 °C and 3.6 V, code 2, read 1.0006 µs with swings of 2.528 and 2.890 V (0.875). For that point the predictor gave 2.788 and 3.070 V (0.908) and so a start-up of 0.051 µs. The predictor thus put the swing ratio 3.8% too high, on the wrong side of 0.9, and missed the failure. Raising the tail code did not help until code 12, where the swing nears the supply (0.874 at code 4, 0.892 at code 9 and 0.921 at code 12, extracted).
+
+Before release the closed switch's on-resistance lies in series with the running tank. A smaller switch therefore raises the load's resistance before release towards the series network's after it. On the schematic at the ff die, −40 °C and 3.6 V, code 2, the ratio was 0.919 with the switch at half its width and 0.956 at a quarter, where state 1 started in 0.039 µs and every run held. We took the quarter, an n device of 5 µm and a p device of 10 µm, one finger each, and sized the block again. The predictor's error in this ratio is not mended and stays a listed miss.
+
