@@ -1,35 +1,44 @@
-# dual_osc, first version
+# dual_osc
 
 ## Design
 
-The block is a complementary cross-coupled LC oscillator on the 5 V thick-oxide devices, run from 3.3 V. The NMOS pair sits on a tail mirror fed from IBIAS, and the PMOS pair's sources go straight to VDD. The tank nodes TA, TM and TB carry the off-block inductors, with C1 across TA and TM and C2 across TB and TM. A transmission gate across each tank shorts it for state selection. EN connects the mirror's gate to its diode and, when low, pulls the gate to VSS.
+The block is a complementary cross-coupled LC oscillator on the 5 V thick-oxide devices, run from 3.3 V. The NMOS pair's sources sit on SINK, the output of a 4-bit tail DAC mirrored from IBIAS, and the PMOS pair's sources go straight to VDD. The tank nodes TA, TM and TB carry the off-block inductors, with C1 across TA and TM and C2 across TB and TM. A transmission gate across each tank shorts it for state selection. The schematic `xschem/dual_osc.sch` draws the pairs, the DAC and the two switches as subcircuits with their own symbols.
 
-This version has no tail DAC and no trim banks. The tail is one 12:1 mirror, and C1 and C2 are fixed MIM arrays sized so that the extracted block lands on the two tones at tt.
+The tail DAC is gate-switched. EN passes the reference diode's gate voltage to NBIAS and, when low, pulls NBIAS to VSS. A base branch of 8 LSB always runs from NBIAS, and each code bit connects the gate of its binary branch to NBIAS or pulls it to VSS. The tail current at code c is (8 + c) LSB, and no switch sits in the tail current's path, which keeps the tail node's headroom for the pair.
+
+This version has no trim banks. C1 and C2 are fixed MIM arrays, and the shorting switches are small on purpose (`docs/theory.md`, start-up at the cold corner).
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V and ground |
-| IBIAS | input | reference current into the mirror's diode, 125 µA nominal |
+| IBIAS | input | reference current into the DAC's diode, 50 µA nominal |
 | TA, TM, TB | inout | tank nodes, L1 between TA and TM, L2 between TM and TB |
-| EN | input | enables the tail mirror |
+| EN | input | enables the tail DAC |
 | SHORT1, SHORT2 | input | close the switch across tank 1 or tank 2 |
+| TAIL[3:0] | input | tail DAC code |
 
 ## Devices
 
-W is the finger width and m the number of fingers, since the kit's models are binned by finger width. Every MOS is `nfet_g5v0d10v5` or `pfet_g5v0d10v5`.
+W is the finger width and m the number of fingers, since the kit's models are binned by finger width. Every MOS is `nfet_g5v0d10v5` or `pfet_g5v0d10v5`. The pair and DAC sizes are those of `sizes/dual_osc.toml`, chosen by `zarso sizing` (`docs/sizing.md`).
 
 | Part | Devices | W, µm | L, µm | m |
 |---|---|---|---|---|
-| NMOS pair | MN1, MN2 | 6 | 0.5 | 4 |
-| PMOS pair | MP1, MP2 | 10 | 0.5 | 4 |
-| tail and diode | MT, MB | 10 | 1.2 | 12 and 1 |
-| enable | MEN, MOFF and the inverter | 2 | 0.5 | 1 |
-| switch NMOS, PMOS | MS1N, MS2N and MS1P, MS2P | 10 | 0.5 | 2 and 4 |
-| switch inverters | MI1N, MI1P, MI2N, MI2P | 2 | 0.5 | 1 |
+| NMOS pair | `core_pair_n` MA, MB | 6 | 0.5 | 8 |
+| PMOS pair | `core_pair_p` MA, MB | 10 | 0.5 | 4 |
+| reference diode | `tail_dac` MREF | 10 | 1 | 2 |
+| base branch | MBASE | 10 | 1 | 32 |
+| binary branches | MU0 to MU3 | 10 | 1 | 4, 8, 16 and 32 |
+| DAC dummies | MDUM | 10 | 1 | 4 |
+| enable | MEN, MOFF and the inverter MENP, MENN | 2 | 0.5 | 1 |
+| code switches | MPASS, MPULL and the inverter MINVP, MINVN of each bit | 2 | 0.5 | 1 |
+| switch NMOS, PMOS | `short_switch` MSN, MSP | 5 and 10 | 0.5 | 1 |
+| switch inverter | MIP, MIN | 2 | 0.5 | 1 |
 | C1 | `cap_mim_m3_1` | 18.45 | 18.45 | 4 |
 | C2 | `cap_mim_m3_1` | 16.75 | 16.75 | 3 |
+
+With 50 µA of IBIAS the LSB is 100 µA by hand. The DC run of `make dac-check` reads a 2.6% lower LSB at tt with SINK at 0.6 V (`reports/tail-dac.md`).
 
 ## Layout
 
@@ -54,4 +63,4 @@ VSS leaves both ends of the rows on met3 straight down to the VSS rail, and VDD 
 
 ## Status
 
-The CI sign-off run passes DRC on both decks, LVS and extraction, and measures an area of 7,753 µm². The state benches of `docs/benches.md` measure hold, tone, swing, supply current and start-up on the extracted netlist at the three corners and in 40 mismatch samples. Every one of those rows is met except the tones, which are untrimmed and miss the band at ss_hot and ff_cold. The margin rows have no bench yet.
+The sign-off run of this version passes DRC on both decks, LVS and extraction, and measures an area of 11,125 µm². The state benches of `docs/benches.md` measure the extracted block at the three corners and in 40 mismatch samples. Every row is met except the tones, which are untrimmed and miss the band at ss_hot and ff_cold.
