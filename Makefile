@@ -54,11 +54,11 @@ sizes: netlists
 
 # STUDIES
 time-step: netlists gds
-	signoff extract signoff/dual_osc.toml
+	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.timestep
 
 margin-study: netlists gds
-	signoff extract signoff/dual_osc.toml
+	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.growth compare
 
 swing-study: netlists
