@@ -254,3 +254,17 @@ def test_binding_point_in_both_orders(worst):
     predictions = table(lambda point, code: prediction(code, margin=0.3e-3 if code >= (9 if point == worst else 4)
                                                        else 0.1e-3))
     assert trim.binding_point(predictions) == worst
+
+
+def test_command_without_a_netlist_fails(tmp_path, capsys):
+    assert sizing.main(["--netlist", str(tmp_path / "absent.spice"), "--folder", str(tmp_path),
+                        "--output", str(tmp_path / "sizes.toml")]) == 1
+    assert "no schematic netlist" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.toml").exists()
+
+
+def test_grid_is_bounded(monkeypatch):
+    assert len(sizing.grid()) == sizing.MAX_CANDIDATES
+    monkeypatch.setattr(sizing, "MAX_CANDIDATES", sizing.MAX_CANDIDATES - 1)
+    with pytest.raises(sizing.SizingError, match="over the bound"):
+        sizing.grid()
