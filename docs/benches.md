@@ -12,7 +12,7 @@ A run goes as follows.
 - Opening the switch itself leaves 30 to 45 mV on the victim by 20 ns after release at tt, in the runs of `python3 -m zarso.growth` with kicks of 0, 20 and 60 mV. The kick therefore matters only where the release leaves less.
 - The run ends 2.2 µs after release, at 3.2 µs, with a 40 ps maximum step.
 
-The bench looks up the die's codes in `trim/fixed_codes.csv` by process, R and C corner and the two scale parameters, and stops when the die has no row or more than one. This version of the block has no code pins, so the file holds only the dies. Trim will take its place.
+The bench looks up the die's codes in `trim/fixed_codes.csv` by process, R and C corner and the two scale parameters, and stops when the die has no row or more than one, or when the row has no tail code. The file holds the tail code that `zarso sizing` found for each corner die, and `tests/test_bench.py` fails when it differs from `sizes/dual_osc.toml`. The bench drives TAIL[3:0] with that code. Trim will take its place.
 
 ## Figures
 
@@ -31,20 +31,20 @@ A block whose settled swing is under 10 mV never started. The bench then prints 
 
 ## Results
 
-These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of this version, on the extracted netlist.
+These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of this version, on the extracted netlist, with the corner dies' codes of `trim/fixed_codes.csv`.
 
-| Corner | State | Hold, µs | Tone, MHz | Swing, V | Supply, mA | Start-up, µs |
-|---|---|---|---|---|---|---|
-| tt | 1 | 2.2 | 541.76 | 2.190 | 1.570 | 0.036 |
-| tt | 2 | 2.2 | 659.25 | 2.199 | 1.571 | 0.025 |
-| ss_hot | 1 | 2.2 | 512.19 | 1.336 | 1.289 | 0.062 |
-| ss_hot | 2 | 2.2 | 617.92 | 1.423 | 1.299 | 0.050 |
-| ff_cold | 1 | 2.2 | 571.75 | 3.233 | 1.718 | 0.044 |
-| ff_cold | 2 | 2.2 | 701.72 | 3.008 | 1.747 | 0.018 |
+| Corner | Code | State | Hold, µs | Tone, MHz | Swing, V | Supply, mA | Start-up, µs |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 1 | 2.2 | 538.91 | 2.225 | 1.434 | 0.063 |
+| tt | 6 | 2 | 2.2 | 659.12 | 2.053 | 1.439 | 0.066 |
+| ss_hot | 9 | 1 | 2.2 | 509.98 | 1.796 | 1.510 | 0.097 |
+| ss_hot | 9 | 2 | 2.2 | 617.21 | 1.682 | 1.511 | 0.122 |
+| ff_cold | 3 | 1 | 2.2 | 569.19 | 2.639 | 1.274 | 0.047 |
+| ff_cold | 3 | 2 | 2.2 | 703.53 | 2.346 | 1.277 | 0.043 |
 
-Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.154 to 2.213 V in state 1. Every row except the tones is met. The tones are untrimmed, since the trim banks are not built yet, and they miss the ±2% band at ss_hot and ff_cold.
+Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.182 to 2.295 V in state 1 and from 2.022 to 2.105 V in state 2. Every row except the tones is met. The tones are untrimmed, since the trim banks are not built yet, and they miss the ±2% band at ss_hot and ff_cold.
 
-The victim's component at the window's end is 0.001 to 0.13 mV at tt and ss_hot. At ff_cold in state 1 it stays near 1.6 mV from the second window on, without growing, which is 65 dB under the held tone. It is a floor of the reading there rather than a free victim oscillation.
+The victim's component at the window's end is 0.02 to 0.9 mV. At ff_cold in state 1 it reads 1.5 mV without growing, 65 dB under the held tone, which is a floor of the reading rather than a free victim oscillation.
 
 ## Margin bench
 
@@ -78,17 +78,21 @@ With the pair off the tanks lack the pair's capacitance, so the zero-phase point
 
 ### Results
 
-These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of this version, on the extracted netlist. The resistances are in ohms.
+These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of this version, on the extracted netlist, with the corner dies' codes of `trim/fixed_codes.csv`. The resistances are in ohms.
 
 | Corner | margin1, mS | margin2, mS | k1, mS | k3, mA/V³ | k1 state 2, mS | R1 at 540 | R1 at 660 | R2 at 540 | R2 at 660 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.262 | 0.983 | 1.602 | −0.221 | 1.350 | 984.5 | 1431.3 | 981.3 | 1446.4 |
-| ss_hot | 0.016 | 0.908 | 1.597 | −0.371 | 1.330 | 837.7 | 1217.4 | 836.3 | 1238.6 |
-| ff_cold | 0.373 | 1.105 | 1.405 | −0.111 | 1.396 | 1274.4 | 1853.8 | 1270.3 | 1859.6 |
+| tt | 0.282 | 0.911 | 1.626 | −0.245 | 1.271 | 983.9 | 1306.0 | 946.8 | 1452.3 |
+| ss_hot | 0.209 | 1.076 | 1.805 | −0.332 | 1.478 | 834.9 | 1142.2 | 822.2 | 1250.7 |
+| ff_cold | 0.296 | 0.698 | 1.313 | −0.156 | 1.019 | 1274.0 | 1712.7 | 1229.3 | 1808.9 |
 
-The small-signal k1 of the ±0.3 V fit is 2.13, 1.66 and 2.70 mS at the three corners, and every state exists and starts.
+The small-signal k1 of the ±0.3 V fit is 2.88, 2.44 and 3.46 mS at the three corners, and every state exists and starts.
 
-margin2 is met at every corner. margin1 misses the 0.1 mS row at ss_hot, while the state-1 bench holds there for the whole window. The tail is still the fixed 12:1 mirror, and the pair and tail are sized from these margins later. `docs/theory.md` sets the margins at tt beside the victim's decay in a transient.
+Both margins are met at every corner. Sizing set each die's code where margin1 reaches 0.2 mS at 85 °C and 3.0 V on the schematic (`docs/sizing.md`), and the extracted block at ss_hot reads 0.209 mS. `docs/theory.md` sets the margins at tt beside the victim's decay in a transient.
+
+## Tail DAC check
+
+`make dac-check` runs `python3 -m zarso.dac`. It holds the DAC's output at 0.6 V at tt on the schematic netlist, steps the 16 codes in one ngspice process, and prints each code's current. The check fails unless the current rises at every code and every step lies within 0.5 LSB of one LSB, where the LSB is the mean step. `make check` runs it, and `reports/tail-dac.md` gives the table.
 
 ## Checks of the measures
 
