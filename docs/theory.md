@@ -91,6 +91,8 @@ The margins are the derived forms, with each resistance taken at its own tone. A
 
 We set the margins of the margin bench beside the victim's decay in a transient, at tt on the extracted netlist. `make margin-study` runs `python3 -m zarso.growth compare`, which runs the margin bench and then each state bench with a 20 mV kick on the victim. The victim's tone component is read in windows of 12 victim periods, stepped by an eighth of a window, from 11 to 200 ns after release, and a line is fitted to its logarithm. Windows under 4 times the victim's floor before release, or over 5% of the aggressor, are left out. The decay rate σ gives the net conductance that damps the victim as −2Cσ, where C tunes 27 nH to the victim's nominal tone (2.154 pF at 660 MHz and 3.217 pF at 540 MHz). The two must agree in sign and within a factor of 1.5.
 
+The table below was made on the first version of the block, with the fixed 12:1 tail mirror. On the sized block the study gives no rate. In both states the victim falls to the reading's floor within 5 windows after release, where the fit needs 6, and `make margin-study` stops with that message. The comparison is therefore open for the sized block, as `signoff/pending` records.
+
 | State | Eq. 9 margin, mS | Transient swing, V | Margin averaged at that swing, mS | Victim rate, 1/s | Net conductance, mS | Agree |
 |---|---|---|---|---|---|---|
 | 1 | 0.262 | 2.190 | 0.302 | −1.108e8 | 0.477 | no |
