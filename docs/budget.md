@@ -10,7 +10,7 @@ The extracted netlist of the sized block with its tail DAC, written by `signoff 
 | pfet_g5v0d10v5 | 19 |
 | cap_mim_m3_1 | 7 |
 
-The pairs have 8 n fingers and 4 p fingers a device. The DAC's 92 output fingers, 2 reference fingers and 4 dummies are the largest group, and its 16 code-switch devices and 4 enable devices add the rest. Each finger is one instance. The state runs of this sign-off took no longer than those timed below on the first layout, which we have not timed again.
+The pairs have 8 n fingers and 4 p fingers a device. The DAC's 92 output fingers, 2 reference fingers and 4 dummies are the largest group, and its 16 code-switch devices and 4 enable devices add the rest. Each finger is one instance. We have not timed the state runs again on this netlist, and the timings below are those of the first layout.
 
 ## Time of one state run
 
