@@ -1,12 +1,12 @@
-import math
 import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from zarso import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -108,60 +108,19 @@ def sizes_of(cell):
 
 # SIZES
 
-def expected_sizes(path):
-    """W, L and multiplier of every sized device, by subcircuit and instance, from the sizes file."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"{path}: no sizes file")
-    try:
-        sizes = tomllib.loads(path.read_text())
-        pair = sizes["pair"]
-        dac = sizes["tail_dac"]
-        n = (pair["n_width"], pair["length"], pair["n_fingers"])
-        p = (pair["p_width"], pair["length"], pair["p_fingers"])
-        unit = (dac["unit_width"], dac["unit_length"])
-        expected = {
-            ("core_pair_n", "XMA"): n,
-            ("core_pair_n", "XMB"): n,
-            ("core_pair_p", "XMA"): p,
-            ("core_pair_p", "XMB"): p,
-            ("tail_dac", "XMREF"): (*unit, dac["reference_fingers"]),
-            ("tail_dac", "XMBASE"): (*unit, dac["base_lsb"] * dac["lsb_fingers"]),
-            ("tail_dac", "XMDUM"): (*unit, dac["dummy_fingers"]),
-        }
-        for bit in range(4):
-            expected[("tail_dac", f"XMU{bit}")] = (*unit, dac["lsb_fingers"] * 2 ** bit)
-    except tomllib.TOMLDecodeError as garbled:
-        raise SizeError(f"{path}: {garbled}") from None
-    except KeyError as missing:
-        raise SizeError(f"{path}: no {missing.args[0]}") from None
-    for key, values in expected.items():
-        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 for value in values):
-            raise SizeError(f"{path}: {key[1]} of {key[0]} gets {values}, not three positive numbers")
-    return expected
+def sized_devices():
+    """Subcircuit and instance of every device that the sizes file sizes, as xschem writes the instance."""
+    return [(cell, device.upper()) for cell, device in sizing.device_sizes(sizing.read_sizes(SIZES))]
 
 
 def check_sizes(text, path):
     """Raise SizeError naming every sized device whose W, L, mult or m differs from the sizes file."""
-    expected = expected_sizes(path)
     try:
-        cells = parse(text)
-    except NetlistError as failure:
+        sizes = sizing.read_sizes(path)
+        parse(text)
+    except (sizing.SizingError, NetlistError) as failure:
         raise SizeError(str(failure)) from None
-    mismatches = []
-    for (cell, device), (width, length, count) in expected.items():
-        if device not in cells.get(cell, {"instances": {}})["instances"]:
-            mismatches.append(f"{cell} has no {device}")
-            continue
-        parameters = cells[cell]["instances"][device][2]
-        for name, value in (("W", width), ("L", length), ("mult", count), ("m", count)):
-            found = parameters.get(name)
-            try:
-                agrees = found is not None and math.isclose(float(found), value, rel_tol=1e-9)
-            except ValueError:
-                agrees = False
-            if not agrees:
-                mismatches.append(f"{cell} {device} {name}={found}, where the sizes give {value}")
+    mismatches = sizing.netlist_mismatches(text, sizes)
     if mismatches:
         raise SizeError("; ".join(mismatches))
 
@@ -189,13 +148,13 @@ def test_sizes_match_the_sizes_file(netlist):
 
 
 def test_every_size_is_written_as_a_literal(cells):
-    for cell, device in expected_sizes(SIZES):
+    for cell, device in sized_devices():
         parameters = cells[cell]["instances"][device][2]
         for name in ("W", "L", "mult"):
             assert re.fullmatch(r"\d+(\.\d+)?", parameters[name]), (cell, device, name, parameters[name])
 
 
-CHANGES = [(cell, device, name, step) for cell, device in expected_sizes(SIZES) for name in ("W", "L", "mult")
+CHANGES = [(cell, device, name, step) for cell, device in sized_devices() for name in ("W", "L", "mult")
            for step in ((1, -1) if name == "mult" else (0.01, -0.01))]
 
 
@@ -216,13 +175,13 @@ def test_garbled_sizes_file_fails(netlist):
 
 
 def test_sizes_file_without_a_size_fails(netlist):
-    with pytest.raises(SizeError, match="no dummy_fingers"):
+    with pytest.raises(SizeError, match="lack or garble .dummy_fingers."):
         check_sizes(netlist, CASES / "sizes_without_dummy_fingers.toml")
 
 
 def test_netlist_without_a_sized_device_fails(netlist):
     text = "\n".join(line for line in netlist.replace("\n+", " ").splitlines() if not line.startswith("XMDUM "))
-    with pytest.raises(SizeError, match="tail_dac has no XMDUM"):
+    with pytest.raises(SizeError, match="tail_dac xmdum is not in the netlist"):
         check_sizes(text, SIZES)
 
 

@@ -189,8 +189,8 @@ def test_one_size_off_is_named():
     assert sizing.netlist_mismatches(text, sizes) == []
     off = text.replace("XMU1 SINK G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=1 mult=4 m=4",
                        "XMU1 SINK G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=1 mult=5 m=5")
-    assert sizing.netlist_mismatches(off, sizes) == ["tail_dac xmu1 mult=5, where the sizes give 4",
-                                                     "tail_dac xmu1 m=5, where the sizes give 4"]
+    assert sizing.netlist_mismatches(off, sizes) == ["tail_dac XMU1 mult=5, where the sizes give 4",
+                                                     "tail_dac XMU1 m=5, where the sizes give 4"]
     missing = text.replace("XMDUM", "XMSPARE")
     assert sizing.netlist_mismatches(missing, sizes) == ["tail_dac xmdum is not in the netlist"]
 
@@ -268,3 +268,18 @@ def test_grid_is_bounded(monkeypatch):
     monkeypatch.setattr(sizing, "MAX_CANDIDATES", sizing.MAX_CANDIDATES - 1)
     with pytest.raises(sizing.SizingError, match="over the bound"):
         sizing.grid()
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("n_fingers", 0, "not a positive count"),
+    ("n_fingers", 4.0, "not a positive count"),
+    ("unit_width", -10.0, "not a positive number"),
+    ("ibias_nominal_ua", True, "not a positive number"),
+])
+def test_sizes_that_are_not_positive_fail(tmp_path, name, value, message):
+    sizes = sizing.Sizes(n_fingers=4, p_fingers=4, reference_fingers=2, lsb_fingers=2, ibias_nominal_ua=50.0)
+    tables = sizes.tables()
+    table = "pair" if name in tables["pair"] else "tail_dac"
+    tables[table][name] = value
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.Sizes.from_tables(tables)

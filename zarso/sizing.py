@@ -83,9 +83,14 @@ class Sizes:
     def from_tables(cls, tables):
         try:
             values = {**tables["pair"], **tables["tail_dac"]}
-            return cls(**{name: values[name] for name in cls.__dataclass_fields__})
+            found = {name: values[name] for name in cls.__dataclass_fields__}
         except (KeyError, TypeError) as garbled:
             raise SizingError(f"sizes lack or garble {garbled}") from None
+        for name, value in found.items():
+            counted = cls.__dataclass_fields__[name].type is int
+            if isinstance(value, bool) or not isinstance(value, int if counted else (int, float)) or value <= 0:
+                raise SizingError(f"sizes give {name} = {value!r}, not a positive {'count' if counted else 'number'}")
+        return cls(**found)
 
 
 def read_sizes(path=bench.SIZES):
@@ -145,14 +150,20 @@ def netlist_mismatches(text, sizes):
         seen.add(key)
         line = lines[index]
         width, length, count = expected[key]
+        written = line.split()[0]
         for name, value in (("W", width), ("L", length), ("mult", count), ("m", count)):
             found = _parameter(line, name)
-            try:
-                agrees = found is not None and math.isclose(float(found), value, rel_tol=1e-9)
-            except ValueError:
+            if found is None:
+                found = re.search(rf"(?<![\w.]){name}=('[^']*')", line, re.IGNORECASE)
+                found = found.group(1) if found else None
                 agrees = False
+            else:
+                try:
+                    agrees = math.isclose(float(found), value, rel_tol=1e-9)
+                except ValueError:
+                    agrees = False
             if not agrees:
-                mismatches.append(f"{subcircuit} {instance} {name}={found}, where the sizes give {value:g}")
+                mismatches.append(f"{subcircuit} {written} {name}={found}, where the sizes give {value:g}")
     for key in sorted(set(expected) - seen):
         mismatches.append(f"{key[0]} {key[1]} is not in the netlist")
     return mismatches
