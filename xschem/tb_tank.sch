@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Tank bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
-T {EN is low, so the pair is off. x1 gives the series network, x2 tank 1 with tank 2 shorted by its switch, and x3 tank 2 with tank 1 shorted. x4 and x5 are the same two states, probed across TA and TB, where the pair sees them before release. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
+T {EN is low, so the pair is off. x1 gives the series network, x2 gives tank 1 with tank 2 shorted by VSHORT2, and x3 tank 2 with tank 1 shorted by VSHORT1. These bench shorts keep the block's own switch, open as in a held state, out of each tank's loss. x4 and x5 are the two states before release, with the block's switch closed, probed across TA and TB where the pair sees them. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
 T {loss1, loss2 and tail0 to tail3 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -140 -80 0 0 {name=lx1IBIAS sig_type=std_logic lab=IBIAS}
@@ -21,7 +21,7 @@ C {dual_osc.sym} 1000 0 0 0 {name=x2}
 C {lab_pin.sym} 860 -80 0 0 {name=lx2IBIAS sig_type=std_logic lab=IBIAS2}
 C {lab_pin.sym} 860 -40 0 0 {name=lx2EN sig_type=std_logic lab=EN}
 C {lab_pin.sym} 860 0 0 0 {name=lx2SHORT1 sig_type=std_logic lab=OFF}
-C {lab_pin.sym} 860 40 0 0 {name=lx2SHORT2 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 860 40 0 0 {name=lx2SHORT2 sig_type=std_logic lab=OFF}
 C {lab_pin.sym} 1140 -40 2 0 {name=lx2TA sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1140 0 2 0 {name=lx2TM sig_type=std_logic lab=M1}
 C {lab_pin.sym} 1140 40 2 0 {name=lx2TB sig_type=std_logic lab=B1}
@@ -30,7 +30,7 @@ C {gnd.sym} 1000 130 0 0 {name=lx2VSS lab=GND}
 C {dual_osc.sym} 2000 0 0 0 {name=x3}
 C {lab_pin.sym} 1860 -80 0 0 {name=lx3IBIAS sig_type=std_logic lab=IBIAS3}
 C {lab_pin.sym} 1860 -40 0 0 {name=lx3EN sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1860 0 0 0 {name=lx3SHORT1 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 1860 0 0 0 {name=lx3SHORT1 sig_type=std_logic lab=OFF}
 C {lab_pin.sym} 1860 40 0 0 {name=lx3SHORT2 sig_type=std_logic lab=OFF}
 C {lab_pin.sym} 2140 -40 2 0 {name=lx3TA sig_type=std_logic lab=A2}
 C {lab_pin.sym} 2140 0 2 0 {name=lx3TM sig_type=std_logic lab=M2}
@@ -146,3 +146,9 @@ C {lab_pin.sym} 6600 30 2 0 {name=lIPROBE4m sig_type=std_logic lab=A4}
 C {isource.sym} 50 -250 0 0 {name=IREF5 value="\{ibias_nominal*reference_scale\}"}
 C {lab_pin.sym} 50 -280 2 0 {name=lIREF5p sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 50 -220 2 0 {name=lIREF5m sig_type=std_logic lab=IBIAS5}
+C {vsource.sym} 1800 200 0 0 {name=VSHORT2 value=0 savecurrent=false}
+C {lab_pin.sym} 1800 170 2 0 {name=lVSHORT2p sig_type=std_logic lab=M1}
+C {lab_pin.sym} 1800 230 2 0 {name=lVSHORT2m sig_type=std_logic lab=B1}
+C {vsource.sym} 2800 200 0 0 {name=VSHORT1 value=0 savecurrent=false}
+C {lab_pin.sym} 2800 170 2 0 {name=lVSHORT1p sig_type=std_logic lab=A2}
+C {lab_pin.sym} 2800 230 2 0 {name=lVSHORT1m sig_type=std_logic lab=M2}
