@@ -50,13 +50,13 @@ The victim's component at the window's end is 0.02 to 0.9 mV. At ff_cold in stat
 
 The bench `margin` predicts each state's hold from the paper's eq. 9, in the derived forms of `docs/theory.md`. Sign-off runs it as `python3 -m zarso.bench margin` at each corner on the extracted netlist. It makes two ngspice runs, each one process.
 
-- The pair bench `xschem/tb_pair.sch` holds EN high and both switches open, and drives v(TA) − v(TB) from VPAIR with the inductors removed. Two 1 GΩ resistors hold TM at the common mode, as the inductors would. A DC sweep from −5 to 5 V in 10 mV steps gives the current that the pair drives into TA.
-- The tank bench `xschem/tb_tank.sch` holds EN low, so the pair is off, and has three copies of the block with the bench's inductors. The first gives the series network between TA and TB. The second gives tank 1 with tank 2 shorted by its own switch, and the third tank 2 with tank 1 shorted. A 1 A AC current probe drives each, from 400 to 850 MHz in 0.5 MHz steps.
+- The pair bench `xschem/tb_pair.sch` holds EN high, the die's tail code and both switches open, and drives v(TA) − v(TB) from VPAIR with the inductors removed. Two 1 GΩ resistors hold TM at the common mode, as the inductors would. A DC sweep from −5 to 5 V in 10 mV steps gives the current that the pair drives into TA.
+- The tank bench `xschem/tb_tank.sch` holds EN low, so the pair is off, and has five copies of the block with the bench's inductors. The first gives the series network between TA and TB. The second gives tank 1 with tank 2 shorted by a 0 V bench source, and the third tank 2 with tank 1 shorted the same way, with the block's switches open as in a held state. The fourth and fifth close the block's own switch across the other tank and are probed across TA and TB, which is the load the pair sees before release. A 1 A AC current probe drives each, from 400 to 850 MHz in 0.5 MHz steps.
 
 From these runs the bench takes the following, in this order.
 
 1. Each tank's parallel resistance at 540 and 660 MHz is the inverse of the real part of its admittance.
-2. A state exists when the series network's reactance falls through zero within 3% of the tank's own resonance. The tank's own resonance is read with the other tank shorted, which is the start-up tone.
+2. A state exists when the series network's reactance falls through zero within 3% of the tank's own resonance. The tank's own resonance is read with the other tank shorted.
 3. A state starts when k1 of a fit over ±0.3 V is above the series network's conductance at that zero-phase point.
 4. k1 and k3 are fitted by least squares over ±1.2 times the limit-cycle amplitude of eq. 10, and never less than ±0.3 V. The amplitude comes from the same fit, so the fit is repeated until the window moves less than 1%, at most 12 times. Each state has its own fit, since the victim's gain depends on the aggressor's swing.
 5. The margins are `margin_state1` and `margin_state2` of `zarso/margin.py`.
