@@ -31,23 +31,23 @@ A candidate qualifies when every die has a code and each code lies at least two 
 
 ## Result
 
-The run is `make sizes`, which runs `python3 -m zarso sizing` on the schematic netlist. It made 800 ngspice runs in about 8 minutes with 7 runs at a time.
+The run is `make sizes`, which runs `python3 -m zarso sizing` on the schematic netlist. It made 800 ngspice runs in about 19 minutes with 8 runs at a time, while nothing else ran.
 
 | Candidate | Outcome |
 |---|---|
 | n4 p4, 100 µA LSB from 100 µA | rejected, tt takes code 14 |
-| n4 p4, 120 µA LSB from 120 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.174 mS at code 15) |
-| n4 p4, 100 µA LSB from 50 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.165 mS at code 15) |
-| n4 p4, 120 µA LSB from 60 µA | rejected, ss takes code 15 |
-| n4 p8, all four DACs | rejected, tt or ff takes code 1 |
-| n8 p4, 100 µA LSB from 100 µA | codes 6, 9, 4, 10, 4, 1.477 mA |
-| n8 p4, 120 µA LSB from 120 µA | codes 4, 7, 2, 7, 2, 1.531 mA |
-| n8 p4, 100 µA LSB from 50 µA | codes 6, 9, 3, 8, 4, 1.433 mA, chosen |
-| n8 p4, 120 µA LSB from 60 µA | codes 4, 6, 2, 6, 2, 1.478 mA |
+| n4 p4, 120 µA LSB from 120 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.181 mS at code 15) |
+| n4 p4, 100 µA LSB from 50 µA | rejected, no code holds margin1 at ss, 85 °C and 3.0 V (0.173 mS at code 15) |
+| n4 p4, 120 µA LSB from 60 µA | rejected, ss takes code 14 |
+| n4 p8, all four DACs | rejected, tt or an ff die takes code 1 |
+| n8 p4, 100 µA LSB from 100 µA | codes 7, 9, 5, 12, 4, 1.567 mA |
+| n8 p4, 120 µA LSB from 120 µA | codes 5, 6, 3, 9, 2, 1.636 mA |
+| n8 p4, 100 µA LSB from 50 µA | codes 7, 9, 5, 11, 3, 1.523 mA |
+| n8 p4, 120 µA LSB from 60 µA | codes 4, 6, 3, 8, 2, 1.478 mA, chosen |
 | n8 p8, all four DACs | rejected, tt or ff takes code 0 or 1 |
 
-The codes are given for tt, ss, ff, ss with low C and ff with high C, in that order, and the current is the predicted supply current at the tt die and 27 °C. The chosen block has 8 n fingers and 4 p fingers a device and a 100 µA LSB mirrored from 50 µA of IBIAS. Its tail is 1.4 mA at the tt code of 6.
+The codes are given for tt, ss, ff, ss with low C and ff with high C, in that order, and the current is the predicted supply current at the tt die and 27 °C. The chosen block has 8 n fingers and 4 p fingers a device and a 120 µA LSB mirrored from 60 µA of IBIAS. Its tail is 1.44 mA at the tt code of 4.
 
-We read the saved sweeps of the chosen candidate again with `trim.binding_point`. At every die the code is set by margin1 at 85 °C and 3.0 V, where one code lower reads 0.175 to 0.196 mS. At the chosen codes the other bars hold at every point with room. The least predicted swing is 1.52 V, the longest start-up 0.041 µs and the largest supply current 1.57 mA. The wider n pair is what lets the ss die pass.
+We read the saved sweeps of the chosen candidate again with `trim.binding_point`. At every die the code is set by margin1 at 85 °C and 3.0 V, where one code lower reads 0.185 to 0.196 mS. At the chosen codes the other bars hold at every point with room. The least predicted swing is 1.52 V, the longest start-up 0.042 µs and the largest supply current 1.76 mA. The wider n pair is what lets the ss die pass.
 
-An earlier run with the shorting switch at four times its present width chose the 120 µA LSB from 60 µA. On that block state 1 at ff_cold missed its start-up row on the extracted netlist, which led to the smaller switch (`docs/theory.md`).
+Two earlier runs chose other DACs on other versions of the block. The first had the shorting switch at four times its present width, and on it state 1 at ff_cold missed its start-up row on the extracted netlist, which led to the smaller switch (`docs/theory.md`). The second read each tank's resistance with the block's own closed switch across the other tank, which adds the switch's loss to the reading. The tank bench now shorts the other tank with a bench source instead.
