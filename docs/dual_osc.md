@@ -13,7 +13,7 @@ This version has no trim banks. C1 and C2 are fixed MIM arrays, and the shorting
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V and ground |
-| IBIAS | input | reference current into the DAC's diode, 50 µA nominal |
+| IBIAS | input | reference current into the DAC's diode, 60 µA nominal |
 | TA, TM, TB | inout | tank nodes, L1 between TA and TM, L2 between TM and TB |
 | EN | input | enables the tail DAC |
 | SHORT1, SHORT2 | input | close the switch across tank 1 or tank 2 |
@@ -38,7 +38,7 @@ W is the finger width and m the number of fingers, since the kit's models are bi
 | C1 | `cap_mim_m3_1` | 18.45 | 18.45 | 4 |
 | C2 | `cap_mim_m3_1` | 16.75 | 16.75 | 3 |
 
-With 50 µA of IBIAS the LSB is 100 µA by hand. The DC run of `make dac-check` reads a 2.6% lower LSB at tt with SINK at 0.6 V (`reports/tail-dac.md`).
+With 60 µA of IBIAS the LSB is 120 µA by hand. The DC run of `make dac-check` reads a 2.7% lower LSB at tt with SINK at 0.6 V (`reports/tail-dac.md`).
 
 ## Layout
 
