@@ -35,16 +35,16 @@ These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of 
 
 | Corner | Code | State | Hold, µs | Tone, MHz | Swing, V | Supply, mA | Start-up, µs |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 1 | 2.2 | 538.91 | 2.225 | 1.434 | 0.063 |
-| tt | 6 | 2 | 2.2 | 659.12 | 2.053 | 1.439 | 0.066 |
-| ss_hot | 9 | 1 | 2.2 | 509.98 | 1.796 | 1.510 | 0.097 |
-| ss_hot | 9 | 2 | 2.2 | 617.21 | 1.682 | 1.511 | 0.122 |
-| ff_cold | 3 | 1 | 2.2 | 569.19 | 2.639 | 1.274 | 0.047 |
-| ff_cold | 3 | 2 | 2.2 | 703.53 | 2.346 | 1.277 | 0.043 |
+| tt | 4 | 1 | 2.2 | 538.60 | 2.266 | 1.480 | 0.053 |
+| tt | 4 | 2 | 2.2 | 658.91 | 2.084 | 1.485 | 0.053 |
+| ss_hot | 6 | 1 | 2.2 | 510.09 | 1.777 | 1.500 | 0.076 |
+| ss_hot | 6 | 2 | 2.2 | 617.31 | 1.668 | 1.501 | 0.096 |
+| ff_cold | 3 | 1 | 2.2 | 566.33 | 2.938 | 1.514 | 0.045 |
+| ff_cold | 3 | 2 | 2.2 | 701.84 | 2.556 | 1.522 | 0.039 |
 
-Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.182 to 2.295 V in state 1 and from 2.022 to 2.105 V in state 2. Every row except the tones is met. The tones are untrimmed, since the trim banks are not built yet, and they miss the ±2% band at ss_hot and ff_cold.
+Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.224 to 2.334 V in state 1 and from 2.052 to 2.133 V in state 2. Every row except the tones is met. The tones are untrimmed, since the trim banks are not built yet, and they miss the ±2% band at ss_hot and ff_cold.
 
-The victim's component at the window's end is 0.02 to 0.9 mV. At ff_cold in state 1 it reads 1.5 mV without growing, 65 dB under the held tone, which is a floor of the reading rather than a free victim oscillation.
+The victim's component at the window's end is 0.008 to 1.35 mV and does not grow, which is at least 62 dB under the held tone.
 
 ## Margin bench
 
@@ -82,13 +82,13 @@ These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of 
 
 | Corner | margin1, mS | margin2, mS | k1, mS | k3, mA/V³ | k1 state 2, mS | R1 at 540 | R1 at 660 | R2 at 540 | R2 at 660 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.282 | 0.911 | 1.626 | −0.245 | 1.271 | 983.9 | 1306.0 | 946.8 | 1452.3 |
-| ss_hot | 0.209 | 1.076 | 1.805 | −0.332 | 1.478 | 834.9 | 1142.2 | 822.2 | 1250.7 |
-| ff_cold | 0.296 | 0.698 | 1.313 | −0.156 | 1.019 | 1274.0 | 1712.7 | 1229.3 | 1808.9 |
+| tt | 0.281 | 0.961 | 1.613 | −0.226 | 1.305 | 997.7 | 1485.7 | 997.7 | 1485.7 |
+| ss_hot | 0.219 | 1.058 | 1.782 | −0.327 | 1.464 | 849.7 | 1263.9 | 849.7 | 1263.9 |
+| ff_cold | 0.288 | 1.015 | 1.317 | −0.111 | 1.279 | 1292.3 | 1926.8 | 1292.3 | 1926.8 |
 
-The small-signal k1 of the ±0.3 V fit is 2.88, 2.44 and 3.46 mS at the three corners, and every state exists and starts.
+The small-signal k1 of the ±0.3 V fit is 2.90, 2.43 and 3.66 mS at the three corners, and every state exists and starts. With the other tank shorted by a bench source, each tank's loss is its inductor's, so both tanks read the same resistance at the same tone.
 
-Both margins are met at every corner. Sizing set each die's code where margin1 reaches 0.2 mS at 85 °C and 3.0 V on the schematic (`docs/sizing.md`), and the extracted block at ss_hot reads 0.209 mS. `docs/theory.md` sets the margins at tt beside the victim's decay in a transient.
+Both margins are met at every corner. Sizing set each die's code where margin1 reaches 0.2 mS at 85 °C and 3.0 V on the schematic (`docs/sizing.md`), and the extracted block at ss_hot reads 0.219 mS. `docs/theory.md` sets the margins at tt beside the victim's decay in a transient.
 
 ## Tail DAC check
 
