@@ -44,7 +44,7 @@ These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of 
 
 Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.224 to 2.334 V in state 1 and from 2.052 to 2.133 V in state 2. Every row except the tones is met. The tones are untrimmed, since the trim banks are not built yet, and they miss the ±2% band at ss_hot and ff_cold.
 
-The victim's component at the window's end is 0.008 to 1.35 mV and does not grow, which is at least 62 dB under the held tone.
+The victim's component at the window's end is 0.008 to 1.35 mV and does not grow, which is at least 61 dB under the held tone.
 
 ## Margin bench
 
