@@ -14,7 +14,7 @@ The pairs have 8 n fingers and 4 p fingers a device. The DAC's 92 output fingers
 
 ## Time of one state run
 
-We timed the state benches on the extracted netlist at tt with `make time-step`, which runs `python3 -m zarso.timestep`. It starts four runs at once on the 8-core machine, one process and one ngspice thread each, and reads each process's own CPU time.
+The timings of this section were made on the first layout. We timed the state benches on the extracted netlist at tt with `make time-step`, which runs `python3 -m zarso.timestep`. It starts four runs at once on the 8-core machine, one process and one ngspice thread each, and reads each process's own CPU time.
 
 | Run | Core-seconds |
 |---|---|
@@ -24,6 +24,18 @@ We timed the state benches on the extracted netlist at tt with `make time-step`,
 A state run therefore costs 0.61 to 0.65 core-minutes against the plan's 0.7, and no lever was taken. The margin bench is cheap beside it. One margin run at tt on the extracted netlist, `python3 -m zarso.bench margin` with the tt header of `bench.tt_environment`, took 9.8 core-seconds for its DC sweep and AC run.
 
 The whole sign-off run with the margin bench, `time signoff run signoff/dual_osc.toml` on 8 cores, made 86 state runs and 3 margin runs. Its spec check took 332 s of wall time, and the run used 41.5 core-minutes in all. pytest ran on the same machine during part of it. On a 2-core machine the spec check alone is therefore about 21 minutes.
+
+## CI with the tail DAC
+
+`.ci/run` on a clean clone of the sized block, with an empty HOME and nothing else running on the 8-core machine, took 20 min 52 s of wall time and 132 core-minutes. It misses the 20-minute budget for 8 cores, and it stays open in `signoff/pending`.
+
+| Step | Wall time |
+|---|---|
+| pytest, 516 tests | 120 s |
+| sign-off spec check, 86 state runs and 3 margin runs | 966 s |
+| sign-off faults check, the tail_width_doubled build and hold2 | 140 s |
+
+The spec check's 966 s over 8 cores give about 90 core-seconds a state run, against 37 to 39 on the first layout. The block has grown from 55 to 154 MOS instances, 98 of them the DAC's output, reference and dummy fingers, and each instance is evaluated at every time step. The first lever is the plan's own, fewer and wider fingers, here a DAC unit of 20 µm in place of two of 10 µm. It changes the DAC's layout and sizes and has not been tried.
 
 ## Time step
 
