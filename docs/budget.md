@@ -35,7 +35,7 @@ The whole sign-off run with the margin bench, `time signoff run signoff/dual_osc
 | sign-off spec check, 86 state runs and 3 margin runs | 966 s |
 | sign-off faults check, the tail_width_doubled build and hold2 | 140 s |
 
-The spec check's 966 s over 8 cores give about 90 core-seconds a state run, against 37 to 39 on the first layout. The block has grown from 55 to 154 MOS instances, 98 of them the DAC's output, reference and dummy fingers, and each instance is evaluated at every time step. The first lever is the plan's own, fewer and wider fingers, here a DAC unit of 20 µm in place of two of 10 µm. It changes the DAC's layout and sizes and has not been tried.
+The spec check's 966 s over 8 cores give about 90 core-seconds a state run, against 37 to 39 on the first layout. We have not timed a state run alone on this netlist. The block has grown from 55 to 154 MOS instances, 98 of them the DAC's output, reference and dummy fingers, and we take that to be the cause. The first lever is the plan's own, fewer and wider fingers, here a DAC unit of 20 µm in place of two of 10 µm. It changes the DAC's layout and sizes and has not been tried.
 
 ## Time step
 
