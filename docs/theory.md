@@ -111,18 +111,18 @@ Rates do not depend on the kick. Kicks of 0, 20 and 60 mV gave rates within 0.2%
 
 Trim takes a die's code from the predicted swing and start-up, and the swing bar of 1.1 V guards the 1.0 V row by only 10%. We therefore set the prediction beside the state bench's transient. `python3 -m zarso.swing_study` applies the sizes file to the schematic netlist and runs sizing's pair and tank benches at all five points of each corner die (tt, ss and ff). It takes each die's lowest qualifying code and its binding point, and runs both state benches there with the die's models at that temperature and supply. The predicted swing must lie within 9% of the transient's, and the study exits non-zero when one does not. A die on which no code qualifies is run at the top code, marked (top). The study runs in about 4 minutes on 2 cores, and its runs are kept under `build/swing_study`.
 
-We ran it on the committed sizes, `n8_p4_r2_u4_i50` with the smaller shorting switch.
+We ran it on the committed sizes, `n8_p4_r2_u4_i60` with the smaller shorting switch and the bench shorts in the tank bench.
 
 | Die | Point | Code | State | Predicted swing, V | Transient swing, V | Ratio | Predicted start-up, us | Transient start-up, us | Within 9% |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 85 C and 3 V | 6 | 1 | 1.771 | 1.895 | 0.934 | 0.036 | 0.066 | yes |
-| tt | 85 C and 3 V | 6 | 2 | 1.772 | 1.723 | 1.029 | 0.028 | 0.078 | yes |
-| ss | 85 C and 3 V | 9 | 1 | 1.709 | 1.851 | 0.923 | 0.041 | 0.086 | yes |
-| ss | 85 C and 3 V | 9 | 2 | 1.792 | 1.762 | 1.017 | 0.031 | 0.109 | yes |
-| ff | 85 C and 3 V | 3 | 1 | 1.745 | 1.858 | 0.939 | 0.032 | 0.053 | yes |
-| ff | 85 C and 3 V | 3 | 2 | 1.649 | 1.613 | 1.022 | 0.025 | 0.062 | yes |
+| tt | 85 C and 3 V | 4 | 1 | 1.815 | 1.931 | 0.939 | 0.036 | 0.060 | yes |
+| tt | 85 C and 3 V | 4 | 2 | 1.816 | 1.750 | 1.038 | 0.027 | 0.067 | yes |
+| ss | 85 C and 3 V | 6 | 1 | 1.687 | 1.831 | 0.921 | 0.042 | 0.071 | yes |
+| ss | 85 C and 3 V | 6 | 2 | 1.769 | 1.748 | 1.012 | 0.032 | 0.086 | yes |
+| ff | 85 C and 3 V | 3 | 1 | 2.053 | 2.108 | 0.974 | 0.030 | 0.047 | yes |
+| ff | 85 C and 3 V | 3 | 2 | 1.949 | 1.787 | 1.091 | 0.023 | 0.051 | no |
 
-All six swings lie within 9%. The codes are set by the margin bar, so the swings are 1.6 to 2.0 V, well above the swing bar. The predicted start-up is 1.7 to 3.5 times shorter than the transient's, the larger factors in state 2. This errs on the unsafe side, but every transient starts within 0.11 us against the bar of 0.8 us. We have not split this difference further.
+Five of the six swings lie within 9%. The ff die's state 2 does not, predicted 9.1% above the transient, which is the unsafe side of trim's swing bar. Its code is set by the margin, and its swing of 1.79 V is far above the bar, so no code of this block changes. The miss stays open in `signoff/pending` until the predictor is mended as proposed below. The predicted start-up is 1.6 to 2.7 times shorter than the transient's, the larger factors in state 2. This errs on the unsafe side too, but every transient starts within 0.09 us against the bar of 0.8 us. We have not split this difference further.
 
 ### Where the difference lies
 
@@ -130,19 +130,19 @@ The study prints a second table for each run. It gives the swing that the DC I-V
 
 | Die | State | Zero-phase point, MHz | Transient tone, MHz | Swing at the transient's tone, V | Its ratio | Pair conductance from DC, mS | Driven, mS | Driven over DC |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 560.06 | 554.77 | 1.849 | 0.976 | 0.890 | 0.915 | 1.029 |
-| tt | 2 | 681.76 | 675.31 | 1.572 | 0.912 | 0.976 | 1.031 | 1.056 |
-| ss | 1 | 525.77 | 521.72 | 1.776 | 0.960 | 0.977 | 1.022 | 1.046 |
-| ss | 2 | 639.75 | 634.18 | 1.612 | 0.915 | 1.025 | 1.088 | 1.062 |
-| ff | 1 | 598.37 | 591.91 | 1.826 | 0.983 | 0.799 | 0.818 | 1.023 |
-| ff | 2 | 728.47 | 721.42 | 1.447 | 0.897 | 0.917 | 0.981 | 1.069 |
+| tt | 1 | 560.06 | 554.53 | 1.897 | 0.982 | 0.894 | 0.916 | 1.025 |
+| tt | 2 | 681.76 | 675.11 | 1.606 | 0.918 | 0.985 | 1.034 | 1.049 |
+| ss | 1 | 525.77 | 521.84 | 1.752 | 0.957 | 0.975 | 1.023 | 1.048 |
+| ss | 2 | 639.75 | 634.29 | 1.595 | 0.913 | 1.020 | 1.079 | 1.058 |
+| ff | 1 | 598.37 | 589.80 | 2.163 | 1.026 | 0.827 | 0.805 | 0.974 |
+| ff | 2 | 728.47 | 719.80 | 1.668 | 0.934 | 0.979 | 1.010 | 1.031 |
 
 Two effects act, and they act against each other in state 2.
 
-- The tank bench runs with the pair off, so the pair's own capacitance pulls the running tone 0.8 to 1.1% below the zero-phase point. Below that point the series network's conductance falls in state 1 and rises in state 2. At the running tone alone, the DC I-V would give state 2 swings 8.5 to 10% under the transient.
-- The pair driven at the tone conducts up to 7% more than the DC describing function says, so the DC I-V understates the swing in both states.
+- The tank bench runs with the pair off, so the pair's own capacitance pulls the running tone 0.7 to 1.4% below the zero-phase point. Below that point the series network's conductance falls in state 1 and rises in state 2. At the running tone alone, the DC I-V would give state 2 swings 6.6 to 8.7% under the transient.
+- The pair driven at the tone conducts up to 6% more than the DC describing function says, so the DC I-V mostly understates the swing. The ff die's state 1 is the exception, at 2.6% less.
 
-In state 2 the two cancel to within 3%. In state 1 both leave the prediction low, by 6 to 8% together.
+In state 2 the two partly cancel, within 4% at tt and ss and 9.1% at ff, where the tone moves most. In state 1 the prediction lies 3 to 8% low.
 
 ### Near the swing bar
 
