@@ -19,7 +19,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-11 | the hot corner sat near the limit of the state's existence | the corners in the locked limits stop at 85 °C, and the sign-off's lock check holds them. The margin bench checks existence at every corner in sign-off and stops where a state cannot exist. Both states exist at ss_hot |
 | DR-12 | the tail fault did not change the tail current | the patch doubles W of the output units and dummies only. `tests/test_faults.py` runs the DAC's DC run on the clean and the patched schematic at the tt code and finds twice the current within 10%. The sweep runs state 2 at each corner's code on the extracted netlist with the same patch |
 | DR-13 | sizing could accept a design that trim then refuses | sizing calls trim's qualifier at the five dies of the corners and of `signoff/crossings.toml`, with all four bars, and applies the two-code guard to that code set (`docs/sizing.md`). The banks are not built, so their codes and loss are not in it yet |
-| DR-14 | the swing guard was smaller than the accepted prediction error | `make swing-study` sets the predicted swing beside the transient at each corner die's binding point, and all lie within 9% (`docs/theory.md`). Trim's own transient check is not built |
+| DR-14 | the swing guard was smaller than the accepted prediction error | partly. `make swing-study` sets the predicted swing beside the transient at each corner die's binding point (`docs/theory.md`). Five of the six lie within 9%, and the ff die's state 2 reads 9.1% high, which stays open in `signoff/pending` with the mend that we propose. Trim's own transient check is not built |
 | DR-15 | the verdict transients depended on the trim table | none yet, the verdict sweep is not built |
 | DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check is not built |
 
