@@ -9,7 +9,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-1 | tone, swing and supply measured before release | the state benches take tone, swing and supply over the last 200 ns of the window after release (`docs/benches.md`), and sign-off judges them at every corner on the extracted netlist |
 | DR-2 | hold detector read the forced response as a growing victim | hold is judged by the two tones' components in 20-period windows. `tests/test_measure.py` holds a state whose forced victim voltage is half the aggressor's, and `tests/test_bench.py` runs state 1 with Q1 = 8 on the schematic, which reads as held |
 | DR-3 | states that cannot exist or start had no outcome | the margin step checks existence and start before any margin and gives them as verdicts of their own (`zarso/margin.py`). `tests/test_tank.py` runs the tank bench on the schematic, where state 1 has no zero-phase point within 3% at Q1 = 5 and has one at Q1 = 12. `tests/test_margin.py` predicts a synthetic state that cannot exist and one that cannot start. The fit window has its ±0.3 V floor (`tests/test_pair.py`). A block that never starts prints swing 0 and hold 0 (`tests/test_measure.py`), and state 1 with Q1 = 6 reads as lost in `tests/test_bench.py`. The verdict sweep that keeps every generated case is not built |
-| DR-4 | the sign-off run did not fit 60 minutes | one bench a state, 3.2 µs at 40 ps. `docs/budget.md` gives the timed state run (0.61 to 0.65 core-minutes) and the 40 ps against 20 ps run, both from `make time-step`, and the core-minutes of the whole sign-off run |
+| DR-4 | the sign-off run did not fit 60 minutes | one bench a state, 3.2 µs at 40 ps. `docs/budget.md` gives the timed state run (0.61 to 0.65 core-minutes) and the 40 ps against 20 ps run, both from `make time-step`, and the core-minutes of the whole sign-off run, all on the first layout. On the sized block with its tail DAC, `.ci/run` took 20 min 52 s on 8 cores, over the 20-minute budget, which stays open in `signoff/pending` |
 | DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
 | DR-6 | trim always picked the top tail code | trim's qualifier, `trim.lowest_code`, takes the lowest code that meets all four bars (both margins at least 0.2 mS, swing at least 1.1 V, start-up at most 0.8 µs, supply at most 2.7 mA) at all five points of a die, and stops naming the die and the point where none does. `tests/test_sizing.py` covers code 0 and code 15, each bar just inside and just outside, and points whose codes never meet. Sizing calls it and keeps each die's code two codes inside the DAC's range (`docs/sizing.md`). The trim table itself is not built |
 | DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | the entry has `fails = "spec:hold2"` and is built with `make netlists gds` on the committed codes. The tail-current sweep with the real DAC (`reports/tail-sweep.md`) holds state 2 at every code and corner with the patch, so the fault cannot be caught. It stays listed in `signoff/pending` and blocks the release |
