@@ -283,3 +283,18 @@ def test_sizes_that_are_not_positive_fail(tmp_path, name, value, message):
     tables[table][name] = value
     with pytest.raises(sizing.SizingError, match=message):
         sizing.Sizes.from_tables(tables)
+
+
+def test_load_outside_the_sweep_or_off_resonance_fails():
+    impedance = parallel_tank(1000.0, 540e6)
+    with pytest.raises(envelope.EnvelopeError, match="outside the network's sweep"):
+        envelope.load_at(FREQUENCY, impedance, 900e6)
+    with pytest.raises(envelope.EnvelopeError, match="no resonance lies there"):
+        envelope.load_at(FREQUENCY, 1 / (1 / impedance - 2j * np.pi * FREQUENCY * 10e-12), 540e6)
+
+
+def test_network_without_the_loads_before_release_fails():
+    first, second = parallel_tank(1000.0, 540e6), parallel_tank(1000.0, 660e6)
+    bare = tank.Network(FREQUENCY, first + second, first, second)
+    with pytest.raises(tank.measure.MeasureError, match="before release"):
+        sizing.predict_code(3, SWEEP, 1.5e-3 * np.tanh(SWEEP / SHARPNESS), np.full_like(SWEEP, 1.5e-3), bare)
