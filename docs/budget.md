@@ -27,7 +27,7 @@ The whole sign-off run with the margin bench, `time signoff run signoff/dual_osc
 
 ## CI with the tail DAC
 
-`.ci/run` on a clean clone of the sized block, with an empty HOME and nothing else running on the 8-core machine, took 20 min 52 s of wall time and 132 core-minutes. A second run of the final commit took 22 min 51 s, with a spec check of 1038 s and a faults check of 173 s. Both miss the 20-minute budget for 8 cores, and it stays open in `signoff/pending`. The table gives the first run.
+`.ci/run` on a clean clone of the sized block, with an empty HOME and nothing else running on the 8-core machine, took 20 min 52 s of wall time and 132 core-minutes. Two later runs took 22 min 51 s and 26 min 53 s, with spec checks of 1038 s and 1185 s and faults checks of 173 s and 240 s. All three miss the 20-minute budget for 8 cores, and it stays open in `signoff/pending`. The table gives the first run.
 
 | Step | Wall time |
 |---|---|
