@@ -6,7 +6,7 @@ S {}
 E {}
 T {Pair bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
 T {The pair bench sweeps VPAIR. The 1 G resistors hold TM at the common mode, which the inductors would do.} -400 -370 0 0 0.3 0.3 {}
-T {ibias_nominal and tail0 to tail3 are set by the pair bench.} -400 -330 0 0 0.3 0.3 {}
+T {ibias_nominal, tail0 to tail3 and the bank bits cap1_0 to cap2_4 are set by the pair bench.} -400 -330 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} 0 -130 1 0 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} 0 130 0 0 {name=l2 lab=GND}
@@ -54,3 +54,35 @@ C {gnd.sym} -300 -220 0 0 {name=lVTAIL2m lab=GND}
 C {vsource.sym} -150 -250 0 0 {name=VTAIL3 value="\{tail3*vdd\}" savecurrent=false}
 C {lab_pin.sym} -150 -280 0 0 {name=lVTAIL3p sig_type=std_logic lab=TAIL[3]}
 C {gnd.sym} -150 -220 0 0 {name=lVTAIL3m lab=GND}
+C {lab_pin.sym} -60 130 3 0 {name=lx1CAP1 sig_type=std_logic lab=CAP1[4:0]}
+C {lab_pin.sym} 60 130 3 0 {name=lx1CAP2 sig_type=std_logic lab=CAP2[4:0]}
+C {vsource.sym} -600 420 0 0 {name=VCAP1_0 value="\{cap1_0*vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 390 0 0 {name=lVCAP1_0p sig_type=std_logic lab=CAP1[0]}
+C {gnd.sym} -600 450 0 0 {name=lVCAP1_0m lab=GND}
+C {vsource.sym} -450 420 0 0 {name=VCAP1_1 value="\{cap1_1*vdd\}" savecurrent=false}
+C {lab_pin.sym} -450 390 0 0 {name=lVCAP1_1p sig_type=std_logic lab=CAP1[1]}
+C {gnd.sym} -450 450 0 0 {name=lVCAP1_1m lab=GND}
+C {vsource.sym} -300 420 0 0 {name=VCAP1_2 value="\{cap1_2*vdd\}" savecurrent=false}
+C {lab_pin.sym} -300 390 0 0 {name=lVCAP1_2p sig_type=std_logic lab=CAP1[2]}
+C {gnd.sym} -300 450 0 0 {name=lVCAP1_2m lab=GND}
+C {vsource.sym} -150 420 0 0 {name=VCAP1_3 value="\{cap1_3*vdd\}" savecurrent=false}
+C {lab_pin.sym} -150 390 0 0 {name=lVCAP1_3p sig_type=std_logic lab=CAP1[3]}
+C {gnd.sym} -150 450 0 0 {name=lVCAP1_3m lab=GND}
+C {vsource.sym} 0 420 0 0 {name=VCAP1_4 value="\{cap1_4*vdd\}" savecurrent=false}
+C {lab_pin.sym} 0 390 0 0 {name=lVCAP1_4p sig_type=std_logic lab=CAP1[4]}
+C {gnd.sym} 0 450 0 0 {name=lVCAP1_4m lab=GND}
+C {vsource.sym} -600 560 0 0 {name=VCAP2_0 value="\{cap2_0*vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 530 0 0 {name=lVCAP2_0p sig_type=std_logic lab=CAP2[0]}
+C {gnd.sym} -600 590 0 0 {name=lVCAP2_0m lab=GND}
+C {vsource.sym} -450 560 0 0 {name=VCAP2_1 value="\{cap2_1*vdd\}" savecurrent=false}
+C {lab_pin.sym} -450 530 0 0 {name=lVCAP2_1p sig_type=std_logic lab=CAP2[1]}
+C {gnd.sym} -450 590 0 0 {name=lVCAP2_1m lab=GND}
+C {vsource.sym} -300 560 0 0 {name=VCAP2_2 value="\{cap2_2*vdd\}" savecurrent=false}
+C {lab_pin.sym} -300 530 0 0 {name=lVCAP2_2p sig_type=std_logic lab=CAP2[2]}
+C {gnd.sym} -300 590 0 0 {name=lVCAP2_2m lab=GND}
+C {vsource.sym} -150 560 0 0 {name=VCAP2_3 value="\{cap2_3*vdd\}" savecurrent=false}
+C {lab_pin.sym} -150 530 0 0 {name=lVCAP2_3p sig_type=std_logic lab=CAP2[3]}
+C {gnd.sym} -150 590 0 0 {name=lVCAP2_3m lab=GND}
+C {vsource.sym} 0 560 0 0 {name=VCAP2_4 value="\{cap2_4*vdd\}" savecurrent=false}
+C {lab_pin.sym} 0 530 0 0 {name=lVCAP2_4p sig_type=std_logic lab=CAP2[4]}
+C {gnd.sym} 0 590 0 0 {name=lVCAP2_4m lab=GND}

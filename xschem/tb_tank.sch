@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Tank bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
-T {EN is low, so the pair is off. x1 gives the series network, x2 gives tank 1 with tank 2 shorted by VSHORT2, and x3 tank 2 with tank 1 shorted by VSHORT1. These bench shorts keep the block's own switch, open as in a held state, out of each tank's loss. x4 and x5 are the two states before release, with the block's switch closed, probed across TA and TB where the pair sees them. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
-T {loss1, loss2 and tail0 to tail3 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
+T {EN is low in x2 to x5, so their pairs are off. x1's EN1 follows enable, so that the series network can be read with the pair on. x1 gives the series network, x2 gives tank 1 with tank 2 shorted by VSHORT2, and x3 tank 2 with tank 1 shorted by VSHORT1. These bench shorts keep the block's own switch, open as in a held state, out of each tank's loss. x4 and x5 are the two states before release, with the block's switch closed, probed across TA and TB where the pair sees them. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
+T {loss1, loss2, enable, tail0 to tail3 and the bank bits cap1_0 to cap2_4 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -140 -80 0 0 {name=lx1IBIAS sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -140 -40 0 0 {name=lx1EN sig_type=std_logic lab=EN}
+C {lab_pin.sym} -140 -40 0 0 {name=lx1EN sig_type=std_logic lab=EN1}
 C {lab_pin.sym} -140 0 0 0 {name=lx1SHORT1 sig_type=std_logic lab=OFF}
 C {lab_pin.sym} -140 40 0 0 {name=lx1SHORT2 sig_type=std_logic lab=OFF}
 C {lab_pin.sym} 140 -40 2 0 {name=lx1TA sig_type=std_logic lab=TA}
@@ -152,3 +152,46 @@ C {lab_pin.sym} 1800 230 2 0 {name=lVSHORT2m sig_type=std_logic lab=B1}
 C {vsource.sym} 2800 200 0 0 {name=VSHORT1 value=0 savecurrent=false}
 C {lab_pin.sym} 2800 170 2 0 {name=lVSHORT1p sig_type=std_logic lab=A2}
 C {lab_pin.sym} 2800 230 2 0 {name=lVSHORT1m sig_type=std_logic lab=M2}
+C {lab_pin.sym} -60 130 3 0 {name=lx1CAP1 sig_type=std_logic lab=CAP1[4:0]}
+C {lab_pin.sym} 60 130 3 0 {name=lx1CAP2 sig_type=std_logic lab=CAP2[4:0]}
+C {lab_pin.sym} 940 130 3 0 {name=lx2CAP1 sig_type=std_logic lab=CAP1[4:0]}
+C {lab_pin.sym} 1060 130 3 0 {name=lx2CAP2 sig_type=std_logic lab=CAP2[4:0]}
+C {lab_pin.sym} 1940 130 3 0 {name=lx3CAP1 sig_type=std_logic lab=CAP1[4:0]}
+C {lab_pin.sym} 2060 130 3 0 {name=lx3CAP2 sig_type=std_logic lab=CAP2[4:0]}
+C {lab_pin.sym} 4940 130 3 0 {name=lx4CAP1 sig_type=std_logic lab=CAP1[4:0]}
+C {lab_pin.sym} 5060 130 3 0 {name=lx4CAP2 sig_type=std_logic lab=CAP2[4:0]}
+C {lab_pin.sym} 5940 130 3 0 {name=lx5CAP1 sig_type=std_logic lab=CAP1[4:0]}
+C {lab_pin.sym} 6060 130 3 0 {name=lx5CAP2 sig_type=std_logic lab=CAP2[4:0]}
+C {vsource.sym} -600 420 0 0 {name=VCAP1_0 value="\{cap1_0*vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 390 0 0 {name=lVCAP1_0p sig_type=std_logic lab=CAP1[0]}
+C {gnd.sym} -600 450 0 0 {name=lVCAP1_0m lab=GND}
+C {vsource.sym} -450 420 0 0 {name=VCAP1_1 value="\{cap1_1*vdd\}" savecurrent=false}
+C {lab_pin.sym} -450 390 0 0 {name=lVCAP1_1p sig_type=std_logic lab=CAP1[1]}
+C {gnd.sym} -450 450 0 0 {name=lVCAP1_1m lab=GND}
+C {vsource.sym} -300 420 0 0 {name=VCAP1_2 value="\{cap1_2*vdd\}" savecurrent=false}
+C {lab_pin.sym} -300 390 0 0 {name=lVCAP1_2p sig_type=std_logic lab=CAP1[2]}
+C {gnd.sym} -300 450 0 0 {name=lVCAP1_2m lab=GND}
+C {vsource.sym} -150 420 0 0 {name=VCAP1_3 value="\{cap1_3*vdd\}" savecurrent=false}
+C {lab_pin.sym} -150 390 0 0 {name=lVCAP1_3p sig_type=std_logic lab=CAP1[3]}
+C {gnd.sym} -150 450 0 0 {name=lVCAP1_3m lab=GND}
+C {vsource.sym} 0 420 0 0 {name=VCAP1_4 value="\{cap1_4*vdd\}" savecurrent=false}
+C {lab_pin.sym} 0 390 0 0 {name=lVCAP1_4p sig_type=std_logic lab=CAP1[4]}
+C {gnd.sym} 0 450 0 0 {name=lVCAP1_4m lab=GND}
+C {vsource.sym} -600 560 0 0 {name=VCAP2_0 value="\{cap2_0*vdd\}" savecurrent=false}
+C {lab_pin.sym} -600 530 0 0 {name=lVCAP2_0p sig_type=std_logic lab=CAP2[0]}
+C {gnd.sym} -600 590 0 0 {name=lVCAP2_0m lab=GND}
+C {vsource.sym} -450 560 0 0 {name=VCAP2_1 value="\{cap2_1*vdd\}" savecurrent=false}
+C {lab_pin.sym} -450 530 0 0 {name=lVCAP2_1p sig_type=std_logic lab=CAP2[1]}
+C {gnd.sym} -450 590 0 0 {name=lVCAP2_1m lab=GND}
+C {vsource.sym} -300 560 0 0 {name=VCAP2_2 value="\{cap2_2*vdd\}" savecurrent=false}
+C {lab_pin.sym} -300 530 0 0 {name=lVCAP2_2p sig_type=std_logic lab=CAP2[2]}
+C {gnd.sym} -300 590 0 0 {name=lVCAP2_2m lab=GND}
+C {vsource.sym} -150 560 0 0 {name=VCAP2_3 value="\{cap2_3*vdd\}" savecurrent=false}
+C {lab_pin.sym} -150 530 0 0 {name=lVCAP2_3p sig_type=std_logic lab=CAP2[3]}
+C {gnd.sym} -150 590 0 0 {name=lVCAP2_3m lab=GND}
+C {vsource.sym} 0 560 0 0 {name=VCAP2_4 value="\{cap2_4*vdd\}" savecurrent=false}
+C {lab_pin.sym} 0 530 0 0 {name=lVCAP2_4p sig_type=std_logic lab=CAP2[4]}
+C {gnd.sym} 0 590 0 0 {name=lVCAP2_4m lab=GND}
+C {vsource.sym} -750 100 0 0 {name=VEN1 value="\{enable*vdd\}" savecurrent=false}
+C {lab_pin.sym} -750 70 2 0 {name=lVEN1p sig_type=std_logic lab=EN1}
+C {lab_pin.sym} -750 130 2 0 {name=lVEN1m sig_type=std_logic lab=GND}
