@@ -9,11 +9,11 @@ GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
-	margin-study swing-study tail-sweep clean
+	margin-study swing-study tail-sweep tone-code schematic-check clean
 
 all: netlists gds signoff
 
-check: netlists gds test dac-check signoff
+check: schematic-check netlists gds test dac-check signoff
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -44,6 +44,10 @@ lef trim verdict verdict-check layout-check:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
+# The bank schematic and symbol are generated from the sizes file and committed.
+schematic-check:
+	$(PYTHON) -m zarso.schematic --check
+
 # TAIL DAC AND SIZING
 dac-check: netlists
 	$(PYTHON) -m zarso.dac
@@ -66,6 +70,10 @@ swing-study: netlists
 
 tail-sweep: netlists gds
 	$(PYTHON) -m zarso.tail_sweep
+
+# Tones against bank codes on the extracted block at tt, outside CI, about 10 minutes on 2 cores.
+tone-code: netlists gds
+	$(PYTHON) -m zarso.tone_code
 
 # TESTS AND SIGN-OFF
 test:
