@@ -14,7 +14,9 @@ SIZES = ROOT / "sizes" / "dual_osc.toml"
 INDUCTOR_MODEL = ROOT / "models" / "inductor.spice"
 TESTBENCHES = ("tb_state", "tb_pair", "tb_tank", "tb_dac")
 TAIL = ["TAIL[3]", "TAIL[2]", "TAIL[1]", "TAIL[0]"]
-PINS = ["VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2"] + TAIL
+CAP1 = [f"CAP1[{bit}]" for bit in reversed(range(5))]
+CAP2 = [f"CAP2[{bit}]" for bit in reversed(range(5))]
+PINS = ["VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2"] + TAIL + CAP1 + CAP2
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -106,21 +108,28 @@ def sizes_of(cell):
             for name, (_, _, parameters) in cell["instances"].items()}
 
 
+def multiplier(cell, device):
+    """The name of a device's multiplier, MF on a MIM and mult on a MOS."""
+    return "MF" if device.startswith("XC") and cell == "cap_bank" else "mult"
+
+
 # SIZES
 
 def sized_devices():
     """Subcircuit and instance of every device that the sizes file sizes, as xschem writes the instance."""
-    return [(cell, device.upper()) for cell, device in sizing.device_sizes(sizing.read_sizes(SIZES))]
+    return [(cell, device.upper()) for cell, device in sizing.device_sizes(sizing.read_sizes(SIZES),
+                                                                          sizing.read_banks(SIZES))]
 
 
 def check_sizes(text, path):
     """Raise SizeError naming every sized device whose W, L, mult or m differs from the sizes file."""
     try:
         sizes = sizing.read_sizes(path)
+        banks = sizing.read_banks(path)
         parse(text)
     except (sizing.SizingError, NetlistError) as failure:
         raise SizeError(str(failure)) from None
-    mismatches = sizing.netlist_mismatches(text, sizes)
+    mismatches = sizing.netlist_mismatches(text, sizes, banks)
     if mismatches:
         raise SizeError("; ".join(mismatches))
 
@@ -150,12 +159,13 @@ def test_sizes_match_the_sizes_file(netlist):
 def test_every_size_is_written_as_a_literal(cells):
     for cell, device in sized_devices():
         parameters = cells[cell]["instances"][device][2]
-        for name in ("W", "L", "mult"):
+        for name in ("W", "L", multiplier(cell, device)):
             assert re.fullmatch(r"\d+(\.\d+)?", parameters[name]), (cell, device, name, parameters[name])
 
 
-CHANGES = [(cell, device, name, step) for cell, device in sized_devices() for name in ("W", "L", "mult")
-           for step in ((1, -1) if name == "mult" else (0.01, -0.01))]
+CHANGES = [(cell, device, name, step) for cell, device in sized_devices()
+           for name in ("W", "L", multiplier(cell, device))
+           for step in ((1, -1) if name in ("mult", "MF") else (0.01, -0.01))]
 
 
 @pytest.mark.parametrize("cell, device, name, step", CHANGES)
@@ -218,15 +228,36 @@ def test_block_instances(cells):
         "xdac": (["VDD", "VSS", "IBIAS", "EN", *TAIL, "SINK"], "tail_dac"),
         "xshort1": (["TA", "TM", "SHORT1", "VDD", "VSS"], "short_switch"),
         "xshort2": (["TM", "TB", "SHORT2", "VDD", "VSS"], "short_switch"),
-        "XC1": (["TA", "TM"], MIM),
-        "XC2": (["TB", "TM"], MIM),
+        "xbank": (["VDD", "VSS", "TA", "TM", "TB", *CAP1, *CAP2], "cap_bank"),
     }
 
 
-def test_tank_capacitors_kept(cells):
-    instances = cells["dual_osc"]["instances"]
-    assert instances["XC1"][2] == {"W": "18.45", "L": "18.45", "MF": "4", "m": "4"}
-    assert instances["XC2"][2] == {"W": "16.75", "L": "16.75", "MF": "3", "m": "3"}
+def test_fixed_tank_capacitors(cells):
+    found = connections(cells["cap_bank"])
+    assert found["XC1"] == (["TA", "TM"], MIM)
+    assert found["XC2"] == (["TB", "TM"], MIM)
+
+
+def test_each_bank_bit_is_two_groups_across_a_switch(cells):
+    found = connections(cells["cap_bank"])
+    for number, (top_a, top_b) in ((1, ("TA", "TM")), (2, ("TM", "TB"))):
+        for bit in range(5):
+            node_a, node_b, gate = f"X{number}A{bit}", f"X{number}B{bit}", f"CAP{number}[{bit}]"
+            assert found[f"XC{number}A{bit}"] == ([top_a, node_a], MIM)
+            assert found[f"XC{number}B{bit}"] == ([top_b, node_b], MIM)
+            assert found[f"XMS{number}_{bit}"] == ([node_a, gate, node_b, "VSS"], NFET)
+            for node, side in ((node_a, "A"), (node_b, "B")):
+                assert found[f"XMD{number}{side}{bit}"] == ([node, gate, "VSS", "VSS"], NFET)
+                assert found[f"XMU{number}{side}{bit}"] == ([node, gate, "VDD", "VDD"], PFET)
+
+
+def test_both_nodes_of_a_bit_see_equal_devices(cells):
+    instances = cells["cap_bank"]["instances"]
+    for number in (1, 2):
+        for bit in range(5):
+            for kind in ("XC", "XMD", "XMU"):
+                assert instances[f"{kind}{number}A{bit}"][2] == instances[f"{kind}{number}B{bit}"][2]
+            assert int(instances[f"XMS{number}_{bit}"][2]["mult"]) % 2 == 1
 
 
 # SUBCIRCUITS
@@ -236,6 +267,7 @@ def test_subcircuit_ports(cells):
     assert cells["core_pair_p"]["ports"] == ["TA", "TB", "VDD"]
     assert cells["short_switch"]["ports"] == ["A", "B", "CTRL", "VDD", "VSS"]
     assert cells["tail_dac"]["ports"] == ["VDD", "VSS", "IBIAS", "EN", *TAIL, "SINK"]
+    assert cells["cap_bank"]["ports"] == ["VDD", "VSS", "TA", "TM", "TB", *CAP1, *CAP2]
 
 
 def test_cross_coupled_pairs(cells):
@@ -336,6 +368,19 @@ def test_testbenches_drive_the_tail_code(netlists):
             ports = cells[block]["ports"]
             assert [nodes[ports.index(bit)] for bit in TAIL] == TAIL, bench
         assert not re.search(r"^\.param\s.*\btail\d", netlists[bench], re.MULTILINE | re.IGNORECASE), bench
+
+
+def test_testbenches_drive_the_bank_codes(netlists):
+    for bench in ("tb_state", "tb_pair", "tb_tank"):
+        cells = parse(netlists[bench])
+        top = cells[None]
+        for number in (1, 2):
+            for bit in range(5):
+                assert f"VCAP{number}_{bit} CAP{number}[{bit}] GND {{cap{number}_{bit}*vdd}}" in top["elements"], bench
+        ports = cells["dual_osc"]["ports"]
+        for nodes, model, _ in top["instances"].values():
+            if model == "dual_osc":
+                assert [nodes[ports.index(pin)] for pin in CAP1 + CAP2] == CAP1 + CAP2, bench
 
 
 def test_dac_bench(netlists):

@@ -149,3 +149,37 @@ def test_zero_phase_point_either_side_of_the_span(offset, exists):
     own = 1j * (100.0 - frequency)
     series = 1j * (100.0 * (1 + offset) - frequency)
     assert (tank.Network(frequency, series, own, own).zero_phase(1) is not None) == exists
+
+
+# LOSS OF ONE CLOSED UNIT
+
+def bank_table(number):
+    return bench.read_sizes()[f"bank{number}"]
+
+
+def on_resistance(tmp_path, width, fingers):
+    """The switch's resistance from a DC run of one device at 3.3 V of gate drive and 10 mV across it."""
+    deck = (CASES / "switch_on_resistance.spice").read_text()
+    deck = deck.replace(".param width=25.6 fingers=5", f".param width={width:g} fingers={fingers}")
+    bench.simulate(deck, tmp_path, "switch")
+    for line in (tmp_path / "switch.log").read_text().splitlines():
+        if line.startswith("resistance = "):
+            return float(line.split("=")[1])
+    raise AssertionError("the switch deck printed no resistance")
+
+
+def test_one_closed_unit_adds_the_loss_of_its_switch(tmp_path):
+    # Closing tank 1's top bit puts its two groups of units in series with the switch across the tank,
+    # which adds (w C)^2 R / (1 + (w C R)^2) of conductance at the tone, C being half a group.
+    table = bank_table(1)
+    bit = table["bits"] - 1
+    resistance = on_resistance(tmp_path / "switch", table["switch_widths"][bit], table["switch_fingers"][bit])
+    units = 2 ** bit
+    side = table["unit_side"]
+    capacitance = units * (2.0 * side * side + 0.38 * 2 * side) * 1e-15 / 2
+    omega = 2 * math.pi * bench.TONES[0]
+    expected = (omega * capacitance) ** 2 * resistance / (1 + (omega * capacitance * resistance) ** 2)
+
+    networks = tank.run_code_networks(tt_environment(tmp_path), tmp_path, [(0, 0), (2 ** bit, 0)])
+    added = 1 / networks[1].resistance(1, bench.TONES[0]) - 1 / networks[0].resistance(1, bench.TONES[0])
+    assert added == pytest.approx(expected, rel=0.2)

@@ -24,7 +24,8 @@ INITIAL_DIFFERENTIAL = 50e-6
 KICK_MV = 1.0
 SIZES = ROOT / "sizes" / "dual_osc.toml"
 TAIL_BITS = 4
-CODE_NAMES = ("tail",)
+CODE_NAMES = ("tail", "cap1", "cap2")
+BANKS = ("bank1", "bank2")
 
 # A settled swing under 10 mV is a block that never started, since the seed and the kick are 1 mV at most.
 STARTED_SWING = 0.01
@@ -158,7 +159,8 @@ def testbench_lines(path=TESTBENCH, cell="dual_osc"):
             inside = False
         elif not inside and words[:1] not in ([".end"], [".global"]):
             kept.append(line)
-    if not any(line.lower().startswith("x1 ") and line.split()[-1] == cell for line in kept):
+    joined = "\n".join(kept).replace("\n+", " ").splitlines()
+    if not any(line.lower().startswith("x1 ") and line.split()[-1] == cell for line in joined):
         raise BenchError(f"{path}: no instance x1 of {cell}")
     return kept
 
@@ -170,12 +172,36 @@ def tail_parameters(code):
     return {f"tail{bit}": (code >> bit) & 1 for bit in range(TAIL_BITS)}
 
 
-def bench_deck(title, environment, testbench, parameters, control, tail_code, initial=(), cell="dual_osc"):
+def bank_bits(path=SIZES):
+    """Bit count of each trim bank, from the sizes file."""
+    tables = read_sizes(path)
+    counts = []
+    for bank in BANKS:
+        value = tables.get(bank, {}).get("bits") if isinstance(tables.get(bank), dict) else None
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise BenchError(f"{path}: [{bank}] bits is {value!r}, not a positive count")
+        counts.append(value)
+    return tuple(counts)
+
+
+def cap_parameters(cap_codes):
+    """The bit parameters cap1_0 onwards and cap2_0 onwards that drive CAP1 and CAP2 in every testbench."""
+    parameters = {}
+    for number, (code, bits) in enumerate(zip(cap_codes, bank_bits()), start=1):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** bits:
+            raise BenchError(f"cap{number} code {code!r} is not an integer from 0 to {2 ** bits - 1}")
+        parameters.update({f"cap{number}_{bit}": (code >> bit) & 1 for bit in range(bits)})
+    return parameters
+
+
+def bench_deck(title, environment, testbench, parameters, control, tail_code, initial=(), cell="dual_osc",
+               cap_codes=(0, 0)):
     try:
         includes = [environment["SIGNOFF_HEADER"], INDUCTOR_MODEL, environment["SIGNOFF_NETLIST"]]
     except KeyError as missing:
         raise BenchError(f"no {missing.args[0]} in the environment") from None
-    parameters = {"ibias_nominal": ibias_nominal(), **tail_parameters(tail_code), **parameters}
+    parameters = {"ibias_nominal": ibias_nominal(), **tail_parameters(tail_code), **cap_parameters(cap_codes),
+                  **parameters}
     deck = [
         f"{title} at {environment.get('SIGNOFF_CORNER', 'an unnamed corner')}",
         *(f".include {path}" for path in includes),
@@ -193,7 +219,7 @@ def bench_deck(title, environment, testbench, parameters, control, tail_code, in
     return "\n".join(deck) + "\n"
 
 
-def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv=KICK_MV):
+def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv=KICK_MV, cap_codes=(0, 0)):
     active = state - 1
     victim = 1 - active
     half = INITIAL_DIFFERENTIAL / 2
@@ -224,7 +250,7 @@ def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.
     ]
     initial = [".ic " + " ".join(f"v({node})={{seed_cm{value:+.6g}}}" for node, value in seeds.items())]
     return bench_deck(f"state {state} bench of dual_osc", environment, TESTBENCH, parameters, control, tail_code,
-                      initial)
+                      initial, cap_codes=cap_codes)
 
 
 # SIMULATION
@@ -282,14 +308,20 @@ def folder_and_codes(environment):
     unknown = sorted(set(codes) - set(CODE_NAMES))
     if unknown:
         raise BenchError(f"codes {', '.join(unknown)} given, but dual_osc has no such code pins")
-    if "tail" not in codes:
-        raise BenchError("no tail code for the die")
+    absent = [name for name in CODE_NAMES if name not in codes]
+    if absent:
+        raise BenchError(f"no {' or '.join(absent)} code for the die")
     return folder, codes
+
+
+def bank_codes(codes):
+    return codes["cap1"], codes["cap2"]
 
 
 def run_state(state, environment, max_step=MAX_STEP):
     folder, codes = folder_and_codes(environment)
-    record = simulate(state_deck(state, environment, codes["tail"], max_step), folder, f"state{state}")
+    deck = state_deck(state, environment, codes["tail"], max_step, cap_codes=bank_codes(codes))
+    record = simulate(deck, folder, f"state{state}")
     return state_figures(record, state)
 
 
@@ -299,7 +331,7 @@ def run_margin(environment):
 
     folder, codes = folder_and_codes(environment)
     voltage, current = pair.run_sweep(environment, folder, codes["tail"])
-    network = tank.run_network(environment, folder)
+    network = tank.run_network(environment, folder, cap_codes=bank_codes(codes))
     resistances = margin.Resistances.from_network(network)
     predictions = [margin.predict_state(state, voltage, current, network, resistances) for state in (1, 2)]
 

@@ -125,7 +125,7 @@ def run(state, kick_mv, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     environment = bench.tt_environment(folder, netlist)
     _, codes = bench.folder_and_codes(environment)
-    deck = bench.state_deck(state, environment, codes["tail"], kick_mv=kick_mv)
+    deck = bench.state_deck(state, environment, codes["tail"], kick_mv=kick_mv, cap_codes=bench.bank_codes(codes))
     record_path = bench.simulate(deck, folder, f"state{state}")
     record = measure.read_record(record_path, bench.RECORD_VECTORS)
     differential = record["v(ta)"] - record["v(tb)"]

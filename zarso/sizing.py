@@ -8,7 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from zarso import bench, envelope, margin, measure, pair, tank, trim
+from zarso import banks as bank_sizing
+from zarso import bench, envelope, margin, measure, pair, schematic, tank, trim
+from zarso.trim import Die
 
 NETLIST = bench.ROOT / "build" / "netlist" / "dual_osc.spice"
 FOLDER = bench.ROOT / "build" / "sizing"
@@ -100,7 +102,14 @@ def read_sizes(path=bench.SIZES):
         raise SizingError(str(failure)) from None
 
 
-def device_sizes(sizes):
+def read_banks(path=bench.SIZES):
+    try:
+        return bank_sizing.read_banks(bench.read_sizes(path))
+    except (bench.BenchError, bank_sizing.BankError) as failure:
+        raise SizingError(str(failure)) from None
+
+
+def device_sizes(sizes, banks=()):
     """W, L and multiplier of every sized device, by subcircuit and instance."""
     unit = (sizes.unit_width, sizes.unit_length)
     found = {
@@ -114,7 +123,22 @@ def device_sizes(sizes):
     }
     for bit in range(bench.TAIL_BITS):
         found[("tail_dac", f"xmu{bit}")] = (*unit, sizes.lsb_fingers * 2 ** bit)
+    for number, bank in enumerate(banks, start=1):
+        found[("cap_bank", f"xc{number}")] = (bank.fixed_side, bank.fixed_side, bank.fixed_units)
+        pull = (bank.pull_width, bank.pull_length, 1)
+        for bit in range(bank.bits):
+            for side in "ab":
+                found[("cap_bank", f"xc{number}{side}{bit}")] = (bank.unit_side, bank.unit_side, 2 ** bit)
+                found[("cap_bank", f"xmd{number}{side}{bit}")] = pull
+                found[("cap_bank", f"xmu{number}{side}{bit}")] = pull
+            found[("cap_bank", f"xms{number}_{bit}")] = (bank.switch_widths[bit], bank.switch_length,
+                                                         bank.switch_fingers[bit])
     return found
+
+
+def size_names(line):
+    """Names of the width, length and the two multipliers on a device line."""
+    return ("W", "L", "MF", "m") if "cap_mim" in line.lower() else ("W", "L", "mult", "m")
 
 
 # NETLIST
@@ -138,9 +162,9 @@ def _parameter(line, name):
     return match.group(1) if match else None
 
 
-def netlist_mismatches(text, sizes):
+def netlist_mismatches(text, sizes, banks=()):
     """Every sized device whose W, L or multiplier in the netlist differs from the sizes, as text."""
-    expected = device_sizes(sizes)
+    expected = device_sizes(sizes, banks)
     seen = set()
     mismatches = []
     for index, subcircuit, instance, lines in _instances(text):
@@ -151,7 +175,7 @@ def netlist_mismatches(text, sizes):
         line = lines[index]
         width, length, count = expected[key]
         written = line.split()[0]
-        for name, value in (("W", width), ("L", length), ("mult", count), ("m", count)):
+        for name, value in zip(size_names(line), (width, length, count, count)):
             found = _parameter(line, name)
             if found is None:
                 found = re.search(rf"(?<![\w.]){name}=('[^']*')", line, re.IGNORECASE)
@@ -169,9 +193,9 @@ def netlist_mismatches(text, sizes):
     return mismatches
 
 
-def apply_sizes(text, sizes):
+def apply_sizes(text, sizes, banks=()):
     """The netlist with every sized device set to the sizes."""
-    expected = device_sizes(sizes)
+    expected = device_sizes(sizes, banks)
     lines = text.replace("\n+", " ").splitlines()
     for index, subcircuit, instance, _ in list(_instances(text)):
         key = (subcircuit, instance)
@@ -179,7 +203,7 @@ def apply_sizes(text, sizes):
             continue
         width, length, count = expected[key]
         line = lines[index]
-        for name, value in (("W", width), ("L", length), ("mult", count), ("m", count)):
+        for name, value in zip(size_names(line), (width, length, count, count)):
             line, replaced = re.subn(rf"(?<![\w.]){name}=[^\s']+", f"{name}={value:g}", line, flags=re.IGNORECASE)
             if replaced != 1:
                 raise SizingError(f"{subcircuit} {instance}: {replaced} values of {name} in the netlist")
@@ -255,14 +279,14 @@ def read_code_sweep(folder, code):
     return record["v-sweep"], record["i(vpair)"], -record["i(vsupply)"]
 
 
-def run_point(netlist, sizes, die, point, folder):
-    """The pair at every code and the tank network of one die at one point."""
+def run_point(netlist, sizes, die, point, folder, cap_codes=(0, 0)):
+    """The pair at every code and the tank network of one die at one point, with the banks at cap_codes."""
     folder = Path(folder)
     environment = point_environment(folder / "pair", netlist, die, point)
     bench.simulate(code_sweep_deck(environment, sizes.ibias_nominal_ua * 1e-6), folder / "pair", "pair")
     sweeps = {code: read_code_sweep(folder / "pair", code) for code in trim.CODES}
     environment = point_environment(folder / "tank", netlist, die, point)
-    network = tank.run_network(environment, folder / "tank")
+    network = tank.run_network(environment, folder / "tank", cap_codes=cap_codes)
     return sweeps, network
 
 
@@ -349,15 +373,19 @@ def grid():
 
 # SEARCH
 
-def evaluate(candidates, dies, netlist, folder, jobs, log=print):
-    """Run every candidate at every point of every die, jobs runs at a time, and judge each."""
+def evaluate(candidates, dies, netlist, folder, jobs, log=print, banks=(), cap_codes=None):
+    """Run every candidate at every point of every die, jobs runs at a time, and judge each.
+
+    cap_codes maps each die to its bank codes, which default to the middle of each bank.
+    """
     base = Path(netlist).read_text()
+    middle = tuple(bank.top // 2 + 1 for bank in banks) or (0, 0)
     folder = Path(folder)
     tasks = []
     for sizes in candidates:
         candidate_netlist = folder / sizes.name / "dual_osc.spice"
         candidate_netlist.parent.mkdir(parents=True, exist_ok=True)
-        candidate_netlist.write_text(apply_sizes(base, sizes))
+        candidate_netlist.write_text(bank_sizing.with_edge_charge(apply_sizes(base, sizes, banks)))
         for die_index, die in enumerate(dies):
             for point in trim.POINTS:
                 where = folder / sizes.name / f"die{die_index}" / f"t{point[0]:g}_v{point[1]:g}"
@@ -365,7 +393,8 @@ def evaluate(candidates, dies, netlist, folder, jobs, log=print):
 
     def work(task):
         sizes, die, point, candidate_netlist, where = task
-        sweeps, network = run_point(candidate_netlist, sizes, die, point, where)
+        codes = (cap_codes or {}).get(die, middle)
+        sweeps, network = run_point(candidate_netlist, sizes, die, point, where, codes)
         return predict_point(sweeps, network)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -386,19 +415,116 @@ def evaluate(candidates, dies, netlist, folder, jobs, log=print):
     return outcomes
 
 
+# BANKS
+
+def reading_netlists(base, sizes, banks, folder):
+    """The candidate netlist as drawn and with Magic's capm edge charge, the two readings the banks must cover."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    drawn = apply_sizes(base, sizes, banks)
+    netlists = {"drawn": folder / "drawn.spice", "edge": folder / "edge.spice"}
+    netlists["drawn"].write_text(drawn)
+    netlists["edge"].write_text(bank_sizing.with_edge_charge(drawn))
+    return netlists
+
+
+def bank_tones(netlists, dies, folder, jobs, pairs, offsets=(0.0, 0.0)):
+    """Tones at 27 C and 3.3 V of every die in every reading, at pairs(die) of bank codes."""
+    folder = Path(folder)
+    tasks = [(reading, index, die) for reading in netlists for index, die in enumerate(dies)]
+
+    def work(task):
+        reading, index, die = task
+        where = folder / reading / f"die{index}"
+        environment = point_environment(where, netlists[reading], die, trim.NOMINAL_POINT)
+        return bank_sizing.run_tones(environment, where, pairs(die), offsets)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(work, tasks))
+    return {(reading, die): tones for (reading, _, die), tones in zip(tasks, results)}
+
+
+def size_banks(base, sizes, banks, dies, folder, jobs, log=print, offsets=(0.0, 0.0), centres=None):
+    """Banks whose range reaches both tones at every die in both readings, and each bank's fit there.
+
+    centres maps each die to the bank codes that hold the other bank still while one is read. Each round
+    centres every die on the codes that the round before found.
+    """
+    centres = dict(centres or {})
+    for round_index in range(bank_sizing.ROUNDS):
+        where = Path(folder) / f"round{round_index}"
+        netlists = reading_netlists(base, sizes, banks, where)
+        middle = tuple(bank.top // 2 + 1 for bank in banks)
+        tones = bank_tones(netlists, dies, where, jobs,
+                           lambda die: bank_sizing.code_pairs(banks, centres.get(die, middle)), offsets)
+        fits = {(reading, die): tuple(bank_sizing.fit_bank(found, index, centres.get(die, middle)) for index in (0, 1))
+                for (reading, die), found in tones.items()}
+        reaches = [bank_sizing.reach([each[index] for each in fits.values()], index) for index in (0, 1)]
+        for number, (bank, found) in enumerate(zip(banks, reaches), start=1):
+            log(f"bank {number}, round {round_index}: {bank.bits} bits of {bank.step * 1e15:.1f} fF, fixed "
+                f"{bank.fixed * 1e12:.3f} pF, target codes {found.lowest:.1f} to {found.highest:.1f}, "
+                f"largest step {found.largest_step:.2%}")
+        settled = all(found.fits(bank) for found, bank in zip(reaches, banks))
+        codes = die_codes(fits, banks, dies)
+        if settled and all(centres.get(die) == codes[die] for die in dies):
+            return banks, fits, codes
+        centres = codes
+        if not settled:
+            banks = tuple(bank if found.fits(bank) else bank_sizing.resized(bank, found, bench.TONES[index])
+                          for index, (bank, found) in enumerate(zip(banks, reaches)))
+    raise SizingError(f"the banks did not settle in {bank_sizing.ROUNDS} rounds")
+
+
+def die_codes(fits, banks, dies):
+    """Each die's bank codes, those nearest both tones in the edge-charge reading, which extraction gives."""
+    codes = {}
+    for die in dies:
+        codes[die] = tuple(bank_sizing.nearest_code(fits[("edge", die)][index], bench.TONES[index], bank)[0]
+                           for index, bank in enumerate(banks))
+    return codes
+
+
+def held_offsets(netlist, sizes, die, tail_code, cap_codes, tones, folder):
+    """Fraction by which each state's held tone sits below the tone of the series network, from the state benches."""
+    offsets = []
+    for state in (1, 2):
+        where = Path(folder) / f"state{state}"
+        environment = point_environment(where, netlist, die, trim.NOMINAL_POINT)
+        deck = bench.state_deck(state, environment, tail_code, cap_codes=cap_codes)
+        figures = bench.state_figures(bench.simulate(deck, where, f"state{state}"), state)
+        if figures.get("hold_us", 0) <= 0 or "freq_mhz" not in figures:
+            raise SizingError(f"state {state} did not hold at the tt die, so no held tone was read")
+        offsets.append(1 - figures["freq_mhz"] * 1e6 / tones[state - 1])
+    return tuple(offsets)
+
+
 # SIZES FILE
 
-def sizes_text(outcome, dies):
+def previous_tail_code(die, path=bench.SIZES):
+    """The die's tail code in the sizes file as it stands, before this run rewrites it."""
+    for entry in bench.read_sizes(path).get("die", []):
+        try:
+            same = (Die(entry["process"], entry["res"], entry["cap"], float(entry["inductor_scale"]),
+                        float(entry["reference_scale"])) == die)
+        except (KeyError, TypeError, ValueError) as garbled:
+            raise SizingError(f"{path}: a [[die]] entry lacks or garbles {garbled}") from None
+        if same:
+            return entry["tail"]
+    raise SizingError(f"{path}: no tail code for the die {die.describe()}")
+
+
+def sizes_text(outcome, dies, banks, cap_codes):
+    tables = {**outcome.sizes.tables(), **{name: bank.table() for name, bank in zip(bench.BANKS, banks)}}
     lines = [f"# Generated by {GENERATOR}. Do not edit: rerun the command.", ""]
-    for table, values in outcome.sizes.tables().items():
+    for table, values in tables.items():
         lines.append(f"[{table}]")
         lines += [f"{name} = {value!r}" for name, value in values.items()]
         lines.append("")
-    lines.append("# Lowest qualifying tail code of each die")
+    lines.append("# Lowest qualifying tail code and the bank codes that land the tones, of each die")
     for die in dies:
         lines += ["[[die]]", f"process = \"{die.process}\"", f"res = \"{die.res}\"", f"cap = \"{die.cap}\"",
                   f"inductor_scale = {die.inductor_scale!r}", f"reference_scale = {die.reference_scale!r}",
-                  f"tail = {outcome.codes[die]}", ""]
+                  f"tail = {outcome.codes[die]}", f"cap1 = {cap_codes[die][0]}", f"cap2 = {cap_codes[die][1]}", ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -408,22 +534,66 @@ def main(arguments=None):
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--output", type=Path, default=bench.SIZES)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--keep-tail", action="store_true",
+                        help="take the pair and DAC from the sizes file and size the banks only")
     options = parser.parse_args(arguments)
     try:
         if not options.netlist.is_file():
             raise SizingError(f"{options.netlist}: no schematic netlist, run make netlists")
+        base = options.netlist.read_text()
         dies = trim.read_dies()
-        candidates = grid()
-        print(f"sizing: {len(candidates)} candidates at {len(dies)} dies and {len(trim.POINTS)} points, "
-              f"{options.jobs} runs at a time")
-        chosen = choose(evaluate(candidates, dies, options.netlist, options.folder, options.jobs))
-    except (SizingError, trim.TrimError, bench.BenchError, measure.MeasureError, envelope.EnvelopeError) as failure:
+        banks = bank_sizing.read_banks(bench.read_sizes())
+
+        # PAIR AND DAC
+        if options.keep_tail:
+            candidates = [read_sizes()]
+            print(f"sizing: pair and DAC kept as {candidates[0].name}")
+        else:
+            candidates = grid()
+            print(f"sizing: {len(candidates)} candidates at {len(dies)} dies and {len(trim.POINTS)} points, "
+                  f"{options.jobs} runs at a time")
+            candidates = [choose(evaluate(candidates, dies, options.netlist, options.folder / "grid", options.jobs,
+                                          banks=banks)).sizes]
+        sizes = candidates[0]
+
+        # BANKS
+        banks, fits, codes = size_banks(base, sizes, banks, dies, options.folder / "banks", options.jobs)
+
+        # HELD-TONE OFFSETS AT THE TT DIE
+        netlists = reading_netlists(base, sizes, banks, options.folder / "offsets")
+        nominal = dies[0]
+        tones = bank_sizing.run_tones(point_environment(options.folder / "offsets" / "ac", netlists["edge"], nominal,
+                                                        trim.NOMINAL_POINT),
+                                      options.folder / "offsets" / "ac", [codes[nominal]])[codes[nominal]]
+        offsets = held_offsets(netlists["edge"], sizes, nominal, previous_tail_code(nominal), codes[nominal], tones,
+                               options.folder / "offsets")
+        print(f"sizing: held tones sit {offsets[0]:.2%} and {offsets[1]:.2%} below the series network's tones at "
+              f"the tt die")
+        banks, fits, codes = size_banks(base, sizes, banks, dies, options.folder / "held", options.jobs,
+                                        offsets=offsets, centres=codes)
+
+        # LANDING AND QUALIFIER WITH THE BANKS AT THEIR CODES
+        netlists = reading_netlists(base, sizes, banks, options.folder / "landing")
+        landed = bank_tones({"edge": netlists["edge"]}, dies, options.folder / "landing", options.jobs,
+                            lambda die: [codes[die]], offsets)
+        for die in dies:
+            errors, missed = bank_sizing.check_landing(landed[("edge", die)][codes[die]])
+            print(f"sizing: {die.describe()} lands at codes {codes[die][0]} and {codes[die][1]}, "
+                  f"{errors[0]:+.2%} and {errors[1]:+.2%}")
+            if missed:
+                raise SizingError(f"die {die.describe()}: {'; '.join(missed)}")
+        chosen = evaluate([sizes], dies, options.netlist, options.folder / "qualifier", options.jobs, banks=banks,
+                          cap_codes=codes)[0]
+        if chosen.reason:
+            raise SizingError(f"with the banks at their codes: {chosen.reason}")
+    except (SizingError, trim.TrimError, bench.BenchError, measure.MeasureError, envelope.EnvelopeError,
+            bank_sizing.BankError) as failure:
         print(f"sizing: {failure}", file=sys.stderr)
         return 1
-    options.output.write_text(sizes_text(chosen, dies))
+    options.output.write_text(sizes_text(chosen, dies, banks, codes))
     print(f"sizing: chose {chosen.sizes.name}, {chosen.supply * 1e3:.3f} mA at the nominal die, "
           f"written to {options.output}")
-    return 0
+    return schematic.main(["--sizes", str(options.output)]) if options.output == bench.SIZES else 0
 
 
 if __name__ == "__main__":

@@ -81,10 +81,13 @@ def read_corners(path=LIMITS):
     return corners
 
 
-def bench_code(corner):
+TT_DIE = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "reference_scale": 1.0}
+
+
+def bench_codes(corner):
     die = {"process": corner.die.process, "res": corner.die.res, "cap": corner.die.cap,
            "inductor_scale": corner.die.inductor_scale, "reference_scale": corner.die.reference_scale}
-    return bench.codes_for_die(die)["tail"]
+    return bench.codes_for_die(die)
 
 
 def check_fresh(built, patterns, root=bench.ROOT):
@@ -164,9 +167,9 @@ def dac_currents(folder, netlist, corner):
     return dac.run_dac(environment_for(folder, netlist, corner), folder)
 
 
-def state_run(folder, netlist, corner, code):
+def state_run(folder, netlist, corner, code, cap_codes):
     environment = environment_for(folder, netlist, corner)
-    record = bench.simulate(bench.state_deck(STATE, environment, code), folder, f"state{STATE}")
+    record = bench.simulate(bench.state_deck(STATE, environment, code, cap_codes=cap_codes), folder, f"state{STATE}")
     try:
         return bench.state_figures(record, STATE)
     except measure.MeasureError as failure:
@@ -249,7 +252,8 @@ def main(arguments=None):
         check_fresh(SCHEMATIC, SCHEMATIC_SOURCES)
         check_fresh(GDS, LAYOUT_SOURCES)
         corners = read_corners()
-        codes = {corner.name: bench_code(corner) for corner in corners}
+        codes = {corner.name: bench_codes(corner) for corner in corners}
+        tt_banks = bench.bank_codes(bench.codes_for_die(TT_DIE))
 
         # NETLISTS
         doubled_schematic, doubled_extracted = build_patched(folder)
@@ -275,9 +279,10 @@ def main(arguments=None):
 
     # STATE RUNS
     runs = [(Run("schematic", width, "tt", code), None) for width in WIDTHS for code in TT_CODES]
-    runs += [(Run("extracted", width, corner.name, codes[corner.name]), corner)
+    runs += [(Run("extracted", width, corner.name, codes[corner.name]["tail"]), corner)
              for width in WIDTHS for corner in corners]
-    tasks = [(run, state_run, (folder / "runs" / run.name, netlists[run.view, run.width], corner, run.code))
+    tasks = [(run, state_run, (folder / "runs" / run.name, netlists[run.view, run.width], corner, run.code,
+                               tt_banks if corner is None else bench.bank_codes(codes[corner.name])))
              for run, corner in runs]
     figures, state_failures = run_all(tasks, options.jobs)
     failures += state_failures

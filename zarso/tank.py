@@ -109,31 +109,85 @@ def read_network(path):
 
 # SIMULATION
 
-def tank_deck(environment, losses=(1.0, 1.0)):
+def tank_deck(environment, losses=(1.0, 1.0), cap_codes=(0, 0), tail_code=None):
+    """AC deck of the tank bench, with x1's pair on at tail_code when one is given."""
     control = [
         "set wr_singlescale",
         "set wr_vecnames",
         f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
         "wrdata network.txt " + " ".join(NODES),
     ]
-    parameters = {"loss1": losses[0], "loss2": losses[1]}
+    parameters = {"loss1": losses[0], "loss2": losses[1], "enable": 0 if tail_code is None else 1}
+    return bench.bench_deck("tank bench of dual_osc", environment, TESTBENCH, parameters, control, tail_code or 0,
+                            cap_codes=cap_codes)
 
-    # EN is low in this bench, so the tail code moves nothing.
-    return bench.bench_deck("tank bench of dual_osc", environment, TESTBENCH, parameters, control, 0)
 
-
-def run_network(environment, folder, losses=(1.0, 1.0)):
+def run_network(environment, folder, losses=(1.0, 1.0), cap_codes=(0, 0), tail_code=None):
     folder = Path(folder)
-    bench.simulate(tank_deck(environment, losses), folder, "tank")
+    bench.simulate(tank_deck(environment, losses, cap_codes, tail_code), folder, "tank")
     return read_network(folder / "network.txt")
+
+
+def code_deck(environment, pairs):
+    """One ngspice process that reads the networks at each pair of bank codes, with EN low."""
+    if not pairs:
+        raise bench.BenchError("no bank codes to read the networks at")
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for index, pair in enumerate(pairs):
+        control += [*(f"alterparam {name}={value}" for name, value in bench.cap_parameters(pair).items()),
+                    "reset",
+                    f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
+                    f"wrdata network_{index}.txt " + " ".join(NODES)]
+    parameters = {"loss1": 1.0, "loss2": 1.0, "enable": 0}
+    return bench.bench_deck("tank bench of dual_osc at bank codes", environment, TESTBENCH, parameters, control, 0,
+                            cap_codes=pairs[0])
+
+
+def run_code_networks(environment, folder, pairs):
+    folder = Path(folder)
+    bench.simulate(code_deck(environment, pairs), folder, "codes")
+    return [read_network(folder / f"network_{index}.txt") for index in range(len(pairs))]
+
+
+# RESISTANCES AT EVERY BANK CODE
+
+@dataclass(frozen=True)
+class CodeResistances:
+    bank: int
+    code: int
+    tank1: tuple
+    tank2: tuple
+
+
+def resistance_rows(environment, folder, fixed):
+    """R1 and R2 at both tones at every code of each bank, with the other bank at its fixed code."""
+    bits = bench.bank_bits()
+    pairs = [(code, fixed[1]) for code in range(2 ** bits[0])] + [(fixed[0], code) for code in range(2 ** bits[1])]
+    networks = run_code_networks(environment, folder, pairs)
+    rows = []
+    for index, (pair, network) in enumerate(zip(pairs, networks)):
+        bank = 1 if index < 2 ** bits[0] else 2
+        rows.append(CodeResistances(bank, pair[bank - 1],
+                                    tuple(network.resistance(1, tone) for tone in bench.TONES),
+                                    tuple(network.resistance(2, tone) for tone in bench.TONES)))
+    return rows
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m zarso.tank")
     parser.add_argument("--loss", type=float, nargs=2, default=(1.0, 1.0), metavar=("LOSS1", "LOSS2"))
+    parser.add_argument("--caps", type=int, nargs=2, default=(0, 0), metavar=("CAP1", "CAP2"))
+    parser.add_argument("--every-code", action="store_true",
+                        help="print R1 and R2 at both tones at every code of each bank, the other at --caps")
     options = parser.parse_args(arguments)
+    folder = os.environ.get("SIGNOFF_DIR") or Path.cwd()
     try:
-        network = run_network(os.environ, os.environ.get("SIGNOFF_DIR") or Path.cwd(), tuple(options.loss))
+        if options.every_code:
+            print("bank code R1_540 R1_660 R2_540 R2_660 (ohm)")
+            for row in resistance_rows(os.environ, folder, tuple(options.caps)):
+                print(f"{row.bank} {row.code} " + " ".join(f"{value:.1f}" for value in row.tank1 + row.tank2))
+            return 0
+        network = run_network(os.environ, folder, tuple(options.loss), tuple(options.caps))
         for number in (1, 2):
             resistances = ", ".join(f"{network.resistance(number, tone):.1f} ohm at {tone / 1e6:.0f} MHz"
                                     for tone in bench.TONES)
