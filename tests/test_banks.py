@@ -224,5 +224,5 @@ def test_landing_without_a_tone_fails():
 def test_code_pairs_hold_the_other_bank_at_its_centre():
     pairs = banks.code_pairs((bank(), bank()), (9, 21))
     assert (0, 21) in pairs and (31, 21) in pairs
-    assert (9, 0) in pairs and (9, 31) in pairs
-    assert len(pairs) == 10
+    assert (9, 0) in pairs and (9, 28) in pairs and (9, 31) in pairs
+    assert len(pairs) == 18

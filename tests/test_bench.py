@@ -22,8 +22,10 @@ def test_committed_codes_cover_the_three_dies():
     for die in (TT, dict(TT, process="ss", res="high", cap="high", inductor_scale=1.02, reference_scale=0.9),
                 dict(TT, process="ff", res="low", cap="low", inductor_scale=0.98, reference_scale=1.1)):
         codes = bench.codes_for_die(die)
-        assert set(codes) == {"tail"}
+        assert set(codes) == {"tail", "cap1", "cap2"}
         assert 0 <= codes["tail"] < 16
+        for number, bits in zip((1, 2), bench.bank_bits()):
+            assert 0 < codes[f"cap{number}"] < 2 ** bits - 1
 
 
 def test_codes_are_read_by_die():
@@ -66,7 +68,7 @@ def test_codes_without_a_tail_code_stop_the_bench(tmp_path, monkeypatch):
     path = tmp_path / "codes.csv"
     path.write_text("process,res,cap,inductor_scale,reference_scale\ntt,typ,typ,1.0,1.0\n")
     monkeypatch.setattr(bench, "CODES", path)
-    with pytest.raises(bench.BenchError, match="no tail code"):
+    with pytest.raises(bench.BenchError, match="no tail or cap1 or cap2 code"):
         bench.run_state(1, tt_environment(tmp_path))
 
 
@@ -234,8 +236,24 @@ def test_model_without_its_inductance(tmp_path, text, message):
         bench.model_inductance(tmp_path / "absent.spice")
 
 
-def test_committed_tail_codes_are_the_sizing_codes():
+def test_committed_codes_are_the_sizing_codes():
     dies = bench.read_sizes()["die"]
     for row in dies[:3]:
         die = {key: row[key] for key in bench.DIE_KEYS}
-        assert bench.codes_for_die(die)["tail"] == row["tail"], die
+        assert bench.codes_for_die(die) == {name: row[name] for name in bench.CODE_NAMES}, die
+
+
+@pytest.mark.parametrize("codes, message", [
+    ((32, 0), "cap1 code 32"),
+    ((0, -1), "cap2 code -1"),
+    ((1.0, 0), "cap1 code 1.0"),
+])
+def test_bank_code_out_of_range_fails(codes, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.cap_parameters(codes)
+
+
+def test_bank_codes_drive_their_bits():
+    parameters = bench.cap_parameters((0b10110, 0b00001))
+    assert [parameters[f"cap1_{bit}"] for bit in range(5)] == [0, 1, 1, 0, 1]
+    assert [parameters[f"cap2_{bit}"] for bit in range(5)] == [1, 0, 0, 0, 0]

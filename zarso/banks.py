@@ -8,7 +8,7 @@ from zarso import bench, tank
 
 # TONE BARS
 TOLERANCE = 0.01
-STEP_LIMIT = 0.008
+STEP_LIMIT = 0.009
 
 # The target code must lie this many codes inside each end of the bank. One step is the requirement, and the
 # second absorbs the spread of the held-tone offset between dies.
@@ -33,6 +33,7 @@ GRID = 0.01
 AIM = GUARD + 0.5
 
 BITS_RANGE = range(4, 7)
+SAMPLE_STEP = 4
 ROUNDS = 6
 
 
@@ -155,7 +156,7 @@ def switch_widths(bank, tone):
 # TONE RUNS
 
 def code_pairs(banks, centre=None):
-    """Codes of a tone run: each bank at five codes over its range, with the other bank at its centre code.
+    """Codes of a tone run: each bank at every fourth code and its top, with the other bank at its centre code.
 
     The centre defaults to the middle of each bank. A die's own codes make a better centre, since each bank
     moves the other tone a little.
@@ -163,7 +164,7 @@ def code_pairs(banks, centre=None):
     centre = centre or tuple(bank.top // 2 + 1 for bank in banks)
     pairs = []
     for index, bank in enumerate(banks):
-        for code in sorted({0, bank.top // 4, bank.top // 2, 3 * bank.top // 4, bank.top}):
+        for code in sorted({*range(0, bank.top, SAMPLE_STEP), bank.top}):
             pair = list(centre)
             pair[index] = code
             pairs.append(tuple(pair))
@@ -242,10 +243,10 @@ def reach(fits, index):
     return Reach(min(codes), max(codes), max(fit.largest_step() for fit in fits))
 
 
-def resized(bank, target, tone):
-    """The bank whose range puts target's codes GUARD codes inside each end, with its least bit count."""
+def resized(bank, target, tone, bit_counts=BITS_RANGE):
+    """The bank whose range puts target's codes AIM codes inside each end, with the least of bit_counts that does."""
     span = target.highest - target.lowest
-    for bits in BITS_RANGE:
+    for bits in bit_counts:
         top = 2 ** bits - 1
         if top - 2 * AIM <= 0:
             continue
@@ -261,8 +262,8 @@ def resized(bank, target, tone):
         grown = replace(bank, bits=bits, unit_side=side_for(2 * step),
                         fixed_side=side_for(fixed / bank.fixed_units))
         return switch_widths(grown, tone)
-    raise BankError(f"no bank of {BITS_RANGE[0]} to {BITS_RANGE[-1]} bits spans {span:.1f} codes of today's step "
-                    f"with steps under {STEP_LIMIT:.1%}")
+    raise BankError(f"no bank of {', '.join(str(bits) for bits in bit_counts)} bits spans {span:.1f} codes of "
+                    f"today's step with steps under {STEP_LIMIT:.1%}")
 
 
 def nearest_code(fit, tone, bank):

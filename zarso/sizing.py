@@ -470,7 +470,8 @@ def size_banks(base, sizes, banks, dies, folder, jobs, log=print, offsets=(0.0, 
             return banks, fits, codes
         centres = codes
         if not settled:
-            banks = tuple(bank if found.fits(bank) else bank_sizing.resized(bank, found, bench.TONES[index])
+            # The top level and its benches are drawn with the banks' present bit counts, so a resize keeps them.
+            banks = tuple(bank if found.fits(bank) else bank_sizing.resized(bank, found, bench.TONES[index], (bank.bits,))
                           for index, (bank, found) in enumerate(zip(banks, reaches)))
     raise SizingError(f"the banks did not settle in {bank_sizing.ROUNDS} rounds")
 
@@ -500,8 +501,8 @@ def held_offsets(netlist, sizes, die, tail_code, cap_codes, tones, folder):
 
 # SIZES FILE
 
-def previous_tail_code(die, path=bench.SIZES):
-    """The die's tail code in the sizes file as it stands, before this run rewrites it."""
+def die_entry(die, path=bench.SIZES):
+    """The die's [[die]] entry of the sizes file as it stands."""
     for entry in bench.read_sizes(path).get("die", []):
         try:
             same = (Die(entry["process"], entry["res"], entry["cap"], float(entry["inductor_scale"]),
@@ -509,8 +510,25 @@ def previous_tail_code(die, path=bench.SIZES):
         except (KeyError, TypeError, ValueError) as garbled:
             raise SizingError(f"{path}: a [[die]] entry lacks or garbles {garbled}") from None
         if same:
-            return entry["tail"]
-    raise SizingError(f"{path}: no tail code for the die {die.describe()}")
+            return entry
+    raise SizingError(f"{path}: no entry for the die {die.describe()}")
+
+
+def previous_tail_code(die, path=bench.SIZES):
+    """The die's tail code in the sizes file as it stands, before this run rewrites it."""
+    try:
+        return die_entry(die, path)["tail"]
+    except KeyError:
+        raise SizingError(f"{path}: no tail code for the die {die.describe()}") from None
+
+
+def sized_bank_codes(die, path=bench.SIZES):
+    """The die's bank codes in the sizes file."""
+    entry = die_entry(die, path)
+    try:
+        return entry["cap1"], entry["cap2"]
+    except KeyError:
+        raise SizingError(f"{path}: no bank codes for the die {die.describe()}") from None
 
 
 def sizes_text(outcome, dies, banks, cap_codes):

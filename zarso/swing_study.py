@@ -165,7 +165,8 @@ def predict_die_points(dies, netlist, sizes, folder, jobs):
 
     def work(task):
         die, point = task
-        sweeps, network = sizing.run_point(netlist, sizes, die, point, point_folder(folder, die, point))
+        sweeps, network = sizing.run_point(netlist, sizes, die, point, point_folder(folder, die, point),
+                                           sizing.sized_bank_codes(die))
         return sweeps, network, sizing.predict_point(sweeps, network)
 
     results = run_all(tasks, work, jobs)
@@ -179,7 +180,7 @@ def run_transient(netlist, die, point, code, state, folder):
     """Figures of one state bench with the die's models at the point, naming the deck and log on any error."""
     folder = Path(folder) / die_name(die) / f"state{state}"
     environment = sizing.point_environment(folder, netlist, die, point)
-    deck = bench.state_deck(state, environment, code)
+    deck = bench.state_deck(state, environment, code, cap_codes=sizing.sized_bank_codes(die))
     record = bench.simulate(deck, folder, f"state{state}")
     try:
         return bench.state_figures(record, state)
@@ -236,7 +237,7 @@ def study(netlist, folder, jobs, code=None, log=print):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sized_netlist = folder / "dual_osc.spice"
-    sized_netlist.write_text(sizing.apply_sizes(Path(netlist).read_text(), sizes))
+    sized_netlist.write_text(sizing.apply_sizes(Path(netlist).read_text(), sizes, sizing.read_banks()))
 
     # Codes
     log(f"swing study: {sizes.name} at {len(dies)} dies and {len(trim.POINTS)} points, {jobs} runs at a time")
