@@ -8,6 +8,7 @@ LAYOUT_DIR = Path(__file__).resolve().parent
 if str(LAYOUT_DIR) not in sys.path:
     sys.path.insert(0, str(LAYOUT_DIR))
 
+from cap_bank import draw_cap_bank, on_grid  # noqa: E402
 from core_pair import draw_core_pair  # noqa: E402
 from primitives.guard_ring import DEFAULT_WIDTH as RING_WIDTH  # noqa: E402
 from primitives.mim import MET4, via3_stack  # noqa: E402
@@ -18,8 +19,6 @@ from tail_dac import draw_tail_dac, ptap_frame, tail_dac_ports  # noqa: E402
 from tank_cap import draw_tank_cap  # noqa: E402
 
 # SIZES, um
-TANK1 = (4, 18.45)
-TANK2 = (3, 16.75)
 CELL_GAP = 3.0
 
 # The shorting switch is kept small. Its on-resistance in series with the running tank before release brings
@@ -32,10 +31,26 @@ BRIDGE_WIDTH = 2.0
 SINK_MARGIN = 1.0
 PLATE_OVERLAP = 8.0
 PIN_DEPTH = 1.5
+SUPPLY_WIDTH = 1.5
+STRAP_HEIGHT = 4.0
+STRAP_START = 3.0
+ROUTE_HEIGHT = 2.0
 
 LABELS = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 CODE_PINS = tuple(f"TAIL[{bit}]" for bit in range(4))
 PINS = ("VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2") + CODE_PINS
+
+# Bank 1 lies between TA and TM beside tank 1, bank 2 between TM and TB.
+BANKS = (1, 2)
+
+
+def bank_pins(sizes):
+    """CAP1[b] and CAP2[b] for every bit of the banks in the sizes."""
+    return tuple(f"CAP{bank}[{bit}]" for bank in BANKS for bit in range(sizes[f"bank{bank}"]["bits"]))
+
+
+def pin_names(sizes):
+    return PINS + bank_pins(sizes)
 
 
 def stack(layout, cell, box, low, high):
@@ -88,8 +103,12 @@ def draw_dual_osc(layout, sizes=None):
     pair_n = draw_core_pair(layout, "n", sizes["pair"])
     pair_p = draw_core_pair(layout, "p", sizes["pair"])
     switch = draw_switch(layout, "short_switch", n_width=SWITCH_N_WIDTH, n_fingers=1, p_width=SWITCH_P_WIDTH, p_fingers=1)
-    tank1 = draw_tank_cap(layout, "tank1", *TANK1, TANK1[1])
-    tank2 = draw_tank_cap(layout, "tank2", *TANK2, TANK2[1])
+    tanks = {}
+    for bank in BANKS:
+        units, side = sizes[f"bank{bank}"]["fixed_units"], on_grid(sizes[f"bank{bank}"]["fixed_side"])
+        tanks[bank] = draw_tank_cap(layout, f"tank{bank}", units, side, side)
+    tank1, tank2 = tanks[1], tanks[2]
+    banks = {bank: draw_cap_bank(layout, f"cap_bank{bank}", sizes[f"bank{bank}"]) for bank in BANKS}
 
     # DAC ON THE VSS RAIL
     # The DAC's reference diode sits at its own x = 0, which is the block's centre line.
@@ -137,8 +156,26 @@ def draw_dual_osc(layout, sizes=None):
     reach = max(axis - dac_frame.left, dac_frame.right - axis, axis - switch1["A"].left, switch2["B"].right - axis, tank_width)
     left_edge = axis - reach - gap
     right_edge = axis + reach + gap
-    vdd_rail = db.Box(left_edge, active_top + gap, right_edge, active_top + gap + um(RAIL_HEIGHT))
-    vss_rail = db.Box(left_edge, 0, right_edge, vss_rail_top)
+
+    # BANKS BESIDE THE CORE
+    # Both banks are mirrored, so that the TA and TB spines face the core at
+    # mirrored places and the TM spines lie outside.
+    bank_trans = {}
+    for bank, (cell, _) in banks.items():
+        frame = cell.bbox()
+        x = left_edge - gap + frame.left if bank == 1 else right_edge + gap + frame.right
+        bank_trans[bank] = db.Trans(db.Trans.M90, x, vss_rail_top + gap - frame.bottom)
+        top.insert(db.CellInstArray(cell.cell_index(), bank_trans[bank]))
+    bank_ports = {bank: {net: box.transformed(bank_trans[bank]) for net, box in ports.items()}
+                  for bank, (_, ports) in banks.items()}
+    bank_frames = {bank: cell.bbox().transformed(bank_trans[bank]) for bank, (cell, _) in banks.items()}
+    outer = max(axis - bank_frames[1].left, bank_frames[2].right - axis) + gap
+
+    # VDD reaches into the channels between the core and the banks.
+    channel = um(SUPPLY_WIDTH)
+    vdd_rail = db.Box(left_edge - gap // 2 - channel // 2, active_top + gap, right_edge + gap // 2 + channel // 2,
+                      active_top + gap + um(RAIL_HEIGHT))
+    vss_rail = db.Box(axis - outer, 0, axis + outer, vss_rail_top)
     insert(layout, top, MET2, [vdd_rail, vss_rail])
 
     # TANKS ABOVE THE RAIL
@@ -207,6 +244,44 @@ def draw_dual_osc(layout, sizes=None):
         insert(layout, top, MET2, db.Box(column, p_ring.top - ring, column + bridge, vdd_rail.top))
         via1_stack(layout, top, db.Box(column, p_ring.top - ring, column + bridge, p_ring.top))
 
+    # TA AND TB TO THE BANKS
+    # A strap through the lowest row of each tank joins its top plate to the
+    # facing spine of its bank. The TB strap is the TA strap mirrored.
+    p_spine = bank_ports[1]["P"]
+    strap_bottom = tank1_frame.bottom + um(STRAP_START)
+    strap = db.Box(p_spine.left, strap_bottom, tank1_frame.left + um(PLATE_OVERLAP), strap_bottom + um(STRAP_HEIGHT))
+    for spine in (p_spine, bank_ports[2]["Q"]):
+        if strap.bottom < spine.bottom or strap.top > spine.top:
+            raise ValueError("the tank straps miss a bank spine")
+    insert(layout, top, MET4, [strap, mirrored(strap, axis)])
+
+    # BANK SUPPLIES
+    # VSS drops to the rail, and VDD leaves each bank at the top and comes
+    # down the channel beside the core to the VDD rail.
+    supply = um(SUPPLY_WIDTH)
+    vdd_level = max(frame.top for frame in bank_frames.values()) + gap
+    for bank, ports in bank_ports.items():
+        vss = ports["VSS"]
+        insert(layout, top, MET2, db.Box(vss.left, vss_rail.bottom, vss.right, vss.bottom + um(1.0)))
+        vdd = ports["VDD"]
+        middle = left_edge - gap // 2 if bank == 1 else right_edge + gap // 2
+        down = db.Box(middle - supply // 2, vdd_rail.bottom, middle + supply // 2, vdd_level + supply)
+        across = db.Box(min(vdd.left, down.left), vdd_level, max(vdd.right, down.right), vdd_level + supply)
+        insert(layout, top, MET3, [db.Box(vdd.left, vdd.top - um(1.0), vdd.right, across.top), across, down])
+        via2_stack(layout, top, db.Box(down.left, vdd_rail.bottom, down.right, vdd_rail.top))
+
+    # TM OVER THE TOP
+    # The outer spines meet on met4 above everything, and a met3 drop between
+    # the tanks joins that route to their bottom plates.
+    route_bottom = max(vdd_level + supply, tank1_frame.top, tank2_frame.top) + gap
+    route = db.Box(bank_ports[1]["Q"].left, route_bottom, bank_ports[2]["P"].right, route_bottom + um(ROUTE_HEIGHT))
+    insert(layout, top, MET4, route)
+    for spine in (bank_ports[1]["Q"], bank_ports[2]["P"]):
+        insert(layout, top, MET4, db.Box(spine.left, spine.top - um(1.0), spine.right, route.top))
+    drop = db.Box(axis - gap // 2, tm_bus.bottom, axis + gap // 2, route.top)
+    insert(layout, top, MET3, drop)
+    via3_stack(layout, top, db.Box(drop.left, route.bottom, drop.right, route.top))
+
     # CONTROL AND BIAS PINS TO THE BOTTOM EDGE
     depth = um(PIN_DEPTH)
     pins = {}
@@ -214,13 +289,17 @@ def draw_dual_osc(layout, sizes=None):
              ("EN", dac_ports["EN"][0])] + [(name, dac_ports[name][0]) for name in CODE_PINS]
     for name, box in leads:
         pins[name] = (MET3, db.Box(box.left, -depth, box.right, box.bottom + um(1.0)))
+    for bank, ports in bank_ports.items():
+        for bit in range(sizes[f"bank{bank}"]["bits"]):
+            box = ports[f"CAP[{bit}]"]
+            pins[f"CAP{bank}[{bit}]"] = (MET3, db.Box(box.left, -depth, box.right, box.bottom + um(1.0)))
     pins["VSS"] = (MET2, vss_rail)
     pins["VDD"] = (MET2, vdd_rail)
     pins["TM"] = (MET3, tm_bus)
     for name, frame in (("TA", tank1_frame), ("TB", tank2_frame)):
         centre = frame.center()
         pins[name] = (MET4, db.Box(centre.x - um(2.0), centre.y - um(2.0), centre.x + um(2.0), centre.y + um(2.0)))
-    for name in PINS:
+    for name in pin_names(sizes):
         layer, box = pins[name]
         pin(layout, top, layer, box, name)
     return top

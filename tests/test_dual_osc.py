@@ -16,9 +16,10 @@ VIA3 = (70, 44)
 MET4 = (71, 20)
 
 # Port names exactly as the netlist of the block gives them
+CAP_PINS = [f"CAP{bank}[{bit}]" for bank in (1, 2) for bit in range(4, -1, -1)]
 NETLIST_PORTS = ["VDD", "VSS", "IBIAS", "TA", "TM", "TB", "EN", "SHORT1", "SHORT2",
-                 "TAIL[3]", "TAIL[2]", "TAIL[1]", "TAIL[0]"]
-BOTTOM_PINS = ["SHORT1", "SHORT2", "IBIAS", "EN", "TAIL[0]", "TAIL[1]", "TAIL[2]", "TAIL[3]"]
+                 "TAIL[3]", "TAIL[2]", "TAIL[1]", "TAIL[0]"] + CAP_PINS
+BOTTOM_PINS = ["SHORT1", "SHORT2", "IBIAS", "EN", "TAIL[0]", "TAIL[1]", "TAIL[2]", "TAIL[3]"] + CAP_PINS
 
 # The sizing picks 4 or 8 fingers a pair device and 2 or 4 a DAC LSB.
 COMBINATIONS = list(itertools.product((4, 8), (4, 8), (2, 4)))
@@ -65,9 +66,9 @@ def mirrored(region, frame):
     return region.transformed(db.Trans(db.Trans.M90, frame.left + frame.right, 0))
 
 
-def check_pins(layout, top):
+def check_pins(layout, top, ports=NETLIST_PORTS):
     found = top_labels(layout, top)
-    assert sorted(found) == sorted(NETLIST_PORTS)
+    assert sorted(found) == sorted(ports)
     for name, places in found.items():
         assert len(places) == 1, name
         label_layer, point = places[0]
@@ -75,34 +76,43 @@ def check_pins(layout, top):
         assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
 
 
+def tm_route(layout, top):
+    """The met4 route of TM over the top, found through the via3 on TM's met3."""
+    point = top_labels(layout, top)["TM"][0][1]
+    tm_metal = own(layout, top, MET3).merged().interacting(db.Region(db.Box(point, point).enlarged(1)))
+    vias = own(layout, top, VIA3).interacting(tm_metal)
+    assert not vias.is_empty()
+    return own(layout, top, MET4).merged().interacting(vias)
+
+
 def check_tank_routes_mirrored(layout, top):
-    """TA and TB leave the pairs and switches on met4 paths that mirror each other."""
+    """TA and TB leave the pairs, switches and banks on met4 paths that mirror each other."""
     frame = top.bbox()
     pins = db.Region()
     for name, places in top_labels(layout, top).items():
         if name in ("TA", "TB"):
             point = places[0][1]
             pins += own(layout, top, MET4).interacting(db.Region(db.Box(point, point).enlarged(1)))
-    routes = own(layout, top, MET4) - pins
-    assert routes.merged().count() == 4
+    routes = own(layout, top, MET4) - pins - tm_route(layout, top)
+    assert routes.merged().count() == 6
     assert (routes ^ mirrored(routes, frame)).is_empty()
 
     # The vias onto each route mirror across in x, at the heights of the
     # bars that the pair cells give TA and TB.
     vias = own(layout, top, VIA3)
-    assert not vias.is_empty()
+    assert not vias.interacting(routes).is_empty()
     middle = frame.left + frame.right
     for route in routes.merged().each():
         mine = vias.interacting(db.Region(route))
         theirs = vias.interacting(mirrored(db.Region(route), frame))
-        assert mine.count() == theirs.count() > 0
+        assert mine.count() == theirs.count()
         assert sorted({(box.left, box.right) for box in (polygon.bbox() for polygon in mine.each())}) == \
             sorted({(middle - box.right, middle - box.left) for box in (polygon.bbox() for polygon in theirs.each())})
 
 
 # PINS
 def test_pins_are_the_netlist_ports():
-    assert sorted(dual_osc.PINS) == sorted(NETLIST_PORTS)
+    assert sorted(dual_osc.pin_names(layout_sizes.read_sizes())) == sorted(NETLIST_PORTS)
 
 
 def test_every_pin_labelled_once_on_metal(block):
@@ -133,7 +143,8 @@ def test_inner_labels_removed(block):
 def test_cells_placed(block):
     layout, top = block
     children = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
-    assert children == {"tail_dac", "core_pair_n", "core_pair_p", "short_switch", "tank1", "tank2"}
+    assert children == {"tail_dac", "core_pair_n", "core_pair_p", "short_switch", "tank1", "tank2", "cap_bank1",
+                        "cap_bank2"}
     switches = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name == "short_switch"]
     assert len(switches) == 2
 
@@ -141,8 +152,12 @@ def test_cells_placed(block):
 def test_tank_units_match_schematic(block):
     layout, top = block
     capm = layout.layer(89, 44)
-    units = {name: db.Region(layout.cell(name).begin_shapes_rec(capm)).merged().count() for name in ("tank1", "tank2")}
-    assert units == {"tank1": dual_osc.TANK1[0], "tank2": dual_osc.TANK2[0]}
+    sizes = layout_sizes.read_sizes()
+    for bank in (1, 2):
+        tank = db.Region(layout.cell(f"tank{bank}").begin_shapes_rec(capm)).merged()
+        side = round(sizes[f"bank{bank}"]["fixed_side"] * 1000)
+        assert tank.count() == sizes[f"bank{bank}"]["fixed_units"]
+        assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in tank.each())} == {(side, side)}
 
 
 def test_pairs_inside_guard_rings(block):
@@ -197,11 +212,28 @@ def test_every_size_combination_draws(n_fingers, p_fingers, lsb_fingers):
     assert channels.merged().count() == 2 * n_fingers + 2
 
 
+# The healthy case has a 4-bit and a 6-bit bank, drawn in both orders.
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_banks_of_unequal_bits_draw(order):
+    cases = layout_sizes.read_sizes(CASES / "layout_sizes_healthy.toml")
+    sizes = layout_sizes.read_sizes()
+    for bank, source in zip((1, 2), order):
+        sizes[f"bank{bank}"] = cases[f"bank{source}"]
+    layout, top = draw(sizes)
+    ports = [name for name in NETLIST_PORTS if not name.startswith("CAP")] + list(dual_osc.bank_pins(sizes))
+    assert len(ports) == 13 + 10
+    check_pins(layout, top, ports)
+    check_tank_routes_mirrored(layout, top)
+
+
 # SIZES FILE
 def test_sizes_read_from_the_file():
     sizes = layout_sizes.read_sizes(CASES / "layout_sizes_healthy.toml")
     assert sizes["pair"]["n_fingers"] == 4 and sizes["tail_dac"]["lsb_fingers"] == 2
     assert isinstance(sizes["tail_dac"]["dummy_fingers"], int)
+    assert sizes["bank1"]["bits"] == 4 and sizes["bank2"]["bits"] == 6
+    assert sizes["bank2"]["switch_fingers"] == [1, 1, 1, 3, 5, 7]
+    assert all(isinstance(width, float) for width in sizes["bank1"]["switch_widths"])
 
 
 @pytest.mark.parametrize("case", [
@@ -211,6 +243,16 @@ def test_sizes_read_from_the_file():
     "layout_sizes_zero_width.toml",
     "layout_sizes_text_fingers.toml",
     "layout_sizes_missing.toml",
+    "layout_sizes_without_bank2.toml",
+    "layout_sizes_even_switch_fingers.toml",
+    "layout_sizes_fractional_switch_fingers.toml",
+    "layout_sizes_text_switch_width.toml",
+    "layout_sizes_widths_not_a_list.toml",
+    "layout_sizes_empty_widths.toml",
+    "layout_sizes_widths_short_of_bits.toml",
+    "layout_sizes_fingers_past_bits.toml",
+    "layout_sizes_zero_unit_side.toml",
+    "layout_sizes_fractional_bits.toml",
 ])
 def test_bad_sizes_refused(case):
     with pytest.raises(layout_sizes.SizesError):
