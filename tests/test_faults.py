@@ -1,20 +1,31 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
+from test_cap_bank import group_stack_counts
 from zarso import bench, dac
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 TAIL_WIDTH_DOUBLED = FAULTS / "tail_width_doubled.patch"
+CUT_TRIM_CONTACT = FAULTS / "cut_trim_contact.patch"
 TT = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "reference_scale": 1.0}
 
 TAIL_FILES = ["xschem/tail_dac.sch", "layout/tail_dac.py"]
 DOUBLED_DEVICES = {("tail_dac", name) for name in ("XMBASE", "XMU0", "XMU1", "XMU2", "XMU3", "XMDUM")}
 HEADER_LINES = 3
+
+# Files each patch touches, in order
+PATCHES = {TAIL_WIDTH_DOUBLED: TAIL_FILES, CUT_TRIM_CONTACT: ["layout/cap_bank.py"]}
+
+# The group that cut_trim_contact leaves without its stack
+CUT_BANK = "cap_bank1"
+CUT_GROUP = (0, "XA")
 
 
 # PATCH FILE
@@ -40,27 +51,65 @@ def named_files(text):
     return found["+++"]
 
 
-def test_patch_says_it_is_a_deliberate_test_bug():
-    lines = patch_text().splitlines()
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_says_it_is_a_deliberate_test_bug(patch):
+    lines = patch_text(patch).splitlines()
     assert "deliberate test bug" in " ".join(lines[:HEADER_LINES]).lower()
     assert not any(line.startswith(("--- ", "+++ ", "@@")) for line in lines[:HEADER_LINES])
 
 
-def test_patch_touches_only_the_tail_dac():
-    assert named_files(patch_text()) == TAIL_FILES
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_touches_only_its_own_files(patch):
+    assert named_files(patch_text(patch)) == PATCHES[patch]
 
 
-def test_patch_applies_cleanly_to_a_copy(tmp_path):
-    for name in named_files(patch_text()):
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_patch_applies_cleanly_to_a_copy(patch, tmp_path):
+    for name in named_files(patch_text(patch)):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
-    result = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(TAIL_WIDTH_DOUBLED)],
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(patch)],
                             cwd=tmp_path, capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
 
     # patch reports a hunk only when it needs an offset or fuzz, or fails.
     assert "Hunk" not in output, output
+
+
+# TRIM CONTACT CUT BY THE PATCH
+
+def bank_stacks(project):
+    """Via2 stacks of every group of both banks, drawn from a copy's layout source and sizes."""
+    gds = project / "banks.gds"
+    result = subprocess.run([sys.executable, "layout/cap_bank.py", str(gds)], cwd=project, capture_output=True,
+                            text=True)
+    assert result.returncode == 0 and gds.is_file(), result.stdout + result.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    return {name: group_stack_counts(layout, layout.cell(name)) for name in ("cap_bank1", "cap_bank2")}
+
+
+def copy_for_layout(target):
+    shutil.copytree(ROOT / "layout", target / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "sizes", target / "sizes")
+    return target
+
+
+def test_patch_leaves_only_the_cut_group_without_its_stack(tmp_path):
+    clean = copy_for_layout(tmp_path / "clean")
+    patched = copy_for_layout(tmp_path / "patched")
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CUT_TRIM_CONTACT)], cwd=patched,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    before = bank_stacks(clean)
+    after = bank_stacks(patched)
+    assert CUT_GROUP in before[CUT_BANK]
+    for name, counts in before.items():
+        assert set(counts.values()) == {1}, name
+        assert after[name].keys() == counts.keys()
+        for group, count in after[name].items():
+            assert count == (0 if (name, group) == (CUT_BANK, CUT_GROUP) else 1), (name, group)
 
 
 # TAIL CURRENT WITH THE PATCH
