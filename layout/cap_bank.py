@@ -161,7 +161,10 @@ def draw_band(layout, bit, switch, pulls, plan):
                                                        VIA1_SPACE)]
 
     # PULLS
-    risers = []
+    # Each pull's gate climbs or drops to the CAP line below the switch.
+    upper = (snap(layout, width + um(HEAD_OFFSET)), snap(layout, width + um(HEAD_OFFSET)) + um(GATE_LINE))
+    lower = (width - upper[1], width - upper[0])
+    reaches = []
     for polarity, right, ring_inner in (("n", plan["pull_n_right"], plan["ptap_inner"]),
                                         ("p", plan["pull_p_right"], plan["ntap_inner"])):
         pull = pulls[polarity]
@@ -171,7 +174,10 @@ def draw_band(layout, bit, switch, pulls, plan):
         side["shapes"] += [(VIA1, cut) for cut in cuts(layout, pull_terms["X"][0], VIA1_SIZE, VIA1_SPACE)]
         supply = pull_terms["VSS" if polarity == "n" else "VDD"][0]
         side["shapes"].append((MET1, db.Box(ring_inner - um(RING_WIDTH) // 2, supply.bottom, supply.right, supply.top)))
-        risers.append(pull_terms["CAP"][0])
+        riser, via = gate_riser(pull_terms["CAP"][0], lower)
+        side["shapes"].append((MET1, riser))
+        side["shapes"] += [(VIA1, cut) for cut in cuts(layout, via, VIA1_SIZE, VIA1_SPACE)]
+        reaches.append(via)
     side["landing"] = db.Box(plan["landing"][0], exit_level[0], plan["landing"][1], exit_level[1])
     side["stack"] = cuts(layout, side["landing"], VIA2_SIZE, VIA2_SPACE)
 
@@ -182,22 +188,16 @@ def draw_band(layout, bit, switch, pulls, plan):
         "landing": side["landing"].transformed(turn),
         "stack": [cut.transformed(turn) for cut in side["stack"]],
     }
-    risers += [pad.transformed(turn) for pad in risers]
 
-    # GATES AND CAP LINE
-    # The gate risers are not turned with the XB side: each climbs or drops
-    # to the CAP line above the switch.
-    line = (snap(layout, width + um(HEAD_OFFSET)), snap(layout, width + um(HEAD_OFFSET)) + um(GATE_LINE))
+    # CAP LINES
+    # The switch heads join on a bar under the upper line, which the XB
+    # pulls reach. The lower line is the upper one turned, and the CAP
+    # tracks join the two at both ends.
     pads = heads(terms, "CAP", diffusion)
-    bar = db.Box(pads[0].left, line[0], pads[-1].right, line[1])
-    shapes = [(MET1, bar)]
-    gate_vias = [bar]
-    for pad in risers:
-        riser, via = gate_riser(pad, line)
-        shapes.append((MET1, riser))
-        gate_vias.append(via)
-    cap_line = db.Box(min(box.left for box in gate_vias), line[0], max(box.right for box in gate_vias), line[1])
-    shapes.append((MET2, cap_line))
+    bar = db.Box(pads[0].left, upper[0], pads[-1].right, upper[1])
+    ends = [bar] + reaches + [via.transformed(turn) for via in reaches]
+    upper_line = db.Box(min(box.left for box in ends), upper[0], max(box.right for box in ends), upper[1])
+    shapes = [(MET1, bar), (MET2, upper_line), (MET2, upper_line.transformed(turn))]
 
     return {
         "bit": bit,
@@ -205,8 +205,8 @@ def draw_band(layout, bit, switch, pulls, plan):
         "turn": turn,
         "shapes": shapes,
         "instances": [(cell, db.Trans(x, 0))],
-        "gate_vias": gate_vias,
-        "cap_line": cap_line,
+        "gate_bar": bar,
+        "cap_lines": [upper_line, upper_line.transformed(turn)],
         "sides": {"XA": side, "XB": other},
     }
 
@@ -340,9 +340,8 @@ def draw_cap_bank(layout, name, sizes):
             cell.insert(db.CellInstArray(child.cell_index(), shift * trans))
         for layer, box in band["shapes"]:
             insert(layout, cell, layer, box.transformed(shift))
-        for box in band["gate_vias"]:
-            via1_stack(layout, cell, box.transformed(shift))
-        band["cap_line"] = band["cap_line"].transformed(shift)
+        via1_stack(layout, cell, band["gate_bar"].transformed(shift))
+        band["cap_lines"] = [line.transformed(shift) for line in band["cap_lines"]]
 
         # The XB group is the XA group turned with the rest of its side.
         xa_sheet = span(band["capm"]).enlarged(um(MET3_OVER_CAPM))
@@ -393,7 +392,7 @@ def draw_cap_bank(layout, name, sizes):
     device_boxes = [child.bbox().transformed(db.Trans(0, band["y"]) * trans)
                     for band in bands for side in list(band["sides"].values()) + [band]
                     for child, trans in side["instances"]]
-    devices = span(device_boxes + [band["cap_line"] for band in bands])
+    devices = span(device_boxes + [line for band in bands for line in band["cap_lines"]])
     bottom = devices.bottom - um(RING_CLEARANCE)
     top = devices.top + um(RING_CLEARANCE)
     ptap_inner = db.Box(plan["ptap_inner"], bottom, -plan["ptap_inner"], top)
@@ -425,10 +424,11 @@ def draw_cap_bank(layout, name, sizes):
         inner = start + band["bit"] * pitch
         if inner + track_width > column.right:
             raise ValueError(f"{name}: the CAP tracks do not fit in the device column")
-        line = band["cap_line"]
+        upper_line = band["cap_lines"][0]
         for left in (-inner - track_width, inner):
-            via2_stack(layout, cell, db.Box(left, line.bottom, left + track_width, line.top))
-            track = db.Box(left, frame_bottom if left < 0 else column.bottom, left + track_width, line.top)
+            for line in band["cap_lines"]:
+                via2_stack(layout, cell, db.Box(left, line.bottom, left + track_width, line.top))
+            track = db.Box(left, frame_bottom if left < 0 else column.bottom, left + track_width, upper_line.top)
             insert(layout, cell, MET3, track)
             if left < 0:
                 ports[f"CAP[{band['bit']}]"] = track

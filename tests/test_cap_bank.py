@@ -195,6 +195,23 @@ def test_xb_node_is_the_xa_node_turned(variant):
         assert (found[bit, "XA"][1].transformed(turn) ^ found[bit, "XB"][1]).is_empty(), bit
 
 
+# The gate wiring of a band turns onto itself, apart from the switch's gate
+# heads, which all lie above it.
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_gate_wiring_turns_onto_itself(variant):
+    layout, cell, ports = drawn(variant)
+    nets = Nets(layout, cell)
+    for bit, frame in switch_frames(layout, cell).items():
+        turn = db.Trans(db.Trans.R180, frame.left + frame.right, frame.bottom + frame.top)
+        heads = db.Region(db.Box(frame.left, frame.top, frame.right, frame.top + 1000))
+        heads += heads.transformed(turn)
+        net = nets.net_at("met3", ports[f"CAP[{bit}]"].center())
+        for layer in ("met1", "via1", "met2"):
+            wiring = nets.shapes(net, layer).merged() - heads
+            assert not wiring.is_empty(), (bit, layer)
+            assert (wiring.transformed(turn) ^ wiring).is_empty(), (bit, layer)
+
+
 # GATES AND PLATES
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_every_gate_of_a_bit_on_its_cap_port(variant):
