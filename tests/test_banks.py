@@ -122,9 +122,10 @@ def test_fit_leaves_out_codes_without_a_tone():
     assert fit.code_for(lc_tone(3.0e-12 + 10 * 35e-15)) == pytest.approx(10, abs=1e-6)
 
 
-def test_fit_on_two_codes_fails():
+def test_fit_on_one_code_fails():
     tones = synthetic_tones(3.0e-12, 35e-15, (0, 31))
-    with pytest.raises(banks.BankError, match="2 codes"):
+    tones[(31, 16)] = (None, None)
+    with pytest.raises(banks.BankError, match="at 1 of its codes"):
         banks.fit_bank(tones, 0, (16, 16))
 
 
@@ -154,9 +155,11 @@ def capacitance_for(tone):
 def test_reach_takes_the_lowest_and_highest_in_any_order(order):
     target = capacitance_for(bench.TONES[0])
     fits = [fit_for(target - 5 * 35e-15), fit_for(target - 25 * 35e-15), fit_for(target - 12 * 35e-15)][::order]
-    found = banks.reach(fits, 0)
+    found = banks.reach(fits, 0, fits[:1])
     assert found.lowest == pytest.approx(5, abs=1e-6)
     assert found.highest == pytest.approx(25, abs=1e-6)
+    assert found.widest_step == max(fit.largest_step() for fit in fits)
+    assert found.largest_step == fits[0].largest_step()
 
 
 @pytest.mark.parametrize("lowest, highest, fits", [
@@ -165,12 +168,14 @@ def test_reach_takes_the_lowest_and_highest_in_any_order(order):
     (2.0, 29.01, False),
 ])
 def test_reach_guard_at_both_ends(lowest, highest, fits):
-    assert banks.Reach(lowest, highest, 0.005).fits(bank()) is fits
+    assert banks.Reach(lowest, highest, 0.005, 0.01).fits(bank()) is fits
 
 
 def test_reach_with_a_step_just_past_the_limit_fails():
-    assert banks.Reach(5, 20, banks.STEP_LIMIT).fits(bank())
-    assert not banks.Reach(5, 20, banks.STEP_LIMIT * 1.001).fits(bank())
+    assert banks.Reach(5, 20, banks.STEP_LIMIT, 0.01).fits(bank())
+    assert not banks.Reach(5, 20, banks.STEP_LIMIT * 1.001, 0.01).fits(bank())
+    assert banks.Reach(5, 20, 0.005, banks.WIDEST_STEP).fits(bank())
+    assert not banks.Reach(5, 20, 0.005, banks.WIDEST_STEP * 1.001).fits(bank())
 
 
 def test_resized_bank_puts_the_targets_inside_the_guard():
@@ -182,17 +187,17 @@ def test_resized_bank_puts_the_targets_inside_the_guard():
     def fits_of(sized):
         return [fit_for(parasitic + scale * sized.fixed, scale * sized.step) for scale in scales]
 
-    found = banks.reach(fits_of(old), 0)
+    found = banks.reach(fits_of(old), 0, fits_of(old)[1:2])
     assert not found.fits(old)
     new = banks.resized(old, found, bench.TONES[0])
-    again = banks.reach(fits_of(new), 0)
+    again = banks.reach(fits_of(new), 0, fits_of(new)[1:2])
     assert again.fits(new)
     assert again.lowest == pytest.approx(banks.GUARD, abs=1.0)
 
 
 def test_range_that_no_bank_spans_fails():
     with pytest.raises(banks.BankError, match="spans"):
-        banks.resized(bank(), banks.Reach(0, 500, 0.005), bench.TONES[0])
+        banks.resized(bank(), banks.Reach(0, 500, 0.005, 0.01), bench.TONES[0])
 
 
 # CODES AND LANDING

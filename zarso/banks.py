@@ -7,8 +7,11 @@ import numpy as np
 from zarso import bench, tank
 
 # TONE BARS
+# The tt die's largest step must pass the tone-against-code check's 1% with room, and every die's must stay
+# under twice the landing tolerance, so that some code lands within it.
 TOLERANCE = 0.01
 STEP_LIMIT = 0.009
+WIDEST_STEP = 0.018
 
 # The target code must lie this many codes inside each end of the bank. One step is the requirement, and the
 # second absorbs the spread of the held-tone offset between dies.
@@ -29,8 +32,8 @@ QUALITY = 30.0
 MAX_FINGER = 32.0
 GRID = 0.01
 
-# A resize aims half a code further in than the guard, so that the rounding of sides to the grid stays inside.
-AIM = GUARD + 0.5
+# A resize aims a quarter code further in than the guard, so that the rounding of sides to the grid stays inside.
+AIM = GUARD + 0.25
 
 BITS_RANGE = range(4, 7)
 SAMPLE_STEP = 4
@@ -52,8 +55,8 @@ class Bank:
     switch_widths: tuple = ()
     switch_fingers: tuple = ()
     switch_length: float = 0.5
-    pull_width: float = 1.0
-    pull_length: float = 8.0
+    pull_width: float = 0.5
+    pull_length: float = 4.0
 
     @property
     def top(self):
@@ -216,8 +219,9 @@ def fit_bank(tones, index, centre):
     """
     points = [(pair[index], found[index]) for pair, found in tones.items()
               if pair[1 - index] == centre[1 - index] and found[index] is not None]
-    if len(points) < 3:
-        raise BankError(f"bank {index + 1}'s own tone was read at {len(points)} codes, fewer than three")
+    if len(points) < 2:
+        raise BankError(f"bank {index + 1}'s own tone has a zero-phase point at {len(points)} of its codes, "
+                        f"fewer than two")
     codes = np.array([code for code, _ in points], dtype=float)
     inverse = np.array([tone ** -2 for _, tone in points])
     slope, intercept = np.polyfit(codes, inverse, 1)
@@ -228,19 +232,25 @@ def fit_bank(tones, index, centre):
 
 @dataclass(frozen=True)
 class Reach:
-    """The target codes of one bank over every die and reading, as real numbers."""
+    """The target codes of one bank over every die and reading, as real numbers, and its largest steps."""
     lowest: float
     highest: float
     largest_step: float
+    widest_step: float
 
     def fits(self, bank):
-        return self.lowest >= GUARD and self.highest <= bank.top - GUARD and self.largest_step <= STEP_LIMIT
+        return (self.lowest >= GUARD and self.highest <= bank.top - GUARD and self.largest_step <= STEP_LIMIT
+                and self.widest_step <= WIDEST_STEP)
 
 
-def reach(fits, index):
-    """Target codes of bank index over fits, a list of the bank's fits at each die and reading."""
+def reach(fits, index, nominal):
+    """Target codes of bank index over fits, the bank's fits at each die and reading.
+
+    nominal holds the fits of the tt die, whose largest step the tone-against-code check judges.
+    """
     codes = [fit.code_for(bench.TONES[index]) for fit in fits]
-    return Reach(min(codes), max(codes), max(fit.largest_step() for fit in fits))
+    return Reach(min(codes), max(codes), max(fit.largest_step() for fit in nominal),
+                 max(fit.largest_step() for fit in fits))
 
 
 def resized(bank, target, tone, bit_counts=BITS_RANGE):
@@ -252,7 +262,7 @@ def resized(bank, target, tone, bit_counts=BITS_RANGE):
             continue
         scale = span / (top - 2 * AIM)
         step = bank.step * scale
-        if target.largest_step * scale > STEP_LIMIT:
+        if target.largest_step * scale > STEP_LIMIT or target.widest_step * scale > WIDEST_STEP:
             continue
 
         # The fixed part gives up what the lowest target takes from the bank above AIM codes.

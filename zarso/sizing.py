@@ -459,11 +459,13 @@ def size_banks(base, sizes, banks, dies, folder, jobs, log=print, offsets=(0.0, 
                            lambda die: bank_sizing.code_pairs(banks, centres.get(die, middle)), offsets)
         fits = {(reading, die): tuple(bank_sizing.fit_bank(found, index, centres.get(die, middle)) for index in (0, 1))
                 for (reading, die), found in tones.items()}
-        reaches = [bank_sizing.reach([each[index] for each in fits.values()], index) for index in (0, 1)]
+        nominal = [each for (_, die), each in fits.items() if die == dies[0]]
+        reaches = [bank_sizing.reach([each[index] for each in fits.values()], index,
+                                     [each[index] for each in nominal]) for index in (0, 1)]
         for number, (bank, found) in enumerate(zip(banks, reaches), start=1):
             log(f"bank {number}, round {round_index}: {bank.bits} bits of {bank.step * 1e15:.1f} fF, fixed "
                 f"{bank.fixed * 1e12:.3f} pF, target codes {found.lowest:.1f} to {found.highest:.1f}, "
-                f"largest step {found.largest_step:.2%}")
+                f"largest step {found.largest_step:.2%} at the tt die and {found.widest_step:.2%} at any")
         settled = all(found.fits(bank) for found, bank in zip(reaches, banks))
         codes = die_codes(fits, banks, dies)
         if settled and all(centres.get(die) == codes[die] for die in dies):
@@ -471,7 +473,8 @@ def size_banks(base, sizes, banks, dies, folder, jobs, log=print, offsets=(0.0, 
         centres = codes
         if not settled:
             # The top level and its benches are drawn with the banks' present bit counts, so a resize keeps them.
-            banks = tuple(bank if found.fits(bank) else bank_sizing.resized(bank, found, bench.TONES[index], (bank.bits,))
+            banks = tuple(bank if found.fits(bank)
+                          else bank_sizing.resized(bank, found, bench.TONES[index], (bank.bits,))
                           for index, (bank, found) in enumerate(zip(banks, reaches)))
     raise SizingError(f"the banks did not settle in {bank_sizing.ROUNDS} rounds")
 
