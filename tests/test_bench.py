@@ -76,6 +76,10 @@ def tt_code():
     return bench.codes_for_die(TT)["tail"]
 
 
+def tt_banks():
+    return bench.bank_codes(bench.codes_for_die(TT))
+
+
 @pytest.mark.parametrize("code, bits", [(0, (0, 0, 0, 0)), (1, (1, 0, 0, 0)), (8, (0, 0, 0, 1)), (15, (1, 1, 1, 1))])
 def test_tail_code_bits(code, bits):
     assert bench.tail_parameters(code) == {f"tail{bit}": value for bit, value in enumerate(bits)}
@@ -126,7 +130,7 @@ def test_testbench_without_the_block():
 
 @pytest.mark.parametrize("state, shorted, victim_tone", [(1, "short2=1", "6.6e+08"), (2, "short1=1", "5.4e+08")])
 def test_deck_shorts_and_kicks_the_victim(tmp_path, state, shorted, victim_tone):
-    deck = bench.state_deck(state, tt_environment(tmp_path), tt_code())
+    deck = bench.state_deck(state, tt_environment(tmp_path), tt_code(), cap_codes=tt_banks())
     parameters = next(line for line in deck.splitlines() if line.startswith(".param ibias_nominal"))
     assert shorted in parameters and f"kick{3 - state}=1" in parameters
     assert f"victim_tone={victim_tone}" in parameters
@@ -181,7 +185,7 @@ def test_bench_agrees_with_ngspice_measures(tmp_path):
     bench_folder.mkdir()
     meas_folder.mkdir()
     environment = tt_environment(bench_folder)
-    deck = bench.state_deck(1, environment, tt_code())
+    deck = bench.state_deck(1, environment, tt_code(), cap_codes=tt_banks())
     assert "wrdata record.txt" in deck
     (meas_folder / "meas.spice").write_text(re.sub(r"^wrdata .*$", MEASURES, deck, flags=re.MULTILINE))
     measured = subprocess.Popen(["ngspice", "-b", "meas.spice"], cwd=meas_folder, stdout=subprocess.PIPE,
@@ -205,7 +209,8 @@ def test_lossy_tank_one_holds_at_q8_and_not_at_q6(tmp_path):
     for loss in (1.5, 2.0):
         folder = tmp_path / f"loss_{loss}"
         folder.mkdir()
-        (folder / "state1.spice").write_text(bench.state_deck(1, tt_environment(folder), tt_code(), losses=(loss, 1.0)))
+        deck = bench.state_deck(1, tt_environment(folder), tt_code(), losses=(loss, 1.0), cap_codes=tt_banks())
+        (folder / "state1.spice").write_text(deck)
         runs[loss] = (folder, subprocess.Popen(["ngspice", "-b", "state1.spice"], cwd=folder,
                                                stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL))
     figures = {}

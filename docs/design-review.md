@@ -13,7 +13,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
 | DR-6 | trim always picked the top tail code | trim's qualifier, `trim.lowest_code`, takes the lowest code that meets all four bars (both margins at least 0.2 mS, swing at least 1.1 V, start-up at most 0.8 µs, supply at most 2.7 mA) at all five points of a die, and stops naming the die and the point where none does. `tests/test_sizing.py` covers code 0 and code 15, each bar just inside and just outside, and points whose codes never meet. Sizing calls it and keeps each die's code two codes inside the DAC's range (`docs/sizing.md`). The trim table itself is not built |
 | DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | the entry has `fails = "spec:hold2"` and is built with `make netlists gds` on the committed codes. The tail-current sweep with the real DAC (`reports/tail-sweep.md`) holds state 2 at every code and corner with the patch, so the fault cannot be caught. It stays listed in `signoff/pending` and blocks the release |
-| DR-8 | removing one contact would not fail LVS | none yet, the trim banks are not drawn |
+| DR-8 | removing one contact would not fail LVS | each group of trim units joins its switch node through a single via2 stack (`layout/cap_bank.py`). `tests/faults/cut_trim_contact.patch` removes the stack of bank 1's bit 0 on its XA side, which leaves that group's bottom plates floating, and the sign-off run's fault check finds that LVS fails under it. `tests/test_cap_bank.py` counts one stack a group and finds the plates floating without it, and `tests/test_faults.py` finds that the patch removes the stack of that group only |
 | DR-9 | the swapped-loss patch might not reach the verdict | partly. `margin_state1` and `margin_state2` are the only margin functions, in full form, and the margin bench calls them. `tests/test_margin.py` swaps R1 and R2 in both orders and finds that the sign of the state-2 margin changes exactly when k1 lies between the two boundaries. The generator with three cases of 12 in that band and the fault are not built |
 | DR-10 | the trim table was keyed by corner name | none yet, and the second review's first case changes the key again (below) |
 | DR-11 | the hot corner sat near the limit of the state's existence | the corners in the locked limits stop at 85 °C, and the sign-off's lock check holds them. The margin bench checks existence at every corner in sign-off and stops where a state cannot exist. Both states exist at ss_hot |
