@@ -9,13 +9,14 @@ ZARSO is a sizing and trim tool for dual-resonator LC oscillators. We prove it o
 | `make` | builds every netlist and layout from source and runs the sign-off |
 | `make check` | builds what the tests need, runs pytest and runs `signoff run signoff/dual_osc.toml` whole |
 
-`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`). The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `trim`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built.
+`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`) and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `trim`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built.
 
 These targets run outside CI.
 
 | Target | What it does |
 |---|---|
-| `make sizes` | `zarso sizing`, which sizes the pairs and the tail DAC and rewrites `sizes/dual_osc.toml` (`docs/sizing.md`) |
+| `make sizes` | `zarso sizing`, which sizes the pairs, the tail DAC and the trim banks, rewrites `sizes/dual_osc.toml` and regenerates the bank schematic (`docs/sizing.md`) |
+| `make tone-code` | both tones at every code of each bank on the extracted block at tt, and their check (`reports/tone-code.md`) |
 | `make swing-study` | sets the predicted swing and start-up beside the state benches' transients (`docs/theory.md`) |
 | `make tail-sweep` | the tail-current sweep with and without the tail_width_doubled patch (`reports/tail-sweep.md`) |
 | `make margin-study` | sets the margins of the margin bench beside the victim's decay in a transient at tt (`docs/theory.md`) |
@@ -33,10 +34,10 @@ The project needs these tools on the machine, as the chip image provides them.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | schematics and symbols of the block and of its subcircuits `core_pair_n`, `core_pair_p`, `short_switch` and `tail_dac`, the state, pair, tank and DAC testbenches and the inductor's symbol, with an `xschemrc` |
+| `xschem/` | schematics and symbols of the block and of its subcircuits `core_pair_n`, `core_pair_p`, `short_switch`, `tail_dac` and `cap_bank`, the state, pair, tank and DAC testbenches and the inductor's symbol, with an `xschemrc`. `cap_bank` is generated from the sizes file by `python3 -m zarso.schematic` |
 | `models/` | the off-block inductor model of the benches |
 | `sizes/` | `dual_osc.toml`, the sizes that `zarso sizing` writes and the schematic and layout follow |
-| `trim/` | the fixed codes that the benches use until trim exists, the tail codes of the sizing run |
+| `trim/` | the fixed codes that the benches use until trim exists, the tail and bank codes of the sizing run |
 | `layout/` | KLayout Python primitives and cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
 | `docs/` | design notes, benches, theory, budget and the review table |

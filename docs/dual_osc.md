@@ -6,7 +6,9 @@ The block is a complementary cross-coupled LC oscillator on the 5 V thick-oxide 
 
 The tail DAC is gate-switched. EN passes the reference diode's gate voltage to NBIAS and, when low, pulls NBIAS to VSS. A base branch of 8 LSB always runs from NBIAS, and each code bit connects the gate of its binary branch to NBIAS or pulls it to VSS. The tail current at code c is (8 + c) LSB, and no switch sits in the tail current's path, which keeps the tail node's headroom for the pair.
 
-This version has no trim banks. C1 and C2 are fixed MIM arrays, and the shorting switches are small on purpose (`docs/theory.md`, start-up at the cold corner).
+C1 and C2 are each a fixed MIM array and a 5-bit binary bank, both in the subcircuit `cap_bank`, whose schematic is generated from the sizes file. Bit b of a bank is two groups of 2^b MIM units, one from each tank node to a node of its own, XA or XB, with an NMOS switch between XA and XB. A closed switch puts the two groups in series across the tank. Each of XA and XB has a long NMOS to VSS and a long PMOS to VDD, both gated by the bit, so that a closed switch sits at 0 V with its full gate drive and an open one at VDD, where its junctions are reverse biased. The devices on XA and XB are equal, and the switch has an odd number of fingers, so both tank nodes see the same junctions. The pull devices are 0.5 by 4 µm, since the channel of a larger one added enough fixed capacitance to each node to make the bank far from binary.
+
+The shorting switches are small on purpose (`docs/theory.md`, start-up at the cold corner).
 
 ## Pins
 
@@ -18,10 +20,11 @@ This version has no trim banks. C1 and C2 are fixed MIM arrays, and the shorting
 | EN | input | enables the tail DAC |
 | SHORT1, SHORT2 | input | close the switch across tank 1 or tank 2 |
 | TAIL[3:0] | input | tail DAC code |
+| CAP1[4:0], CAP2[4:0] | input | bank codes of C1 and C2, a higher code giving a lower tone |
 
 ## Devices
 
-W is the finger width and m the number of fingers, since the kit's models are binned by finger width. Every MOS is `nfet_g5v0d10v5` or `pfet_g5v0d10v5`. The pair and DAC sizes are those of `sizes/dual_osc.toml`, chosen by `zarso sizing` (`docs/sizing.md`).
+W is the finger width and m the number of fingers, since the kit's models are binned by finger width. Every MOS is `nfet_g5v0d10v5` or `pfet_g5v0d10v5`. The pair, DAC and bank sizes are those of `sizes/dual_osc.toml`, chosen by `zarso sizing` (`docs/sizing.md`).
 
 | Part | Devices | W, µm | L, µm | m |
 |---|---|---|---|---|
@@ -35,8 +38,13 @@ W is the finger width and m the number of fingers, since the kit's models are bi
 | code switches | MPASS, MPULL and the inverter MINVP, MINVN of each bit | 2 | 0.5 | 1 |
 | switch NMOS, PMOS | `short_switch` MSN, MSP | 5 and 10 | 0.5 | 1 |
 | switch inverter | MIP, MIN | 2 | 0.5 | 1 |
-| C1 | `cap_mim_m3_1` | 18.45 | 18.45 | 4 |
-| C2 | `cap_mim_m3_1` | 16.75 | 16.75 | 3 |
+| C1, fixed part | `cap_bank` C1, `cap_mim_m3_1` | 16.57 | 16.57 | 4 |
+| C2, fixed part | `cap_bank` C2, `cap_mim_m3_1` | 14.72 | 14.72 | 3 |
+| bank 1 units | C1A0 to C1A4, C1B0 to C1B4 | 6.08 | 6.08 | 2^b each |
+| bank 2 units | C2A0 to C2A4, C2B0 to C2B4 | 4.67 | 4.67 | 2^b each |
+| bank 1 switches | MS1_0 to MS1_4 | 8.62, 17.24, 11.49, 22.99, 27.58 | 0.5 | 1, 1, 3, 3, 5 |
+| bank 2 switches | MS2_0 to MS2_4 | 6.33, 12.65, 25.3, 16.87, 20.24 | 0.5 | 1, 1, 1, 3, 5 |
+| bank pull-downs, pull-ups | MD and MU on each node of each bit | 0.5 | 4 | 1 |
 
 With 60 µA of IBIAS the LSB is 120 µA by hand. The DC run of `make dac-check` reads a 2.7% lower LSB at tt with SINK at 0.6 V (`reports/tail-dac.md`).
 

@@ -2,7 +2,7 @@
 
 ## What is sized
 
-`zarso sizing` chooses the finger counts of the two cross-coupled pairs, the tail DAC's reference and LSB finger counts and the nominal IBIAS. Everything else is held fixed in `zarso/sizing.py`, as the table shows. The chosen sizes are written to `sizes/dual_osc.toml`, a generated file that names its generator. The layout scripts read it, and `tests/test_schematic.py` fails when a size in the schematic differs from it.
+`zarso sizing` chooses the finger counts of the two cross-coupled pairs, the tail DAC's reference and LSB finger counts and the nominal IBIAS, and then the two trim banks. Everything else is held fixed in `zarso/sizing.py`, as the table shows. The chosen sizes are written to `sizes/dual_osc.toml`, a generated file that names its generator. The layout scripts read it, and `tests/test_schematic.py` fails when a size in the schematic differs from it.
 
 | Part | Searched | Fixed |
 |---|---|---|
@@ -29,6 +29,18 @@ The margins come from `margin_state1` and `margin_state2` after the existence an
 
 A candidate qualifies when every die has a code and each code lies at least two codes inside the DAC's range, from 2 to 13. Of the qualifying candidates the one with the lowest predicted supply current at the tt die and 27 °C is taken.
 
+## Banks
+
+Each tank's capacitor is a fixed MIM array and a binary bank (`docs/dual_osc.md`). Bank sizing (`zarso/banks.py`) chooses the side of the bank's unit, which sets its step, and the side of the fixed units. The bit counts are those drawn in the block and its benches, five a bank, and sizing refuses a range that five bits cannot span. The switch of bit b has 2^b times the LSB's width, which gives each closed unit a quality factor of 30 at its tone with the switch's on-resistance at tt (2156 Ω µm at L = 0.5 µm). Its fingers are at most 32 µm wide and odd in number, so that both nodes of the switch carry equal junctions.
+
+The tones come from AC runs of the whole series network as released, on the tank bench with both shorting switches open and EN low, at 27 °C and 3.3 V. One ngspice process a die steps each bank through every fourth code and its top code, with the other bank held at the die's codes. A straight line of 1/f² against the bank's own code is fitted to each bank at each die. Codes where the other tank lies so close that the state has no zero-phase point are left out of the fit.
+
+Every die is read on two netlists, the schematic as drawn and the schematic with each MIM unit grown to carry the 0.42 fF per µm of capm edge that Magic's extraction adds. A die's codes are taken on the second, which is the nearer to the extracted block, and the range must also cover the first. The bank is resized until every die's target code in both readings lies at least two codes inside each end of the range. One code is the requirement, and the second covers the spread of the held-tone offset between dies. The tt die's largest tone step must stay under 0.9%, below the 1% of the tone-against-code check, and every die's under 1.8%, so that some code lands within ±1%.
+
+The held tone sits below the tone of the series network with the pair off. Sizing runs both state benches once at the tt die on its codes and takes the offset of each held tone from the AC tone at the same codes. It then sizes the banks again against the tones less those offsets. In two AC runs at tt on the schematic, with earlier bank sizes, the small-signal network with the pair on at the tt tail code read tone 2 2.4 and 3.6% below the network with the pair off, which is further from the held tone than the reading with the pair off, so it is not used.
+
+Last, each die's codes are checked by one more AC run, within ±1% of both tones, and trim's qualifier is run again at every die and point with the banks at those codes, so that their loss is in the tank resistances.
+
 ## Result
 
 The run is `make sizes`, which runs `python3 -m zarso sizing` on the schematic netlist. It made 800 ngspice runs in about 19 minutes with 8 runs at a time, while nothing else ran.
@@ -51,3 +63,25 @@ The codes are given for tt, ss, ff, ss with low C and ff with high C, in that or
 We read the saved sweeps of the chosen candidate again with `trim.binding_point`. At every die the code is set by margin1 at 85 °C and 3.0 V, where one code lower reads 0.185 to 0.196 mS. At the chosen codes the other bars hold at every point with room. The least predicted swing is 1.52 V, the longest start-up 0.042 µs and the largest supply current 1.76 mA. The wider n pair is what lets the ss die pass.
 
 Two earlier runs chose other DACs on other versions of the block. The first had the shorting switch at four times its present width, and on it state 1 at ff_cold missed its start-up row on the extracted netlist, which led to the smaller switch (`docs/theory.md`). The second read each tank's resistance with the block's own closed switch across the other tank, which adds the switch's loss to the reading. The tank bench now shorts the other tank with a bench source instead.
+
+### Bank run
+
+The bank run is `python3 -m zarso sizing --keep-tail --jobs 5`, which keeps the pair and DAC above and sizes the banks. It made 138 ngspice runs in 18.5 minutes with 5 runs at a time, while other work shared the machine. The held tones sat 0.81% and 2.01% below the tones of the series network at the tt die.
+
+| Bank | Unit side, µm | Step, fF | Fixed part | Target codes | Largest step at tt, any die |
+|---|---|---|---|---|---|
+| 1 | 6.08 | 39.3 | 4 units of 16.57 µm, 2.247 pF | 2.2 to 28.6 | 0.74%, 0.78% |
+| 2 | 4.67 | 23.6 | 3 units of 14.72 µm, 1.334 pF | 2.1 to 28.7 | 0.87%, 0.89% |
+
+The step is half a unit's typical capacitance, and the largest steps are those of the fitted lines. The AC run at the landing codes put every die within 0.6% of both tones.
+
+| Die | Tail code | Bank codes | Tone 1 | Tone 2 |
+|---|---|---|---|---|
+| tt | 5 | 11, 10 | +0.09% | +0.56% |
+| ss | 6 | 2, 2 | +0.14% | +0.20% |
+| ff | 4 | 22, 21 | +0.19% | +0.46% |
+| ss with low R and C | 11 | 22, 21 | +0.14% | +0.36% |
+| ff with high R and C | 2 | 2, 2 | +0.24% | +0.33% |
+
+With the banks at these codes and their loss in the tank resistances, the qualifier raised the tail codes of tt, ff and ss with low C by one, one and three codes over the run without banks. The ss die with low C now takes code 11, still two codes inside the DAC's range. The predicted supply current at the tt die is 1.596 mA.
+
