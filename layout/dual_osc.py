@@ -8,7 +8,7 @@ LAYOUT_DIR = Path(__file__).resolve().parent
 if str(LAYOUT_DIR) not in sys.path:
     sys.path.insert(0, str(LAYOUT_DIR))
 
-from cap_bank import draw_cap_bank, on_grid  # noqa: E402
+from cap_bank import TM_SIDES, draw_cap_bank, on_grid  # noqa: E402
 from core_pair import draw_core_pair  # noqa: E402
 from primitives.guard_ring import DEFAULT_WIDTH as RING_WIDTH  # noqa: E402
 from primitives.mim import MET4, via3_stack  # noqa: E402
@@ -34,7 +34,14 @@ PIN_DEPTH = 1.5
 SUPPLY_WIDTH = 1.5
 STRAP_HEIGHT = 4.0
 STRAP_START = 3.0
-ROUTE_HEIGHT = 2.0
+ROUTE_HEIGHT = 2.5
+ROUTE_OVERLAP = 0.5
+FEED_SPACE = 0.4
+
+# The banks keep 0.3 um from the switches, met2 to met2, and the VDD climb
+# between them keeps 0.4 um from the switch's met3.
+BANK_SPACE = 0.3
+CLIMB_SPACE = 0.4
 
 LABELS = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 CODE_PINS = tuple(f"TAIL[{bit}]" for bit in range(4))
@@ -106,9 +113,9 @@ def draw_dual_osc(layout, sizes=None):
     tanks = {}
     for bank in BANKS:
         units, side = sizes[f"bank{bank}"]["fixed_units"], on_grid(sizes[f"bank{bank}"]["fixed_side"])
-        tanks[bank] = draw_tank_cap(layout, f"tank{bank}", units, side, side)
+        tanks[bank] = draw_tank_cap(layout, f"tank{bank}", units, side, side, columns=1)
     tank1, tank2 = tanks[1], tanks[2]
-    banks = {bank: draw_cap_bank(layout, f"cap_bank{bank}", sizes[f"bank{bank}"]) for bank in BANKS}
+    banks = {bank: draw_cap_bank(layout, f"cap_bank{bank}", sizes[f"bank{bank}"], TM_SIDES[bank]) for bank in BANKS}
 
     # DAC ON THE VSS RAIL
     # The DAC's reference diode sits at its own x = 0, which is the block's centre line.
@@ -149,34 +156,40 @@ def draw_dual_osc(layout, sizes=None):
     switch2_trans = place(top, switch, x2, switch_y)
     switch1 = {net: box.transformed(switch1_trans) for net, box in local.items()}
     switch2 = {net: box.transformed(switch2_trans) for net, box in local.items()}
+    switch1_frame = switch_frame.transformed(switch1_trans)
+    switch2_frame = switch_frame.transformed(switch2_trans)
     active_top = max(p_frame.top, switch1["VDD"].top)
 
-    # RAILS, SYMMETRIC ABOUT THE AXIS
-    tank_width = max(tank1.bbox().width(), tank2.bbox().width()) + gap // 2
-    reach = max(axis - dac_frame.left, dac_frame.right - axis, axis - switch1["A"].left, switch2["B"].right - axis, tank_width)
-    left_edge = axis - reach - gap
-    right_edge = axis + reach + gap
-
-    # BANKS BESIDE THE CORE
-    # Both banks are mirrored, so that the TA and TB spines face the core at
-    # mirrored places and the TM spines lie outside.
+    # BANKS BESIDE THE PAIRS
+    # The banks stand on the DAC's ends, level with the pairs. Both are
+    # mirrored, so that the TA and TB spines face the core at mirrored
+    # places and the TM spines lie outside.
+    bank_y = dac_frame.top + gap
+    inner = {1: switch1_frame.left - um(BANK_SPACE), 2: switch2_frame.right + um(BANK_SPACE)}
     bank_trans = {}
     for bank, (cell, _) in banks.items():
         frame = cell.bbox()
-        x = left_edge - gap + frame.left if bank == 1 else right_edge + gap + frame.right
-        bank_trans[bank] = db.Trans(db.Trans.M90, x, vss_rail_top + gap - frame.bottom)
+        x = inner[bank] + frame.left if bank == 1 else inner[bank] + frame.right
+        bank_trans[bank] = db.Trans(db.Trans.M90, x, bank_y - frame.bottom)
         top.insert(db.CellInstArray(cell.cell_index(), bank_trans[bank]))
     bank_ports = {bank: {net: box.transformed(bank_trans[bank]) for net, box in ports.items()}
                   for bank, (_, ports) in banks.items()}
     bank_frames = {bank: cell.bbox().transformed(bank_trans[bank]) for bank, (cell, _) in banks.items()}
-    outer = max(axis - bank_frames[1].left, bank_frames[2].right - axis) + gap
+    tm_spines = {bank: bank_ports[bank]["Q" if TM_SIDES[bank] == "XB" else "P"] for bank in BANKS}
+    facing = {1: bank_ports[1]["P"], 2: bank_ports[2]["Q"]}
 
-    # VDD reaches into the channels between the core and the banks.
-    channel = um(SUPPLY_WIDTH)
-    vdd_rail = db.Box(left_edge - gap // 2 - channel // 2, active_top + gap, right_edge + gap // 2 + channel // 2,
-                      active_top + gap + um(RAIL_HEIGHT))
+    # RAILS, SYMMETRIC ABOUT THE AXIS
+    # VDD runs above the pairs and the switches. Its climbs from the gap
+    # above the DAC rise on met3 beside the switches, over the banks' edges,
+    # where the banks have only the ends of their CAP lines on met2.
+    outer = max(axis - bank_frames[1].left, bank_frames[2].right - axis, axis - dac_frame.left + gap,
+                dac_frame.right - axis + gap)
+    supply = um(SUPPLY_WIDTH)
+    vdd_rail = db.Box(switch1_frame.left, active_top + gap, switch2_frame.right, active_top + gap + um(RAIL_HEIGHT))
     vss_rail = db.Box(axis - outer, 0, axis + outer, vss_rail_top)
     insert(layout, top, MET2, [vdd_rail, vss_rail])
+    climbs = {1: switch1_frame.left - um(CLIMB_SPACE) - supply}
+    climbs[2] = 2 * axis - climbs[1] - supply
 
     # TANKS ABOVE THE RAIL
     tank_y = vdd_rail.top + gap - min(tank1.bbox().bottom, tank2.bbox().bottom)
@@ -208,23 +221,71 @@ def draw_dual_osc(layout, sizes=None):
     insert(layout, top, MET3, db.Box(axis - half, sink_port.top - um(1.0), axis + half, sink_bar.top))
     stack(layout, top, db.Box(axis - half, sink_bar.bottom, axis + half, sink_bar.top), 2, 3)
 
-    # SWITCHES TO THE TANK NODES
-    for ports, outer, inner, tank_frame in ((switch1, "A", "B", tank1_frame), (switch2, "B", "A", tank2_frame)):
-        outer_box = ports[outer]
-        stack(layout, top, db.Box(outer_box.left, outer_box.top - um(3.0), outer_box.right, outer_box.top), 3, 4)
-        insert(layout, top, MET4, db.Box(outer_box.left, outer_box.top - um(3.0), outer_box.right, tank_frame.bottom + um(PLATE_OVERLAP)))
-        inner_box = ports[inner]
+    # TA AND TB TO THE SWITCHES AND BANKS
+    # A strap through the lowest row of each tank joins its top plate to the
+    # facing spine of its bank, and the switch's outer port rises into it.
+    # The TB strap is the TA strap mirrored.
+    strap_bottom = tank1_frame.bottom + um(STRAP_START)
+    strap = db.Box(facing[1].left, strap_bottom, tank1_frame.left + um(PLATE_OVERLAP), strap_bottom + um(STRAP_HEIGHT))
+    for spine in facing.values():
+        if strap.bottom < spine.bottom or strap.top > spine.top:
+            raise ValueError("the tank straps miss a bank spine")
+    insert(layout, top, MET4, [strap, mirrored(strap, axis)])
+    for ports, outer_port, inner_port in ((switch1, "A", "B"), (switch2, "B", "A")):
+        outer_box = ports[outer_port]
+        lead = db.Box(outer_box.left, outer_box.top - um(3.0), outer_box.right, strap.top)
+        stack(layout, top, db.Box(lead.left, lead.bottom, lead.right, outer_box.top), 3, 4)
+        insert(layout, top, MET4, lead)
+        inner_box = ports[inner_port]
         insert(layout, top, MET3, db.Box(inner_box.left, inner_box.top - um(1.0), inner_box.right, tm_bus.top))
+
+    # TM FROM THE BANKS
+    # Each bank's TM spine meets a met4 route in the gap above the DAC,
+    # which drops onto the inner port of the switch beside it and so reaches
+    # the TM bus. The route rises into the spine only, since the bank's TA
+    # or TB plates start a little above its bottom edge.
+    route_top = bank_y
+    route_bottom = route_top - um(ROUTE_HEIGHT)
+    for spine, ports, inner_port in ((tm_spines[1], switch1, "B"), (tm_spines[2], switch2, "A")):
+        port = ports[inner_port]
+        route = db.Box(min(spine.left, port.left), route_bottom, max(spine.right, port.right), route_top)
+        insert(layout, top, MET4, [route, db.Box(spine.left, route_top, spine.right, route_top + um(ROUTE_OVERLAP))])
+        insert(layout, top, MET3, db.Box(port.left, route_bottom, port.right, port.bottom + um(1.0)))
+        via3_stack(layout, top, db.Box(port.left, route_bottom, port.right, route_top))
 
     # SUPPLIES
     # The DAC's VSS leaves at both ends of its rows straight down to the
-    # rail, and its VDD at both sides up to the VDD rail.
+    # rail. Its VDD leaves both top corners on met2 through the gap above
+    # it, which also takes each bank's VDD, and climbs beside the switches
+    # to the VDD rail.
     for box in dac_ports["VSS"]:
         insert(layout, top, MET3, db.Box(box.left, vss_rail.bottom, box.right, box.bottom + um(1.0)))
         stack(layout, top, db.Box(box.left, vss_rail.bottom, box.right, vss_rail.top), 2, 3)
-    for box in dac_ports["VDD"] + [switch1["VDD"], switch2["VDD"]]:
+    feed_bottom = dac_frame.top + um(FEED_SPACE)
+    for box in dac_ports["VDD"]:
+        bank = 1 if box.right < axis else 2
+        lift = db.Box(box.left, box.top - um(1.0), box.right, feed_bottom + supply)
+        insert(layout, top, MET3, lift)
+        via2_stack(layout, top, db.Box(lift.left, feed_bottom, lift.right, feed_bottom + supply))
+        column = climbs[bank]
+        feed = db.Box(min(box.left, column), feed_bottom, max(box.right, column + supply), feed_bottom + supply)
+        vdd = bank_ports[bank]["VDD"]
+        insert(layout, top, MET2, [feed, db.Box(vdd.left, feed_bottom, vdd.right, vdd.bottom + um(1.0))])
+        via2_stack(layout, top, db.Box(column, feed_bottom, column + supply, feed_bottom + supply))
+        climb = db.Box(column, feed_bottom, column + supply, vdd_rail.top)
+        if bank == 1:
+            landing = db.Box(column, vdd_rail.bottom, vdd_rail.left + supply, vdd_rail.top)
+        else:
+            landing = db.Box(vdd_rail.right - supply, vdd_rail.bottom, column + supply, vdd_rail.top)
+        insert(layout, top, MET3, [climb, landing])
+        via2_stack(layout, top, db.Box(max(landing.left, vdd_rail.left), landing.bottom,
+                                       min(landing.right, vdd_rail.right), landing.top))
+    for box in [switch1["VDD"], switch2["VDD"]]:
         insert(layout, top, MET3, db.Box(box.left, box.top - um(1.0), box.right, vdd_rail.top))
         stack(layout, top, db.Box(box.left, vdd_rail.bottom, box.right, vdd_rail.top), 2, 3)
+    for ports in bank_ports.values():
+        vss = ports["VSS"]
+        insert(layout, top, MET2, db.Box(vss.left, vss_rail.bottom, vss.right, vss.bottom + um(1.0)))
 
     # RINGS
     # The rings of the n pair and of both switches meet the DAC's ring on
@@ -243,44 +304,6 @@ def draw_dual_osc(layout, sizes=None):
     for column in (p_ring.left + um(3.0), p_ring.right - um(3.0) - bridge):
         insert(layout, top, MET2, db.Box(column, p_ring.top - ring, column + bridge, vdd_rail.top))
         via1_stack(layout, top, db.Box(column, p_ring.top - ring, column + bridge, p_ring.top))
-
-    # TA AND TB TO THE BANKS
-    # A strap through the lowest row of each tank joins its top plate to the
-    # facing spine of its bank. The TB strap is the TA strap mirrored.
-    p_spine = bank_ports[1]["P"]
-    strap_bottom = tank1_frame.bottom + um(STRAP_START)
-    strap = db.Box(p_spine.left, strap_bottom, tank1_frame.left + um(PLATE_OVERLAP), strap_bottom + um(STRAP_HEIGHT))
-    for spine in (p_spine, bank_ports[2]["Q"]):
-        if strap.bottom < spine.bottom or strap.top > spine.top:
-            raise ValueError("the tank straps miss a bank spine")
-    insert(layout, top, MET4, [strap, mirrored(strap, axis)])
-
-    # BANK SUPPLIES
-    # VSS drops to the rail, and VDD leaves each bank at the top and comes
-    # down the channel beside the core to the VDD rail.
-    supply = um(SUPPLY_WIDTH)
-    vdd_level = max(frame.top for frame in bank_frames.values()) + gap
-    for bank, ports in bank_ports.items():
-        vss = ports["VSS"]
-        insert(layout, top, MET2, db.Box(vss.left, vss_rail.bottom, vss.right, vss.bottom + um(1.0)))
-        vdd = ports["VDD"]
-        middle = left_edge - gap // 2 if bank == 1 else right_edge + gap // 2
-        down = db.Box(middle - supply // 2, vdd_rail.bottom, middle + supply // 2, vdd_level + supply)
-        across = db.Box(min(vdd.left, down.left), vdd_level, max(vdd.right, down.right), vdd_level + supply)
-        insert(layout, top, MET3, [db.Box(vdd.left, vdd.top - um(1.0), vdd.right, across.top), across, down])
-        via2_stack(layout, top, db.Box(down.left, vdd_rail.bottom, down.right, vdd_rail.top))
-
-    # TM OVER THE TOP
-    # The outer spines meet on met4 above everything, and a met3 drop between
-    # the tanks joins that route to their bottom plates.
-    route_bottom = max(vdd_level + supply, tank1_frame.top, tank2_frame.top) + gap
-    route = db.Box(bank_ports[1]["Q"].left, route_bottom, bank_ports[2]["P"].right, route_bottom + um(ROUTE_HEIGHT))
-    insert(layout, top, MET4, route)
-    for spine in (bank_ports[1]["Q"], bank_ports[2]["P"]):
-        insert(layout, top, MET4, db.Box(spine.left, spine.top - um(1.0), spine.right, route.top))
-    drop = db.Box(axis - gap // 2, tm_bus.bottom, axis + gap // 2, route.top)
-    insert(layout, top, MET3, drop)
-    via3_stack(layout, top, db.Box(drop.left, route.bottom, drop.right, route.top))
 
     # CONTROL AND BIAS PINS TO THE BOTTOM EDGE
     depth = um(PIN_DEPTH)

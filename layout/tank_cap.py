@@ -37,16 +37,21 @@ def closed(region, distance):
     return region.sized(distance).sized(-distance).merged()
 
 
-def draw_tank_cap(layout, name, units, width, length):
-    """Draw units identical MIM units in parallel, with ports TOP and BOT."""
+def draw_tank_cap(layout, name, units, width, length, columns=None):
+    """Draw units identical MIM units in parallel, with ports TOP and BOT.
+
+    The units fill a near-square grid unless columns is given.
+    """
     if units < 1:
         raise ValueError("a tank capacitor needs at least one unit")
+    if columns is not None and columns < 1:
+        raise ValueError("a tank capacitor needs at least one column")
 
     cell = layout.create_cell(name)
     unit, terminals = draw_mim(layout, f"{name}_unit", width, length)
 
     # unit placement
-    columns, rows = grid_shape(units)
+    columns, rows = grid_shape(units) if columns is None else (columns, -(-units // columns))
     pitch_x = to_dbu(layout, width + CAPM_GAP)
     pitch_y = to_dbu(layout, length + CAPM_GAP)
     bottoms = db.Region()

@@ -14,6 +14,7 @@ CONDUCTORS = {"licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 
               "capm": (89, 44)}
 JOINS = [("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"),
          ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"), ("capm", "via3"), ("via3", "met4")]
+MET2_LABEL = (69, 5)
 
 # Via2 cuts of one stack sit 0.2 um apart, and stacks far more.
 STACK_REACH = 110
@@ -244,18 +245,47 @@ def test_top_plates_on_p_and_q(variant):
 
 
 # PORTS
+# The supplies and the CAP tracks leave at the bottom edge, VSS and the
+# tracks on the TM side, whose spine also runs down to that edge.
+@pytest.mark.parametrize("tm_side", ["XA", "XB"])
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_ports_on_the_edges(variant):
-    layout, cell, ports = drawn(variant)
+def test_ports_on_the_edges(variant, tm_side):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, ports = cap_bank.draw_cap_bank(layout, "cap_bank1", VARIANTS[variant], tm_side)
     frame = cell.bbox()
+    middle = (frame.left + frame.right) // 2
     bits = VARIANTS[variant]["bits"]
     assert set(ports) == {"P", "Q", "VDD", "VSS"} | {f"CAP[{bit}]" for bit in range(bits)}
-    for bit in range(bits):
-        assert ports[f"CAP[{bit}]"].bottom == frame.bottom
-    assert ports["VSS"].bottom == frame.bottom
-    assert ports["VDD"].top == frame.top
-    assert ports["P"].left == frame.left and ports["Q"].right == frame.right
-    assert set(labels(layout, cell)) == {"VDD"} | {f"CAP[{bit}]" for bit in range(bits)}
+    for name in ["VDD", "VSS"] + [f"CAP[{bit}]" for bit in range(bits)]:
+        assert ports[name].bottom == frame.bottom, name
+    on_tm = [ports["VSS"]] + [ports[f"CAP[{bit}]"] for bit in range(bits)]
+    if tm_side == "XA":
+        assert all(box.right < middle for box in on_tm)
+        assert ports["VDD"].left > middle
+    else:
+        assert all(box.left > middle for box in on_tm)
+        assert ports["VDD"].right < middle
+
+    found = groups(layout, cell)
+    assert all(ports["P"].left <= units.bbox().left for (_, side), (_, units) in found.items() if side == "XA")
+    assert all(ports["Q"].right >= units.bbox().right for (_, side), (_, units) in found.items() if side == "XB")
+    assert ports["P" if tm_side == "XA" else "Q"].bottom == frame.bottom
+    assert set(labels(layout, cell)) == {f"CAP[{bit}]" for bit in range(bits)}
+    assert set(labels(layout, cell, MET2_LABEL)) == {"VDD", "VSS"}
+
+
+# Magic asks 1.34 um between capm and met3 that is not its own plate, the
+# tracks and the sheets of other groups alike.
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_met3_clear_of_other_units(variant):
+    layout, cell, _ = drawn(variant)
+    capm = db.Region(cell.begin_shapes_rec(layout.layer(*CONDUCTORS["capm"])))
+    met3 = db.Region(cell.begin_shapes_rec(layout.layer(*CONDUCTORS["met3"]))).merged()
+    assert not met3.not_interacting(capm).is_empty()
+    for polygon in met3.each():
+        piece = db.Region(polygon)
+        assert piece.separation_check(capm.not_interacting(piece), 1340).is_empty()
 
 
 # REFUSED SIZES

@@ -14,6 +14,7 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+CAPM = (89, 44)
 
 # Port names exactly as the netlist of the block gives them
 CAP_PINS = [f"CAP{bank}[{bit}]" for bank in (1, 2) for bit in range(4, -1, -1)]
@@ -76,13 +77,42 @@ def check_pins(layout, top, ports=NETLIST_PORTS):
         assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
 
 
+def net_metal(layout, top, point, metal):
+    """The shapes on one metal of the net whose met3 lies under a point, over the whole block.
+
+    Via3 joins met3 to met4 only off capm, since on capm it reaches the top
+    plate and not the met3 under it.
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*spec), name)
+              for name, spec in (("met2", MET2), ("via2", VIA2), ("met3", MET3), ("via3", VIA3), ("met4", MET4),
+                                 ("capm", CAPM))}
+    plate_vias = layers["via3"] & layers["capm"]
+    wire_vias = layers["via3"] - layers["capm"]
+    l2n.register(plate_vias, "plate_vias")
+    l2n.register(wire_vias, "wire_vias")
+    for name in ("met2", "via2", "met3", "met4", "capm"):
+        l2n.connect(layers[name])
+    l2n.connect(plate_vias)
+    l2n.connect(wire_vias)
+    for first, second in (("met2", "via2"), ("via2", "met3")):
+        l2n.connect(layers[first], layers[second])
+    l2n.connect(layers["met3"], wire_vias)
+    l2n.connect(wire_vias, layers["met4"])
+    l2n.connect(layers["capm"], plate_vias)
+    l2n.connect(plate_vias, layers["met4"])
+    l2n.extract_netlist()
+    net = l2n.probe_net(layers["met3"], point)
+    assert net is not None
+    return l2n.shapes_of_net(net, layers[metal], True)
+
+
 def tm_route(layout, top):
-    """The met4 route of TM over the top, found through the via3 on TM's met3."""
+    """The block's own met4 on TM, which joins the banks' TM spines to the switches."""
     point = top_labels(layout, top)["TM"][0][1]
-    tm_metal = own(layout, top, MET3).merged().interacting(db.Region(db.Box(point, point).enlarged(1)))
-    vias = own(layout, top, VIA3).interacting(tm_metal)
-    assert not vias.is_empty()
-    return own(layout, top, MET4).merged().interacting(vias)
+    route = own(layout, top, MET4) & net_metal(layout, top, point, "met4")
+    assert not route.is_empty()
+    return route
 
 
 def check_tank_routes_mirrored(layout, top):
@@ -93,8 +123,12 @@ def check_tank_routes_mirrored(layout, top):
         if name in ("TA", "TB"):
             point = places[0][1]
             pins += own(layout, top, MET4).interacting(db.Region(db.Box(point, point).enlarged(1)))
-    routes = own(layout, top, MET4) - pins - tm_route(layout, top)
-    assert routes.merged().count() == 6
+    # The routes are the two pair risers and, on each side, the strap from
+    # the tank to the bank with the switch's lead in it.
+    tm = tm_route(layout, top)
+    routes = own(layout, top, MET4) - pins - tm
+    assert tm.merged().count() == 2
+    assert routes.merged().count() == 4
     assert (routes ^ mirrored(routes, frame)).is_empty()
 
     # The vias onto each route mirror across in x, at the heights of the
