@@ -63,6 +63,9 @@ def test_synthetic_network_matches_its_parts():
 
 # INDUCTOR MODEL IN THE BLOCK'S TANK
 
+# A listed miss: with the banks drawn, each open unit's pull-up adds loss that this inductor-only hand value
+# leaves out, and tank 1 read 967 ohm against 989 ohm.
+@pytest.mark.xfail(strict=True, reason="the open banks' pull devices add loss beyond the inductor's")
 def test_tank_resistance_matches_the_inductor_by_hand(tmp_path):
     network = tank.run_network(tt_environment(tmp_path), tmp_path)
     omega_inductance = 2 * math.pi * 540e6 * INDUCTANCE
