@@ -50,16 +50,21 @@ With 60 µA of IBIAS the LSB is 120 µA by hand. The DC run of `make dac-check` 
 
 ## Layout
 
-The layout is drawn by `layout/dual_osc.py` from the cells below, with the finger counts and unit sizes read from `sizes/dual_osc.toml`. The tail DAC sits on the VSS rail along the bottom of the block, with the pairs in a column above its centre and a shorting switch on either side of them. The two tank arrays sit above the VDD rail. The pairs and the DAC are centred on the block's centre line, and the rails reach equally far on both sides of it.
+The layout is drawn by `layout/dual_osc.py` from the cells below, with the finger counts and unit sizes read from `sizes/dual_osc.toml`. The tail DAC sits on the VSS rail along the bottom of the block, with the pairs in a column above its centre and a shorting switch on either side of them. The two trim banks stand on the DAC's ends beside the switches, and the fixed tank arrays, one unit wide, sit above the VDD rail between them. The pairs and the DAC are centred on the block's centre line, and the rails reach equally far on both sides of it.
 
 | Cell | Contents |
 |---|---|
 | `core_pair_n`, `core_pair_p` | one common-centroid row each, its units in ABBA order repeated, with a dummy finger at each end and a guard ring |
 | `tail_dac` | the output rows and the reference diode of the DAC, the enable switch and the four code switches |
 | `short_switch` | the transmission gate and its inverter, used twice |
-| `tank1`, `tank2` | MIM units joined on met3 (TM) and met4 (TA or TB) |
+| `tank1`, `tank2` | MIM units in one column, joined on met3 (TM) and met4 (TA or TB) |
+| `cap_bank1`, `cap_bank2` | one switched MIM bank each, its switches on the centre line under their unit groups |
 
-TA and TB rise on met4 from the pair bars into the top plates on paths that mirror each other about the centre line, and so do the leads from the two switches. TM is the met3 rail along the bottom of both arrays. Every pin is labelled on metal in the top cell, and the control and bias pins leave on met3 at the bottom edge.
+TA and TB rise on met4 from the pair bars into the top plates on paths that mirror each other about the centre line, and so do the leads from the two switches. TA and TB reach their banks through a strap in each tank's lowest unit, which also takes the switch's lead. TM is the met3 rail along the bottom of both arrays, and each bank's TM side reaches it on met4 through the gap above the DAC and the inner port of its switch. VDD reaches the DAC's corners and the banks through the same gap. Every pin is labelled on metal in the top cell, and the control and bias pins leave on met3 at the bottom edge.
+
+### Trim banks
+
+Each bit of a bank is a band turned by 180° about its switch's centre, so that XB is the exact image of XA, with its diffusion, vias, pull devices and units. A true mirror cannot be drawn once a switch has three fingers, since the XA and XB bars would have to cross on the same metal. The XA and XB groups of units sit over the bit's switch and pull devices, on met3 and met4 only. Each group's bottom plates are joined on met3 and reach the switch's node through a single via2 stack, so that a missing stack opens the group and LVS fails. The CAP lines and VSS leave on the TM side and VDD on the other, and all met3 keeps 1.34 µm from any capm but its own plate, as Magic's capm rule asks.
 
 ### Tail DAC
 
