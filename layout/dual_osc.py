@@ -21,10 +21,11 @@ from tank_cap import draw_tank_cap  # noqa: E402
 # SIZES, um
 CELL_GAP = 3.0
 
-# The shorting switch is kept small. Its on-resistance in series with the running tank before release brings
-# the swing there within 5% of the swing after release, which the start-up figure needs.
-SWITCH_N_WIDTH = 5.0
-SWITCH_P_WIDTH = 10.0
+# The shorting switch is sized between two failures. At twice this width its on-resistance let the swing before
+# release settle too far under the swing after it, and start-up at the cold corner missed. At half this width,
+# with the trim banks, the shorted tank 1 still set the tone before release at ss_hot, and state 2 was lost.
+SWITCH_N_WIDTH = 10.0
+SWITCH_P_WIDTH = 20.0
 RAIL_HEIGHT = 2.0
 STACK_WIDTH = 2.0
 BRIDGE_WIDTH = 2.0

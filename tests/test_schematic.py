@@ -289,7 +289,7 @@ def test_shorting_switch(cells):
         "XMIP": (["CTRLB", "CTRL", "VDD", "VDD"], PFET),
         "XMIN": (["CTRLB", "CTRL", "VSS", "VSS"], NFET),
     }
-    assert sizes_of(cell) == {"XMSN": (5, 0.5, 1), "XMSP": (10, 0.5, 1), "XMIP": (2, 0.5, 1), "XMIN": (2, 0.5, 1)}
+    assert sizes_of(cell) == {"XMSN": (10, 0.5, 1), "XMSP": (20, 0.5, 1), "XMIP": (2, 0.5, 1), "XMIN": (2, 0.5, 1)}
 
 
 def test_tail_dac(cells):

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MSN
 L=0.5
-W=5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -21,7 +21,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 0 2 0 {name=l1 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 0 0 0 {name=MSP
 L=0.5
-W=10
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

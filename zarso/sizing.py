@@ -557,6 +557,8 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--keep-tail", action="store_true",
                         help="take the pair and DAC from the sizes file and size the banks only")
+    parser.add_argument("--extracted", type=Path,
+                        help="extracted netlist of the block, on which the state benches read the held tones")
     options = parser.parse_args(arguments)
     try:
         if not options.netlist.is_file():
@@ -586,10 +588,15 @@ def main(arguments=None):
         tones = bank_sizing.run_tones(point_environment(options.folder / "offsets" / "ac", netlists["edge"], nominal,
                                                         trim.NOMINAL_POINT),
                                       options.folder / "offsets" / "ac", [codes[nominal]])[codes[nominal]]
-        offsets = held_offsets(netlists["edge"], sizes, nominal, previous_tail_code(nominal), codes[nominal], tones,
-                               options.folder / "offsets")
-        print(f"sizing: held tones sit {offsets[0]:.2%} and {offsets[1]:.2%} below the series network's tones at "
-              f"the tt die")
+        # The held tones are read on the extracted block where there is one, so that the offsets also carry
+        # the wiring that the schematic lacks.
+        held_netlist = options.extracted or netlists["edge"]
+        if not held_netlist.is_file():
+            raise SizingError(f"{held_netlist}: no netlist for the state benches")
+        offsets = held_offsets(held_netlist.resolve(), sizes, nominal, previous_tail_code(nominal), codes[nominal],
+                               tones, options.folder / "offsets")
+        print(f"sizing: held tones on {held_netlist.name} sit {offsets[0]:.2%} and {offsets[1]:.2%} below the "
+              f"series network's tones at the tt die")
         banks, fits, codes = size_banks(base, sizes, banks, dies, options.folder / "held", options.jobs,
                                         offsets=offsets, centres=codes)
 
