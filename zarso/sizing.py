@@ -566,6 +566,7 @@ def main(arguments=None):
         base = options.netlist.read_text()
         dies = trim.read_dies()
         banks = bank_sizing.read_banks(bench.read_sizes())
+        drawn_banks = banks
 
         # PAIR AND DAC
         if options.keep_tail:
@@ -583,18 +584,23 @@ def main(arguments=None):
         banks, fits, codes = size_banks(base, sizes, banks, dies, options.folder / "banks", options.jobs)
 
         # HELD-TONE OFFSETS AT THE TT DIE
-        netlists = reading_netlists(base, sizes, banks, options.folder / "offsets")
+        # The held tones are read on the extracted block where there is one, so that the offsets also carry
+        # the wiring that the schematic lacks. That block was drawn from the sizes file as it stands, so the
+        # tones it is set beside come from those banks at that file's codes.
         nominal = dies[0]
+        if options.extracted:
+            if not options.extracted.is_file():
+                raise SizingError(f"{options.extracted}: no extracted netlist")
+            reference, at = drawn_banks, sized_bank_codes(nominal)
+        else:
+            reference, at = banks, codes[nominal]
+        netlists = reading_netlists(base, sizes, reference, options.folder / "offsets")
+        held_netlist = (options.extracted or netlists["edge"]).resolve()
         tones = bank_sizing.run_tones(point_environment(options.folder / "offsets" / "ac", netlists["edge"], nominal,
                                                         trim.NOMINAL_POINT),
-                                      options.folder / "offsets" / "ac", [codes[nominal]])[codes[nominal]]
-        # The held tones are read on the extracted block where there is one, so that the offsets also carry
-        # the wiring that the schematic lacks.
-        held_netlist = options.extracted or netlists["edge"]
-        if not held_netlist.is_file():
-            raise SizingError(f"{held_netlist}: no netlist for the state benches")
-        offsets = held_offsets(held_netlist.resolve(), sizes, nominal, previous_tail_code(nominal), codes[nominal],
-                               tones, options.folder / "offsets")
+                                      options.folder / "offsets" / "ac", [at])[at]
+        offsets = held_offsets(held_netlist, sizes, nominal, previous_tail_code(nominal), at, tones,
+                               options.folder / "offsets")
         print(f"sizing: held tones on {held_netlist.name} sit {offsets[0]:.2%} and {offsets[1]:.2%} below the "
               f"series network's tones at the tt die")
         banks, fits, codes = size_banks(base, sizes, banks, dies, options.folder / "held", options.jobs,

@@ -2,15 +2,15 @@
 
 ## Device count
 
-The extracted netlist of the sized block with its tail DAC, written by `signoff extract signoff/dual_osc.toml`, has 161 device instances and 164 parasitic capacitors. The first layout had 62 and 59.
+The extracted netlist of the block with its trim banks, written by `signoff extract signoff/dual_osc.toml`, has 349 device instances and 410 parasitic capacitors. The sized block without the banks had 161 and 164, and the first layout 62 and 59.
 
-| Device | Instances |
-|---|---|
-| nfet_g5v0d10v5 | 135 |
-| pfet_g5v0d10v5 | 19 |
-| cap_mim_m3_1 | 7 |
+| Device | Instances | Without the banks |
+|---|---|---|
+| nfet_g5v0d10v5 | 179 | 135 |
+| pfet_g5v0d10v5 | 39 | 19 |
+| cap_mim_m3_1 | 131 | 7 |
 
-The pairs have 8 n fingers and 4 p fingers a device. The DAC's 92 output fingers, 2 reference fingers and 4 dummies are the largest group, and its 16 code-switch devices and 4 enable devices add the rest. Each finger is one instance. We have not timed the state runs again on this netlist, and the timings below are those of the first layout.
+The pairs have 8 n fingers and 4 p fingers a device. The DAC's 92 output fingers, 2 reference fingers and 4 dummies are the largest group, and its 16 code-switch devices and 4 enable devices add the rest. The banks add 24 switch fingers and 40 pull devices, and 124 MIM units with the fixed parts in 7 more. Each finger and each MIM unit is one instance.
 
 ## Time of one state run
 
