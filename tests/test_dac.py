@@ -95,7 +95,9 @@ def test_deck_walks_the_codes_in_one_run(tmp_path):
     deck = dac.dac_deck(bench.tt_environment(tmp_path, dac.BLOCK_NETLIST))
     lines = deck.splitlines()
     assert f".include {dac.BLOCK_NETLIST}" in lines
-    assert "tail0=0 tail1=0 tail2=0 tail3=0 sink_voltage=0.6" in deck
+    parameters = next(line for line in lines if line.startswith(".param ")).split()[1:]
+    assert {"tail0=0", "tail1=0", "tail2=0", "tail3=0", "sink_voltage=0.6"} <= set(parameters)
+    assert all(value.endswith("=0") for value in parameters if value.startswith("cap"))
     assert not any(line.lower().startswith(".subckt tail_dac") for line in lines)
     assert lines.count("op") == 16 and lines.count("reset") == 15 and lines.count("destroy all") == 16
     assert "echo 0 $&current > currents.txt" in lines and "echo 15 $&current >> currents.txt" in lines

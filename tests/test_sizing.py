@@ -266,6 +266,41 @@ def test_command_without_a_netlist_fails(tmp_path, capsys):
     assert not (tmp_path / "sizes.toml").exists()
 
 
+def test_extracted_run_without_its_netlist_fails(tmp_path, capsys):
+    netlist = tmp_path / "dual_osc.spice"
+    netlist.write_text("* dual_osc\n")
+    assert sizing.main(["--netlist", str(netlist), "--folder", str(tmp_path), "--keep-tail",
+                        "--extracted", str(tmp_path / "absent.spice"), "--output", str(tmp_path / "sizes.toml")]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.toml").exists()
+
+
+def test_extracted_run_reads_offsets_at_the_sizes_codes_before_sizing_banks(monkeypatch, tmp_path):
+    netlist, extracted = tmp_path / "dual_osc.spice", tmp_path / "extracted.spice"
+    netlist.write_text("* dual_osc\n")
+    extracted.write_text("* dual_osc, extracted\n")
+    calls = []
+
+    def size_banks(*arguments, **keywords):
+        calls.append("size_banks")
+        raise sizing.SizingError("stop")
+
+    def held_offsets(netlist, sizes, die, tail_code, cap_codes, tones, folder):
+        calls.append(("held_offsets", die, tail_code, cap_codes, netlist))
+        raise sizing.SizingError("stop")
+
+    monkeypatch.setattr(sizing, "size_banks", size_banks)
+    monkeypatch.setattr(sizing, "held_offsets", held_offsets)
+    monkeypatch.setattr(sizing, "reading_netlists", lambda *arguments: {"drawn": netlist, "edge": netlist})
+    monkeypatch.setattr(sizing.bank_sizing, "run_tones", lambda environment, folder, pairs, offsets=(0.0, 0.0):
+                        {pair: bench.TONES for pair in pairs})
+    assert sizing.main(["--netlist", str(netlist), "--folder", str(tmp_path), "--keep-tail",
+                        "--extracted", str(extracted), "--output", str(tmp_path / "sizes.toml")]) == 1
+    nominal = trim.read_dies()[0]
+    assert calls == [("held_offsets", nominal, sizing.previous_tail_code(nominal), sizing.sized_bank_codes(nominal),
+                      extracted.resolve())]
+
+
 def test_grid_is_bounded(monkeypatch):
     assert len(sizing.grid()) == sizing.MAX_CANDIDATES
     monkeypatch.setattr(sizing, "MAX_CANDIDATES", sizing.MAX_CANDIDATES - 1)

@@ -270,6 +270,9 @@ def lc_step(folder, capacitance, step):
     return 1 - resonances[1][0] / resonances[0][0]
 
 
+# Listed miss. The probe reads tank 1 at 3.69 pF with the inductor's own, where its resonance on the tank bench
+# gives 3.13 pF, and the lone LC leaves out tank 2's pull, so the hand step reads 0.435% against 0.548%.
+@pytest.mark.xfail(strict=True, reason="the probe's capacitance does not match the tank's own resonance")
 def test_step_matches_an_lc_tank_of_the_same_capacitances(tmp_path):
     code = 16
     readings = tone_code.read_bank(bench.tt_environment(tmp_path, SCHEMATIC), tmp_path / "bank1", 1, (code, 16),
@@ -284,3 +287,21 @@ def test_step_matches_an_lc_tank_of_the_same_capacitances(tmp_path):
     assert by_hand == pytest.approx((high - low) / capacitance / 2, rel=0.02)
     assert reported > 0
     assert reported == pytest.approx(by_hand, rel=0.1)
+
+
+def test_step_matches_the_tank_resonance_with_the_other_tank_shorted(tmp_path):
+    code = 16
+    readings = tone_code.read_bank(bench.tt_environment(tmp_path, SCHEMATIC), tmp_path / "bank1", 1, (code, 16),
+                                   (code, code + 1))
+    reported = tone_code.steps({1: readings}, 1)[code]
+
+    resonances = []
+    for step in (code, code + 1):
+        folder = tmp_path / f"tank{step}"
+        folder.mkdir()
+        network = tank.run_network(bench.tt_environment(folder, SCHEMATIC), folder, cap_codes=(step, 16))
+        resonances.append(network.resonance(1))
+    own_step = 1 - resonances[1] / resonances[0]
+
+    assert reported > 0
+    assert reported == pytest.approx(own_step, rel=0.1)

@@ -566,7 +566,6 @@ def main(arguments=None):
         base = options.netlist.read_text()
         dies = trim.read_dies()
         banks = bank_sizing.read_banks(bench.read_sizes())
-        drawn_banks = banks
 
         # PAIR AND DAC
         if options.keep_tail:
@@ -580,21 +579,21 @@ def main(arguments=None):
                                           banks=banks)).sizes]
         sizes = candidates[0]
 
-        # BANKS
-        banks, fits, codes = size_banks(base, sizes, banks, dies, options.folder / "banks", options.jobs)
-
         # HELD-TONE OFFSETS AT THE TT DIE
         # The held tones are read on the extracted block where there is one, so that the offsets also carry
         # the wiring that the schematic lacks. That block was drawn from the sizes file as it stands, so the
-        # tones it is set beside come from those banks at that file's codes.
+        # tones it is set beside come from those banks at that file's codes. The banks are not sized first
+        # without offsets in that case, since a range centred for the held tones may not reach the tones of
+        # the network, and the resize would fail before the offsets are read.
         nominal = dies[0]
         if options.extracted:
             if not options.extracted.is_file():
                 raise SizingError(f"{options.extracted}: no extracted netlist")
-            reference, at = drawn_banks, sized_bank_codes(nominal)
+            codes = {die: sized_bank_codes(die) for die in dies}
         else:
-            reference, at = banks, codes[nominal]
-        netlists = reading_netlists(base, sizes, reference, options.folder / "offsets")
+            banks, fits, codes = size_banks(base, sizes, banks, dies, options.folder / "banks", options.jobs)
+        at = codes[nominal]
+        netlists = reading_netlists(base, sizes, banks, options.folder / "offsets")
         held_netlist = (options.extracted or netlists["edge"]).resolve()
         tones = bank_sizing.run_tones(point_environment(options.folder / "offsets" / "ac", netlists["edge"], nominal,
                                                         trim.NOMINAL_POINT),

@@ -340,8 +340,8 @@ def note_lines(table, fixed_codes, netlist, codes_source, command, failures, wor
         f"{tank.EXISTENCE_SPAN:.0%} of its tank's resonance and so cannot exist at that code.",
         "",
         "These are the tones of the network as released with the pair off, which reads above the held tones of the "
-        "state benches, by 0.81% and 2.01% at the tt die in the bank sizing run (`docs/sizing.md`). The offset is "
-        "nearly the same at neighbouring codes, so it does not move the steps that the check judges.",
+        "state benches by the held-tone offsets of the bank sizing run (`docs/sizing.md`). The offset is nearly the "
+        "same at neighbouring codes, so it does not move the steps that the check judges.",
         "",
         "## Results",
         "",

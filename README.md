@@ -47,6 +47,6 @@ The project needs these tools on the machine, as the chip image provides them.
 
 ## Status
 
-The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and fixed MIM tank capacitors. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The trim banks and trim are not built yet, so the tones are untrimmed and miss their rows at ss_hot and ff_cold. `signoff/pending` lists every open item.
+The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. Trim is not built yet, so the benches read each die's codes from `trim/fixed_codes.csv`, which holds the codes that sizing chose. `signoff/pending` lists every open item.
 
 The fault `tail_width_doubled` cannot be caught. Its tail-current sweep holds state 2 at every code and corner with the output units doubled (`reports/tail-sweep.md`), so `spec:hold2` does not fail under it. The entry stays as written, the fault is listed in `signoff/pending`, and it blocks the release.

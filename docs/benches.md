@@ -12,7 +12,7 @@ A run goes as follows.
 - Opening the switch itself leaves 30 to 45 mV on the victim by 20 ns after release at tt, in the runs of `python3 -m zarso.growth` with kicks of 0, 20 and 60 mV. The kick therefore matters only where the release leaves less.
 - The run ends 2.2 µs after release, at 3.2 µs, with a 40 ps maximum step.
 
-The bench looks up the die's codes in `trim/fixed_codes.csv` by process, R and C corner and the two scale parameters, and stops when the die has no row or more than one, or when the row has no tail code. The file holds the tail code that `zarso sizing` found for each corner die, and `tests/test_bench.py` fails when it differs from `sizes/dual_osc.toml`. The bench drives TAIL[3:0] with that code. Trim will take its place.
+The bench looks up the die's codes in `trim/fixed_codes.csv` by process, R and C corner and the two scale parameters, and stops when the die has no row or more than one, or when the row has no tail code. The file holds the tail and bank codes that `zarso sizing` found for each corner die, and `tests/test_bench.py` fails when they differ from `sizes/dual_osc.toml`. The bench drives TAIL[3:0], CAP1[4:0] and CAP2[4:0] with those codes. Trim will take its place.
 
 ## Figures
 
@@ -31,20 +31,20 @@ A block whose settled swing is under 10 mV never started. The bench then prints 
 
 ## Results
 
-These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of this version, on the extracted netlist, with the corner dies' codes of `trim/fixed_codes.csv`.
+These figures come from sign-off's spec checks on this version (`signoff run signoff/dual_osc.toml --only spec`), on the extracted netlist, with the corner dies' codes of `trim/fixed_codes.csv`. The codes are given as tail, CAP1 and CAP2.
 
-| Corner | Code | State | Hold, µs | Tone, MHz | Swing, V | Supply, mA | Start-up, µs |
+| Corner | Codes | State | Hold, µs | Tone, MHz | Swing, V | Supply, mA | Start-up, µs |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 1 | 2.2 | 538.60 | 2.266 | 1.480 | 0.053 |
-| tt | 4 | 2 | 2.2 | 658.91 | 2.084 | 1.485 | 0.053 |
-| ss_hot | 6 | 1 | 2.2 | 510.09 | 1.777 | 1.500 | 0.076 |
-| ss_hot | 6 | 2 | 2.2 | 617.31 | 1.668 | 1.501 | 0.096 |
-| ff_cold | 3 | 1 | 2.2 | 566.33 | 2.938 | 1.514 | 0.045 |
-| ff_cold | 3 | 2 | 2.2 | 701.84 | 2.556 | 1.522 | 0.039 |
+| tt | 5, 11, 10 | 1 | 2.2 | 539.71 | 2.294 | 1.597 | 0.056 |
+| tt | 5, 11, 10 | 2 | 2.2 | 662.84 | 1.636 | 1.617 | 0.052 |
+| ss_hot | 6, 2, 2 | 1 | 2.2 | 539.35 | 1.966 | 1.498 | 0.072 |
+| ss_hot | 6, 2, 2 | 2 | 2.2 | 651.06 | 1.313 | 1.504 | 0.080 |
+| ff_cold | 4, 22, 21 | 1 | 2.2 | 538.91 | 2.694 | 1.654 | 0.052 |
+| ff_cold | 4, 22, 21 | 2 | 2.2 | 670.10 | 1.894 | 1.685 | 0.037 |
 
-Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.224 to 2.334 V in state 1 and from 2.052 to 2.133 V in state 2. Every row except the tones is met. The tones are untrimmed, since the trim banks are not built yet, and they miss the ±2% band at ss_hot and ff_cold.
+Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.241 to 2.338 V in state 1 and from 1.600 to 1.667 V in state 2. Every row is met.
 
-The victim's component at the window's end is 0.008 to 1.35 mV and does not grow, which is at least 61 dB under the held tone.
+The victim's component at the window's end is 0.002 to 0.17 mV and does not grow.
 
 ## Margin bench
 
@@ -74,21 +74,21 @@ A state that cannot exist or start has no margin, and the bench then stops with 
 | `zero1_mhz`, `zero2_mhz` | zero-phase point of the series network with the pair off |
 | `r1_w1_ohm`, `r1_w2_ohm`, `r2_w1_ohm`, `r2_w2_ohm` | parallel resistance of tank 1 and tank 2 at 540 and 660 MHz |
 
-With the pair off the tanks lack the pair's capacitance, so the zero-phase points lie 0.5 to 1.7% above the held tones of the state benches. The resistances are read at the nominal tones, where a trimmed die runs.
+With the pair off the tanks lack the pair's capacitance, so the zero-phase points lie 0.85 to 2.9% above the held tones of the state benches. The resistances are read at the nominal tones, where a trimmed die runs.
 
 ### Results
 
-These figures come from the sign-off run `signoff run signoff/dual_osc.toml` of this version, on the extracted netlist, with the corner dies' codes of `trim/fixed_codes.csv`. The resistances are in ohms.
+These figures come from the same spec checks, with the same codes. The resistances are in ohms.
 
 | Corner | margin1, mS | margin2, mS | k1, mS | k3, mA/V³ | k1 state 2, mS | R1 at 540 | R1 at 660 | R2 at 540 | R2 at 660 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.281 | 0.961 | 1.613 | −0.226 | 1.305 | 997.7 | 1485.7 | 997.7 | 1485.7 |
-| ss_hot | 0.219 | 1.058 | 1.782 | −0.327 | 1.464 | 849.7 | 1263.9 | 849.7 | 1263.9 |
-| ff_cold | 0.288 | 1.015 | 1.317 | −0.111 | 1.279 | 1292.3 | 1926.8 | 1292.3 | 1926.8 |
+| tt | 0.303 | 1.018 | 1.724 | −0.240 | 1.408 | 928.0 | 1292.8 | 950.5 | 1362.2 |
+| ss_hot | 0.212 | 1.043 | 1.815 | −0.349 | 1.475 | 824.8 | 1197.8 | 830.9 | 1216.4 |
+| ff_cold | 0.321 | 1.049 | 1.465 | −0.129 | 1.374 | 1148.1 | 1551.5 | 1191.1 | 1672.2 |
 
-The small-signal k1 of the ±0.3 V fit is 2.90, 2.43 and 3.66 mS at the three corners, and every state exists and starts. With the other tank shorted by a bench source, each tank's loss is its inductor's, so both tanks read the same resistance at the same tone.
+The small-signal k1 of the ±0.3 V fit is 2.98, 2.43 and 3.75 mS at the three corners, and every state exists and starts. With the other tank shorted by a bench source, each tank's loss is its inductor's and its bank's, so the two tanks no longer read the same resistance at the same tone.
 
-Both margins are met at every corner. Sizing set each die's code where margin1 reaches 0.2 mS at 85 °C and 3.0 V on the schematic (`docs/sizing.md`), and the extracted block at ss_hot reads 0.219 mS. `docs/theory.md` sets the margins at tt beside the victim's decay in a transient.
+Both margins are met at every corner. Sizing set each die's code where margin1 reaches 0.2 mS at 85 °C and 3.0 V on the schematic (`docs/sizing.md`), and the extracted block at ss_hot reads 0.212 mS. `docs/theory.md` sets the margins at tt beside the victim's decay in a transient.
 
 ## Tail DAC check
 

@@ -2,7 +2,7 @@
 
 ## Device count
 
-The extracted netlist of the block with its trim banks, written by `signoff extract signoff/dual_osc.toml`, has 349 device instances and 410 parasitic capacitors. The sized block without the banks had 161 and 164, and the first layout 62 and 59.
+The extracted netlist of the block with its trim banks, written by `signoff extract signoff/dual_osc.toml`, has 349 device instances and 409 parasitic capacitors. The sized block without the banks had 161 and 164, and the first layout 62 and 59.
 
 | Device | Instances | Without the banks |
 |---|---|---|
@@ -36,6 +36,17 @@ The whole sign-off run with the margin bench, `time signoff run signoff/dual_osc
 | sign-off faults check, the tail_width_doubled build and hold2 | 140 s |
 
 The spec check's 966 s over 8 cores give about 90 core-seconds a state run, against 37 to 39 on the first layout. We have not timed a state run alone on this netlist. The block has grown from 55 to 154 MOS instances, 98 of them the DAC's output, reference and dummy fingers, and we take that to be the cause. The first lever is the plan's own, fewer and wider fingers, here a DAC unit of 20 µm in place of two of 10 µm. It changes the DAC's layout and sizes and has not been tried.
+
+## State run with the banks
+
+We timed one `state1` and one `state2` run alone on the extracted netlist with the banks at tt, at the tt die's codes, with nothing else running on the 8-core machine. Each was `python3 -m zarso.bench stateN` in the environment of `bench.tt_environment`, on the netlist that `signoff extract --out build/x_log --to build/x signoff/dual_osc.toml` wrote, and its time is the CPU time of its child processes.
+
+| Run | Core-seconds |
+|---|---|
+| `state1` | 181.2 |
+| `state2` | 165.1 |
+
+A state run now costs about 2.9 core-minutes, four to five times the first layout and twice the estimate for the block without the banks. The banks add 64 MOS instances, 124 MIM units and the XA and XB nodes of each bit, and we take these to be the cause, which has not been tested apart. The sign-off spec check on this netlist (`signoff run signoff/dual_osc.toml --only spec`) took 2015 s of wall time on 8 cores while a sizing run shared the machine, and 1817 s in a second run while pytest shared it. Fewer and wider fingers in the DAC and in the banks' switches are the levers, and they are left to the repair of the state run's cost.
 
 ## Time step
 

@@ -22,7 +22,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-14 | the swing guard was smaller than the accepted prediction error | partly. `make swing-study` sets the predicted swing beside the transient at each corner die's binding point (`docs/theory.md`). Five of the six lie within 9%, and the ff die's state 2 reads 9.1% high, which stays open in `signoff/pending` with the mend that we propose. Trim's own transient check is not built |
 | DR-15 | the verdict transients depended on the trim table | none yet, the verdict sweep is not built |
 | DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check (`zarso/tone_code.py`, `make tone-code`) judges each tone against its own bank's code with the other bank at the tt die's code, and bounds the other tone's movement over the whole range apart. `tests/test_tone_code.py` covers a reversed step, steps and movements just past and just under 1%, and missing and garbled tables. On the extracted block the check fails, and the misses stay listed in `signoff/pending` (`reports/tone-code.md`) |
-| DR-17 | trim set the tones from a network with the pair switched off | none yet, trim is not built. Bank sizing reads the network with the pair off and subtracts the held-tone offsets that the state benches give at the tt die, 0.81% and 2.01% (`docs/sizing.md`). Two AC runs at tt with the pair on at the tt tail code read tone 2 2.4 and 3.6% below the network with the pair off, further from the held tone than that network, so the planned fix would land tone 2 low. This stays open under `zarso:trim:table` |
+| DR-17 | trim set the tones from a network with the pair switched off | none yet, trim is not built. Bank sizing reads the network with the pair off and subtracts the held-tone offsets that the state benches give on the extracted block at the tt die (`docs/sizing.md`). Two AC runs at tt with the pair on at the tt tail code read tone 2 2.4 and 3.6% below the network with the pair off, further from the held tone than that network, so the planned fix would land tone 2 low. This stays open under `zarso:trim:table` |
 | DR-18 | a skipped `alterparam` passed a rule of exit code and vectors | partly. `bench.simulate` fails on a non-zero exit and on any log line holding the word error, which a skipped `alterparam` prints. The test of a skipped `alterparam` is not written yet |
 | DR-19 | the CI budget would be closed before trim joined CI | none yet. CI is over its 8-core budget, which stays open in `signoff/pending` |
 | DR-20 | the guard ring's tie could not be traced through li and met1 | none yet, the guard-ring check is not built |

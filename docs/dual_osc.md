@@ -36,14 +36,14 @@ W is the finger width and m the number of fingers, since the kit's models are bi
 | DAC dummies | MDUM | 10 | 1 | 4 |
 | enable | MEN, MOFF and the inverter MENP, MENN | 2 | 0.5 | 1 |
 | code switches | MPASS, MPULL and the inverter MINVP, MINVN of each bit | 2 | 0.5 | 1 |
-| switch NMOS, PMOS | `short_switch` MSN, MSP | 5 and 10 | 0.5 | 1 |
+| switch NMOS, PMOS | `short_switch` MSN, MSP | 10 and 20 | 0.5 | 1 |
 | switch inverter | MIP, MIN | 2 | 0.5 | 1 |
-| C1, fixed part | `cap_bank` C1, `cap_mim_m3_1` | 16.57 | 16.57 | 4 |
-| C2, fixed part | `cap_bank` C2, `cap_mim_m3_1` | 14.72 | 14.72 | 3 |
-| bank 1 units | C1A0 to C1A4, C1B0 to C1B4 | 6.08 | 6.08 | 2^b each |
-| bank 2 units | C2A0 to C2A4, C2B0 to C2B4 | 4.67 | 4.67 | 2^b each |
-| bank 1 switches | MS1_0 to MS1_4 | 8.62, 17.24, 11.49, 22.99, 27.58 | 0.5 | 1, 1, 3, 3, 5 |
-| bank 2 switches | MS2_0 to MS2_4 | 6.33, 12.65, 25.3, 16.87, 20.24 | 0.5 | 1, 1, 1, 3, 5 |
+| C1, fixed part | `cap_bank` C1, `cap_mim_m3_1` | 16.25 | 16.25 | 4 |
+| C2, fixed part | `cap_bank` C2, `cap_mim_m3_1` | 14.33 | 14.33 | 3 |
+| bank 1 units | C1A0 to C1A4, C1B0 to C1B4 | 6 | 6 | 2^b each |
+| bank 2 units | C2A0 to C2A4, C2B0 to C2B4 | 4.6 | 4.6 | 2^b each |
+| bank 1 switches | MS1_0 to MS1_4 | 8.4, 16.8, 11.2, 22.4, 26.88 | 0.5 | 1, 1, 3, 3, 5 |
+| bank 2 switches | MS2_0 to MS2_4 | 6.14, 12.29, 24.58, 16.39, 19.66 | 0.5 | 1, 1, 1, 3, 5 |
 | bank pull-downs, pull-ups | MD and MU on each node of each bit | 0.5 | 4 | 1 |
 
 With 60 µA of IBIAS the LSB is 120 µA by hand. The DC run of `make dac-check` reads a 2.7% lower LSB at tt with SINK at 0.6 V (`reports/tail-dac.md`).
@@ -76,4 +76,4 @@ VSS leaves both ends of the rows on met3 straight down to the VSS rail, and VDD 
 
 ## Status
 
-The sign-off run of this version passes DRC on both decks, LVS and extraction, and measures an area of 11,125 µm². The state benches of `docs/benches.md` measure the extracted block at the three corners and in 40 mismatch samples. Every row is met except the tones, which are untrimmed and miss the band at ss_hot and ff_cold.
+Sign-off's physical checks on this version (`signoff run signoff/dual_osc.toml --only drc,lvs,pex,lock`) pass DRC on both decks, LVS and extraction, and measure an area of 19,163 µm². Its spec checks on the extracted block, with the banks at the codes of `trim/fixed_codes.csv`, met all 15 rows at the three corners and in the mismatch samples (`docs/sizing.md`). The codes are fixed a die until trim is built, and the tone-against-code check still fails where state 2 has no zero-phase point at the ends of the banks (`reports/tone-code.md`).

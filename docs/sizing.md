@@ -37,7 +37,7 @@ The tones come from AC runs of the whole series network as released, on the tank
 
 Every die is read on two netlists, the schematic as drawn and the schematic with each MIM unit grown to carry the 0.42 fF per µm of capm edge that Magic's extraction adds. A die's codes are taken on the second, which is the nearer to the extracted block, and the range must also cover the first. The bank is resized until every die's target code in both readings lies at least two codes inside each end of the range. One code is the requirement, and the second covers the spread of the held-tone offset between dies. The tt die's largest tone step must stay under 0.9%, below the 1% of the tone-against-code check, and every die's under 1.8%, so that some code lands within ±1%.
 
-The held tone sits below the tone of the series network with the pair off. Sizing runs both state benches once at the tt die on its codes and takes the offset of each held tone from the AC tone at the same codes. It then sizes the banks again against the tones less those offsets. In two AC runs at tt on the schematic, with earlier bank sizes, the small-signal network with the pair on at the tt tail code read tone 2 2.4 and 3.6% below the network with the pair off, which is further from the held tone than the reading with the pair off, so it is not used.
+The held tone sits below the tone of the series network with the pair off. Sizing runs both state benches once at the tt die on its codes and takes the offset of each held tone from the AC tone at the same codes. It then sizes the banks again against the tones less those offsets. With `--extracted`, the state benches run on the extracted block, so that the offsets also carry the wiring that the schematic lacks. That block was drawn from the sizes file as it stands, so the AC tone is read on that file's banks at its tt codes, and those codes are where the second sizing starts. In two AC runs at tt on the schematic, with earlier bank sizes, the small-signal network with the pair on at the tt tail code read tone 2 2.4 and 3.6% below the network with the pair off, which is further from the held tone than the reading with the pair off, so it is not used.
 
 Last, each die's codes are checked by one more AC run, within ±1% of both tones, and trim's qualifier is run again at every die and point with the banks at those codes, so that their loss is in the tank resistances.
 
@@ -62,26 +62,27 @@ The codes are given for tt, ss, ff, ss with low C and ff with high C, in that or
 
 We read the saved sweeps of the chosen candidate again with `trim.binding_point`. At every die the code is set by margin1 at 85 °C and 3.0 V, where one code lower reads 0.185 to 0.196 mS. At the chosen codes the other bars hold at every point with room. The least predicted swing is 1.52 V, the longest start-up 0.042 µs and the largest supply current 1.76 mA. The wider n pair is what lets the ss die pass.
 
-Two earlier runs chose other DACs on other versions of the block. The first had the shorting switch at four times its present width, and on it state 1 at ff_cold missed its start-up row on the extracted netlist, which led to the smaller switch (`docs/theory.md`). The second read each tank's resistance with the block's own closed switch across the other tank, which adds the switch's loss to the reading. The tank bench now shorts the other tank with a bench source instead.
+Two earlier runs chose other DACs on other versions of the block. The first had the shorting switch at twice its present width, and on it state 1 at ff_cold missed its start-up row on the extracted netlist, which led to the smaller switch (`docs/theory.md`). The second read each tank's resistance with the block's own closed switch across the other tank, which adds the switch's loss to the reading. The tank bench now shorts the other tank with a bench source instead.
 
 ### Bank run
 
-The bank run is `python3 -m zarso sizing --keep-tail --jobs 5`, which keeps the pair and DAC above and sizes the banks. It made 138 ngspice runs in 18.5 minutes with 5 runs at a time, while other work shared the machine. The held tones sat 0.81% and 2.01% below the tones of the series network at the tt die.
+The bank run is `python3 -m zarso sizing --keep-tail --jobs 4 --extracted build/x/dual_osc.spice`, which keeps the pair and DAC above and sizes the banks. The extracted netlist was written by `signoff extract --out build/x_log --to build/x signoff/dual_osc.toml` from the block as committed. The run made 68 ngspice runs in 10 minutes with 4 runs at a time, while sign-off's spec check shared the machine. The held tones on the extracted block sat 2.39% and 4.01% below the tones of the series network at the tt die.
 
 | Bank | Unit side, µm | Step, fF | Fixed part | Target codes | Largest step at tt, any die |
 |---|---|---|---|---|---|
-| 1 | 6.08 | 39.3 | 4 units of 16.57 µm, 2.247 pF | 2.2 to 28.6 | 0.74%, 0.78% |
-| 2 | 4.67 | 23.6 | 3 units of 14.72 µm, 1.334 pF | 2.1 to 28.7 | 0.87%, 0.89% |
+| 1 | 6.0 | 38.3 | 4 units of 16.25 µm, 2.162 pF | 2.1 to 28.3 | 0.75%, 0.79% |
+| 2 | 4.6 | 22.9 | 3 units of 14.33 µm, 1.265 pF | 2.1 to 28.4 | 0.86%, 0.89% |
 
-The step is half a unit's typical capacitance, and the largest steps are those of the fitted lines. The AC run at the landing codes put every die within 0.6% of both tones.
+The step is half a unit's typical capacitance, and the largest steps are those of the fitted lines. These sizes were chosen by the run before it, the same command on the block drawn from the previous sizes, whose held tones sat 2.37% and 3.95% below. This run found that they still fit in its first round and kept them. The AC run at the landing codes put every die within 0.5% of both tones.
 
 | Die | Tail code | Bank codes | Tone 1 | Tone 2 |
 |---|---|---|---|---|
-| tt | 5 | 11, 10 | +0.09% | +0.56% |
-| ss | 6 | 2, 2 | +0.14% | +0.20% |
-| ff | 4 | 22, 21 | +0.19% | +0.46% |
-| ss with low R and C | 11 | 22, 21 | +0.14% | +0.36% |
-| ff with high R and C | 2 | 2, 2 | +0.24% | +0.33% |
+| tt | 5 | 11, 10 | −0.05% | +0.43% |
+| ss | 6 | 2, 2 | +0.05% | +0.18% |
+| ff | 4 | 22, 21 | −0.00% | +0.25% |
+| ss with low R and C | 11 | 22, 21 | −0.06% | +0.14% |
+| ff with high R and C | 2 | 2, 2 | +0.16% | +0.32% |
 
-With the banks at these codes and their loss in the tank resistances, the qualifier raised the tail codes of tt, ff and ss with low C by one, one and three codes over the run without banks. The ss die with low C now takes code 11, still two codes inside the DAC's range. The predicted supply current at the tt die is 1.596 mA.
+With the banks at these codes and their loss in the tank resistances, the qualifier kept the tail codes of the sizes file. Against the run without banks, they are one, one and three codes higher at tt, ff and ss with low C. The ss die with low C takes code 11, still two codes inside the DAC's range. The predicted supply current at the tt die is 1.595 mA.
 
+Sign-off's spec checks on the extracted block at these codes (`signoff run signoff/dual_osc.toml --only spec`) passed all 15 rows. The held tones were 539.7, 539.3 and 538.9 MHz in state 1 and 662.8, 651.1 and 670.1 MHz in state 2, at tt, ss_hot and ff_cold.

@@ -146,7 +146,7 @@ In state 2 the two partly cancel, within 4% at tt and ss and 9.1% at ff, where t
 
 ### Near the swing bar
 
-`python3 -m zarso.swing_study --code 1 --folder build/swing_study_code1` runs every die at code 1 instead, marked (set). We ran it on the sizes of the first sizing run, `n8_p4_r2_u4_i60` with the shorting switch at four times its present width, where the ss die's predictions of 1.081 and 1.113 V lie on either side of the swing bar. It was not repeated on the committed sizes.
+`python3 -m zarso.swing_study --code 1 --folder build/swing_study_code1` runs every die at code 1 instead, marked (set). We ran it on the sizes of the first sizing run, `n8_p4_r2_u4_i60` with the shorting switch at twice its present width, where the ss die's predictions of 1.081 and 1.113 V lie on either side of the swing bar. It was not repeated on the committed sizes.
 
 | Die | Point | Code | State | Predicted swing, V | Transient swing, V | Ratio | Predicted start-up, us | Transient start-up, us | Within 9% |
 |---|---|---|---|---|---|---|---|---|---|
@@ -194,7 +194,9 @@ As a check, we took the running tone and the driven ratio from the study's own r
 
 The binding point of every die is 85 °C and 3.0 V, where the margin sets the code, so the study above never looks at the cold corner. There the bench's start-up figure has a trap. It is timed to 90% of the swing settled after release, so a state whose swing before release is less than 90% of the swing after it reads the release time or later, however fast it started.
 
-On the first sizes, with the shorting switch at four times its present width, sign-off's state 1 at ff_cold read a start-up of 1.00044 µs against the 1.0 µs row. The swing was 2.43 V before release and 2.758 V after it, a ratio of 0.881. The same run on the schematic netlist at the ff die, −40 °C and 3.6 V, code 2, read 1.0006 µs with swings of 2.528 and 2.890 V (0.875). For that point the predictor gave 2.788 and 3.070 V (0.908) and so a start-up of 0.051 µs. The predictor thus put the swing ratio 3.8% too high, on the wrong side of 0.9, and missed the failure. Raising the tail code did not help until code 12, where the swing nears the supply (0.874 at code 4, 0.892 at code 9 and 0.921 at code 12, extracted).
+On the first sizes, with the shorting switch at twice its present width, sign-off's state 1 at ff_cold read a start-up of 1.00044 µs against the 1.0 µs row. The swing was 2.43 V before release and 2.758 V after it, a ratio of 0.881. The same run on the schematic netlist at the ff die, −40 °C and 3.6 V, code 2, read 1.0006 µs with swings of 2.528 and 2.890 V (0.875). For that point the predictor gave 2.788 and 3.070 V (0.908) and so a start-up of 0.051 µs. The predictor thus put the swing ratio 3.8% too high, on the wrong side of 0.9, and missed the failure. Raising the tail code did not help until code 12, where the swing nears the supply (0.874 at code 4, 0.892 at code 9 and 0.921 at code 12, extracted).
 
 Before release the closed switch's on-resistance lies in series with the running tank. A smaller switch therefore raises the load's resistance before release towards the series network's after it. On the schematic at the ff die, −40 °C and 3.6 V, code 2, the ratio was 0.919 with the switch at half its width and 0.956 at a quarter, where state 1 started in 0.039 µs and every run held. We took the quarter, an n device of 5 µm and a p device of 10 µm, one finger each, and sized the block again. The predictor's error in this ratio is not mended and stays a listed miss.
+
+With the trim banks drawn, the quarter switch failed the other way. Its on-resistance left tank 1 shorted so weakly that tank 1 still set the tone before release, and sign-off's state 2 at ss_hot did not hold. The switch is now at half its first width, 10 and 20 µm. In sign-off's spec checks on the version with the banks (`signoff run signoff/dual_osc.toml --only spec`), state 1 at ff_cold started in 0.052 µs and state 2 at ss_hot held the whole window.
 

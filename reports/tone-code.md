@@ -10,44 +10,44 @@ We read both tones on the extracted netlist `build/tone_code/extract/dual_osc.sp
 
 Each bank was one ngspice process on the tank bench, with EN low and the block's shorting switches open, and the two ran side by side. A state's tone is the zero-phase point of the series network between TA and TB near its tank's own resonance. The word none marks a state that has no such point within 3% of its tank's resonance and so cannot exist at that code.
 
-These are the tones of the network as released with the pair off, which reads above the held tones of the state benches, by 0.81% and 2.01% at the tt die in the bank sizing run (`docs/sizing.md`). The offset is nearly the same at neighbouring codes, so it does not move the steps that the check judges.
+These are the tones of the network as released with the pair off, which reads above the held tones of the state benches by the held-tone offsets of the bank sizing run (`docs/sizing.md`). The offset is nearly the same at neighbouring codes, so it does not move the steps that the check judges.
 
 ## Results
 
 | Code | Bank 1 stepped, tone 1, MHz | Tone 2, MHz | Bank 2 stepped, tone 1, MHz | Tone 2, MHz |
 |---|---|---|---|---|
-| 0 | 574.137 | none | 539.818 | 710.425 |
-| 1 | 570.819 | 662.579 | 539.742 | 706.494 |
-| 2 | 567.357 | 664.904 | 539.663 | 702.097 |
-| 3 | 564.137 | 666.134 | 539.586 | 698.281 |
-| 4 | 560.702 | 667.095 | 539.496 | 693.565 |
-| 5 | 557.592 | 667.705 | 539.419 | 689.841 |
-| 6 | 554.324 | 668.221 | 539.338 | 685.660 |
-| 7 | 551.308 | 668.592 | 539.260 | 682.030 |
-| 8 | 547.803 | 668.966 | 539.165 | 677.159 |
-| 9 | 544.890 | 669.196 | 539.085 | 673.594 |
-| 10 | 541.827 | 669.408 | 539.000 | 669.562 |
-| 11 | 539.000 | 669.562 | 538.918 | 666.058 |
-| 12 | 535.940 | 669.724 | 538.818 | 661.648 |
-| 13 | 533.210 | 669.825 | 538.733 | 658.163 |
-| 14 | 530.316 | 669.920 | 538.641 | 654.175 |
-| 15 | 527.666 | 669.986 | 538.552 | 650.692 |
-| 16 | 524.159 | 670.066 | 538.402 | 644.784 |
-| 17 | 521.570 | 670.103 | 538.309 | 641.162 |
-| 18 | 518.914 | 670.135 | 538.206 | 636.941 |
-| 19 | 516.399 | 670.154 | 538.108 | 633.024 |
-| 20 | 513.673 | 670.183 | 537.981 | 627.231 |
-| 21 | 511.239 | 670.187 | 537.876 | 620.797 |
-| 22 | 508.723 | 670.189 | 537.759 | none |
-| 23 | 506.357 | 670.182 | 537.646 | none |
-| 24 | 503.565 | 670.179 | 537.486 | none |
-| 25 | 501.273 | 670.164 | 537.364 | none |
-| 26 | 498.901 | 670.147 | 537.224 | none |
-| 27 | 496.671 | 670.125 | 537.091 | none |
-| 28 | 494.215 | 670.113 | 536.915 | none |
-| 29 | 492.053 | 670.086 | 536.769 | none |
-| 30 | 489.798 | 670.059 | 536.600 | none |
-| 31 | 487.693 | 670.028 | 536.439 | none |
+| 0 | 581.590 | none | 546.924 | 722.552 |
+| 1 | 578.239 | 674.782 | 546.844 | 718.563 |
+| 2 | 574.735 | 676.780 | 546.761 | 714.087 |
+| 3 | 571.482 | 677.895 | 546.680 | 710.217 |
+| 4 | 568.012 | 678.776 | 546.584 | 705.407 |
+| 5 | 564.871 | 679.341 | 546.502 | 701.631 |
+| 6 | 561.562 | 679.817 | 546.417 | 697.378 |
+| 7 | 558.514 | 680.156 | 546.333 | 693.698 |
+| 8 | 554.959 | 680.499 | 546.233 | 688.738 |
+| 9 | 552.015 | 680.707 | 546.148 | 685.127 |
+| 10 | 548.914 | 680.896 | 546.057 | 681.032 |
+| 11 | 546.057 | 681.032 | 545.969 | 677.486 |
+| 12 | 542.962 | 681.175 | 545.863 | 673.004 |
+| 13 | 540.203 | 681.259 | 545.773 | 669.482 |
+| 14 | 537.272 | 681.338 | 545.674 | 665.442 |
+| 15 | 534.593 | 681.389 | 545.580 | 661.927 |
+| 16 | 531.018 | 681.450 | 545.420 | 655.921 |
+| 17 | 528.400 | 681.475 | 545.321 | 652.283 |
+| 18 | 525.710 | 681.494 | 545.212 | 648.053 |
+| 19 | 523.166 | 681.501 | 545.107 | 644.164 |
+| 20 | 520.409 | 681.518 | 544.973 | 638.528 |
+| 21 | 517.948 | 681.511 | 544.862 | 633.097 |
+| 22 | 515.399 | 681.501 | 544.738 | none |
+| 23 | 513.005 | 681.484 | 544.619 | none |
+| 24 | 510.172 | 681.468 | 544.452 | none |
+| 25 | 507.853 | 681.442 | 544.324 | none |
+| 26 | 505.450 | 681.415 | 544.178 | none |
+| 27 | 503.194 | 681.383 | 544.039 | none |
+| 28 | 500.709 | 681.362 | 543.856 | none |
+| 29 | 498.522 | 681.326 | 543.705 | none |
+| 30 | 496.238 | 681.289 | 543.530 | none |
+| 31 | 494.108 | 681.249 | 543.365 | none |
 
 ## Check
 
@@ -55,12 +55,10 @@ The check asks that each tone fall at every code of its own bank, that each step
 
 | Bank | Largest own step | From code | Other tone's movement | Lowest at code | Highest at code |
 |---|---|---|---|---|---|
-| 1 | 0.6646% | 15 | 1.1365% | 1 | 22 |
-| 2 | 1.0257% | 20 | 0.6269% | 31 | 0 |
+| 1 | 0.6687% | 15 | 0.9891% | 1 | 20 |
+| 2 | 0.9073% | 15 | 0.6518% | 31 | 0 |
 
 The check fails.
 
 - bank 1 code 0: tone 2 does not exist, since the series network has no zero-phase point within 3% of tank 2
-- bank 1 code 1: tone 2 moves 1.1365% over the bank, from 662.578826 MHz at code 1 to 670.188712 MHz at code 22, not under 1%
-- bank 2 code 20: tone 2 steps 1.0257% to code 21, not under 1%
 - bank 2 codes 22 to 31: tone 2 does not exist, since the series network has no zero-phase point within 3% of tank 2
