@@ -48,6 +48,10 @@ We timed one `state1` and one `state2` run alone on the extracted netlist with t
 
 A state run now costs about 2.9 core-minutes, four to five times the first layout and twice the estimate for the block without the banks. The banks add 64 MOS instances, 124 MIM units and the XA and XB nodes of each bit, and we take these to be the cause, which has not been tested apart. The sign-off spec check on this netlist (`signoff run signoff/dual_osc.toml --only spec`) took 2015 s of wall time on 8 cores while a sizing run shared the machine, and 1817 s in a second run while pytest shared it. Fewer and wider fingers in the DAC and in the banks' switches are the levers, and they are left to the repair of the state run's cost.
 
+## CI with the trim banks
+
+`.ci/run` on a clean clone of the block with its trim banks, with an empty HOME on the 8-core machine, took 32 min 10 s of wall time and 197 core-minutes. pytest (1107 tests) took 272 s, sign-off's spec check 1408 s and its faults check 221 s. It misses the 20-minute budget for 8 cores, which stays open in `signoff/pending`.
+
 ## Time step
 
 The same `make time-step` run repeats both states at a 20 ps maximum step. The 40 ps step holds the tones within 0.25% and the swing within 1% of the 20 ps run, so the benches keep 40 ps.
