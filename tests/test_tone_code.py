@@ -270,14 +270,19 @@ def lc_step(folder, capacitance, step):
     return 1 - resonances[1][0] / resonances[0][0]
 
 
+def reported_step(folder, code):
+    """Bank 1's step from code to code + 1 as the tone-code run reads it, with bank 2 at code 16."""
+    readings = tone_code.read_bank(bench.tt_environment(folder, SCHEMATIC), folder / "bank1", 1, (code, 16),
+                                   (code, code + 1))
+    return tone_code.steps({1: readings}, 1)[code]
+
+
 # Listed miss. The probe reads tank 1 at 3.69 pF with the inductor's own, where its resonance on the tank bench
 # gives 3.13 pF, and the lone LC leaves out tank 2's pull, so the hand step reads 0.435% against 0.548%.
 @pytest.mark.xfail(strict=True, reason="the probe's capacitance does not match the tank's own resonance")
 def test_step_matches_an_lc_tank_of_the_same_capacitances(tmp_path):
     code = 16
-    readings = tone_code.read_bank(bench.tt_environment(tmp_path, SCHEMATIC), tmp_path / "bank1", 1, (code, 16),
-                                   (code, code + 1))
-    reported = tone_code.steps({1: readings}, 1)[code]
+    reported = reported_step(tmp_path, code)
 
     low, high = probe_capacitances(tmp_path, code)
     capacitance = low + INDUCTOR_CAPACITANCE
@@ -291,9 +296,7 @@ def test_step_matches_an_lc_tank_of_the_same_capacitances(tmp_path):
 
 def test_step_matches_the_tank_resonance_with_the_other_tank_shorted(tmp_path):
     code = 16
-    readings = tone_code.read_bank(bench.tt_environment(tmp_path, SCHEMATIC), tmp_path / "bank1", 1, (code, 16),
-                                   (code, code + 1))
-    reported = tone_code.steps({1: readings}, 1)[code]
+    reported = reported_step(tmp_path, code)
 
     resonances = []
     for step in (code, code + 1):
