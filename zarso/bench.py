@@ -219,7 +219,8 @@ def bench_deck(title, environment, testbench, parameters, control, tail_code, in
     return "\n".join(deck) + "\n"
 
 
-def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv=KICK_MV, cap_codes=(0, 0)):
+def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv=KICK_MV, cap_codes=(0, 0),
+               vectors=RECORD_VECTORS):
     active = state - 1
     victim = 1 - active
     half = INITIAL_DIFFERENTIAL / 2
@@ -246,7 +247,7 @@ def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.
         "alterparam seed_cm = $&common",
         "reset",
         f"tran {max_step:.6g} {RELEASE + WINDOW:.6g} 0 {max_step:.6g}",
-        "wrdata record.txt " + " ".join(RECORD_VECTORS),
+        "wrdata record.txt " + " ".join(vectors),
     ]
     initial = [".ic " + " ".join(f"v({node})={{seed_cm{value:+.6g}}}" for node, value in seeds.items())]
     return bench_deck(f"state {state} bench of dual_osc", environment, TESTBENCH, parameters, control, tail_code,
