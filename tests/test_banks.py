@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from zarso import banks, bench
+from zarso import banks, runner
 
 INDUCTANCE = 27e-9
 
@@ -153,7 +153,7 @@ def capacitance_for(tone):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_reach_takes_the_lowest_and_highest_in_any_order(order):
-    target = capacitance_for(bench.TONES[0])
+    target = capacitance_for(runner.TONES[0])
     fits = [fit_for(target - 5 * 35e-15), fit_for(target - 25 * 35e-15), fit_for(target - 12 * 35e-15)][::order]
     found = banks.reach(fits, 0, fits[:1])
     assert found.lowest == pytest.approx(5, abs=1e-6)
@@ -189,7 +189,7 @@ def test_resized_bank_puts_the_targets_inside_the_guard():
 
     found = banks.reach(fits_of(old), 0, fits_of(old)[1:2])
     assert not found.fits(old)
-    new = banks.resized(old, found, bench.TONES[0])
+    new = banks.resized(old, found, runner.TONES[0])
     again = banks.reach(fits_of(new), 0, fits_of(new)[1:2])
     assert again.fits(new)
     assert again.lowest == pytest.approx(banks.GUARD, abs=1.0)
@@ -197,7 +197,7 @@ def test_resized_bank_puts_the_targets_inside_the_guard():
 
 def test_range_that_no_bank_spans_fails():
     with pytest.raises(banks.BankError, match="spans"):
-        banks.resized(bank(), banks.Reach(0, 500, 0.005, 0.01), bench.TONES[0])
+        banks.resized(bank(), banks.Reach(0, 500, 0.005, 0.01), runner.TONES[0])
 
 
 # CODES AND LANDING

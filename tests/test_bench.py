@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from zarso import bench
+from zarso import bench, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -13,7 +13,7 @@ TT = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "refer
 
 
 def tt_environment(folder):
-    return bench.tt_environment(folder, ROOT / "build" / "netlist" / "dual_osc.spice")
+    return runner.tt_environment(folder, ROOT / "build" / "netlist" / "dual_osc.spice")
 
 
 # CODES OF A DIE
@@ -21,17 +21,17 @@ def tt_environment(folder):
 def test_committed_codes_cover_the_three_dies():
     for die in (TT, dict(TT, process="ss", res="high", cap="high", inductor_scale=1.02, reference_scale=0.9),
                 dict(TT, process="ff", res="low", cap="low", inductor_scale=0.98, reference_scale=1.1)):
-        codes = bench.codes_for_die(die)
+        codes = runner.codes_for_die(die)
         assert set(codes) == {"tail", "cap1", "cap2"}
         assert 0 <= codes["tail"] < 16
-        for number, bits in zip((1, 2), bench.bank_bits()):
+        for number, bits in zip((1, 2), runner.bank_bits()):
             assert 0 < codes[f"cap{number}"] < 2 ** bits - 1
 
 
 def test_codes_are_read_by_die():
     path = CASES / "codes_two_dies.csv"
-    assert bench.codes_for_die(TT, path) == {"TAIL": 7}
-    assert bench.codes_for_die(dict(TT, inductor_scale=1.02), path) == {"TAIL": 9}
+    assert runner.codes_for_die(TT, path) == {"TAIL": 7}
+    assert runner.codes_for_die(dict(TT, inductor_scale=1.02), path) == {"TAIL": 9}
 
 
 @pytest.mark.parametrize("die", [
@@ -41,8 +41,8 @@ def test_codes_are_read_by_die():
     dict(TT, process="nokit"),
 ])
 def test_die_with_no_exact_row(die):
-    with pytest.raises(bench.BenchError, match="0 rows"):
-        bench.codes_for_die(die, CASES / "codes_two_dies.csv")
+    with pytest.raises(runner.SimulationError, match="0 rows"):
+        runner.codes_for_die(die, CASES / "codes_two_dies.csv")
 
 
 @pytest.mark.parametrize("name, message", [
@@ -52,43 +52,43 @@ def test_die_with_no_exact_row(die):
     ("codes_absent.csv", "no codes file"),
 ])
 def test_broken_codes_file(name, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.codes_for_die(TT, CASES / name)
+    with pytest.raises(runner.SimulationError, match=message):
+        runner.codes_for_die(TT, CASES / name)
 
 
 def test_codes_without_code_pins_stop_the_bench(tmp_path, monkeypatch):
     environment = tt_environment(tmp_path)
     environment["SIGNOFF_INDUCTOR_SCALE"] = "1.02"
-    monkeypatch.setattr(bench, "CODES", CASES / "codes_two_dies.csv")
-    with pytest.raises(bench.BenchError, match="no such code pins"):
+    monkeypatch.setattr(runner, "CODES", CASES / "codes_two_dies.csv")
+    with pytest.raises(runner.SimulationError, match="no such code pins"):
         bench.run_state(1, environment)
 
 
 def test_codes_without_a_tail_code_stop_the_bench(tmp_path, monkeypatch):
     path = tmp_path / "codes.csv"
     path.write_text("process,res,cap,inductor_scale,reference_scale\ntt,typ,typ,1.0,1.0\n")
-    monkeypatch.setattr(bench, "CODES", path)
-    with pytest.raises(bench.BenchError, match="no tail or cap1 or cap2 code"):
+    monkeypatch.setattr(runner, "CODES", path)
+    with pytest.raises(runner.SimulationError, match="no tail or cap1 or cap2 code"):
         bench.run_state(1, tt_environment(tmp_path))
 
 
 def tt_code():
-    return bench.codes_for_die(TT)["tail"]
+    return runner.codes_for_die(TT)["tail"]
 
 
 def tt_banks():
-    return bench.bank_codes(bench.codes_for_die(TT))
+    return runner.bank_codes(runner.codes_for_die(TT))
 
 
 @pytest.mark.parametrize("code, bits", [(0, (0, 0, 0, 0)), (1, (1, 0, 0, 0)), (8, (0, 0, 0, 1)), (15, (1, 1, 1, 1))])
 def test_tail_code_bits(code, bits):
-    assert bench.tail_parameters(code) == {f"tail{bit}": value for bit, value in enumerate(bits)}
+    assert runner.tail_parameters(code) == {f"tail{bit}": value for bit, value in enumerate(bits)}
 
 
 @pytest.mark.parametrize("code", [-1, 16, 7.0, True, "7"])
 def test_tail_code_out_of_range(code):
-    with pytest.raises(bench.BenchError, match="tail code"):
-        bench.tail_parameters(code)
+    with pytest.raises(runner.SimulationError, match="tail code"):
+        runner.tail_parameters(code)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -99,33 +99,33 @@ def test_tail_code_out_of_range(code):
 def test_broken_sizes_file(tmp_path, text, message):
     path = tmp_path / "sizes.toml"
     path.write_text(text)
-    with pytest.raises(bench.BenchError, match=message):
-        bench.ibias_nominal(path)
-    with pytest.raises(bench.BenchError, match="no sizes file"):
-        bench.ibias_nominal(tmp_path / "absent.toml")
+    with pytest.raises(runner.SimulationError, match=message):
+        runner.ibias_nominal(path)
+    with pytest.raises(runner.SimulationError, match="no sizes file"):
+        runner.ibias_nominal(tmp_path / "absent.toml")
 
 
 def test_environment_without_a_die():
-    with pytest.raises(bench.BenchError, match="SIGNOFF_PROCESS"):
-        bench.die_from_environment({})
-    with pytest.raises(bench.BenchError, match="not a number"):
-        bench.die_from_environment({"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ",
+    with pytest.raises(runner.SimulationError, match="SIGNOFF_PROCESS"):
+        runner.die_from_environment({})
+    with pytest.raises(runner.SimulationError, match="not a number"):
+        runner.die_from_environment({"SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ",
                                     "SIGNOFF_INDUCTOR_SCALE": "one", "SIGNOFF_REFERENCE_SCALE": "1"})
 
 
 # DECK
 
 def test_testbench_keeps_the_bench_and_drops_the_block():
-    lines = bench.testbench_lines(CASES / "tb_state_netlist.spice")
+    lines = runner.testbench_lines(CASES / "tb_state_netlist.spice")
     assert any(line.startswith("x1 ") for line in lines)
     assert not any(line.lower().startswith((".subckt", ".ends", ".end", ".global", "xmn1", "xmref")) for line in lines)
 
 
 def test_testbench_without_the_block():
-    with pytest.raises(bench.BenchError, match="no instance x1"):
-        bench.testbench_lines(CASES / "tb_without_block.spice")
-    with pytest.raises(bench.BenchError, match="missing"):
-        bench.testbench_lines(CASES / "tb_absent.spice")
+    with pytest.raises(runner.SimulationError, match="no instance x1"):
+        runner.testbench_lines(CASES / "tb_without_block.spice")
+    with pytest.raises(runner.SimulationError, match="missing"):
+        runner.testbench_lines(CASES / "tb_absent.spice")
 
 
 @pytest.mark.parametrize("state, shorted, victim_tone", [(1, "short2=1", "6.6e+08"), (2, "short1=1", "5.4e+08")])
@@ -143,8 +143,8 @@ def test_deck_shorts_and_kicks_the_victim(tmp_path, state, shorted, victim_tone)
 
 
 def test_ngspice_error_stops_the_run(tmp_path):
-    with pytest.raises(bench.BenchError, match="ngspice failed"):
-        bench.simulate("broken deck\nR1 a\n.end\n", tmp_path, "broken")
+    with pytest.raises(runner.SimulationError, match="ngspice failed"):
+        runner.simulate("broken deck\nR1 a\n.end\n", tmp_path, "broken")
 
 
 def test_bench_command_exits_non_zero_on_failure(tmp_path):
@@ -158,10 +158,10 @@ def test_bench_command_exits_non_zero_on_failure(tmp_path):
 
 
 def test_max_step_reads_spice_units():
-    assert bench.spice_number("20p") == pytest.approx(20e-12)
-    assert bench.spice_number("4e-11") == pytest.approx(40e-12)
+    assert runner.spice_number("20p") == pytest.approx(20e-12)
+    assert runner.spice_number("4e-11") == pytest.approx(40e-12)
     with pytest.raises(Exception):
-        bench.spice_number("twenty")
+        runner.spice_number("twenty")
 
 
 # SECOND SIMULATION
@@ -225,7 +225,7 @@ def test_lossy_tank_one_holds_at_q8_and_not_at_q6(tmp_path):
 # INDUCTOR MODEL
 
 def test_model_inductance_is_read_from_the_model():
-    assert bench.model_inductance() == pytest.approx(27e-9)
+    assert runner.model_inductance() == pytest.approx(27e-9)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -235,17 +235,17 @@ def test_model_inductance_is_read_from_the_model():
 def test_model_without_its_inductance(tmp_path, text, message):
     path = tmp_path / "inductor.spice"
     path.write_text(text)
-    with pytest.raises(bench.BenchError, match=message):
-        bench.model_inductance(path)
-    with pytest.raises(bench.BenchError, match="no inductor model"):
-        bench.model_inductance(tmp_path / "absent.spice")
+    with pytest.raises(runner.SimulationError, match=message):
+        runner.model_inductance(path)
+    with pytest.raises(runner.SimulationError, match="no inductor model"):
+        runner.model_inductance(tmp_path / "absent.spice")
 
 
 def test_committed_codes_are_the_sizing_codes():
-    dies = bench.read_sizes()["die"]
+    dies = runner.read_sizes()["die"]
     for row in dies[:3]:
-        die = {key: row[key] for key in bench.DIE_KEYS}
-        assert bench.codes_for_die(die) == {name: row[name] for name in bench.CODE_NAMES}, die
+        die = {key: row[key] for key in runner.DIE_KEYS}
+        assert runner.codes_for_die(die) == {name: row[name] for name in runner.CODE_NAMES}, die
 
 
 @pytest.mark.parametrize("codes, message", [
@@ -254,11 +254,11 @@ def test_committed_codes_are_the_sizing_codes():
     ((1.0, 0), "cap1 code 1.0"),
 ])
 def test_bank_code_out_of_range_fails(codes, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.cap_parameters(codes)
+    with pytest.raises(runner.SimulationError, match=message):
+        runner.cap_parameters(codes)
 
 
 def test_bank_codes_drive_their_bits():
-    parameters = bench.cap_parameters((0b10110, 0b00001))
+    parameters = runner.cap_parameters((0b10110, 0b00001))
     assert [parameters[f"cap1_{bit}"] for bit in range(5)] == [0, 1, 1, 0, 1]
     assert [parameters[f"cap2_{bit}"] for bit in range(5)] == [1, 0, 0, 0, 0]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from zarso import bench, dac
+from zarso import bench, dac, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -92,7 +92,7 @@ def test_check_of_a_wrong_sequence_raises(change, message):
 # DECK
 
 def test_deck_walks_the_codes_in_one_run(tmp_path):
-    deck = dac.dac_deck(bench.tt_environment(tmp_path, dac.BLOCK_NETLIST))
+    deck = dac.dac_deck(runner.tt_environment(tmp_path, dac.BLOCK_NETLIST))
     lines = deck.splitlines()
     assert f".include {dac.BLOCK_NETLIST}" in lines
     parameters = next(line for line in lines if line.startswith(".param ")).split()[1:]
@@ -146,8 +146,8 @@ def test_command_prints_the_table_and_a_verdict(tt_run):
 
 def test_end_codes_match_the_hand_calculation(tt_run):
     _, currents = tt_run
-    sizes = bench.read_sizes()["tail_dac"]
-    unit = bench.ibias_nominal() * sizes["lsb_fingers"] / sizes["reference_fingers"]
+    sizes = runner.read_sizes()["tail_dac"]
+    unit = runner.ibias_nominal() * sizes["lsb_fingers"] / sizes["reference_fingers"]
     assert currents[0] == pytest.approx(sizes["base_lsb"] * unit, rel=0.1)
     assert currents[15] == pytest.approx((sizes["base_lsb"] + 15) * unit, rel=0.1)
 
@@ -155,7 +155,7 @@ def test_end_codes_match_the_hand_calculation(tt_run):
 # SECOND SIMULATION
 
 def mirror_deck(code):
-    sizes = bench.read_sizes()["tail_dac"]
+    sizes = runner.read_sizes()["tail_dac"]
     width, length = sizes["unit_width"], sizes["unit_length"]
     fingers = {"XREF GATE GATE": sizes["reference_fingers"],
                "XUNIT SINK GATE": sizes["lsb_fingers"] * (sizes["base_lsb"] + code)}
@@ -166,7 +166,7 @@ def mirror_deck(code):
         "tail DAC code by hand, one reference diode and the unit devices",
         f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice tt",
         ".temp 27",
-        f"IREF 0 GATE {bench.ibias_nominal():g}",
+        f"IREF 0 GATE {runner.ibias_nominal():g}",
         *(f"{devices} 0 0 sky130_fd_pr__nfet_g5v0d10v5 {geometry} mult={count} m={count}"
           for devices, count in fingers.items()),
         f"VSINK SINK 0 {dac.SINK_VOLTAGE:g}",
@@ -182,8 +182,8 @@ def mirror_deck(code):
 
 def test_tt_code_matches_a_hand_built_mirror(tt_run, tmp_path):
     _, currents = tt_run
-    code = bench.codes_for_die(TT)["tail"]
-    bench.simulate(mirror_deck(code), tmp_path, "mirror")
+    code = runner.codes_for_die(TT)["tail"]
+    runner.simulate(mirror_deck(code), tmp_path, "mirror")
     by_hand = float((tmp_path / "point.txt").read_text())
     assert by_hand > 0
     assert currents[code] == pytest.approx(by_hand, rel=0.02)

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from test_cap_bank import group_stack_counts
-from zarso import bench, dac
+from zarso import dac, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -175,11 +175,11 @@ def test_patch_doubles_only_the_output_units_and_dummies(netlists):
 
 def test_patch_doubles_the_tail_current_at_the_tt_code(netlists, tmp_path, monkeypatch):
     monkeypatch.setattr(dac, "TESTBENCH", netlists["testbench"])
-    code = bench.codes_for_die(TT)["tail"]
+    code = runner.codes_for_die(TT)["tail"]
     currents = {}
     for name in ("clean", "patched"):
         folder = tmp_path / name
         folder.mkdir()
-        currents[name] = dac.run_dac(bench.tt_environment(folder, netlists[name]), folder)[code]
+        currents[name] = dac.run_dac(runner.tt_environment(folder, netlists[name]), folder)[code]
     assert currents["clean"] > 0
     assert currents["patched"] / currents["clean"] == pytest.approx(2.0, rel=0.1)

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from zarso import bench
+from zarso import runner
 
 COPPER = 3.9e-3
 
@@ -19,7 +19,7 @@ def admittance(folder, temperature, scale=1.0, frequencies=(598e6, 600e6, 602e6)
         deck = folder / f"inductor_{index}.spice"
         deck.write_text("\n".join([
             "inductor model admittance",
-            f".include {bench.INDUCTOR_MODEL}",
+            f".include {runner.INDUCTOR_MODEL}",
             f".temp {temperature}",
             f"X1 a 0 inductor scale={scale}",
             "V1 a 0 dc 0 ac 1",

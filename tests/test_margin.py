@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from test_tank import synthetic_network
-from zarso import bench, margin, measure, pair, theory
+from zarso import bench, margin, measure, pair, runner, theory
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEEP = np.arange(-500, 501) * 0.01
@@ -110,7 +110,7 @@ def test_prediction_where_the_state_cannot_start():
 # BENCH
 
 def test_margin_bench_on_the_schematic(tmp_path):
-    environment = bench.tt_environment(tmp_path, ROOT / "build" / "netlist" / "dual_osc.spice")
+    environment = runner.tt_environment(tmp_path, ROOT / "build" / "netlist" / "dual_osc.spice")
     result = subprocess.run([sys.executable, "-m", "zarso.bench", "margin"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from zarso import bench, measure
+from zarso import bench, measure, runner
 
-TONES = bench.TONES
+TONES = runner.TONES
 RELEASE = bench.RELEASE
 WINDOW = bench.WINDOW
 STEP = 20e-12

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarso import bench, measure, pair
+from zarso import measure, pair, runner
 
 TT = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "reference_scale": 1.0}
 
@@ -13,7 +13,7 @@ SWEEP = np.arange(-500, 501) * 0.01
 
 
 def tt_environment(folder):
-    return bench.tt_environment(folder, ROOT / "build" / "netlist" / "dual_osc.spice")
+    return runner.tt_environment(folder, ROOT / "build" / "netlist" / "dual_osc.spice")
 
 
 # FIT
@@ -89,7 +89,7 @@ def test_broken_sweep_record(name, message):
 
 def test_fit_matches_small_signal_conductance(tmp_path):
     environment = tt_environment(tmp_path)
-    code = bench.codes_for_die(TT)["tail"]
+    code = runner.codes_for_die(TT)["tail"]
     voltage, current = pair.run_sweep(environment, tmp_path, code)
     fit = pair.fit_cubic(voltage, current, pair.fit_window(0.0))
 
@@ -97,7 +97,7 @@ def test_fit_matches_small_signal_conductance(tmp_path):
     control = ["set wr_singlescale", "set wr_vecnames",
                "ac lin 1 1k 1k", "wrdata centre.txt i(vpair)",
                "alter vpair dc = 0.2", "ac lin 1 1k 1k", "wrdata offset.txt i(vpair)"]
-    bench.simulate(pair.pair_deck(environment, code, control), tmp_path, "small")
+    runner.simulate(pair.pair_deck(environment, code, control), tmp_path, "small")
     centre, offset = (np.loadtxt(tmp_path / name, skiprows=1, ndmin=2)[0, 1] for name in ("centre.txt", "offset.txt"))
     assert centre == pytest.approx(fit.k1, rel=0.05)
     assert 1e-3 < centre < 5e-3

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from zarso import bench, envelope, measure, swing_study, tank, trim
+from zarso import envelope, measure, runner, swing_study, tank, trim
 
 DIE = trim.Die("tt", "typ", "typ", 1.0, 1.0)
 POINT = trim.NOMINAL_POINT
@@ -124,7 +124,7 @@ def test_missing_driven_record_fails(tmp_path):
 def series_network(frequency, resistance=1000.0, inductance=27e-9):
     omega = 2 * np.pi * frequency
     tanks = []
-    for resonance in bench.TONES:
+    for resonance in runner.TONES:
         capacitance = 1 / ((2 * np.pi * resonance) ** 2 * inductance)
         tanks.append(1 / (1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)))
     return tank.Network(frequency, tanks[0] + tanks[1], *tanks, *tanks)

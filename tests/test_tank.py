@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarso import bench, envelope, measure, tank
+from zarso import envelope, measure, runner, tank
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -14,7 +14,7 @@ SERIES_RESISTANCE = 8.482
 
 
 def tt_environment(folder):
-    return bench.tt_environment(folder, ROOT / "build" / "netlist" / "dual_osc.spice")
+    return runner.tt_environment(folder, ROOT / "build" / "netlist" / "dual_osc.spice")
 
 
 def loss_for_q(q, frequency=540e6):
@@ -38,7 +38,7 @@ def synthetic_network(resistance1=1000.0, resistance2=1500.0):
 
 def test_parallel_rlc_resistances(tmp_path):
     deck = (CASES / "tank_parallel_rlc.spice").read_text()
-    bench.simulate(deck, tmp_path, "rlc")
+    runner.simulate(deck, tmp_path, "rlc")
     network = tank.read_network(tmp_path / "network.txt")
     assert network.resonance(1) == pytest.approx(540e6, rel=1e-3)
     assert network.resonance(2) == pytest.approx(660e6, rel=1e-3)
@@ -157,14 +157,14 @@ def test_zero_phase_point_either_side_of_the_span(offset, exists):
 # LOSS OF ONE CLOSED UNIT
 
 def bank_table(number):
-    return bench.read_sizes()[f"bank{number}"]
+    return runner.read_sizes()[f"bank{number}"]
 
 
 def on_resistance(tmp_path, width, fingers):
     """The switch's resistance from a DC run of one device at 3.3 V of gate drive and 10 mV across it."""
     deck = (CASES / "switch_on_resistance.spice").read_text()
     deck = deck.replace(".param width=25.6 fingers=5", f".param width={width:g} fingers={fingers}")
-    bench.simulate(deck, tmp_path, "switch")
+    runner.simulate(deck, tmp_path, "switch")
     for line in (tmp_path / "switch.log").read_text().splitlines():
         if line.startswith("resistance = "):
             return float(line.split("=")[1])
@@ -180,9 +180,9 @@ def test_one_closed_unit_adds_the_loss_of_its_switch(tmp_path):
     units = 2 ** bit
     side = table["unit_side"]
     capacitance = units * (2.0 * side * side + 0.38 * 2 * side) * 1e-15 / 2
-    omega = 2 * math.pi * bench.TONES[0]
+    omega = 2 * math.pi * runner.TONES[0]
     expected = (omega * capacitance) ** 2 * resistance / (1 + (omega * capacitance * resistance) ** 2)
 
     networks = tank.run_code_networks(tt_environment(tmp_path), tmp_path, [(0, 0), (2 ** bit, 0)])
-    added = 1 / networks[1].resistance(1, bench.TONES[0]) - 1 / networks[0].resistance(1, bench.TONES[0])
+    added = 1 / networks[1].resistance(1, runner.TONES[0]) - 1 / networks[0].resistance(1, runner.TONES[0])
     assert added == pytest.approx(expected, rel=0.2)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarso import bench, tank, tone_code
+from zarso import runner, tank, tone_code
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -145,7 +145,7 @@ def test_check_of_a_table_with_a_gap_raises():
 
 @pytest.fixture
 def four_bits(monkeypatch):
-    monkeypatch.setattr(tone_code.bench, "bank_bits", lambda: (4, 4))
+    monkeypatch.setattr(tone_code.runner, "bank_bits", lambda: (4, 4))
 
 
 def check_only(name, *extra):
@@ -178,20 +178,20 @@ def test_check_only_fails_on_a_table_it_cannot_read(four_bits, capsys, name, mes
 
 
 def test_check_only_fails_on_a_table_short_of_the_sizes_bits(monkeypatch, capsys):
-    monkeypatch.setattr(tone_code.bench, "bank_bits", lambda: (5, 5))
+    monkeypatch.setattr(tone_code.runner, "bank_bits", lambda: (5, 5))
     assert check_only("healthy") == 2
     assert "bank 1 has no row at code 16" in capsys.readouterr().err
 
 
 def test_fixed_codes_come_from_the_codes_file(monkeypatch):
-    monkeypatch.setattr(tone_code.bench, "CODES", CASES / "tone_code_codes_with_banks.csv")
+    monkeypatch.setattr(tone_code.runner, "CODES", CASES / "tone_code_codes_with_banks.csv")
     assert tone_code.fixed_codes_and_source(None) == (
         (17, 15), "The fixed codes are the tt die's row of `trim/fixed_codes.csv`.")
     assert tone_code.fixed_codes_and_source([16, 16])[0] == (16, 16)
 
 
 def test_fixed_codes_must_be_given_without_bank_codes_in_the_file(monkeypatch):
-    monkeypatch.setattr(tone_code.bench, "CODES", CASES / "tone_code_codes_without_banks.csv")
+    monkeypatch.setattr(tone_code.runner, "CODES", CASES / "tone_code_codes_without_banks.csv")
     with pytest.raises(tone_code.ToneError, match="the tt die has no cap1 and cap2 codes, give --fixed-codes"):
         tone_code.fixed_codes_and_source(None)
     codes, source = tone_code.fixed_codes_and_source([16, 16])
@@ -247,23 +247,23 @@ def probe_capacitances(folder, code):
     control = []
     for step, pair in enumerate(((code, 16), (code + 1, 16))):
         if step:
-            control += [f"alterparam {name}={value}" for name, value in bench.cap_parameters(pair).items()]
+            control += [f"alterparam {name}={value}" for name, value in runner.cap_parameters(pair).items()]
             control.append("reset")
         control += ["ac lin 1 540meg 540meg",
                     "let capacitance = imag(1 / (v(ta) - v(tm))) / (2 * pi * frequency)",
                     f"echo $&capacitance {'>' if step == 0 else '>>'} capacitance.txt"]
-    environment = bench.tt_environment(folder, SCHEMATIC)
-    deck = bench.bench_deck("capacitance probe of dual_osc", environment, CASES / "tone_code_probe_tb.spice", {},
+    environment = runner.tt_environment(folder, SCHEMATIC)
+    deck = runner.bench_deck("capacitance probe of dual_osc", environment, CASES / "tone_code_probe_tb.spice", {},
                             control, 0, cap_codes=(code, 16))
-    bench.simulate(deck, folder, "probe")
+    runner.simulate(deck, folder, "probe")
     return [float(value) for value in (folder / "capacitance.txt").read_text().split()]
 
 
 def lc_step(folder, capacitance, step):
     """Relative fall of an ideal LC tank's resonance from capacitance to capacitance + step."""
     (folder / "values.spice").write_text(
-        f".param inductance={bench.model_inductance():.6g} capacitance={capacitance:.6g} step={step:.6g}\n")
-    bench.simulate((CASES / "tone_code_lc_tank.spice").read_text(), folder, "lc")
+        f".param inductance={runner.model_inductance():.6g} capacitance={capacitance:.6g} step={step:.6g}\n")
+    runner.simulate((CASES / "tone_code_lc_tank.spice").read_text(), folder, "lc")
     record = np.loadtxt(folder / "lc.txt", skiprows=1, ndmin=2)
     resonances = [tank.falling_zeros(record[:, 0], record[:, column]) for column in (2, 4)]
     assert [len(found) for found in resonances] == [1, 1]
@@ -272,7 +272,7 @@ def lc_step(folder, capacitance, step):
 
 def reported_step(folder, code):
     """Bank 1's step from code to code + 1 as the tone-code run reads it, with bank 2 at code 16."""
-    readings = tone_code.read_bank(bench.tt_environment(folder, SCHEMATIC), folder / "bank1", 1, (code, 16),
+    readings = tone_code.read_bank(runner.tt_environment(folder, SCHEMATIC), folder / "bank1", 1, (code, 16),
                                    (code, code + 1))
     return tone_code.steps({1: readings}, 1)[code]
 
@@ -302,7 +302,7 @@ def test_step_matches_the_tank_resonance_with_the_other_tank_shorted(tmp_path):
     for step in (code, code + 1):
         folder = tmp_path / f"tank{step}"
         folder.mkdir()
-        network = tank.run_network(bench.tt_environment(folder, SCHEMATIC), folder, cap_codes=(step, 16))
+        network = tank.run_network(runner.tt_environment(folder, SCHEMATIC), folder, cap_codes=(step, 16))
         resonances.append(network.resonance(1))
     own_step = 1 - resonances[1] / resonances[0]
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from zarso import bench, tank
+from zarso import runner, tank
 
 # TONE BARS
 # The tt die's largest step must pass the tone-against-code check's 1% with room, and every die's must stay
@@ -103,7 +103,7 @@ class Bank:
 
 
 def read_banks(tables):
-    return tuple(Bank.from_table(tables.get(name), name) for name in bench.BANKS)
+    return tuple(Bank.from_table(tables.get(name), name) for name in runner.BANKS)
 
 
 # MIM GEOMETRY
@@ -248,7 +248,7 @@ def reach(fits, index, nominal):
 
     nominal holds the fits of the tt die, whose largest step the tone-against-code check judges.
     """
-    codes = [fit.code_for(bench.TONES[index]) for fit in fits]
+    codes = [fit.code_for(runner.TONES[index]) for fit in fits]
     return Reach(min(codes), max(codes), max(fit.largest_step() for fit in nominal),
                  max(fit.largest_step() for fit in fits))
 
@@ -282,7 +282,7 @@ def nearest_code(fit, tone, bank):
     return code, fit.tone_at(code) / tone - 1
 
 
-def check_landing(tones, targets=bench.TONES):
+def check_landing(tones, targets=runner.TONES):
     """Each tone's relative error, which must lie within TOLERANCE."""
     if any(tone is None for tone in tones):
         raise BankError("a state has no zero-phase point at the landing codes")

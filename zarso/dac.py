@@ -3,14 +3,14 @@ import math
 import sys
 from pathlib import Path
 
-from zarso import bench, measure
+from zarso import bench, measure, runner
 
-TESTBENCH = bench.ROOT / "build" / "netlist" / "tb_dac.spice"
-BLOCK_NETLIST = bench.ROOT / "build" / "netlist" / "dual_osc.spice"
-FOLDER = bench.ROOT / "build" / "dac"
+TESTBENCH = runner.ROOT / "build" / "netlist" / "tb_dac.spice"
+BLOCK_NETLIST = runner.ROOT / "build" / "netlist" / "dual_osc.spice"
+FOLDER = runner.ROOT / "build" / "dac"
 DECK_NAME = "dac"
 CURRENTS = "currents.txt"
-CODES = 2 ** bench.TAIL_BITS
+CODES = 2 ** runner.TAIL_BITS
 
 # SINK is held at the tail node's mean at tt, where the pairs hold the DAC's output in the block.
 SINK_VOLTAGE = 0.6
@@ -23,7 +23,7 @@ def dac_deck(environment):
     control = []
     for code in range(CODES):
         if code > 0:
-            control += [f"alterparam {name} = {value}" for name, value in bench.tail_parameters(code).items()]
+            control += [f"alterparam {name} = {value}" for name, value in runner.tail_parameters(code).items()]
             control.append("reset")
         redirect = ">" if code == 0 else ">>"
 
@@ -35,15 +35,15 @@ def dac_deck(environment):
             f"echo {code} $&current {redirect} {CURRENTS}",
             "destroy all",
         ]
-    return bench.bench_deck("tail DAC codes of dual_osc", environment, TESTBENCH, {"sink_voltage": SINK_VOLTAGE},
-                            control, 0, cell="tail_dac")
+    return runner.bench_deck("tail DAC codes of dual_osc", environment, TESTBENCH, {"sink_voltage": SINK_VOLTAGE},
+                             control, 0, cell="tail_dac")
 
 
 def run_dac(environment, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / CURRENTS).unlink(missing_ok=True)
-    bench.simulate(dac_deck(environment), folder, DECK_NAME)
+    runner.simulate(dac_deck(environment), folder, DECK_NAME, outputs={CURRENTS: ()})
     return read_currents(folder / CURRENTS)
 
 
@@ -155,10 +155,10 @@ def main(arguments=None):
     named = f"deck {folder / (DECK_NAME + '.spice')}, log {folder / (DECK_NAME + '.log')}"
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        currents = run_dac(bench.tt_environment(folder, BLOCK_NETLIST), folder)
+        currents = run_dac(runner.tt_environment(folder, BLOCK_NETLIST), folder)
         failures = check_steps(currents)
         lines = summary_lines(currents)
-    except (bench.BenchError, measure.MeasureError, OSError) as failure:
+    except (runner.SimulationError, measure.MeasureError, OSError) as failure:
         print(f"dac: {failure} ({named})", file=sys.stderr)
         return 2
     print("\n".join(lines))

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from zarso import bench, margin, measure, pair
+from zarso import bench, margin, measure, pair, runner
 
-NETLIST = bench.ROOT / "build" / "extracted" / "dual_osc.spice"
-FOLDER = bench.ROOT / "build" / "growth"
+NETLIST = runner.ROOT / "build" / "extracted" / "dual_osc.spice"
+FOLDER = runner.ROOT / "build" / "growth"
 
 # The predicted margin and the transient's net conductance must agree in sign and within a factor of 1.5.
 AGREEMENT_FACTOR = 1.5
@@ -123,14 +123,14 @@ def victim_rate(time, differential, tones, state, start, stop, quiet, periods=PE
 def run(state, kick_mv, netlist):
     folder = FOLDER / f"state{state}" / f"kick_{kick_mv:g}mv"
     folder.mkdir(parents=True, exist_ok=True)
-    environment = bench.tt_environment(folder, netlist)
-    _, codes = bench.folder_and_codes(environment)
-    deck = bench.state_deck(state, environment, codes["tail"], kick_mv=kick_mv, cap_codes=bench.bank_codes(codes))
-    record_path = bench.simulate(deck, folder, f"state{state}")
+    environment = runner.tt_environment(folder, netlist)
+    _, codes = runner.folder_and_codes(environment)
+    deck = bench.state_deck(state, environment, codes["tail"], kick_mv=kick_mv, cap_codes=runner.bank_codes(codes))
+    record_path = runner.simulate(deck, folder, f"state{state}", outputs={"record.txt": bench.RECORD_VECTORS})
     record = measure.read_record(record_path, bench.RECORD_VECTORS)
     differential = record["v(ta)"] - record["v(tb)"]
     release = bench.RELEASE
-    rate = victim_rate(record["time"], differential, bench.TONES, state - 1, release + FIT_FROM, release + FIT_TO,
+    rate = victim_rate(record["time"], differential, runner.TONES, state - 1, release + FIT_FROM, release + FIT_TO,
                        (release - QUIET, release))
     stop = release + bench.WINDOW
     return rate, measure.peak(record["time"], differential, stop - bench.SETTLED, stop)
@@ -156,7 +156,7 @@ def compare(netlist):
     """Eq. 9 margins of the margin bench beside the net conductance of each state's victim in a transient, at tt."""
     folder = FOLDER / "margin"
     folder.mkdir(parents=True, exist_ok=True)
-    figures = bench.run_margin(bench.tt_environment(folder, netlist))
+    figures = bench.run_margin(runner.tt_environment(folder, netlist))
     voltage, current = pair.read_sweep(folder / "sweep.txt")
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(lambda state: run(state, KICK_MV, netlist), (1, 2)))
@@ -165,7 +165,7 @@ def compare(netlist):
         predicted = figures[f"margin{state}_ms"] * 1e-3
         victim_resistance = figures["r2_w2_ohm"] if state == 1 else figures["r1_w1_ohm"]
         averaged = 1 / victim_resistance - margin.averaged_slope(voltage, current, swing)
-        measured = net_conductance(rate.sigma, bench.TONES[2 - state], bench.model_inductance())
+        measured = net_conductance(rate.sigma, runner.TONES[2 - state], runner.model_inductance())
         rows.append((state, predicted, swing, averaged, rate.sigma, measured, agreement(predicted, measured)))
     return rows
 
@@ -199,7 +199,7 @@ def main(arguments=None):
             rows = compare(options.netlist.resolve())
         else:
             rate, _ = run(int(options.study), options.kick_mv, options.netlist.resolve())
-    except (bench.BenchError, measure.MeasureError) as failure:
+    except (runner.SimulationError, measure.MeasureError) as failure:
         print(f"{options.study}: {failure}", file=sys.stderr)
         return 1
     if options.study != "compare":

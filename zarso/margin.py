@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from zarso import bench, measure, pair, tank
+from zarso import measure, pair, runner, tank
 
 # The fit window follows the predicted swing, so it is refitted until the window moves less than 1%.
 FIT_PASSES = 12
@@ -59,7 +59,7 @@ class Resistances:
 
     @classmethod
     def from_network(cls, network):
-        return cls(*(network.resistance(number, tone) for number in (1, 2) for tone in bench.TONES))
+        return cls(*(network.resistance(number, tone) for number in (1, 2) for tone in runner.TONES))
 
     def aggressor(self, state):
         return self.r1_w1 if state == 1 else self.r2_w2

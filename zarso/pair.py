@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from zarso import bench, measure
+from zarso import measure, runner
 
-TESTBENCH = bench.ROOT / "build" / "netlist" / "tb_pair.spice"
+TESTBENCH = runner.ROOT / "build" / "netlist" / "tb_pair.spice"
 SWEEP_VECTORS = ("i(vpair)",)
 
 # The sweep reaches the devices' 5 V rating, past the widest fit window of the corners (3.9 V at ff_cold).
@@ -69,7 +69,7 @@ def pair_deck(environment, tail_code, control=None):
         f"dc vpair {-SWEEP_LIMIT:g} {SWEEP_LIMIT:g} {SWEEP_STEP:g}",
         "wrdata sweep.txt " + " ".join(SWEEP_VECTORS),
     ]
-    return bench.bench_deck("pair bench of dual_osc", environment, TESTBENCH, {}, control, tail_code)
+    return runner.bench_deck("pair bench of dual_osc", environment, TESTBENCH, {}, control, tail_code)
 
 
 def read_sweep(path):
@@ -80,7 +80,7 @@ def read_sweep(path):
 def run_sweep(environment, folder, tail_code):
     """Differential I-V of the pair, as the current the pair drives into TA against v(TA) - v(TB)."""
     folder = Path(folder)
-    bench.simulate(pair_deck(environment, tail_code), folder, "pair")
+    runner.simulate(pair_deck(environment, tail_code), folder, "pair", outputs={"sweep.txt": SWEEP_VECTORS})
     return read_sweep(folder / "sweep.txt")
 
 
@@ -89,10 +89,10 @@ def main(arguments=None):
     parser.add_argument("--expected-swing", type=float, default=0.0, help="peak differential swing, V")
     options = parser.parse_args(arguments)
     try:
-        folder, codes = bench.folder_and_codes(os.environ)
+        folder, codes = runner.folder_and_codes(os.environ)
         voltage, current = run_sweep(os.environ, folder, codes["tail"])
         fit = fit_cubic(voltage, current, fit_window(options.expected_swing))
-    except (bench.BenchError, measure.MeasureError) as failure:
+    except (runner.SimulationError, measure.MeasureError) as failure:
         print(f"pair: {failure}", file=sys.stderr)
         return 1
     print(fit.describe())

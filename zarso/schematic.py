@@ -2,10 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from zarso import bench
+from zarso import runner
 
-SCHEMATIC = bench.ROOT / "xschem" / "cap_bank.sch"
-SYMBOL = bench.ROOT / "xschem" / "cap_bank.sym"
+SCHEMATIC = runner.ROOT / "xschem" / "cap_bank.sch"
+SYMBOL = runner.ROOT / "xschem" / "cap_bank.sym"
 GENERATOR = "python3 -m zarso.schematic"
 BANKS = ("bank1", "bank2")
 
@@ -176,13 +176,13 @@ def symbol_text(tables):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--sizes", type=Path, default=bench.SIZES)
+    parser.add_argument("--sizes", type=Path, default=runner.SIZES)
     parser.add_argument("--check", action="store_true", help="fail when the committed views differ")
     options = parser.parse_args(arguments)
     try:
-        tables = bench.read_sizes(options.sizes)
+        tables = runner.read_sizes(options.sizes)
         views = {SCHEMATIC: schematic_text(tables), SYMBOL: symbol_text(tables)}
-    except (bench.BenchError, SchematicError) as failure:
+    except (runner.SimulationError, SchematicError) as failure:
         print(f"schematic: {failure}", file=sys.stderr)
         return 1
     for path, text in views.items():

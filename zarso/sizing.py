@@ -9,11 +9,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zarso import banks as bank_sizing
-from zarso import bench, envelope, margin, measure, pair, schematic, tank, trim
+from zarso import bench, envelope, margin, measure, pair, runner, schematic, tank, trim
 from zarso.trim import Die
 
-NETLIST = bench.ROOT / "build" / "netlist" / "dual_osc.spice"
-FOLDER = bench.ROOT / "build" / "sizing"
+NETLIST = runner.ROOT / "build" / "netlist" / "dual_osc.spice"
+FOLDER = runner.ROOT / "build" / "sizing"
 GENERATOR = "zarso sizing (python3 -m zarso sizing)"
 
 # GRID
@@ -95,17 +95,17 @@ class Sizes:
         return cls(**found)
 
 
-def read_sizes(path=bench.SIZES):
+def read_sizes(path=runner.SIZES):
     try:
-        return Sizes.from_tables(bench.read_sizes(path))
-    except bench.BenchError as failure:
+        return Sizes.from_tables(runner.read_sizes(path))
+    except runner.SimulationError as failure:
         raise SizingError(str(failure)) from None
 
 
-def read_banks(path=bench.SIZES):
+def read_banks(path=runner.SIZES):
     try:
-        return bank_sizing.read_banks(bench.read_sizes(path))
-    except (bench.BenchError, bank_sizing.BankError) as failure:
+        return bank_sizing.read_banks(runner.read_sizes(path))
+    except (runner.SimulationError, bank_sizing.BankError) as failure:
         raise SizingError(str(failure)) from None
 
 
@@ -121,7 +121,7 @@ def device_sizes(sizes, banks=()):
         ("tail_dac", "xmbase"): (*unit, sizes.base_lsb * sizes.lsb_fingers),
         ("tail_dac", "xmdum"): (*unit, sizes.dummy_fingers),
     }
-    for bit in range(bench.TAIL_BITS):
+    for bit in range(runner.TAIL_BITS):
         found[("tail_dac", f"xmu{bit}")] = (*unit, sizes.lsb_fingers * 2 ** bit)
     for number, bank in enumerate(banks, start=1):
         found[("cap_bank", f"xc{number}")] = (bank.fixed_side, bank.fixed_side, bank.fixed_units)
@@ -266,12 +266,12 @@ def code_sweep_deck(environment, ibias_nominal):
     """One ngspice process that sweeps the pair at every tail code."""
     control = ["set wr_singlescale", "set wr_vecnames"]
     for code in trim.CODES:
-        control += [*(f"alterparam {name}={value}" for name, value in bench.tail_parameters(code).items()),
+        control += [*(f"alterparam {name}={value}" for name, value in runner.tail_parameters(code).items()),
                     "reset",
                     f"dc vpair {-pair.SWEEP_LIMIT:g} {pair.SWEEP_LIMIT:g} {pair.SWEEP_STEP:g}",
                     f"wrdata sweep_{code}.txt " + " ".join(SWEEP_VECTORS)]
-    return bench.bench_deck("pair bench of dual_osc at every tail code", environment, pair.TESTBENCH,
-                            {"ibias_nominal": ibias_nominal}, control, 0)
+    return runner.bench_deck("pair bench of dual_osc at every tail code", environment, pair.TESTBENCH,
+                             {"ibias_nominal": ibias_nominal}, control, 0)
 
 
 def read_code_sweep(folder, code):
@@ -283,7 +283,9 @@ def run_point(netlist, sizes, die, point, folder, cap_codes=(0, 0)):
     """The pair at every code and the tank network of one die at one point, with the banks at cap_codes."""
     folder = Path(folder)
     environment = point_environment(folder / "pair", netlist, die, point)
-    bench.simulate(code_sweep_deck(environment, sizes.ibias_nominal_ua * 1e-6), folder / "pair", "pair")
+    outputs = {f"sweep_{code}.txt": SWEEP_VECTORS for code in trim.CODES}
+    runner.simulate(code_sweep_deck(environment, sizes.ibias_nominal_ua * 1e-6), folder / "pair", "pair",
+                    outputs=outputs)
     sweeps = {code: read_code_sweep(folder / "pair", code) for code in trim.CODES}
     environment = point_environment(folder / "tank", netlist, die, point)
     network = tank.run_network(environment, folder / "tank", cap_codes=cap_codes)
@@ -474,7 +476,7 @@ def size_banks(base, sizes, banks, dies, folder, jobs, log=print, offsets=(0.0, 
         if not settled:
             # The top level and its benches are drawn with the banks' present bit counts, so a resize keeps them.
             banks = tuple(bank if found.fits(bank)
-                          else bank_sizing.resized(bank, found, bench.TONES[index], (bank.bits,))
+                          else bank_sizing.resized(bank, found, runner.TONES[index], (bank.bits,))
                           for index, (bank, found) in enumerate(zip(banks, reaches)))
     raise SizingError(f"the banks did not settle in {bank_sizing.ROUNDS} rounds")
 
@@ -483,7 +485,7 @@ def die_codes(fits, banks, dies):
     """Each die's bank codes, those nearest both tones in the edge-charge reading, which extraction gives."""
     codes = {}
     for die in dies:
-        codes[die] = tuple(bank_sizing.nearest_code(fits[("edge", die)][index], bench.TONES[index], bank)[0]
+        codes[die] = tuple(bank_sizing.nearest_code(fits[("edge", die)][index], runner.TONES[index], bank)[0]
                            for index, bank in enumerate(banks))
     return codes
 
@@ -495,7 +497,8 @@ def held_offsets(netlist, sizes, die, tail_code, cap_codes, tones, folder):
         where = Path(folder) / f"state{state}"
         environment = point_environment(where, netlist, die, trim.NOMINAL_POINT)
         deck = bench.state_deck(state, environment, tail_code, cap_codes=cap_codes)
-        figures = bench.state_figures(bench.simulate(deck, where, f"state{state}"), state)
+        record = runner.simulate(deck, where, f"state{state}", outputs={"record.txt": bench.RECORD_VECTORS})
+        figures = bench.state_figures(record, state)
         if figures.get("hold_us", 0) <= 0 or "freq_mhz" not in figures:
             raise SizingError(f"state {state} did not hold at the tt die, so no held tone was read")
         offsets.append(1 - figures["freq_mhz"] * 1e6 / tones[state - 1])
@@ -504,9 +507,9 @@ def held_offsets(netlist, sizes, die, tail_code, cap_codes, tones, folder):
 
 # SIZES FILE
 
-def die_entry(die, path=bench.SIZES):
+def die_entry(die, path=runner.SIZES):
     """The die's [[die]] entry of the sizes file as it stands."""
-    for entry in bench.read_sizes(path).get("die", []):
+    for entry in runner.read_sizes(path).get("die", []):
         try:
             same = (Die(entry["process"], entry["res"], entry["cap"], float(entry["inductor_scale"]),
                         float(entry["reference_scale"])) == die)
@@ -517,7 +520,7 @@ def die_entry(die, path=bench.SIZES):
     raise SizingError(f"{path}: no entry for the die {die.describe()}")
 
 
-def previous_tail_code(die, path=bench.SIZES):
+def previous_tail_code(die, path=runner.SIZES):
     """The die's tail code in the sizes file as it stands, before this run rewrites it."""
     try:
         return die_entry(die, path)["tail"]
@@ -525,7 +528,7 @@ def previous_tail_code(die, path=bench.SIZES):
         raise SizingError(f"{path}: no tail code for the die {die.describe()}") from None
 
 
-def sized_bank_codes(die, path=bench.SIZES):
+def sized_bank_codes(die, path=runner.SIZES):
     """The die's bank codes in the sizes file."""
     entry = die_entry(die, path)
     try:
@@ -535,7 +538,7 @@ def sized_bank_codes(die, path=bench.SIZES):
 
 
 def sizes_text(outcome, dies, banks, cap_codes):
-    tables = {**outcome.sizes.tables(), **{name: bank.table() for name, bank in zip(bench.BANKS, banks)}}
+    tables = {**outcome.sizes.tables(), **{name: bank.table() for name, bank in zip(runner.BANKS, banks)}}
     lines = [f"# Generated by {GENERATOR}. Do not edit: rerun the command.", ""]
     for table, values in tables.items():
         lines.append(f"[{table}]")
@@ -553,7 +556,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="zarso sizing")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="schematic netlist of dual_osc")
     parser.add_argument("--folder", type=Path, default=FOLDER)
-    parser.add_argument("--output", type=Path, default=bench.SIZES)
+    parser.add_argument("--output", type=Path, default=runner.SIZES)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--keep-tail", action="store_true",
                         help="take the pair and DAC from the sizes file and size the banks only")
@@ -565,7 +568,7 @@ def main(arguments=None):
             raise SizingError(f"{options.netlist}: no schematic netlist, run make netlists")
         base = options.netlist.read_text()
         dies = trim.read_dies()
-        banks = bank_sizing.read_banks(bench.read_sizes())
+        banks = bank_sizing.read_banks(runner.read_sizes())
 
         # PAIR AND DAC
         if options.keep_tail:
@@ -619,14 +622,14 @@ def main(arguments=None):
                           cap_codes=codes)[0]
         if chosen.reason:
             raise SizingError(f"with the banks at their codes: {chosen.reason}")
-    except (SizingError, trim.TrimError, bench.BenchError, measure.MeasureError, envelope.EnvelopeError,
+    except (SizingError, trim.TrimError, runner.SimulationError, measure.MeasureError, envelope.EnvelopeError,
             bank_sizing.BankError) as failure:
         print(f"sizing: {failure}", file=sys.stderr)
         return 1
     options.output.write_text(sizes_text(chosen, dies, banks, codes))
     print(f"sizing: chose {chosen.sizes.name}, {chosen.supply * 1e3:.3f} mA at the nominal die, "
           f"written to {options.output}")
-    return schematic.main(["--sizes", str(options.output)]) if options.output == bench.SIZES else 0
+    return schematic.main(["--sizes", str(options.output)]) if options.output == runner.SIZES else 0
 
 
 if __name__ == "__main__":

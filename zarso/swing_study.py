@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from zarso import bench, envelope, measure, pair, sizing, trim
+from zarso import bench, envelope, measure, pair, runner, sizing, trim
 
-FOLDER = bench.ROOT / "build" / "swing_study"
+FOLDER = runner.ROOT / "build" / "swing_study"
 CORNER_DIES = 3
 STATES = (1, 2)
 MAX_JOBS = 2
@@ -181,7 +181,7 @@ def run_transient(netlist, die, point, code, state, folder):
     folder = Path(folder) / die_name(die) / f"state{state}"
     environment = sizing.point_environment(folder, netlist, die, point)
     deck = bench.state_deck(state, environment, code, cap_codes=sizing.sized_bank_codes(die))
-    record = bench.simulate(deck, folder, f"state{state}")
+    record = runner.simulate(deck, folder, f"state{state}", outputs={"record.txt": bench.RECORD_VECTORS})
     try:
         return bench.state_figures(record, state)
     except (bench.BenchError, measure.MeasureError) as failure:
@@ -195,8 +195,8 @@ def driven_deck(environment, code, tone, amplitude):
     control = ["set wr_singlescale", "set wr_vecnames",
                f"tran {DRIVEN_STEP:g} {DRIVEN_STOP:g} 0 {DRIVEN_STEP:g}",
                "wrdata record.txt " + " ".join(DRIVEN_VECTORS)]
-    lines = bench.bench_deck("driven pair bench of dual_osc", environment, pair.TESTBENCH, {}, control,
-                             code).splitlines()
+    lines = runner.bench_deck("driven pair bench of dual_osc", environment, pair.TESTBENCH, {}, control,
+                              code).splitlines()
     sources = [index for index, line in enumerate(lines) if line.lower().split()[:1] == ["vpair"]]
     if len(sources) != 1:
         raise StudyError(f"{pair.TESTBENCH}: {len(sources)} lines of VPAIR, where one is needed")
@@ -220,7 +220,7 @@ def run_driven(netlist, die, point, row, folder):
     folder = Path(folder) / die_name(die) / f"state{row.state}_driven"
     environment = sizing.point_environment(folder, netlist, die, point)
     deck = driven_deck(environment, row.code, row.transient_frequency, row.transient_swing)
-    record = bench.simulate(deck, folder, "driven")
+    record = runner.simulate(deck, folder, "driven", outputs={"record.txt": DRIVEN_VECTORS})
     try:
         return in_phase_conductance(record, row.transient_frequency, row.transient_swing)
     except measure.MeasureError as failure:
@@ -230,7 +230,7 @@ def run_driven(netlist, die, point, row, folder):
 # STUDY
 
 def study(netlist, folder, jobs, code=None, log=print):
-    sizes_text = bench.SIZES.read_text() if bench.SIZES.is_file() else None
+    sizes_text = runner.SIZES.read_text() if runner.SIZES.is_file() else None
     sizes = sizing.read_sizes()
     dies = corner_dies()
     # ngspice runs in each run folder, so every path in a deck is absolute.
@@ -275,8 +275,8 @@ def study(netlist, folder, jobs, code=None, log=print):
         rows[index] = replace(rows[index], driven_conductance=conductance)
 
     # The state benches read ibias_nominal from the sizes file themselves, so it must not move under them.
-    if (bench.SIZES.read_text() if bench.SIZES.is_file() else None) != sizes_text:
-        raise StudyError(f"{bench.SIZES} changed during the study, rerun it")
+    if (runner.SIZES.read_text() if runner.SIZES.is_file() else None) != sizes_text:
+        raise StudyError(f"{runner.SIZES} changed during the study, rerun it")
     return rows
 
 
@@ -329,7 +329,7 @@ def main(arguments=None):
         if not options.netlist.is_file():
             raise StudyError(f"{options.netlist}: no schematic netlist, run make netlists")
         rows = study(options.netlist, options.folder, options.jobs, options.code)
-    except (StudyError, sizing.SizingError, trim.TrimError, bench.BenchError, measure.MeasureError,
+    except (StudyError, sizing.SizingError, trim.TrimError, runner.SimulationError, measure.MeasureError,
             envelope.EnvelopeError) as failure:
         print(f"swing study: {failure}", file=sys.stderr)
         return 1

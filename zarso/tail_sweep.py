@@ -10,19 +10,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from zarso import bench, dac, measure, sizing, trim
+from zarso import bench, dac, measure, runner, sizing, trim
 
-FOLDER = bench.ROOT / "build" / "tail_sweep"
-PATCH = bench.ROOT / "tests" / "faults" / "tail_width_doubled.patch"
-LIMITS = bench.ROOT / "signoff" / "dual_osc.limits.toml"
+FOLDER = runner.ROOT / "build" / "tail_sweep"
+PATCH = runner.ROOT / "tests" / "faults" / "tail_width_doubled.patch"
+LIMITS = runner.ROOT / "signoff" / "dual_osc.limits.toml"
 CONFIGURATION = "signoff/dual_osc.toml"
-SCHEMATIC = bench.ROOT / "build" / "netlist" / "dual_osc.spice"
-GDS = bench.ROOT / "build" / "gds" / "dual_osc.gds"
+SCHEMATIC = runner.ROOT / "build" / "netlist" / "dual_osc.spice"
+GDS = runner.ROOT / "build" / "gds" / "dual_osc.gds"
 SCHEMATIC_SOURCES = ("xschem/*.sch", "xschem/*.sym")
 LAYOUT_SOURCES = ("layout/*.py", "layout/primitives/*.py", "sizes/dual_osc.toml")
 
 STATE = 2
-TT_CODES = tuple(range(0, 2 ** bench.TAIL_BITS - 1, 2))
+TT_CODES = tuple(range(0, 2 ** runner.TAIL_BITS - 1, 2))
 WIDTHS = ("nominal", "doubled")
 MAX_JOBS = 4
 FIGURES = ("hold_us", "swing_v", "freq_mhz", "supply_ma", "victim_mv")
@@ -87,10 +87,10 @@ TT_DIE = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "r
 def bench_codes(corner):
     die = {"process": corner.die.process, "res": corner.die.res, "cap": corner.die.cap,
            "inductor_scale": corner.die.inductor_scale, "reference_scale": corner.die.reference_scale}
-    return bench.codes_for_die(die)
+    return runner.codes_for_die(die)
 
 
-def check_fresh(built, patterns, root=bench.ROOT):
+def check_fresh(built, patterns, root=runner.ROOT):
     """Stop when a built file is missing or older than a source it is made from."""
     if not built.is_file():
         raise SweepError(f"{built}: missing, run make netlists gds")
@@ -115,11 +115,11 @@ def copy_project(target):
 
     def ignored(folder, names):
         skipped = shutil.ignore_patterns(*COPY_IGNORED)(folder, names)
-        if Path(folder) == bench.ROOT and "build" in names:
+        if Path(folder) == runner.ROOT and "build" in names:
             skipped.add("build")
         return skipped
 
-    shutil.copytree(bench.ROOT, target, ignore=ignored, symlinks=True)
+    shutil.copytree(runner.ROOT, target, ignore=ignored, symlinks=True)
 
 
 def build_patched(folder):
@@ -159,7 +159,7 @@ def environment_for(folder, netlist, corner):
     """Outside sign-off at tt, or a corner's own header laid out as sign-off lays it out."""
     folder.mkdir(parents=True, exist_ok=True)
     if corner is None:
-        return bench.tt_environment(folder, netlist)
+        return runner.tt_environment(folder, netlist)
     return corner_environment(folder, netlist, corner)
 
 
@@ -169,7 +169,8 @@ def dac_currents(folder, netlist, corner):
 
 def state_run(folder, netlist, corner, code, cap_codes):
     environment = environment_for(folder, netlist, corner)
-    record = bench.simulate(bench.state_deck(STATE, environment, code, cap_codes=cap_codes), folder, f"state{STATE}")
+    deck = bench.state_deck(STATE, environment, code, cap_codes=cap_codes)
+    record = runner.simulate(deck, folder, f"state{STATE}", outputs={"record.txt": bench.RECORD_VECTORS})
     try:
         return bench.state_figures(record, STATE)
     except measure.MeasureError as failure:
@@ -191,7 +192,7 @@ def run_all(tasks, jobs):
         for key, future in futures.items():
             try:
                 results[key] = future.result()
-            except (SweepError, bench.BenchError, measure.MeasureError, sizing.SizingError, OSError) as failure:
+            except (SweepError, runner.SimulationError, measure.MeasureError, sizing.SizingError, OSError) as failure:
                 failures.append(f"{key}: {failure}")
     return results, failures
 
@@ -253,17 +254,17 @@ def main(arguments=None):
         check_fresh(GDS, LAYOUT_SOURCES)
         corners = read_corners()
         codes = {corner.name: bench_codes(corner) for corner in corners}
-        tt_banks = bench.bank_codes(bench.codes_for_die(TT_DIE))
+        tt_banks = runner.bank_codes(runner.codes_for_die(TT_DIE))
 
         # NETLISTS
         doubled_schematic, doubled_extracted = build_patched(folder)
         netlists = {
             ("schematic", "nominal"): SCHEMATIC,
             ("schematic", "doubled"): doubled_schematic,
-            ("extracted", "nominal"): extract(bench.ROOT, folder / "extract" / "nominal"),
+            ("extracted", "nominal"): extract(runner.ROOT, folder / "extract" / "nominal"),
             ("extracted", "doubled"): doubled_extracted,
         }
-    except (SweepError, bench.BenchError, sizing.SizingError, OSError) as failure:
+    except (SweepError, runner.SimulationError, sizing.SizingError, OSError) as failure:
         print(f"tail sweep: {failure}", file=sys.stderr)
         return 2
 
@@ -282,7 +283,7 @@ def main(arguments=None):
     runs += [(Run("extracted", width, corner.name, codes[corner.name]["tail"]), corner)
              for width in WIDTHS for corner in corners]
     tasks = [(run, state_run, (folder / "runs" / run.name, netlists[run.view, run.width], corner, run.code,
-                               tt_banks if corner is None else bench.bank_codes(codes[corner.name])))
+                               tt_banks if corner is None else runner.bank_codes(codes[corner.name])))
              for run, corner in runs]
     figures, state_failures = run_all(tasks, options.jobs)
     failures += state_failures

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from zarso import bench, measure
+from zarso import measure, runner
 
-TESTBENCH = bench.ROOT / "build" / "netlist" / "tb_tank.spice"
+TESTBENCH = runner.ROOT / "build" / "netlist" / "tb_tank.spice"
 NODES = ("v(ta)", "v(tb)", "v(a1)", "v(m1)", "v(m2)", "v(b2)", "v(a3)", "v(b3)", "v(a4)", "v(b4)")
 
 SWEEP_START = 400e6
@@ -118,34 +118,36 @@ def tank_deck(environment, losses=(1.0, 1.0), cap_codes=(0, 0), tail_code=None):
         "wrdata network.txt " + " ".join(NODES),
     ]
     parameters = {"loss1": losses[0], "loss2": losses[1], "enable": 0 if tail_code is None else 1}
-    return bench.bench_deck("tank bench of dual_osc", environment, TESTBENCH, parameters, control, tail_code or 0,
-                            cap_codes=cap_codes)
+    return runner.bench_deck("tank bench of dual_osc", environment, TESTBENCH, parameters, control, tail_code or 0,
+                             cap_codes=cap_codes)
 
 
 def run_network(environment, folder, losses=(1.0, 1.0), cap_codes=(0, 0), tail_code=None):
     folder = Path(folder)
-    bench.simulate(tank_deck(environment, losses, cap_codes, tail_code), folder, "tank")
+    deck = tank_deck(environment, losses, cap_codes, tail_code)
+    runner.simulate(deck, folder, "tank", outputs={"network.txt": NODES})
     return read_network(folder / "network.txt")
 
 
 def code_deck(environment, pairs):
     """One ngspice process that reads the networks at each pair of bank codes, with EN low."""
     if not pairs:
-        raise bench.BenchError("no bank codes to read the networks at")
+        raise runner.SimulationError("no bank codes to read the networks at")
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, pair in enumerate(pairs):
-        control += [*(f"alterparam {name}={value}" for name, value in bench.cap_parameters(pair).items()),
+        control += [*(f"alterparam {name}={value}" for name, value in runner.cap_parameters(pair).items()),
                     "reset",
                     f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
                     f"wrdata network_{index}.txt " + " ".join(NODES)]
     parameters = {"loss1": 1.0, "loss2": 1.0, "enable": 0}
-    return bench.bench_deck("tank bench of dual_osc at bank codes", environment, TESTBENCH, parameters, control, 0,
-                            cap_codes=pairs[0])
+    return runner.bench_deck("tank bench of dual_osc at bank codes", environment, TESTBENCH, parameters, control, 0,
+                             cap_codes=pairs[0])
 
 
 def run_code_networks(environment, folder, pairs):
     folder = Path(folder)
-    bench.simulate(code_deck(environment, pairs), folder, "codes")
+    outputs = {f"network_{index}.txt": NODES for index in range(len(pairs))}
+    runner.simulate(code_deck(environment, pairs), folder, "codes", outputs=outputs)
     return [read_network(folder / f"network_{index}.txt") for index in range(len(pairs))]
 
 
@@ -161,15 +163,15 @@ class CodeResistances:
 
 def resistance_rows(environment, folder, fixed):
     """R1 and R2 at both tones at every code of each bank, with the other bank at its fixed code."""
-    bits = bench.bank_bits()
+    bits = runner.bank_bits()
     pairs = [(code, fixed[1]) for code in range(2 ** bits[0])] + [(fixed[0], code) for code in range(2 ** bits[1])]
     networks = run_code_networks(environment, folder, pairs)
     rows = []
     for index, (pair, network) in enumerate(zip(pairs, networks)):
         bank = 1 if index < 2 ** bits[0] else 2
         rows.append(CodeResistances(bank, pair[bank - 1],
-                                    tuple(network.resistance(1, tone) for tone in bench.TONES),
-                                    tuple(network.resistance(2, tone) for tone in bench.TONES)))
+                                    tuple(network.resistance(1, tone) for tone in runner.TONES),
+                                    tuple(network.resistance(2, tone) for tone in runner.TONES)))
     return rows
 
 
@@ -190,11 +192,11 @@ def main(arguments=None):
         network = run_network(os.environ, folder, tuple(options.loss), tuple(options.caps))
         for number in (1, 2):
             resistances = ", ".join(f"{network.resistance(number, tone):.1f} ohm at {tone / 1e6:.0f} MHz"
-                                    for tone in bench.TONES)
+                                    for tone in runner.TONES)
             exists = network.zero_phase(number)
             where = f"zero phase at {exists / 1e6:.2f} MHz" if exists else "no zero-phase point within 3%"
             print(f"tank {number}: {resistances}, {where}")
-    except (bench.BenchError, measure.MeasureError) as failure:
+    except (runner.SimulationError, measure.MeasureError) as failure:
         print(f"tank: {failure}", file=sys.stderr)
         return 1
     return 0

@@ -3,10 +3,10 @@ import subprocess
 import sys
 import time
 
-from zarso import bench
+from zarso import runner
 
-NETLIST = bench.ROOT / "build" / "extracted" / "dual_osc.spice"
-FOLDER = bench.ROOT / "build" / "timestep"
+NETLIST = runner.ROOT / "build" / "extracted" / "dual_osc.spice"
+FOLDER = runner.ROOT / "build" / "timestep"
 STEPS = (40e-12, 20e-12)
 TONE_PERCENT = 0.25
 SWING_PERCENT = 1.0
@@ -33,9 +33,9 @@ def main():
         for state in (1, 2):
             folder = FOLDER / f"state{state}_{step * 1e12:.0f}ps"
             folder.mkdir(parents=True, exist_ok=True)
-            environment = bench.tt_environment(folder, NETLIST)
+            environment = runner.tt_environment(folder, NETLIST)
             command = [sys.executable, "-m", "zarso.bench", f"state{state}", "--max-step", f"{step:g}"]
-            process = subprocess.Popen(command, cwd=bench.ROOT, env=environment, stdout=subprocess.PIPE, text=True)
+            process = subprocess.Popen(command, cwd=runner.ROOT, env=environment, stdout=subprocess.PIPE, text=True)
             runs.append((state, step, process, time.monotonic()))
 
     figures = {}

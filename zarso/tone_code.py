@@ -7,14 +7,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from zarso import banks, bench, measure, tank
+from zarso import banks, measure, runner, tank
 
-FOLDER = bench.ROOT / "build" / "tone_code"
+FOLDER = runner.ROOT / "build" / "tone_code"
 CONFIGURATION = "signoff/dual_osc.toml"
-GDS = bench.ROOT / "build" / "gds" / "dual_osc.gds"
+GDS = runner.ROOT / "build" / "gds" / "dual_osc.gds"
 LAYOUT_SOURCES = ("layout/*.py", "layout/primitives/*.py", "sizes/dual_osc.toml")
-TABLE = bench.ROOT / "reports" / "tone_code.csv"
-NOTE = bench.ROOT / "reports" / "tone-code.md"
+TABLE = runner.ROOT / "reports" / "tone_code.csv"
+NOTE = runner.ROOT / "reports" / "tone-code.md"
 COMMAND = "python3 -m zarso.tone_code"
 COLUMNS = ("bank", "code", "tone1_mhz", "tone2_mhz")
 NUMBERS = (1, 2)
@@ -66,7 +66,7 @@ def run_banks(environment, folder, fixed_codes, bits):
 
 # EXTRACTION
 
-def check_fresh(built, patterns, root=bench.ROOT):
+def check_fresh(built, patterns, root=runner.ROOT):
     if not built.is_file():
         raise ToneError(f"{built}: missing, run make gds")
     built_at = built.stat().st_mtime
@@ -83,7 +83,7 @@ def extract(folder):
     netlist = target / "dual_osc.spice"
     netlist.unlink(missing_ok=True)
     command = ["signoff", "extract", "--out", str(logs), "--to", str(target), "-j", "2", CONFIGURATION]
-    result = subprocess.run(command, cwd=bench.ROOT, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=runner.ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "extract.log").write_text(output)
     if result.returncode != 0 or not netlist.is_file():
@@ -311,7 +311,7 @@ def worst_lines(table, worst):
 
 def shown(path):
     path = Path(path).resolve()
-    return str(path.relative_to(bench.ROOT)) if path.is_relative_to(bench.ROOT) else str(path)
+    return str(path.relative_to(runner.ROOT)) if path.is_relative_to(runner.ROOT) else str(path)
 
 
 def note_lines(table, fixed_codes, netlist, codes_source, command, failures, worst):
@@ -386,7 +386,7 @@ def note_lines(table, fixed_codes, netlist, codes_source, command, failures, wor
 
 def fixed_codes_and_source(given):
     """The other bank's code for each bank's run, and a sentence for the note that says where it came from."""
-    codes = bench.codes_for_die(TT_DIE)
+    codes = runner.codes_for_die(TT_DIE)
     listed = all(name in codes for name in ("cap1", "cap2"))
     if given:
         if listed:
@@ -394,7 +394,7 @@ def fixed_codes_and_source(given):
         return tuple(given), ("The tt die's row of `trim/fixed_codes.csv` has no bank codes yet, so the fixed codes "
                               "were given with `--fixed-codes`.")
     if not listed:
-        raise ToneError(f"{bench.CODES}: the tt die has no cap1 and cap2 codes, give --fixed-codes")
+        raise ToneError(f"{runner.CODES}: the tt die has no cap1 and cap2 codes, give --fixed-codes")
     return (codes["cap1"], codes["cap2"]), "The fixed codes are the tt die's row of `trim/fixed_codes.csv`."
 
 
@@ -425,7 +425,7 @@ def main(arguments=None):
 
     try:
         fixed_codes, source = fixed_codes_and_source(options.fixed_codes)
-        bits = bench.bank_bits()
+        bits = runner.bank_bits()
         if options.check_only:
             code, _, _ = report_check(read_table(options.table, bits), fixed_codes)
             return code
@@ -437,7 +437,7 @@ def main(arguments=None):
         else:
             check_fresh(GDS, LAYOUT_SOURCES)
             netlist = extract(folder)
-        environment = bench.tt_environment(folder, netlist)
+        environment = runner.tt_environment(folder, netlist)
         command = " ".join([COMMAND, *map(shlex.quote, arguments)])
         write_table(run_banks(environment, folder, fixed_codes, bits), options.table, command)
         table = read_table(options.table, bits)
@@ -445,7 +445,7 @@ def main(arguments=None):
         options.note.parent.mkdir(parents=True, exist_ok=True)
         options.note.write_text("\n".join(note_lines(table, fixed_codes, netlist, source, command, failures, worst))
                                 + "\n")
-    except (ToneError, bench.BenchError, measure.MeasureError, OSError) as failure:
+    except (ToneError, runner.SimulationError, measure.MeasureError, OSError) as failure:
         print(f"tone-code: {failure}", file=sys.stderr)
         return 2
     return code

@@ -2,10 +2,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zarso import bench
+from zarso import runner
 
-LIMITS = bench.ROOT / "signoff" / "dual_osc.limits.toml"
-CROSSINGS = bench.ROOT / "signoff" / "crossings.toml"
+LIMITS = runner.ROOT / "signoff" / "dual_osc.limits.toml"
+CROSSINGS = runner.ROOT / "signoff" / "crossings.toml"
 
 # BARS
 MARGIN_MIN = 0.2e-3
@@ -17,7 +17,7 @@ SUPPLY_MAX = 2.7e-3
 POINTS = ((-40.0, 3.0), (-40.0, 3.6), (85.0, 3.0), (85.0, 3.6), (27.0, 3.3))
 NOMINAL_POINT = (27.0, 3.3)
 
-CODES = range(2 ** bench.TAIL_BITS)
+CODES = range(2 ** runner.TAIL_BITS)
 
 
 class TrimError(Exception):
@@ -52,7 +52,7 @@ def _corner_tables(path, seen=()):
     corners = []
     include = text.get("include")
     for name in ([include] if isinstance(include, str) else include or []):
-        corners += _corner_tables(bench.ROOT / name, seen + (path.resolve(),))
+        corners += _corner_tables(runner.ROOT / name, seen + (path.resolve(),))
     for corner in text.get("corner", []):
         corners.append((path, corner))
     return corners
