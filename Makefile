@@ -9,7 +9,7 @@ GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
-	margin-study swing-study tail-sweep tone-code schematic-check clean
+	state-cost saturation margin-study swing-study tail-sweep tone-code schematic-check clean
 
 all: netlists gds signoff
 
@@ -60,6 +60,17 @@ sizes: netlists
 time-step: netlists gds
 	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.timestep
+
+# One state1 and one state2 run at once on the extracted block at tt, timed by their own CPU time.
+state-cost: netlists gds
+	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
+	$(PYTHON) -m zarso.timestep --cost
+
+# The DAC's output units against their saturation voltage at 3.0 V and full swing, every die, about 5 minutes
+# on 8 cores.
+saturation: netlists gds
+	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
+	$(PYTHON) -m zarso.saturation
 
 margin-study: netlists gds
 	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml

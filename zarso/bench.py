@@ -26,7 +26,8 @@ class BenchError(runner.SimulationError):
 # DECK
 
 def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.0), kick_mv=KICK_MV, cap_codes=(0, 0),
-               vectors=RECORD_VECTORS):
+               vectors=RECORD_VECTORS, saves=()):
+    """The state bench's deck. saves names device quantities such as @m.x1.x2.m[vdsat] to keep beside the nodes."""
     active = state - 1
     victim = 1 - active
     half = INITIAL_DIFFERENTIAL / 2
@@ -52,6 +53,7 @@ def state_deck(state, environment, tail_code, max_step=MAX_STEP, losses=(1.0, 1.
         "let common = v(TM)",
         "alterparam seed_cm = $&common",
         "reset",
+        *(["save all " + " ".join(saves)] if saves else []),
         f"tran {max_step:.6g} {RELEASE + WINDOW:.6g} 0 {max_step:.6g}",
         "wrdata record.txt " + " ".join(vectors),
     ]
