@@ -255,10 +255,9 @@ def draw_dual_osc(layout, sizes=None):
         via3_stack(layout, top, db.Box(port.left, route_bottom, port.right, route_top))
 
     # SUPPLIES
-    # The DAC's VSS leaves at both ends of its rows straight down to the
-    # rail. Its VDD leaves both top corners on met2 through the gap above
-    # it, which also takes each bank's VDD, and climbs beside the switches
-    # to the VDD rail.
+    # The DAC's VSS leaves beside IBIAS straight down to the rail. Its VDD
+    # leaves both top corners on met2 through the gap above it, which also
+    # takes each bank's VDD, and climbs beside the switches to the VDD rail.
     for box in dac_ports["VSS"]:
         insert(layout, top, MET3, db.Box(box.left, vss_rail.bottom, box.right, box.bottom + um(1.0)))
         stack(layout, top, db.Box(box.left, vss_rail.bottom, box.right, vss_rail.top), 2, 3)
@@ -269,8 +268,9 @@ def draw_dual_osc(layout, sizes=None):
         insert(layout, top, MET3, lift)
         via2_stack(layout, top, db.Box(lift.left, feed_bottom, lift.right, feed_bottom + supply))
         column = climbs[bank]
-        feed = db.Box(min(box.left, column), feed_bottom, max(box.right, column + supply), feed_bottom + supply)
         vdd = bank_ports[bank]["VDD"]
+        feed = db.Box(min(box.left, column, vdd.left), feed_bottom, max(box.right, column + supply, vdd.right),
+                      feed_bottom + supply)
         insert(layout, top, MET2, [feed, db.Box(vdd.left, feed_bottom, vdd.right, vdd.bottom + um(1.0))])
         via2_stack(layout, top, db.Box(column, feed_bottom, column + supply, feed_bottom + supply))
         climb = db.Box(column, feed_bottom, column + supply, vdd_rail.top)

@@ -8,10 +8,10 @@ LAYOUT_DIR = Path(__file__).resolve().parent
 if str(LAYOUT_DIR) not in sys.path:
     sys.path.insert(0, str(LAYOUT_DIR))
 
-from primitives.guard_ring import draw_ntap_ring, draw_ptap_ring  # noqa: E402
+from primitives.guard_ring import draw_ntap_ring, draw_ptap_bar, draw_ptap_ring  # noqa: E402
 from primitives.mos import (  # noqa: E402
-    DIFF, HVI, IMPLANT_OVER_DIFF, LABELS, LI1, MET1, MET2, MET3, NSDM, POLY, TAP, draw_mos, insert, label, snap,
-    to_dbu, via1_stack, via2_stack,
+    DIFF, HVI, IMPLANT_OVER_DIFF, LABELS, LI1, MET1, MET2, MET3, NSDM, POLY, PSDM, TAP, draw_mos, insert, label,
+    snap, to_dbu, via1_stack, via2_stack,
 )
 from primitives.switch import heads, place, row_bars, strips  # noqa: E402
 from sizes import read_sizes  # noqa: E402
@@ -22,6 +22,8 @@ LOGIC_LENGTH = 0.5
 RING_WIDTH = 0.6
 RING_CLEARANCE = 0.5
 ISLAND_GAP = 0.4
+TAP_WIDTH = 0.6
+TAP_SPACE = 0.4
 TRACK_WIDTH = 0.5
 TRACK_SPACE = 0.3
 TRACK_START = 0.6
@@ -36,6 +38,7 @@ SINK_PORT_WIDTH = 6.0
 SINK_STRAP = (1.0, 2.5)
 PORT_WIDTH = 1.0
 SUPPLY_PORT_WIDTH = 1.5
+VSS_PORT_OFFSET = 3.5
 
 # An n-tap and a p-tap keep 0.76 um apart under the thick-oxide rules.
 NTAP_TO_PTAP = 0.8
@@ -69,13 +72,13 @@ def output_fingers(sizes):
 
 
 def row_count(sizes):
-    """One row, or two when every net splits evenly over four half rows."""
+    """Two rows when every net splits evenly over four half rows, else one row."""
     counts = list(output_fingers(sizes).values()) + [sizes["dummy_fingers"]]
     if all(count % 4 == 0 for count in counts) and sizes["reference_fingers"] % 2 == 0:
         return 2
-    if all(count % 2 == 0 for count in counts):
+    if sizes["dummy_fingers"] % 2 == 0:
         return 1
-    raise ValueError(f"finger counts {counts} do not split into two mirrored half rows")
+    raise ValueError(f"{sizes['dummy_fingers']} dummy fingers do not split over the two ends of a row")
 
 
 def spread(counts):
@@ -91,7 +94,7 @@ def half_gates(sizes):
     """Gate nets of the left half of one row, outer end first, dummies on VSS."""
     rows = row_count(sizes)
     halves = 2 * rows
-    counts = {net: count // halves for net, count in output_fingers(sizes).items()}
+    counts = {net: count // halves for net, count in output_fingers(sizes).items() if count >= halves}
     return ["VSS"] * (sizes["dummy_fingers"] // halves) + spread(counts)
 
 
@@ -99,10 +102,18 @@ def reference_gates(sizes):
     return ["IBIAS"] * (sizes["reference_fingers"] // row_count(sizes))
 
 
+def centre_gates(sizes):
+    """The odd finger of each output net with an odd count, which sits beside the reference at the row's centre."""
+    return [net for net, count in output_fingers(sizes).items() if count % 2]
+
+
 def row_gates(sizes):
-    """Gate nets of one row, left to right, as its three islands."""
+    """Gate nets of one row, left to right, as its islands."""
     left = half_gates(sizes)
-    return [left, reference_gates(sizes), left[::-1]]
+    middle = [reference_gates(sizes)]
+    if centre_gates(sizes):
+        middle.append(centre_gates(sizes))
+    return [left, *middle, left[::-1]]
 
 
 def half_diffusions(gates):
@@ -147,7 +158,7 @@ def drawn_bbox(layout, cell, layers=(DIFF, POLY, LI1, MET1)):
 
 # OUTPUT ROW
 def draw_row(layout, name, sizes):
-    """One row of output units and dummies with the reference island at its centre.
+    """One row of output units and dummies with the reference and the odd LSB fingers at its centre.
 
     The row's centre is x = 0 and the heads of the output and reference
     fingers lie below it. Returns the cell and the boxes the DAC routes to.
@@ -156,25 +167,30 @@ def draw_row(layout, name, sizes):
     output_width = sizes["unit_width"]
     reference_width = sizes["unit_width"]
     length = sizes["unit_length"]
-    left_gates, reference, right_gates = row_gates(sizes)
+    left_gates, reference, *centre, right_gates = row_gates(sizes)
 
     # ISLANDS
+    plans = [("left", left_gates, half_diffusions(left_gates), output_width),
+             ("reference", reference, reference_diffusions(reference), reference_width)]
+    if centre:
+        plans.append(("centre", centre[0], half_diffusions(centre[0]), output_width))
+    plans.append(("right", right_gates, half_diffusions(left_gates)[::-1], output_width))
     islands = []
-    for suffix, gates, diffusions, width in (
-        ("left", left_gates, half_diffusions(left_gates), output_width),
-        ("reference", reference, reference_diffusions(reference), reference_width),
-        ("right", right_gates, half_diffusions(left_gates)[::-1], output_width),
-    ):
+    for suffix, gates, diffusions, width in plans:
         sides = ["above" if gate == "VSS" else "below" for gate in gates]
         island, terminals = draw_mos(layout, f"{name}_{suffix}", "n", width, length, gates, diffusions, heads=sides)
         islands.append((island, terminals, gates, island.bbox_per_layer(layout.layer(*DIFF)).width()))
 
-    # The halves mirror each other about x = 0. The reference island sits
-    # within one grid step of the centre when its width is an odd number of steps.
+    # The halves mirror each other about x = 0, with the reference and any centre island between them. The
+    # middle sits within one grid step of the centre when its width is an odd number of steps.
     gap = to_dbu(layout, ISLAND_GAP)
-    reference_x = -snap(layout, islands[1][3] // 2)
-    right_x = reference_x + islands[1][3] + gap
-    offsets = (-(right_x + islands[0][3]), reference_x, right_x)
+    tap_gap = to_dbu(layout, 2 * TAP_SPACE + TAP_WIDTH)
+    middle_width = sum(island[3] for island in islands[1:-1]) + gap * (len(islands) - 3)
+    offsets = [snap(layout, -middle_width // 2)]
+    for island in islands[1:-2]:
+        offsets.append(offsets[-1] + island[3] + gap)
+    right_x = offsets[-1] + islands[-2][3] + tap_gap
+    offsets = [-(right_x + islands[0][3]), *offsets, right_x]
     placed = []
     for (island, terminals, gates, _), x in zip(islands, offsets):
         diffusion = island.bbox_per_layer(layout.layer(*DIFF)).moved(x, 0)
@@ -186,12 +202,25 @@ def draw_row(layout, name, sizes):
             "heads": ordered(moved, diffusion, heads),
             "terminals": moved,
         })
-    left, middle, right = placed
+    left, middle, *centre, right = placed
     outputs = left["diffusion"] + right["diffusion"]
-    row = outputs + middle["diffusion"]
+    row = span(island["diffusion"] for island in placed)
 
-    # The implant is filled across the island gaps, which are narrower than the nsdm spacing.
-    insert(layout, cell, NSDM, row.enlarged(to_dbu(layout, IMPLANT_OVER_DIFF)))
+    # P-TAP COLUMNS
+    # A column of p-tap stands in each gap beside the middle islands, since the fingers are taller than
+    # twice the 15 um that latch-up allows from n-diffusion to a p-tap.
+    space = to_dbu(layout, TAP_SPACE)
+    columns = [db.Box(left["diffusion"].right + space, row.bottom, left["diffusion"].right + space
+                      + to_dbu(layout, TAP_WIDTH), row.top)]
+    columns.append(db.Box(-columns[0].right, row.bottom, -columns[0].left, row.top))
+    for index, column in enumerate(columns):
+        cell.insert(db.CellInstArray(draw_ptap_bar(layout, f"{name}_tap{index}", column).cell_index(), db.Trans()))
+
+    # The implants abut halfway between a column and the diffusions beside it.
+    implant = db.Region(row.enlarged(to_dbu(layout, IMPLANT_OVER_DIFF)))
+    psdm = db.Region([column.enlarged(space // 2, to_dbu(layout, IMPLANT_OVER_DIFF)) for column in columns])
+    cell.shapes(layout.layer(*NSDM)).insert(implant - psdm)
+    cell.shapes(layout.layer(*PSDM)).insert(psdm)
 
     # SOURCE AND DRAIN BARS
     vss_track, sink_track = row_bars(layout, outputs)
@@ -203,6 +232,8 @@ def draw_row(layout, name, sizes):
             if net in island["terminals"]:
                 for strip in strips(island["terminals"], net, island["diffusion"]):
                     via1_stack(layout, cell, clipped(strip, *track))
+    for column in columns:
+        via1_stack(layout, cell, clipped(column, *vss_track))
 
     # DUMMY TIES
     # The dummy heads join the VSS strips on both sides of them above the row.
@@ -226,7 +257,8 @@ def draw_row(layout, name, sizes):
     insert(layout, cell, MET1, diode)
 
     # HEADS TO ROUTE
-    risers = [(gate, pad) for island in (left, right) for gate, pad in zip(island["gates"], island["heads"]) if gate != "VSS"]
+    risers = [(gate, pad) for island in (left, *centre, right) for gate, pad in zip(island["gates"], island["heads"])
+              if gate != "VSS"]
     risers.append(("IBIAS", diode))
     return cell, {"bars": bars, "risers": risers, "end": right["diffusion"].right}
 
@@ -486,11 +518,12 @@ def draw_tail_dac(layout, sizes=None, name="tail_dac"):
     via2_stack(layout, cell, db.Box(-ibias_half, ibias_track[0], ibias_half, ibias_track[1]))
     ports.append(("IBIAS", db.Region(ibias), ibias))
 
-    # VSS leaves both ends of the rows, and VDD both n-tap rings.
+    # VSS leaves the rows on both sides of IBIAS, and VDD both n-tap rings. The VSS columns stay near the
+    # centre line, so that the block's met3 leads from above may pass over the rows further out.
     supply = um(SUPPLY_PORT_WIDTH)
     ring_bottom = ptap_sides[0]
     for side, flip in sides.items():
-        column = db.Box(row["end"] - supply, frame.bottom, row["end"], bars[0]["VSS"].top)
+        column = db.Box(um(VSS_PORT_OFFSET), frame.bottom, um(VSS_PORT_OFFSET) + supply, bars[0]["VSS"].top)
         for row_bars_here in bars:
             vss_bar = row_bars_here["VSS"]
             via2_stack(layout, cell, db.Box(column.left, vss_bar.bottom, column.right, vss_bar.top).transformed(flip))

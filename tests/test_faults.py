@@ -168,9 +168,10 @@ def test_patch_doubles_only_the_output_units_and_dummies(netlists):
     assert clean.keys() == patched.keys()
     changed = {name for name in clean if clean[name] != patched[name]}
     assert changed == DOUBLED_DEVICES
+    width = runner.read_sizes()["tail_dac"]["unit_width"]
     for name in changed:
-        assert " W=10 " in clean[name]
-        assert patched[name] == clean[name].replace(" W=10 ", " W=20 ")
+        assert f" W={width:g} " in clean[name]
+        assert patched[name] == clean[name].replace(f" W={width:g} ", f" W={2 * width:g} ")
 
 
 def test_patch_doubles_the_tail_current_at_the_tt_code(netlists, tmp_path, monkeypatch):

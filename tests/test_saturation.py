@@ -181,3 +181,35 @@ def test_headroom_agrees_for_both_orientations_in_ngspice(tmp_path):
     assert float(values[backward.vds]) < 0
     assert headrooms[0] > 0.3
     assert headrooms[1] == pytest.approx(headrooms[0], rel=1e-4)
+
+
+# HAND CHECK OF VDSAT
+
+def test_vdsat_agrees_with_the_gate_overdrive(tmp_path):
+    unit = saturation.Unit("X39", MODEL)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = "\n".join([
+        "unit vdsat against its overdrive",
+        f".lib {kit} tt",
+        ".temp 27",
+        ".subckt dual_osc sink gate",
+        f"X39 sink gate 0 0 {MODEL} w=40 l=1",
+        f"XREF gate gate 0 0 {MODEL} w=40 l=1",
+        ".ends",
+        "x1 sink gate dual_osc",
+        "IREF 0 gate 120u",
+        "VSINK sink 0 1.0",
+        ".control",
+        "op",
+        f"print v(gate) {unit.vdsat} {unit.quantity('vth')}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (tmp_path / "probe.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "probe.spice"], cwd=tmp_path, capture_output=True, text=True)
+    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+    # Long-channel square law at L = 1 um: vdsat is the gate overdrive.
+    overdrive = values["v(gate)"] - values[unit.quantity("vth")]
+    assert 0.1 < overdrive < 0.4
+    assert values[unit.vdsat] == pytest.approx(overdrive, rel=0.15)

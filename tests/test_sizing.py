@@ -67,6 +67,43 @@ def test_lower_current_wins_in_both_orders(order):
     assert sizing.choose(outcomes).sizes == candidate(50.0)
 
 
+@pytest.mark.parametrize("order", [(50.0, 70.0, 60.0), (70.0, 60.0, 50.0)])
+def test_ranked_from_the_lowest_current_in_any_order(order):
+    outcomes = [sizing.judge(candidate(lsb), [DIE], analytic_predictions(candidate(lsb), 1000.0)) for lsb in order]
+    supplies = [outcome.supply for outcome in sizing.ranked(outcomes)]
+    assert supplies == sorted(supplies) and len(set(supplies)) == 3
+
+
+def bank_attempts(monkeypatch, failing):
+    """size_banks replaced by a stand-in that fails for the candidates named in failing."""
+    tried = []
+
+    def size_banks(base, sizes, banks, dies, folder, jobs, log=print):
+        tried.append(sizes)
+        if sizes in failing:
+            raise sizing.bank_sizing.BankError(f"no bank spans the range of {sizes.name}")
+        return banks, {}, {DIE: (3, 4)}
+
+    monkeypatch.setattr(sizing, "size_banks", size_banks)
+    return tried
+
+
+def test_banks_that_cannot_be_sized_pass_to_the_next_candidate(monkeypatch, tmp_path):
+    first, second, third = candidate(50.0), candidate(60.0), candidate(70.0)
+    tried = bank_attempts(monkeypatch, {first})
+    found = sizing.first_with_banks([first, second, third], "", (), [DIE], tmp_path, 1, log=lambda text: None)
+    assert found[0] == second and found[3] == {DIE: (3, 4)}
+    assert tried == [first, second]
+
+
+def test_no_candidate_with_banks_fails_naming_each(monkeypatch, tmp_path):
+    first, second = candidate(50.0), candidate(60.0)
+    bank_attempts(monkeypatch, {first, second})
+    with pytest.raises(sizing.SizingError, match="no qualifying candidate has banks") as failure:
+        sizing.first_with_banks([first, second], "", (), [DIE], tmp_path, 1, log=lambda text: None)
+    assert first.name in str(failure.value) and second.name in str(failure.value)
+
+
 def test_nothing_qualifies_names_the_die_and_point():
     sizes = candidate(20.0)
     outcome = sizing.judge(sizes, [DIE], analytic_predictions(sizes, 1000.0))
@@ -173,9 +210,14 @@ def test_broken_limits_file(tmp_path, text, message):
 
 # NETLIST SIZES
 
+# The netlist case has the earlier DAC of 10 um units and four dummies.
+CASE_UNITS = {"unit_width": 10.0, "dummy_fingers": 4}
+
+
 def test_sizes_applied_to_the_netlist_read_back():
     text = (CASES / "sized_netlist.spice").read_text()
-    sizes = sizing.Sizes(n_fingers=6, p_fingers=8, reference_fingers=1, lsb_fingers=2, ibias_nominal_ua=50.0)
+    sizes = sizing.Sizes(n_fingers=6, p_fingers=8, reference_fingers=1, lsb_fingers=2, ibias_nominal_ua=50.0,
+                         **CASE_UNITS)
     assert sizing.netlist_mismatches(text, sizes)
     applied = sizing.apply_sizes(text, sizes)
     assert sizing.netlist_mismatches(applied, sizes) == []
@@ -185,7 +227,8 @@ def test_sizes_applied_to_the_netlist_read_back():
 
 def test_one_size_off_is_named():
     text = (CASES / "sized_netlist.spice").read_text()
-    sizes = sizing.Sizes(n_fingers=4, p_fingers=4, reference_fingers=2, lsb_fingers=2, ibias_nominal_ua=100.0)
+    sizes = sizing.Sizes(n_fingers=4, p_fingers=4, reference_fingers=2, lsb_fingers=2, ibias_nominal_ua=100.0,
+                         **CASE_UNITS)
     assert sizing.netlist_mismatches(text, sizes) == []
     off = text.replace("XMU1 SINK G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=1 mult=4 m=4",
                        "XMU1 SINK G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=1 mult=5 m=5")
@@ -302,8 +345,8 @@ def test_extracted_run_reads_offsets_at_the_sizes_codes_before_sizing_banks(monk
 
 
 def test_grid_is_bounded(monkeypatch):
-    assert len(sizing.grid()) == sizing.MAX_CANDIDATES
-    monkeypatch.setattr(sizing, "MAX_CANDIDATES", sizing.MAX_CANDIDATES - 1)
+    assert len(sizing.grid()) <= sizing.MAX_CANDIDATES
+    monkeypatch.setattr(sizing, "MAX_CANDIDATES", len(sizing.grid()) - 1)
     with pytest.raises(sizing.SizingError, match="over the bound"):
         sizing.grid()
 
@@ -336,3 +379,27 @@ def test_network_without_the_loads_before_release_fails():
     bare = tank.Network(FREQUENCY, first + second, first, second)
     with pytest.raises(tank.measure.MeasureError, match="before release"):
         sizing.predict_code(3, SWEEP, 1.5e-3 * np.tanh(SWEEP / SHARPNESS), np.full_like(SWEEP, 1.5e-3), bare)
+
+
+# HELD-TONE OFFSETS
+
+@pytest.mark.parametrize("held_us, held", [(2.2, True), (2.19, False), (0.017, False)])
+def test_held_offsets_need_the_whole_window(monkeypatch, tmp_path, held_us, held):
+    monkeypatch.setattr(sizing.runner, "simulate", lambda deck, folder, name, outputs: folder / "record.txt")
+    monkeypatch.setattr(sizing.bench, "state_figures", lambda record, state: {
+        "hold_us": held_us, "freq_mhz": (530.0, 650.0)[state - 1], "swing_v": 1.5})
+    arguments = (tmp_path / "dual_osc.spice", sizing.read_sizes(), DIE, 4, (11, 10), (540e6, 660e6), tmp_path)
+    if held:
+        offsets = sizing.held_offsets(*arguments)
+        assert offsets == pytest.approx((1 - 530 / 540, 1 - 650 / 660))
+    else:
+        with pytest.raises(sizing.SizingError, match="so no held tone was read"):
+            sizing.held_offsets(*arguments)
+
+
+def test_held_offsets_without_a_tone_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing.runner, "simulate", lambda deck, folder, name, outputs: folder / "record.txt")
+    monkeypatch.setattr(sizing.bench, "state_figures", lambda record, state: {"swing_v": 0.0, "hold_us": 0.0})
+    with pytest.raises(sizing.SizingError, match="no held tone"):
+        sizing.held_offsets(tmp_path / "dual_osc.spice", sizing.read_sizes(), DIE, 4, (11, 10), (540e6, 660e6),
+                            tmp_path)

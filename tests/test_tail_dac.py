@@ -15,8 +15,8 @@ from sizes import read_sizes
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = read_sizes()["tail_dac"]
 
-# The sizing picks lsb_fingers of 2 or 4 with these fixed.
-FIXED = {"reference_fingers": 2, "base_lsb": 8, "dummy_fingers": 4}
+# The earlier plans of 10 um units, kept for the one-row and two-row layouts of even counts
+FIXED = {"unit_width": 10.0, "reference_fingers": 2, "base_lsb": 8, "dummy_fingers": 4}
 VARIANTS = {"committed": None, "lsb2": {"lsb_fingers": 2, **FIXED}, "lsb4": {"lsb_fingers": 4, **FIXED}}
 
 INPUTS = ["EN", "IBIAS"] + [f"TAIL[{bit}]" for bit in range(4)]
@@ -103,15 +103,25 @@ def expected_fingers(sizes):
 
 # FINGER PLAN
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_plan_is_a_palindrome_with_the_sized_counts(variant):
+def test_plan_mirrors_its_halves_with_the_sized_counts(variant):
     sizes = sizes_of(variant)
     rows = tail_dac.row_count(sizes)
-    gates = [gate for island in tail_dac.row_gates(sizes) for gate in island]
-    assert gates == gates[::-1]
+    left, *middle, right = tail_dac.row_gates(sizes)
+    assert right == left[::-1]
+    assert middle[0] == ["IBIAS"] * (sizes["reference_fingers"] // rows)
+    gates = [gate for island in (left, *middle, right) for gate in island]
     assert {net: count * rows for net, count in Counter(gates).items()} == expected_fingers(sizes)
     dummies = sizes["dummy_fingers"] // (2 * rows)
     assert gates[:dummies] == gates[-dummies:] == ["VSS"] * dummies
     assert "VSS" not in gates[dummies:-dummies]
+
+
+def test_odd_lsb_finger_sits_beside_the_reference():
+    sizes = {**COMMITTED, **FIXED, "lsb_fingers": 3}
+    left, reference, centre, right = tail_dac.row_gates(sizes)
+    assert centre == ["G0"]
+    assert left.count("G0") == right.count("G0") == 1
+    assert tail_dac.row_gates({**COMMITTED, "lsb_fingers": 1, "reference_fingers": 1})[2] == ["G0"]
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
@@ -126,15 +136,16 @@ def test_dummies_between_vss_strips(variant):
 def test_row_count():
     assert tail_dac.row_count({**COMMITTED, "lsb_fingers": 2, **FIXED}) == 1
     assert tail_dac.row_count({**COMMITTED, "lsb_fingers": 4, **FIXED}) == 2
+    assert tail_dac.row_count({**COMMITTED, "lsb_fingers": 1, "reference_fingers": 1, "dummy_fingers": 2}) == 1
 
     # four dummies no longer split over four row ends
     assert tail_dac.row_count({**COMMITTED, "lsb_fingers": 4, **FIXED, "dummy_fingers": 2}) == 1
 
 
-@pytest.mark.parametrize("change", [{"lsb_fingers": 1}, {"lsb_fingers": 3}, {"dummy_fingers": 3}])
-def test_odd_counts_refused(change):
-    with pytest.raises(ValueError):
-        tail_dac.row_count({**COMMITTED, **FIXED, "lsb_fingers": 2, **change})
+@pytest.mark.parametrize("dummies", [1, 3])
+def test_odd_dummy_counts_refused(dummies):
+    with pytest.raises(ValueError, match="dummy"):
+        tail_dac.row_count({**COMMITTED, **FIXED, "lsb_fingers": 2, "dummy_fingers": dummies})
 
 
 def test_spread_keeps_counts_and_spreads_them():
@@ -165,23 +176,30 @@ def test_drawn_fingers_per_net_equal_the_sizes(variant):
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_drawn_rows_are_palindromes_about_one_centroid(variant):
+def test_drawn_rows_mirror_about_one_centroid(variant):
     sizes = sizes_of(variant)
     units = unit_devices(variant)
     rows = sorted({device["y"] for device in units})
     assert len(rows) == tail_dac.row_count(sizes)
+    middle_nets = {"IBIAS", *tail_dac.centre_gates(sizes)}
     for y in rows:
         row = sorted((device for device in units if device["y"] == y), key=lambda device: device["x"])
-        gates = [device["gate"] for device in row]
+        halves = [device for device in row if device["gate"] not in middle_nets]
+        gates = [device["gate"] for device in halves]
         assert gates == gates[::-1]
-        centre = (row[0]["x"] + row[-1]["x"]) / 2
-        assert abs(centre) < 0.005
+        assert abs((row[0]["x"] + row[-1]["x"]) / 2) < 0.005
 
-    # every weight, the base and the reference share the array's centre
+    # The base and the even weights share the array's centre. The reference and an odd LSB finger
+    # stand side by side on it, each within one finger pitch and the island gap.
     middle = sum(rows) / len(rows)
+    offset = mos.mos_pitch(sizes["unit_length"]) + tail_dac.ISLAND_GAP
     for net in expected_fingers(sizes):
         fingers = [device for device in units if device["gate"] == net]
-        assert abs(sum(device["x"] for device in fingers) / len(fingers)) < 0.005, net
+        centroid = sum(device["x"] for device in fingers) / len(fingers)
+        if net in middle_nets and tail_dac.centre_gates(sizes):
+            assert 0 < abs(centroid) <= offset, net
+        else:
+            assert abs(centroid) < 0.005, net
         assert abs(sum(device["y"] for device in fingers) / len(fingers) - middle) < 0.005, net
 
 
@@ -232,11 +250,22 @@ def test_rings_enclose_their_devices(variant):
     wells = shapes(layout, cell, mos.NWELL)
     diffusion = shapes(layout, cell, mos.DIFF)
     holes = {"n": [], "p": []}
+    columns = []
     for polygon in taps.each():
+        if polygon.holes() == 0:
+            columns.append(db.Region(polygon))
+            continue
         assert polygon.holes() == 1
         kind = "n" if not (db.Region(polygon) & wells).is_empty() else "p"
         holes[kind].append(db.Region(db.Polygon(list(polygon.each_point_hole(0)))))
     assert len(holes["p"]) == 1 and len(holes["n"]) == 2
+
+    # two p-tap columns inside each row, one each side of its middle
+    rows = tail_dac.row_count(sizes_of(variant))
+    assert len(columns) == 2 * rows
+    for column in columns:
+        assert (column - holes["p"][0]).is_empty() and (column & wells).is_empty()
+    assert sorted(column.bbox().center().x > 0 for column in columns) == [False] * rows + [True] * rows
 
     # the p-tap ring holds every NMOS, the n-tap rings every PMOS
     n_diffusion = diffusion - wells

@@ -6,9 +6,9 @@ S {}
 E {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -700 0 0 0 {name=MREF
 L=1
-W=10
+W=40
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -51,9 +51,9 @@ spiceprefix=X
 C {lab_pin.sym} -480 60 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 0 0 0 {name=MBASE
 L=1
-W=10
+W=40
 nf=1
-mult=32
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -66,9 +66,9 @@ spiceprefix=X
 C {lab_pin.sym} -280 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MU0
 L=1
-W=10
+W=40
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -81,9 +81,9 @@ spiceprefix=X
 C {lab_pin.sym} 20 0 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MU1
 L=1
-W=10
+W=40
 nf=1
-mult=8
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -96,9 +96,9 @@ spiceprefix=X
 C {lab_pin.sym} 320 0 2 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MU2
 L=1
-W=10
+W=40
 nf=1
-mult=16
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -111,9 +111,9 @@ spiceprefix=X
 C {lab_pin.sym} 620 0 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=MU3
 L=1
-W=10
+W=40
 nf=1
-mult=32
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -126,9 +126,9 @@ spiceprefix=X
 C {lab_pin.sym} 920 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MDUM
 L=1
-W=10
+W=40
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -19,18 +19,22 @@ GENERATOR = "zarso sizing (python3 -m zarso sizing)"
 # GRID
 # Every candidate costs two ngspice runs at each point of each die, so the grid is bounded by count.
 N_FINGERS = (4, 8)
-P_FINGERS = (4, 8)
-DACS = ((2, 2, 100.0), (2, 2, 120.0), (2, 4, 50.0), (2, 4, 60.0))
+# Eight p fingers held state 2 on the schematic but lost it within 20 ns of release at every tail code on the
+# extracted block at tt, so the grid keeps four.
+P_FINGERS = (4,)
+# Reference fingers, LSB fingers and IBIAS in uA. The reference has the units' 40 um finger, so the
+# mirror keeps one finger shape, and IBIAS equals the LSB.
+DACS = ((1, 1, 100.0), (1, 1, 120.0))
 MAX_CANDIDATES = 16
 
 # Fixed parts of the block, which sizing does not search
 N_WIDTH = 6.0
 P_WIDTH = 10.0
 PAIR_LENGTH = 0.5
-UNIT_WIDTH = 10.0
+UNIT_WIDTH = 40.0
 UNIT_LENGTH = 1.0
 BASE_LSB = 8
-DUMMY_FINGERS = 4
+DUMMY_FINGERS = 2
 
 # The lowest qualifying code must lie this many codes inside the DAC's range at both ends.
 CODE_GUARD = 2
@@ -355,13 +359,18 @@ def judge(sizes, dies, predictions):
     return Outcome(sizes, codes, nominal.supply, "")
 
 
-def choose(outcomes):
-    """The qualifying candidate with the lowest supply current at the nominal die, the first on a tie."""
+def ranked(outcomes):
+    """The qualifying candidates from the lowest supply current at the nominal die up, in grid order on a tie."""
     qualifying = [outcome for outcome in outcomes if not outcome.reason]
     if not qualifying:
         raise SizingError("no candidate qualifies:\n" + "\n".join(f"  {outcome.sizes.name}: {outcome.reason}"
                                                                    for outcome in outcomes))
-    return min(qualifying, key=lambda outcome: outcome.supply)
+    return sorted(qualifying, key=lambda outcome: outcome.supply)
+
+
+def choose(outcomes):
+    """The qualifying candidate with the lowest supply current at the nominal die, the first on a tie."""
+    return ranked(outcomes)[0]
 
 
 def grid():
@@ -481,6 +490,22 @@ def size_banks(base, sizes, banks, dies, folder, jobs, log=print, offsets=(0.0, 
     raise SizingError(f"the banks did not settle in {bank_sizing.ROUNDS} rounds")
 
 
+def first_with_banks(candidates, base, banks, dies, folder, jobs, log=print):
+    """The first candidate whose banks reach every die, with those banks, their fits and each die's codes.
+
+    A candidate's pair sets part of the tank capacitance and its spread over the dies, so a candidate that
+    qualifies may need a bank range that the drawn bits cannot span. The next candidate is then tried.
+    """
+    failures = []
+    for sizes in candidates:
+        try:
+            return (sizes, *size_banks(base, sizes, banks, dies, Path(folder) / sizes.name, jobs, log))
+        except (SizingError, bank_sizing.BankError) as failure:
+            log(f"{sizes.name}: rejected, {failure}")
+            failures.append(f"  {sizes.name}: {failure}")
+    raise SizingError("no qualifying candidate has banks that reach every die:\n" + "\n".join(failures))
+
+
 def die_codes(fits, banks, dies):
     """Each die's bank codes, those nearest both tones in the edge-charge reading, which extraction gives."""
     codes = {}
@@ -499,8 +524,10 @@ def held_offsets(netlist, sizes, die, tail_code, cap_codes, tones, folder):
         deck = bench.state_deck(state, environment, tail_code, cap_codes=cap_codes)
         record = runner.simulate(deck, where, f"state{state}", outputs={"record.txt": bench.RECORD_VECTORS})
         figures = bench.state_figures(record, state)
-        if figures.get("hold_us", 0) <= 0 or "freq_mhz" not in figures:
-            raise SizingError(f"state {state} did not hold at the tt die, so no held tone was read")
+        held = figures.get("hold_us", 0.0)
+        if held < bench.WINDOW * 1e6 * (1 - 1e-6) or "freq_mhz" not in figures:
+            raise SizingError(f"state {state} held {held:.3f} us of the {bench.WINDOW * 1e6:g} us window at the tt "
+                              "die, so no held tone was read")
         offsets.append(1 - figures["freq_mhz"] * 1e6 / tones[state - 1])
     return tuple(offsets)
 
@@ -578,9 +605,9 @@ def main(arguments=None):
             candidates = grid()
             print(f"sizing: {len(candidates)} candidates at {len(dies)} dies and {len(trim.POINTS)} points, "
                   f"{options.jobs} runs at a time")
-            candidates = [choose(evaluate(candidates, dies, options.netlist, options.folder / "grid", options.jobs,
-                                          banks=banks)).sizes]
-        sizes = candidates[0]
+            candidates = [outcome.sizes for outcome in ranked(evaluate(candidates, dies, options.netlist,
+                                                                       options.folder / "grid", options.jobs,
+                                                                       banks=banks))]
 
         # HELD-TONE OFFSETS AT THE TT DIE
         # The held tones are read on the extracted block where there is one, so that the offsets also carry
@@ -592,9 +619,11 @@ def main(arguments=None):
         if options.extracted:
             if not options.extracted.is_file():
                 raise SizingError(f"{options.extracted}: no extracted netlist")
+            sizes = candidates[0]
             codes = {die: sized_bank_codes(die) for die in dies}
         else:
-            banks, fits, codes = size_banks(base, sizes, banks, dies, options.folder / "banks", options.jobs)
+            sizes, banks, fits, codes = first_with_banks(candidates, base, banks, dies, options.folder / "banks",
+                                                         options.jobs)
         at = codes[nominal]
         netlists = reading_netlists(base, sizes, banks, options.folder / "offsets")
         held_netlist = (options.extracted or netlists["edge"]).resolve()

@@ -67,6 +67,24 @@ def draw_tap_ring(layout, name, inner_box, width, implant):
     return cell, sides
 
 
+def draw_ptap_bar(layout, name, box):
+    """Draw a straight contacted p-tap with li and met1 over it, filling box in dbu.
+
+    The psdm implant is left to the caller, who abuts it to the n implant around.
+    """
+    if min(box.width(), box.height()) < to_dbu(layout, MIN_WIDTH):
+        raise ValueError(f"tap bar {box} narrower than {MIN_WIDTH} um")
+    cell = layout.create_cell(name)
+    insert(layout, cell, TAP, box)
+    insert(layout, cell, LI1, box)
+    along = to_dbu(layout, TAP_OVER_CONTACT)
+    contacts = box.enlarged(-along, -along) if box.height() > box.width() else box.enlarged(-along, 0)
+    insert(layout, cell, LICON, cut_array(layout, contacts, LICON_SIZE, LICON_SPACE))
+    insert(layout, cell, MCON, cut_array(layout, box.enlarged(-to_dbu(layout, MET1_OVER_MCON)), MCON_SIZE, MCON_SPACE))
+    insert(layout, cell, MET1, box)
+    return cell
+
+
 def draw_ptap_ring(layout, name, inner_box, width=DEFAULT_WIDTH):
     """Draw a p-tap ring for thick-oxide NMOS in the p substrate.
 

@@ -2,15 +2,41 @@
 
 ## Device count
 
-The extracted netlist of the block with its trim banks, written by `signoff extract signoff/dual_osc.toml`, has 349 device instances and 409 parasitic capacitors. The sized block without the banks had 161 and 164, and the first layout 62 and 59.
+The extracted netlist of the block as it stands, written by `signoff extract --out build/extract signoff/dual_osc.toml`, has 146 MOS instances, 131 MIM units and 391 parasitic capacitors. Before the DAC was redrawn with one 40 µm finger an LSB, it had 218 MOS instances and 409 parasitic capacitors.
 
-| Device | Instances | Without the banks |
+| Device | Instances | Before the DAC redraw |
 |---|---|---|
-| nfet_g5v0d10v5 | 179 | 135 |
-| pfet_g5v0d10v5 | 39 | 19 |
-| cap_mim_m3_1 | 131 | 7 |
+| nfet_g5v0d10v5 | 107 | 179 |
+| pfet_g5v0d10v5 | 39 | 39 |
+| cap_mim_m3_1 | 131 | 131 |
+| parasitic capacitors | 391 | 409 |
 
-The pairs have 8 n fingers and 4 p fingers a device. The DAC's 92 output fingers, 2 reference fingers and 4 dummies are the largest group, and its 16 code-switch devices and 4 enable devices add the rest. The banks add 24 switch fingers and 40 pull devices, and 124 MIM units with the fixed parts in 7 more. Each finger and each MIM unit is one instance.
+The groups below are counted on the schematic netlist, with the pairs' dummy fingers added from the layout. Each finger and each MIM unit is one instance.
+
+| Group | MOS | Before the DAC redraw |
+|---|---|---|
+| DAC mirror, 1 reference, 8 base, 15 bit and 2 dummy fingers | 26 | 98 |
+| DAC enable and code switches | 20 | 20 |
+| trim banks, 24 switch fingers and 40 pull devices | 64 | 64 |
+| pairs, 16 n and 8 p fingers and 4 dummies | 28 | 28 |
+| shorting switches | 8 | 8 |
+
+## State run after the DAC redraw
+
+We timed one `state1` and one `state2` run at tt on the extracted block, before and after the redraw, with `make state-cost`. It runs `python3 -m zarso.timestep --cost`, which starts the two runs at once on the 8-core machine, each in its own process with one ngspice thread, and reads each process's own CPU time. The block before is that of commit 1b49d7f, built and extracted in a worktree of its own, and both blocks were run at the tt die's codes of `trim/fixed_codes.csv`. In the first round the two blocks ran at the same time, four runs on 8 cores. In the second each block ran with nothing else on the machine.
+
+| Block | MOS | Round | `state1`, core-s | `state2`, core-s |
+|---|---|---|---|---|
+| before | 218 | 1 | 110.6 | 106.6 |
+| before | 218 | 2 | 110.4 | 105.6 |
+| after | 146 | 1 | 75.6 | 72.2 |
+| after | 146 | 2 | 73.4 | 71.1 |
+
+The held tones moved by less than 0.11% and the swings by less than 0.7% between the blocks. A state run now costs 0.67 to 0.68 of its cost before, not half. The earlier figures of 165 to 181 core-seconds in the section on the banks were taken while other runs shared the machine, and read high.
+
+The cost follows the MOS count. Each run costs 0.48 to 0.52 core-seconds a MOS instance on both blocks, while the MIM units stay at 131 and the parasitic capacitors change by 4%. The redraw took the DAC mirror from 98 to 26 transistors, within the 30 allowed, and did not touch the other 120. Half the cost needs about 109 MOS, 37 fewer again. The banks' switch fingers are already the fewest odd fingers of at most 32 µm that their sizing allows, and the DAC's switches and the shorting switches are single devices. Pairs of half the fingers at twice the width would save 12 MOS, but the pairs are sized as finger counts at fixed widths, and that change has not been tried. The rest would have to come from the banks' 40 pull devices, and fewer of them changes how the open bits are biased, which has not been designed.
+
+The next lever is the plan's third, the mismatch rows on a hold-only bench that starts from the settled state. The mismatch rows take 80 of the spec check's 86 state runs, and each spends 1.0 of its 3.2 µs before release. Dropping that part would save about 30 of the spec check's 106 core-minutes at today's cost. The hold rows ask for 2.0 µs of the 2.2 µs window, so the window itself cannot shrink.
 
 ## Time of one state run
 
@@ -21,7 +47,7 @@ The timings of this section were made on the first layout. We timed the state be
 | `state1`, 3.2 µs at 40 ps | 36.6 |
 | `state2`, 3.2 µs at 40 ps | 39.0 |
 
-A state run therefore costs 0.61 to 0.65 core-minutes against the plan's 0.7, and no lever was taken. The margin bench is cheap beside it. One margin run at tt on the extracted netlist, `python3 -m zarso.bench margin` with the tt header of `bench.tt_environment`, took 9.8 core-seconds for its DC sweep and AC run.
+A state run therefore costs 0.61 to 0.65 core-minutes against the plan's 0.7, and no lever was taken. The margin bench is cheap beside it. One margin run at tt on the extracted netlist, `python3 -m zarso.bench margin` with the tt header of `runner.tt_environment`, took 9.8 core-seconds for its DC sweep and AC run.
 
 The whole sign-off run with the margin bench, `time signoff run signoff/dual_osc.toml` on 8 cores, made 86 state runs and 3 margin runs. Its spec check took 332 s of wall time, and the run used 41.5 core-minutes in all. pytest ran on the same machine during part of it. On a 2-core machine the spec check alone is therefore about 21 minutes.
 
@@ -39,7 +65,7 @@ The spec check's 966 s over 8 cores give about 90 core-seconds a state run, agai
 
 ## State run with the banks
 
-We timed one `state1` and one `state2` run alone on the extracted netlist with the banks at tt, at the tt die's codes, with nothing else running on the 8-core machine. Each was `python3 -m zarso.bench stateN` in the environment of `bench.tt_environment`, on the netlist that `signoff extract --out build/x_log --to build/x signoff/dual_osc.toml` wrote, and its time is the CPU time of its child processes.
+We timed one `state1` and one `state2` run alone on the extracted netlist with the banks at tt, at the tt die's codes, with nothing else running on the 8-core machine. Each was `python3 -m zarso.bench stateN` in the environment of `runner.tt_environment`, on the netlist that `signoff extract --out build/x_log --to build/x signoff/dual_osc.toml` wrote, and its time is the CPU time of its child processes.
 
 | Run | Core-seconds |
 |---|---|

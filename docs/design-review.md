@@ -9,7 +9,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-1 | tone, swing and supply measured before release | the state benches take tone, swing and supply over the last 200 ns of the window after release (`docs/benches.md`), and sign-off judges them at every corner on the extracted netlist |
 | DR-2 | hold detector read the forced response as a growing victim | hold is judged by the two tones' components in 20-period windows. `tests/test_measure.py` holds a state whose forced victim voltage is half the aggressor's, and `tests/test_bench.py` runs state 1 with Q1 = 8 on the schematic, which reads as held |
 | DR-3 | states that cannot exist or start had no outcome | the margin step checks existence and start before any margin and gives them as verdicts of their own (`zarso/margin.py`). `tests/test_tank.py` runs the tank bench on the schematic, where state 1 has no zero-phase point within 3% at Q1 = 5 and has one at Q1 = 12. `tests/test_margin.py` predicts a synthetic state that cannot exist and one that cannot start. The fit window has its ±0.3 V floor (`tests/test_pair.py`). A block that never starts prints swing 0 and hold 0 (`tests/test_measure.py`), and state 1 with Q1 = 6 reads as lost in `tests/test_bench.py`. The verdict sweep that keeps every generated case is not built |
-| DR-4 | the sign-off run did not fit 60 minutes | one bench a state, 3.2 µs at 40 ps. `docs/budget.md` gives the timed state run (0.61 to 0.65 core-minutes) and the 40 ps against 20 ps run, both from `make time-step`, and the core-minutes of the whole sign-off run, all on the first layout. On the sized block with its tail DAC, `.ci/run` took 20 min 52 s on 8 cores, over the 20-minute budget, which stays open in `signoff/pending` |
+| DR-4 | the sign-off run did not fit 60 minutes | one bench a state, 3.2 µs at 40 ps. `docs/budget.md` gives the timed state run (0.61 to 0.65 core-minutes) and the 40 ps against 20 ps run, both from `make time-step`, and the core-minutes of the whole sign-off run, all on the first layout. On the sized block with its tail DAC, `.ci/run` took 20 min 52 s on 8 cores, over the 20-minute budget, which stays open in `signoff/pending`. The DAC was redrawn with one 40 µm finger an LSB, which took the extracted netlist from 218 to 146 MOS instances. `docs/budget.md` gives the state runs before and after from `make state-cost`, whose cost fell to 0.67 to 0.68 of its value and not to half, and the reason. That miss stays open in `signoff/pending` |
 | DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
 | DR-6 | trim always picked the top tail code | trim's qualifier, `trim.lowest_code`, takes the lowest code that meets all four bars (both margins at least 0.2 mS, swing at least 1.1 V, start-up at most 0.8 µs, supply at most 2.7 mA) at all five points of a die, and stops naming the die and the point where none does. `tests/test_sizing.py` covers code 0 and code 15, each bar just inside and just outside, and points whose codes never meet. Sizing calls it and keeps each die's code two codes inside the DAC's range (`docs/sizing.md`). The trim table itself is not built |
 | DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | the entry has `fails = "spec:hold2"` and is built with `make netlists gds` on the committed codes. The tail-current sweep with the real DAC (`reports/tail-sweep.md`) holds state 2 at every code and corner with the patch, so the fault cannot be caught. It stays listed in `signoff/pending` and blocks the release |
@@ -23,7 +23,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-15 | the verdict transients depended on the trim table | none yet, the verdict sweep is not built |
 | DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check (`zarso/tone_code.py`, `make tone-code`) judges each tone against its own bank's code with the other bank at the tt die's code, and bounds the other tone's movement over the whole range apart. `tests/test_tone_code.py` covers a reversed step, steps and movements just past and just under 1%, and missing and garbled tables. On the extracted block the check fails, and the misses stay listed in `signoff/pending` (`reports/tone-code.md`) |
 | DR-17 | trim set the tones from a network with the pair switched off | none yet, trim is not built. Bank sizing reads the network with the pair off and subtracts the held-tone offsets that the state benches give on the extracted block at the tt die (`docs/sizing.md`). Two AC runs at tt with the pair on at the tt tail code read tone 2 2.4 and 3.6% below the network with the pair off, further from the held tone than that network, so the planned fix would land tone 2 low. This stays open under `zarso:trim:table` |
-| DR-18 | a skipped `alterparam` passed a rule of exit code and vectors | partly. `bench.simulate` fails on a non-zero exit and on any log line holding the word error, which a skipped `alterparam` prints. The test of a skipped `alterparam` is not written yet |
+| DR-18 | a skipped `alterparam` passed a rule of exit code and vectors | `runner.simulate` fails a run on a non-zero exit, on a log line that begins with `Error` or holds the word error, and on any output file, vector or measure that the run asked for and did not get. `tests/test_runner.py` runs ngspice on a deck that exits non-zero, on one that lacks a requested measure, on one whose wrdata file lacks a requested vector and on one whose `alterparam` names a parameter that the deck lacks, and each fails |
 | DR-19 | the CI budget would be closed before trim joined CI | none yet. CI is over its 8-core budget, which stays open in `signoff/pending` |
 | DR-20 | the guard ring's tie could not be traced through li and met1 | none yet, the guard-ring check is not built |
 | DR-21 | a trim stop would fail CI, so no row could be listed | none yet, trim is not built |

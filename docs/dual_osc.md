@@ -30,23 +30,23 @@ W is the finger width and m the number of fingers, since the kit's models are bi
 |---|---|---|---|---|
 | NMOS pair | `core_pair_n` MA, MB | 6 | 0.5 | 8 |
 | PMOS pair | `core_pair_p` MA, MB | 10 | 0.5 | 4 |
-| reference diode | `tail_dac` MREF | 10 | 1 | 2 |
-| base branch | MBASE | 10 | 1 | 32 |
-| binary branches | MU0 to MU3 | 10 | 1 | 4, 8, 16 and 32 |
-| DAC dummies | MDUM | 10 | 1 | 4 |
+| reference diode | `tail_dac` MREF | 40 | 1 | 1 |
+| base branch | MBASE | 40 | 1 | 8 |
+| binary branches | MU0 to MU3 | 40 | 1 | 1, 2, 4 and 8 |
+| DAC dummies | MDUM | 40 | 1 | 2 |
 | enable | MEN, MOFF and the inverter MENP, MENN | 2 | 0.5 | 1 |
 | code switches | MPASS, MPULL and the inverter MINVP, MINVN of each bit | 2 | 0.5 | 1 |
 | switch NMOS, PMOS | `short_switch` MSN, MSP | 10 and 20 | 0.5 | 1 |
 | switch inverter | MIP, MIN | 2 | 0.5 | 1 |
-| C1, fixed part | `cap_bank` C1, `cap_mim_m3_1` | 16.25 | 16.25 | 4 |
-| C2, fixed part | `cap_bank` C2, `cap_mim_m3_1` | 14.33 | 14.33 | 3 |
-| bank 1 units | C1A0 to C1A4, C1B0 to C1B4 | 6 | 6 | 2^b each |
-| bank 2 units | C2A0 to C2A4, C2B0 to C2B4 | 4.6 | 4.6 | 2^b each |
-| bank 1 switches | MS1_0 to MS1_4 | 8.4, 16.8, 11.2, 22.4, 26.88 | 0.5 | 1, 1, 3, 3, 5 |
-| bank 2 switches | MS2_0 to MS2_4 | 6.14, 12.29, 24.58, 16.39, 19.66 | 0.5 | 1, 1, 1, 3, 5 |
+| C1, fixed part | `cap_bank` C1, `cap_mim_m3_1` | 16.23 | 16.23 | 4 |
+| C2, fixed part | `cap_bank` C2, `cap_mim_m3_1` | 14.31 | 14.31 | 3 |
+| bank 1 units | C1A0 to C1A4, C1B0 to C1B4 | 5.99 | 5.99 | 2^b each |
+| bank 2 units | C2A0 to C2A4, C2B0 to C2B4 | 4.59 | 4.59 | 2^b each |
+| bank 1 switches | MS1_0 to MS1_4 | 8.37, 16.75, 11.16, 22.33, 26.8 | 0.5 | 1, 1, 3, 3, 5 |
+| bank 2 switches | MS2_0 to MS2_4 | 6.12, 12.24, 24.48, 16.32, 19.58 | 0.5 | 1, 1, 1, 3, 5 |
 | bank pull-downs, pull-ups | MD and MU on each node of each bit | 0.5 | 4 | 1 |
 
-With 60 µA of IBIAS the LSB is 120 µA by hand. The DC run of `make dac-check` reads a 2.7% lower LSB at tt with SINK at 0.6 V (`reports/tail-dac.md`).
+With 120 µA of IBIAS the LSB is 120 µA by hand. The DC run of `make dac-check` reads a 2.2% lower LSB at tt with SINK at 0.6 V (`reports/tail-dac.md`).
 
 ## Layout
 
@@ -68,12 +68,12 @@ Each bit of a bank is a band turned by 180° about its switch's centre, so that 
 
 ### Tail DAC
 
-The output units and the dummies sit in one row when the LSB has two fingers, and in two rows when it has four, so that every net splits evenly over the half rows. The gate order of each row is a palindrome, so the base, each binary weight and the reference share the row's centre. In two rows the second row is the first mirrored about the gate bus between them. The dummies sit at the row ends, each between two VSS strips. The reference diode is a diffusion island of its own at the centre of each row, which lets the output units be resized without touching it.
+The output units and the dummies sit in one row, since the single LSB finger cannot split over two. The gate order of the row is a palindrome, so the base, each binary weight and the reference share the row's centre. The odd finger of bit 0 sits on a centre island beside the reference diode, which is a diffusion island of its own, so that the output units can be resized without touching it. The dummies sit at the row ends, each between two VSS strips. The 40 µm fingers are taller than the 30 µm that latch-up allows between two p-taps, so a p-tap column stands in each gap between the halves and the middle islands.
 
-The output gates drop onto a bus of met2 tracks, under the row or between the two rows, one for each of NBIAS, G0 to G3 and IBIAS. The enable switch and the switches of bits 2 and 3 sit right of the rows, and those of bits 0 and 1 left of them. Each switch is one NMOS island holding the pass, pull-down and inverter devices, with its inverter PMOS level with it. A channel of met1 verticals on each side lifts the bus tracks to the switches. All NMOS share one p-tap ring, and the PMOS of each side sit in an n-tap ring of their own outside it.
+The output gates drop onto a bus of met2 tracks under the row, one for each of NBIAS, G0 to G3 and IBIAS. The enable switch and the switches of bits 2 and 3 sit right of the row, and those of bits 0 and 1 left of it. Each switch is one NMOS island holding the pass, pull-down and inverter devices, with its inverter PMOS level with it. A channel of met1 verticals on each side lifts the bus tracks to the switches. All NMOS share one p-tap ring, and the PMOS of each side sit in an n-tap ring of their own outside it.
 
-VSS leaves both ends of the rows on met3 straight down to the VSS rail, and VDD leaves both n-tap rings up to the VDD rail, so each supply reaches the cell twice. IBIAS enters at the middle of the bottom edge, under the reference diode.
+VSS leaves the row on met3 straight down to the VSS rail, in a column on each side of IBIAS, and VDD leaves both n-tap rings up to the VDD rail, so each supply reaches the cell twice. The VSS columns stay near the centre line so that the block's met3 leads from above may pass over the row further out. IBIAS enters at the middle of the bottom edge, under the reference diode.
 
 ## Status
 
-Sign-off's physical checks on this version (`signoff run signoff/dual_osc.toml --only drc,lvs,pex,lock`) pass DRC on both decks, LVS and extraction, and measure an area of 19,163 µm². Its spec checks on the extracted block, with the banks at the codes of `trim/fixed_codes.csv`, met all 15 rows at the three corners and in the mismatch samples (`docs/sizing.md`). The codes are fixed a die until trim is built, and the tone-against-code check still fails where state 2 has no zero-phase point at the ends of the banks (`reports/tone-code.md`).
+Sign-off's physical checks on this version (`signoff run signoff/dual_osc.toml --only drc,lvs,pex,lock`) pass DRC on both decks, LVS and extraction, and measure an area of 21,406 µm². Its spec checks on the extracted block, with the tail and banks at the codes of `trim/fixed_codes.csv`, met all 15 rows at the three corners and in the mismatch samples (`docs/sizing.md`). The DAC's output units leave saturation at the ss dies at 3.0 V and full swing (`reports/saturation.md`). The codes are fixed a die until trim is built, and the tone-against-code check still fails where state 2 has no zero-phase point at the ends of the banks (`reports/tone-code.md`).

@@ -1,5 +1,7 @@
 # Tail-current sweep and the tail_width_doubled fault
 
+This sweep was run on the DAC of 10 µm units, before the DAC was redrawn with 40 µm units, and has not been run again since.
+
 The tail DAC mirrors IBIAS, 60 µA nominal, from a reference diode of 2 units into a base branch of 32 units and bit branches of 4, 8, 16 and 32 units. Each unit is 10 µm wide and 1 µm long. The fault `tail_width_doubled` (`tests/faults/tail_width_doubled.patch`) doubles W of the output units MBASE and MU0 to MU3 and of their dummies MDUM to 20 µm, in the schematic and in the layout's output row. The reference diode, the code switches and the enable devices keep their widths. Its entry in `signoff/dual_osc.toml` expects `spec:hold2` to fail on the committed codes, which it must not re-trim.
 
 The derivation says that the margins rise with k1, so more tail current should hold a state better, while the paper's text expects the reverse. We ran state 2 at the real tail DAC's codes with the nominal and the doubled output width to see which holds.
@@ -8,7 +10,7 @@ The derivation says that the margins rise with k1, so more tail current should h
 
 We ran `make tail-sweep`, which runs `python3 -m zarso.tail_sweep` from the project's root after `make netlists gds`, on the committed sizes. It copies the project to `build/tail_sweep/patched_project`, applies the patch with `patch -p1`, runs `make netlists gds` there and extracts both projects with `signoff extract signoff/dual_osc.toml`. Both extractions match their schematics. It then runs the sign-off bench's own deck, `bench.state_deck(2, ...)`, in 22 runs, 4 at a time, each with one ngspice thread.
 
-- At tt on the schematic netlist, outside sign-off (`bench.tt_environment`), at the tail codes 0, 2, 4 and so on up to 14, with both widths.
+- At tt on the schematic netlist, outside sign-off (`runner.tt_environment`), at the tail codes 0, 2, 4 and so on up to 14, with both widths.
 - At each corner of the limits file on the extracted netlist, with both widths, at the die's bench code in `trim/fixed_codes.csv` (tt 4, ss_hot 6, ff_cold 3). Each corner's header is `sizing.point_header` for its die at its temperature and supply, as sign-off lays it out.
 
 The decks, logs and records are in `build/tail_sweep/runs`, and the table is also written to `build/tail_sweep/sweep.csv`.
