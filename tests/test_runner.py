@@ -1,5 +1,6 @@
 import ast
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -102,16 +103,10 @@ def test_missing_measure_fails(tmp_path):
         runner.simulate(deck, tmp_path, "rc", measures=("peak", "low"))
 
 
-def test_measure_of_a_longer_name_is_not_taken(tmp_path):
-    deck = rc_deck("meas tran peak_late MAX v(out) from=15n")
+@pytest.mark.parametrize("line", ["meas tran peak_late MAX v(out) from=15n", "echo peak = failed"])
+def test_measure_of_a_longer_name_or_without_a_number_is_not_taken(tmp_path, line):
     with pytest.raises(runner.SimulationError, match="no value of measure peak$"):
-        runner.simulate(deck, tmp_path, "rc", measures=("peak",))
-
-
-def test_measure_without_a_number_fails(tmp_path):
-    deck = rc_deck("echo peak = failed")
-    with pytest.raises(runner.SimulationError, match="no value of measure peak$"):
-        runner.simulate(deck, tmp_path, "rc", measures=("peak",))
+        runner.simulate(rc_deck(line), tmp_path, "rc", measures=("peak",))
 
 
 def test_failed_measure_fails(tmp_path):
@@ -169,3 +164,24 @@ def test_error_prefix_is_read_as_ngspice_prints_it():
     assert runner.error_lines("timestep too small\nsingular matrix\nan error here\n") == [
         "timestep too small", "singular matrix", "an error here"]
     assert runner.error_lines("no errors\nterror\n") == []
+
+
+# PARALLEL RUNS
+
+def test_run_all_keeps_the_task_order():
+    assert runner.run_all([3, 1, 2], lambda task: task * 10, 2) == [30, 10, 20]
+
+
+def test_run_all_raises_the_first_error_and_cancels_the_queue():
+    started = []
+
+    def work(task):
+        started.append(task)
+        if task == 0:
+            raise runner.SimulationError("run 0 failed")
+        time.sleep(0.01)
+        return task
+
+    with pytest.raises(runner.SimulationError, match="run 0 failed"):
+        runner.run_all(list(range(50)), work, 1)
+    assert len(started) < 50

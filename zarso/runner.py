@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import tomllib
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -291,3 +292,18 @@ def simulate(deck_text, folder, name, outputs=None, measures=()):
     if missing:
         raise SimulationError(f"ngspice failed on {deck}, see {log}: {', '.join(missing)}")
     return record
+
+
+# PARALLEL RUNS
+
+def run_all(tasks, work, jobs):
+    """Results of work over tasks in order, stopping at the first error with queued tasks cancelled."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(work, task) for task in tasks]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in futures if future in done and future.exception() is not None]
+        if failed:
+            for future in futures:
+                future.cancel()
+            raise failed[0].exception()
+        return [future.result() for future in futures]

@@ -1,7 +1,6 @@
 import argparse
 import re
 import sys
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -199,19 +198,6 @@ def table_lines(rows):
 
 # RUNS
 
-def run_all(tasks, work, jobs):
-    """Results of work over tasks in order, stopping at the first error with queued tasks cancelled."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(work, task) for task in tasks]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [future for future in futures if future in done and future.exception() is not None]
-        if failed:
-            for future in futures:
-                future.cancel()
-            raise failed[0].exception()
-        return [future.result() for future in futures]
-
-
 def run_state(netlist, unit, die, point, state, codes, where):
     environment = sizing.point_environment(where, netlist, die, point)
     tail, cap_codes = codes
@@ -251,7 +237,7 @@ def study(netlist, folder, jobs, log=print):
         where = folder / f"die{index}" / f"t{point[0]:g}_v{point[1]:g}" / f"state{state}"
         return run_state(block, unit, die, point, state, codes[die], where)
 
-    readings = run_all(tasks, work, jobs)
+    readings = runner.run_all(tasks, work, jobs)
 
     # The benches read the bank bits and ibias_nominal from the sizes file themselves, so it must not move
     # under them.

@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -146,19 +145,6 @@ def choice(die, predictions, code=None):
 
 # RUNS
 
-def run_all(tasks, work, jobs):
-    """Results of work over tasks in order, stopping at the first error with queued tasks cancelled."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(work, task) for task in tasks]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [future for future in futures if future in done and future.exception() is not None]
-        if failed:
-            for future in futures:
-                future.cancel()
-            raise failed[0].exception()
-        return [future.result() for future in futures]
-
-
 def predict_die_points(dies, netlist, sizes, folder, jobs):
     """Sweeps, network and predictions of every code at every point of each die, by die and point."""
     tasks = [(die, point) for die in dies for point in trim.POINTS]
@@ -169,7 +155,7 @@ def predict_die_points(dies, netlist, sizes, folder, jobs):
                                            sizing.sized_bank_codes(die))
         return sweeps, network, sizing.predict_point(sweeps, network)
 
-    results = run_all(tasks, work, jobs)
+    results = runner.run_all(tasks, work, jobs)
     found = {die: {} for die in dies}
     for (die, point), result in zip(tasks, results):
         found[die][point] = result
@@ -256,7 +242,7 @@ def study(netlist, folder, jobs, code=None, log=print):
         chosen, point, *_ = choices[die]
         return run_transient(sized_netlist, die, point, chosen, state, folder)
 
-    results = run_all(tasks, transient, jobs)
+    results = runner.run_all(tasks, transient, jobs)
     rows = []
     for (die, state), figures in zip(tasks, results):
         chosen, point, marker, note = choices[die]
@@ -271,7 +257,7 @@ def study(netlist, folder, jobs, code=None, log=print):
         row = rows[index]
         return run_driven(sized_netlist, row.die, row.point, row, folder)
 
-    for index, conductance in zip(started, run_all(started, driven, jobs)):
+    for index, conductance in zip(started, runner.run_all(started, driven, jobs)):
         rows[index] = replace(rows[index], driven_conductance=conductance)
 
     # The state benches read ibias_nominal from the sizes file themselves, so it must not move under them.

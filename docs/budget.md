@@ -38,6 +38,34 @@ The cost follows the MOS count. Each run costs 0.48 to 0.52 core-seconds a MOS i
 
 The next lever is the plan's third, the mismatch rows on a hold-only bench that starts from the settled state. The mismatch rows take 80 of the spec check's 86 state runs, and each spends 1.0 of its 3.2 µs before release. Dropping that part would save about 30 of the spec check's 106 core-minutes at today's cost. The hold rows ask for 2.0 µs of the 2.2 µs window, so the window itself cannot shrink.
 
+## CI on 8 and 2 cores
+
+We ran `.ci/run` on clean clones of commit bf2df02, the block after the DAC redraw, with an empty HOME and nothing else running. The first run had all 8 cores. The second was pinned to two of them with `taskset -c 0,1`. The core-minutes are the user and system time of `.ci/run` and all its children, from the shell's `times`.
+
+| Run | Wall time | Core-minutes | pytest | Spec check | Faults check |
+|---|---|---|---|---|---|
+| 8 cores | 21 min 52 s | 123.5 | 264 s | 892 s | 124 s |
+| 2 cores | CI2WALL | CI2CORE | CI2PYTEST | CI2SPEC | CI2FAULTS |
+
+Both runs passed, with the faults check open on the listed tail_width_doubled fault. CI2VERDICT The row `zarso:budget:ci_time` gives both runs and stays listed until calibration and the layout check have landed and CI has been timed again on both.
+
+The spec check is about 105 of the 123.5 core-minutes, from a run of `signoff run signoff/dual_osc.toml --only spec` on the same block that took 830 s and 104.6 core-minutes, so the next lever is the one named above, the mismatch rows on a hold-only bench, which would save about 30 core-minutes, 15 minutes of wall time on 2 cores.
+
+## Budget from the runs
+
+The plan's budget table, corrected from the runs of this note. The noise, trim and verdict rows are not built, and their figures are the plan's, with trim's state runs costed at today's price.
+
+| Step | Runs | Plan, core-minutes | From the runs, core-minutes |
+|---|---|---|---|
+| one `state1` or `state2` run, extracted, 3.2 µs at 40 ps | 1 | 0.7 | 1.2 to 1.3 |
+| spec rows (2 states at 3 corners and 40 samples, margin) | 86 state runs, 3 margin runs | 60 | 105 |
+| noise (stretch, tt) | 2 | 10 | not built |
+| trim table rebuilt, outside CI | 10 to 30 state runs and the AC and DC searches | 20 to 60 | 13 to 38 for the state runs alone |
+| verdict transients rebuilt (12 cases, schematic) | 24 short runs | 6 | not built |
+| pytest, DRC, LVS and PEX, faults, builds | | 15 | about 18 |
+
+CI's 123.5 core-minutes need at least 62 minutes on two cores, over the 60 allowed, before noise and the verdict join it.
+
 ## Time of one state run
 
 The timings of this section were made on the first layout. We timed the state benches on the extracted netlist at tt with `make time-step`, which runs `python3 -m zarso.timestep`. It starts four runs at once on the 8-core machine, one process and one ngspice thread each, and reads each process's own CPU time.

@@ -24,7 +24,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check (`zarso/tone_code.py`, `make tone-code`) judges each tone against its own bank's code with the other bank at the tt die's code, and bounds the other tone's movement over the whole range apart. `tests/test_tone_code.py` covers a reversed step, steps and movements just past and just under 1%, and missing and garbled tables. On the extracted block the check fails, and the misses stay listed in `signoff/pending` (`reports/tone-code.md`) |
 | DR-17 | trim set the tones from a network with the pair switched off | none yet, trim is not built. Bank sizing reads the network with the pair off and subtracts the held-tone offsets that the state benches give on the extracted block at the tt die (`docs/sizing.md`). Two AC runs at tt with the pair on at the tt tail code read tone 2 2.4 and 3.6% below the network with the pair off, further from the held tone than that network, so the planned fix would land tone 2 low. This stays open under `zarso:trim:table` |
 | DR-18 | a skipped `alterparam` passed a rule of exit code and vectors | `runner.simulate` fails a run on a non-zero exit, on a log line that begins with `Error` or holds the word error, and on any output file, vector or measure that the run asked for and did not get. `tests/test_runner.py` runs ngspice on a deck that exits non-zero, on one that lacks a requested measure, on one whose wrdata file lacks a requested vector and on one whose `alterparam` names a parameter that the deck lacks, and each fails |
-| DR-19 | the CI budget would be closed before trim joined CI | none yet. CI is over its 8-core budget, which stays open in `signoff/pending` |
+| DR-19 | the CI budget would be closed before trim joined CI | CI was timed on 8 cores and pinned to 2 after the DAC redraw (`docs/budget.md`). The row `zarso:budget:ci_time` gives both runs and stays open in `signoff/pending` until calibration and the layout check have landed and CI has been timed again on both |
 | DR-20 | the guard ring's tie could not be traced through li and met1 | none yet, the guard-ring check is not built |
 | DR-21 | a trim stop would fail CI, so no row could be listed | none yet, trim is not built |
 

@@ -56,7 +56,7 @@ The grid run is `make sizes`, which runs `python3 -m zarso sizing` on the schema
 
 The codes are given for tt, ss, ff, ss with low C and ff with high C, in that order, with the banks at their middle codes, and the current is the predicted supply current at the tt die and 27 °C. The chosen block has 8 n fingers and 4 p fingers a device and a 120 µA LSB, one 40 µm finger mirrored from one such finger at 120 µA of IBIAS.
 
-The grid run then stopped in its bank step. Centred on the middle codes and without the held-tone offsets, bank 2's targets spanned 28.9 codes at a step of 0.85%, which five bits cannot cover under 0.9%. The bank run below, centred on each die's codes and with the offsets, found a span of 26.5 codes for the same pair. We wrote the chosen pair and DAC and the grid's tail codes into the sizes file by hand, kept its banks, and let the bank run regenerate the whole file. The grid run's bank step stays listed in `signoff/pending` as a weakness of the sizer.
+The grid run then stopped in its bank step. Centred on the middle codes and without the held-tone offsets, bank 2's targets spanned 28.9 codes at a step of 0.85%, which five bits cannot cover under 0.9%. The bank run below, centred on each die's codes and with the offsets, found a span of 26.5 codes for the same pair. The chosen pair and DAC and the grid's tail codes were then written into the sizes file outside its generator, with its banks kept, and the bank run regenerated the whole file. The grid run's bank step stays listed in `signoff/pending` as a weakness of the sizer.
 
 An earlier grid that also held 8 p fingers chose n8 p8 with a 100 µA LSB. On the schematic it held state 2 at the tt die at codes 2, 4 and 6, but on the extracted block state 2 fell to 540 MHz within 20 ns of release at every code from 1 to 7. The block with 4 p fingers held it at codes 4 and 6 and lost it at code 2, with the same banks and DAC. These were single state runs of `bench.state_deck` at the tt die with the banks at codes 11 and 10, made by a short script that is not committed. The grid now holds 4 p fingers only, and sizing stops when a state bench at the tt die does not hold its state over the whole window.
 
