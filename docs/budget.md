@@ -45,11 +45,11 @@ We ran `.ci/run` on clean clones of commit bf2df02, the block after the DAC redr
 | Run | Wall time | Core-minutes | pytest | Spec check | Faults check |
 |---|---|---|---|---|---|
 | 8 cores | 21 min 52 s | 123.5 | 264 s | 892 s | 124 s |
-| 2 cores | CI2WALL | CI2CORE | CI2PYTEST | CI2SPEC | CI2FAULTS |
+| 2 cores | 57 min 51 s | 107.5 | 222 s | 2931 s | 293 s |
 
-Both runs passed, with the faults check open on the listed tail_width_doubled fault. CI2VERDICT The row `zarso:budget:ci_time` gives both runs and stays listed until calibration and the layout check have landed and CI has been timed again on both.
+Both runs passed, with the faults check open on the listed tail_width_doubled fault. On 2 cores CI fits the 60 minutes with 2 min 9 s to spare, and on 8 cores it misses the 20 minutes by 1 min 52 s. The 8-core run used 16 more core-minutes for the same work, since eight runs at once share the cores' caches and memory. The row `zarso:budget:ci_time` gives both runs and stays listed until calibration and the layout check have landed and CI has been timed again on both.
 
-The spec check is about 105 of the 123.5 core-minutes, from a run of `signoff run signoff/dual_osc.toml --only spec` on the same block that took 830 s and 104.6 core-minutes, so the next lever is the one named above, the mismatch rows on a hold-only bench, which would save about 30 core-minutes, 15 minutes of wall time on 2 cores.
+The spec check is about 98 of the 107.5 core-minutes on 2 cores, and a run of `signoff run signoff/dual_osc.toml --only spec` on the same block took 830 s and 104.6 core-minutes on 8. The next lever is therefore the one named above, the mismatch rows on a hold-only bench, which would save about 30 core-minutes, 15 minutes of wall time on 2 cores.
 
 ## Budget from the runs
 
@@ -58,13 +58,13 @@ The plan's budget table, corrected from the runs of this note. The noise, trim a
 | Step | Runs | Plan, core-minutes | From the runs, core-minutes |
 |---|---|---|---|
 | one `state1` or `state2` run, extracted, 3.2 µs at 40 ps | 1 | 0.7 | 1.2 to 1.3 |
-| spec rows (2 states at 3 corners and 40 samples, margin) | 86 state runs, 3 margin runs | 60 | 105 |
+| spec rows (2 states at 3 corners and 40 samples, margin) | 86 state runs, 3 margin runs | 60 | 98 to 105 |
 | noise (stretch, tt) | 2 | 10 | not built |
 | trim table rebuilt, outside CI | 10 to 30 state runs and the AC and DC searches | 20 to 60 | 13 to 38 for the state runs alone |
 | verdict transients rebuilt (12 cases, schematic) | 24 short runs | 6 | not built |
-| pytest, DRC, LVS and PEX, faults, builds | | 15 | about 18 |
+| pytest, DRC, LVS and PEX, faults, builds | | 15 | 10 to 19 |
 
-CI's 123.5 core-minutes need at least 62 minutes on two cores, over the 60 allowed, before noise and the verdict join it.
+The noise and verdict rows would add about 16 core-minutes, 8 minutes on 2 cores, which CI's 2 min 9 s of room cannot take without the next lever.
 
 ## Time of one state run
 
