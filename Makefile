@@ -66,8 +66,8 @@ state-cost: netlists gds
 	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.timestep --cost
 
-# The DAC's output units against their saturation voltage at 3.0 V and full swing, every die, about 5 minutes
-# on 8 cores.
+# The DAC's output units against their saturation voltage at 3.0 V and full swing, every die, 20 runs two at a
+# time, about 15 minutes.
 saturation: netlists gds
 	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.saturation

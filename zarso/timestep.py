@@ -96,7 +96,8 @@ def main(arguments=None):
     steps = STEPS[:1] if options.cost else STEPS
     try:
         counts = device_count(options.netlist)
-        figures = timed_runs(options.netlist.resolve(), options.folder.resolve(), [(state, step) for step in steps for state in (1, 2)])
+        runs = [(state, step) for step in steps for state in (1, 2)]
+        figures = timed_runs(options.netlist.resolve(), options.folder.resolve(), runs)
     except (ValueError, RuntimeError) as failure:
         print(f"timestep: {failure}", file=sys.stderr)
         return 1
