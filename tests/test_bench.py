@@ -34,6 +34,19 @@ def test_codes_are_read_by_die():
     assert runner.codes_for_die(dict(TT, inductor_scale=1.02), path) == {"TAIL": 9}
 
 
+def test_table_rows_are_read_in_order():
+    assert runner.read_table(CASES / "codes_two_dies.csv") == [
+        (TT, {"TAIL": 7}),
+        (dict(TT, inductor_scale=1.02), {"TAIL": 9}),
+    ]
+
+
+def test_committed_table_is_read_whole():
+    rows = runner.read_table()
+    assert rows[0] == (TT, runner.codes_for_die(TT))
+    assert len(rows) == len(runner.CODES.read_text().splitlines()) - 2
+
+
 @pytest.mark.parametrize("die", [
     dict(TT, inductor_scale=1.0201),
     dict(TT, reference_scale=0.9999),
@@ -45,15 +58,25 @@ def test_die_with_no_exact_row(die):
         runner.codes_for_die(die, CASES / "codes_two_dies.csv")
 
 
-@pytest.mark.parametrize("name, message", [
-    ("codes_repeated_die.csv", "2 rows"),
+UNREADABLE = [
     ("codes_garbled.csv", "unparsed row"),
     ("codes_no_scale.csv", "no column reference_scale"),
     ("codes_absent.csv", "no codes file"),
-])
+    ("codes_without_generator.csv", "codes_without_generator.csv: no generator line"),
+    ("codes_short_row.csv", "codes_short_row.csv:3: unparsed row"),
+]
+
+
+@pytest.mark.parametrize("name, message", [("codes_repeated_die.csv", "2 rows"), *UNREADABLE])
 def test_broken_codes_file(name, message):
     with pytest.raises(runner.SimulationError, match=message):
         runner.codes_for_die(TT, CASES / name)
+
+
+@pytest.mark.parametrize("name, message", UNREADABLE)
+def test_unreadable_table(name, message):
+    with pytest.raises(runner.SimulationError, match=message):
+        runner.read_table(CASES / name)
 
 
 def test_codes_without_code_pins_stop_the_bench(tmp_path, monkeypatch):
@@ -65,9 +88,7 @@ def test_codes_without_code_pins_stop_the_bench(tmp_path, monkeypatch):
 
 
 def test_codes_without_a_tail_code_stop_the_bench(tmp_path, monkeypatch):
-    path = tmp_path / "codes.csv"
-    path.write_text("process,res,cap,inductor_scale,reference_scale\ntt,typ,typ,1.0,1.0\n")
-    monkeypatch.setattr(runner, "CODES", path)
+    monkeypatch.setattr(runner, "CODES", CASES / "codes_without_tail.csv")
     with pytest.raises(runner.SimulationError, match="no tail or cap1 or cap2 code"):
         bench.run_state(1, tt_environment(tmp_path))
 
@@ -243,7 +264,7 @@ def test_model_without_its_inductance(tmp_path, text, message):
 
 def test_committed_codes_are_the_sizing_codes():
     dies = runner.read_sizes()["die"]
-    for row in dies[:3]:
+    for row in dies:
         die = {key: row[key] for key in runner.DIE_KEYS}
         assert runner.codes_for_die(die) == {name: row[name] for name in runner.CODE_NAMES}, die
 

@@ -186,7 +186,7 @@ def test_check_only_fails_on_a_table_short_of_the_sizes_bits(monkeypatch, capsys
 def test_fixed_codes_come_from_the_codes_file(monkeypatch):
     monkeypatch.setattr(tone_code.runner, "CODES", CASES / "tone_code_codes_with_banks.csv")
     assert tone_code.fixed_codes_and_source(None) == (
-        (17, 15), "The fixed codes are the tt die's row of `trim/fixed_codes.csv`.")
+        (17, 15), "The fixed codes are the tt die's row of `trim/dual_osc.csv`.")
     assert tone_code.fixed_codes_and_source([16, 16])[0] == (16, 16)
 
 

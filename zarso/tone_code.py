@@ -391,11 +391,11 @@ def fixed_codes_and_source(given):
     if given:
         if listed:
             return tuple(given), "The fixed codes were given with `--fixed-codes`."
-        return tuple(given), ("The tt die's row of `trim/fixed_codes.csv` has no bank codes yet, so the fixed codes "
+        return tuple(given), ("The tt die's row of `trim/dual_osc.csv` has no bank codes yet, so the fixed codes "
                               "were given with `--fixed-codes`.")
     if not listed:
         raise ToneError(f"{runner.CODES}: the tt die has no cap1 and cap2 codes, give --fixed-codes")
-    return (codes["cap1"], codes["cap2"]), "The fixed codes are the tt die's row of `trim/fixed_codes.csv`."
+    return (codes["cap1"], codes["cap2"]), "The fixed codes are the tt die's row of `trim/dual_osc.csv`."
 
 
 def report_check(table, fixed_codes):
@@ -416,7 +416,7 @@ def main(arguments=None):
     parser.add_argument("--note", type=Path, default=NOTE)
     parser.add_argument("--netlist", type=Path, help="block netlist, in place of the extracted one")
     parser.add_argument("--fixed-codes", type=int, nargs=2, metavar=("CODE1", "CODE2"),
-                        help="the other bank's code, in place of the tt die's row of trim/fixed_codes.csv")
+                        help="the other bank's code, in place of the tt die's row of trim/dual_osc.csv")
     parser.add_argument("--folder", type=Path, default=FOLDER, help="run folder")
     options = parser.parse_args(arguments)
     committed = {TABLE.resolve(), NOTE.resolve()}

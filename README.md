@@ -39,7 +39,7 @@ The project needs these tools on the machine, as the chip image provides them.
 | `xschem/` | schematics and symbols of the block and of its subcircuits `core_pair_n`, `core_pair_p`, `short_switch`, `tail_dac` and `cap_bank`, the state, pair, tank and DAC testbenches and the inductor's symbol, with an `xschemrc`. `cap_bank` is generated from the sizes file by `python3 -m zarso.schematic` |
 | `models/` | the off-block inductor model of the benches |
 | `sizes/` | `dual_osc.toml`, the sizes that `zarso sizing` writes and the schematic and layout follow |
-| `trim/` | the fixed codes that the benches use until trim exists, the tail and bank codes of the sizing run |
+| `trim/` | `dual_osc.csv`, the trim table that `make trim` writes and every bench reads by die |
 | `layout/` | KLayout Python primitives and cells |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
 | `docs/` | design notes, benches, theory, budget and the review table |
@@ -49,6 +49,6 @@ The project needs these tools on the machine, as the chip image provides them.
 
 ## Status
 
-The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. Trim is not built yet, so the benches read each die's codes from `trim/fixed_codes.csv`, which holds the codes that sizing chose. `signoff/pending` lists every open item.
+The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The benches read each die's codes from `trim/dual_osc.csv`, which `zarso trim` writes. `signoff/pending` lists every open item.
 
 The fault `tail_width_doubled` cannot be caught. Its tail-current sweep holds state 2 at every code and corner with the output units doubled (`reports/tail-sweep.md`), so `spec:hold2` does not fail under it. The entry stays as written, the fault is listed in `signoff/pending`, and it blocks the release.
