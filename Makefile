@@ -39,8 +39,14 @@ $(GDS): $(LAYOUT_SOURCES) sizes/dual_osc.toml
 	@mkdir -p $(@D)
 	$(PYTHON) layout/dual_osc.py $@
 
+# TRIM
+# Trim runs outside CI, since its runs would take CI past 60 minutes on 2 cores.
+trim: netlists gds
+	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
+	$(PYTHON) -m zarso trim
+
 # NOT BUILT YET
-lef trim verdict verdict-check layout-check:
+lef verdict verdict-check layout-check:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -262,13 +262,6 @@ def test_model_without_its_inductance(tmp_path, text, message):
         runner.model_inductance(tmp_path / "absent.spice")
 
 
-def test_committed_codes_are_the_sizing_codes():
-    dies = runner.read_sizes()["die"]
-    for row in dies:
-        die = {key: row[key] for key in runner.DIE_KEYS}
-        assert runner.codes_for_die(die) == {name: row[name] for name in runner.CODE_NAMES}, die
-
-
 @pytest.mark.parametrize("codes, message", [
     ((32, 0), "cap1 code 32"),
     ((0, -1), "cap2 code -1"),

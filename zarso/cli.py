@@ -2,6 +2,7 @@ import sys
 
 COMMANDS = {
     "sizing": "zarso.sizing",
+    "trim": "zarso.calibration",
 }
 
 

@@ -1,3 +1,5 @@
+import itertools
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +14,11 @@ MARGIN_MIN = 0.2e-3
 SWING_MIN = 1.1
 STARTUP_MAX = 0.8e-6
 SUPPLY_MAX = 2.7e-3
+TONE_NOMINAL = 0.01
+TONE_ANY = 0.015
+
+ROUNDS = 3
+CHECKS = 3
 
 # The operating range. An implant keeps its code over all of it, so each die is qualified at every point.
 POINTS = ((-40.0, 3.0), (-40.0, 3.6), (85.0, 3.0), (85.0, 3.6), (27.0, 3.3))
@@ -79,6 +86,23 @@ def read_dies(paths=(LIMITS, CROSSINGS)):
 # PREDICTION OF ONE CODE AT ONE POINT
 
 @dataclass(frozen=True)
+class Miss:
+    """One missed bar of a die, with its figure, and how far past the bar it lies as a fraction of the bar."""
+    point: tuple | None
+    bar: str
+    figure: str
+    shortfall: float
+
+    def describe(self):
+        where = f" at {describe_point(self.point)}" if self.point else ""
+        return f"{self.bar}{where}, {self.figure}"
+
+
+def worst(misses):
+    return max((miss.shortfall for miss in misses), default=0.0)
+
+
+@dataclass(frozen=True)
 class Prediction:
     """What ZARSO predicts for one tail code at one temperature and supply, over both states."""
     code: int
@@ -89,23 +113,32 @@ class Prediction:
     verdicts: tuple = ("held", "held")
     reasons: tuple = field(default=("", ""))
 
-    def shortfalls(self):
-        """Each bar that this prediction misses, as text, empty when it qualifies."""
+    def misses(self, point=None):
+        """Each bar that this prediction misses, empty when it qualifies."""
         missed = []
         for state in (1, 2):
             index = state - 1
             if self.margins[index] is None:
-                missed.append(f"state {state} {self.verdicts[index]} ({self.reasons[index]})")
+                missed.append(Miss(point, f"state {state}", f"{self.verdicts[index]} ({self.reasons[index]})",
+                                   math.inf))
                 continue
-            if self.margins[index] < MARGIN_MIN:
-                missed.append(f"margin{state} {self.margins[index] * 1e3:.3f} mS")
-            if not self.swings[index] >= SWING_MIN:
-                missed.append(f"swing{state} {self.swings[index]:.3f} V")
-            if not self.startups[index] <= STARTUP_MAX:
-                missed.append(f"startup{state} {self.startups[index] * 1e6:.3f} us")
-            if not self.supplies[index] <= SUPPLY_MAX:
-                missed.append(f"supply{state} {self.supplies[index] * 1e3:.3f} mA")
+            margin, swing, startup, supply = (self.margins[index], self.swings[index], self.startups[index],
+                                              self.supplies[index])
+            if margin < MARGIN_MIN:
+                missed.append(Miss(point, f"margin{state}", f"{margin * 1e3:.3f} mS",
+                                   (MARGIN_MIN - margin) / MARGIN_MIN))
+            if not swing >= SWING_MIN:
+                missed.append(Miss(point, f"swing{state}", f"{swing:.3f} V", (SWING_MIN - swing) / SWING_MIN))
+            if not startup <= STARTUP_MAX:
+                missed.append(Miss(point, f"startup{state}", f"{startup * 1e6:.3f} us",
+                                   (startup - STARTUP_MAX) / STARTUP_MAX))
+            if not supply <= SUPPLY_MAX:
+                missed.append(Miss(point, f"supply{state}", f"{supply * 1e3:.3f} mA", (supply - SUPPLY_MAX) / SUPPLY_MAX))
         return missed
+
+    def shortfalls(self):
+        """Each bar that this prediction misses, as text, empty when it qualifies."""
+        return [f"{miss.bar} {miss.figure}" for miss in self.misses()]
 
     @property
     def supply(self):
@@ -126,12 +159,8 @@ def binding_point(predictions):
     return max(POINTS, key=own_lowest)
 
 
-def lowest_code(die, predictions):
-    """The lowest tail code that meets every bar at every point of one die.
-
-    predictions maps each point to a mapping of tail code to Prediction. Where no code qualifies, TrimError
-    names the die and the point that stops it.
-    """
+def _passing(die, predictions):
+    """Codes that meet every bar at each point, after checking that the predictions cover every point and code."""
     missing = [point for point in POINTS if point not in predictions]
     if missing:
         raise TrimError(f"die {die.describe()}: no prediction at {describe_point(missing[0])}")
@@ -142,7 +171,16 @@ def lowest_code(die, predictions):
             raise TrimError(f"die {die.describe()}: predictions at {describe_point(point)} do not cover codes "
                             f"0 to {CODES[-1]}")
         passing[point] = {code for code, prediction in codes.items() if not prediction.shortfalls()}
+    return passing
 
+
+def lowest_code(die, predictions):
+    """The lowest tail code that meets every bar at every point of one die.
+
+    predictions maps each point to a mapping of tail code to Prediction. Where no code qualifies, TrimError
+    names the die and the point that stops it.
+    """
+    passing = _passing(die, predictions)
     for code in CODES:
         if all(code in passing[point] for point in POINTS):
             return code
@@ -157,3 +195,168 @@ def lowest_code(die, predictions):
     high = min(POINTS, key=lambda point: max(passing[point]))
     raise TrimError(f"die {die.describe()}: no tail code qualifies at both {describe_point(low)} (from code "
                     f"{min(passing[low])}) and {describe_point(high)} (up to code {max(passing[high])})")
+
+
+def code_misses(predictions, code):
+    return [miss for point in POINTS for miss in predictions[point][code].misses(point)]
+
+
+def choose_tail(die, predictions):
+    """The lowest qualifying tail code with no misses, or else the code that misses fewest bars, then least."""
+    passing = _passing(die, predictions)
+    for code in CODES:
+        if all(code in passing[point] for point in POINTS):
+            return code, []
+    misses = {code: code_misses(predictions, code) for code in CODES}
+    code = min(CODES, key=lambda each: (len(misses[each]), worst(misses[each]), each))
+    return code, misses[code]
+
+
+# TONES
+
+@dataclass(frozen=True)
+class ToneSweep:
+    """Held tones at one point with the pair on, each bank stepped through its codes with the other at the centre.
+
+    bank1 and bank2 map each code of that bank to both tones, None for a state with no tone there.
+    """
+    centre: tuple
+    bank1: dict
+    bank2: dict
+
+    def tones(self, codes):
+        """Both tones at a pair of codes, the centre's tones moved by each bank's own step."""
+        try:
+            middle, first, second = self.bank1[self.centre[0]], self.bank1[codes[0]], self.bank2[codes[1]]
+        except KeyError as absent:
+            raise TrimError(f"no tone at bank code {absent} in the sweep about {self.centre}") from None
+        return tuple(None if None in (centre, one, two) else one + two - centre
+                     for centre, one, two in zip(middle, first, second))
+
+
+def tone_bar(point):
+    return TONE_NOMINAL if point == NOMINAL_POINT else TONE_ANY
+
+
+def shifted(tones, offsets):
+    return tuple(None if tone is None else tone * (1 + offset) for tone, offset in zip(tones, offsets))
+
+
+def tone_misses(tones, offsets=(0.0, 0.0)):
+    """Each tone past its bar, where tones maps every point to both predicted tones before the offsets."""
+    missed = []
+    for point in POINTS:
+        if point not in tones:
+            raise TrimError(f"no tones at {describe_point(point)}")
+        for state, (tone, target) in enumerate(zip(shifted(tones[point], offsets), runner.TONES), start=1):
+            bar = tone_bar(point)
+            if tone is None:
+                missed.append(Miss(point, f"tone{state}", "none, no zero-phase point near the tone", math.inf))
+                continue
+            error = tone / target - 1
+            if abs(error) > bar:
+                missed.append(Miss(point, f"tone{state}", f"{tone / 1e6:.2f} MHz, {error:+.2%} against "
+                                   f"{bar:.1%}", (abs(error) - bar) / bar))
+    return missed
+
+
+def tone_errors(tones, offsets=(0.0, 0.0)):
+    """Each state's largest tone error over the points, as a fraction of that point's bar."""
+    errors = []
+    for index, target in enumerate(runner.TONES):
+        found = [shifted(tones[point], offsets)[index] for point in POINTS]
+        errors.append(math.inf if None in found else
+                      max(abs(tone / target - 1) / tone_bar(point) for tone, point in zip(found, POINTS)))
+    return errors
+
+
+def pick_cap_codes(sweeps, offsets=(0.0, 0.0)):
+    """The pair of bank codes that misses the fewest tone bars, then leaves the smallest tone errors.
+
+    sweeps maps each point to its ToneSweep. Returns the codes and their misses.
+    """
+    absent = [point for point in POINTS if point not in sweeps]
+    if absent:
+        raise TrimError(f"no tone sweep at {describe_point(absent[0])}")
+    firsts = sorted(set.intersection(*(set(sweep.bank1) for sweep in sweeps.values())))
+    seconds = sorted(set.intersection(*(set(sweep.bank2) for sweep in sweeps.values())))
+    if not firsts or not seconds:
+        raise TrimError("the tone sweeps share no bank code")
+    scored = []
+    for codes in itertools.product(firsts, seconds):
+        tones = {point: sweep.tones(codes) for point, sweep in sweeps.items()}
+        missed = tone_misses(tones, offsets)
+        errors = sorted(tone_errors(tones, offsets), reverse=True)
+        scored.append(((len(missed), *errors, codes), codes, missed))
+    _, codes, missed = min(scored, key=lambda each: each[0])
+    return codes, missed
+
+
+# TRANSIENT CHECK
+
+def transient_misses(figures, point, window_us):
+    """Bars that the state benches miss at the checked point, where figures maps each state to its printed figures."""
+    missed = []
+    for state in (1, 2):
+        found = figures[state]
+        held = found.get("hold_us", 0.0)
+        if held < window_us * (1 - 1e-6):
+            missed.append(Miss(point, f"hold{state} transient", f"{held:.3f} us", (window_us - held) / window_us))
+        swing = found.get("swing_v", 0.0)
+        if swing < SWING_MIN:
+            missed.append(Miss(point, f"swing{state} transient", f"{swing:.3f} V", (SWING_MIN - swing) / SWING_MIN))
+        startup = found.get("startup_us", math.inf) * 1e-6
+        if not startup <= STARTUP_MAX:
+            missed.append(Miss(point, f"startup{state} transient", f"{startup * 1e6:.3f} us",
+                               (startup - STARTUP_MAX) / STARTUP_MAX))
+    return missed
+
+
+def needs_more_tail(figures):
+    """True where either state's transient swing is under the bar or its start-up over it."""
+    return any(found.get("swing_v", 0.0) < SWING_MIN or not found.get("startup_us", math.inf) * 1e-6 <= STARTUP_MAX
+               for found in figures.values())
+
+
+def transient_offsets(figures, predicted, window_us, previous=(0.0, 0.0)):
+    """Each state's held tone against its predicted tone at the checked point, kept from before where it was lost."""
+    offsets = []
+    for state in (1, 2):
+        found = figures[state]
+        tone = predicted[state - 1]
+        held = found.get("hold_us", 0.0) >= window_us * (1 - 1e-6) and "freq_mhz" in found
+        offsets.append(found["freq_mhz"] * 1e6 / tone - 1 if held and tone else previous[state - 1])
+    return tuple(offsets)
+
+
+# CODE SETS
+
+@dataclass
+class Trial:
+    """One code set of a die, with what trim predicted and, where it was checked, what the state benches read."""
+    codes: tuple
+    tones: dict
+    offsets: tuple
+    predictions: dict
+    checked: tuple | None = None
+    transient: dict | None = None
+
+    def misses(self, window_us):
+        missed = tone_misses(self.tones, self.offsets)
+        missed += [miss for point in POINTS for miss in self.predictions[point].misses(point)]
+        if self.checked is None:
+            missed.append(Miss(None, "transient check", "not run, the checks were used up", math.inf))
+        else:
+            missed += transient_misses(self.transient, self.checked, window_us)
+        return missed
+
+
+def best_trial(trials, window_us):
+    """The checked trial that misses the fewest bars, then by the smallest miss, then the latest, whose offsets are
+    newest. A trial that the checks never reached comes after every checked one.
+    """
+    if not trials:
+        raise TrimError("no code set was tried")
+    scored = [(trial.checked is None, len(trial.misses(window_us)), worst(trial.misses(window_us)), -index)
+              for index, trial in enumerate(trials)]
+    return trials[-min(scored)[3]]
