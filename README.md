@@ -9,12 +9,13 @@ ZARSO is a sizing and trim tool for dual-resonator LC oscillators. We prove it o
 | `make` | builds every netlist and layout from source and runs the sign-off |
 | `make check` | builds what the tests need, runs pytest and runs `signoff run signoff/dual_osc.toml` whole |
 
-`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`) and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `trim`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built.
+`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`) and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built. CI does not rebuild the trim table, but a test checks that it has one row with codes in range for every die.
 
 These targets run outside CI.
 
 | Target | What it does |
 |---|---|
+| `make trim` | `zarso trim`, which picks each die's tail and bank codes on the extracted block and rewrites `trim/dual_osc.csv`, `reports/trim.md` and trim's rows of `signoff/pending`, in about 15 minutes on 8 cores |
 | `make sizes` | `zarso sizing`, which sizes the pairs, the tail DAC and the trim banks, rewrites `sizes/dual_osc.toml` and regenerates the bank schematic (`docs/sizing.md`) |
 | `make tone-code` | both tones at every code of each bank on the extracted block at tt, and their check (`reports/tone-code.md`) |
 | `make swing-study` | sets the predicted swing and start-up beside the state benches' transients (`docs/theory.md`) |

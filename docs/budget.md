@@ -23,7 +23,7 @@ The groups below are counted on the schematic netlist, with the pairs' dummy fin
 
 ## State run after the DAC redraw
 
-We timed one `state1` and one `state2` run at tt on the extracted block, before and after the redraw, with `make state-cost`. It runs `python3 -m zarso.timestep --cost`, which starts the two runs at once on the 8-core machine, each in its own process with one ngspice thread, and reads each process's own CPU time. The block before is that of commit 1b49d7f, built and extracted in a worktree of its own, and both blocks were run at the tt die's codes of `trim/fixed_codes.csv`. In the first round the two blocks ran at the same time, four runs on 8 cores. In the second each block ran with nothing else on the machine.
+We timed one `state1` and one `state2` run at tt on the extracted block, before and after the redraw, with `make state-cost`. It runs `python3 -m zarso.timestep --cost`, which starts the two runs at once on the 8-core machine, each in its own process with one ngspice thread, and reads each process's own CPU time. The block before is that of commit 1b49d7f, built and extracted in a worktree of its own, and both blocks were run at the tt die's codes of that time, tail 5 and banks 11 and 10. In the first round the two blocks ran at the same time, four runs on 8 cores. In the second each block ran with nothing else on the machine.
 
 | Block | MOS | Round | `state1`, core-s | `state2`, core-s |
 |---|---|---|---|---|
@@ -51,16 +51,22 @@ Both runs passed, with the faults check open on the listed tail_width_doubled fa
 
 The spec check is about 98 of the 107.5 core-minutes on 2 cores, and a run of `signoff run signoff/dual_osc.toml --only spec` on the same block took 830 s and 104.6 core-minutes on 8. The next lever is therefore the one named above, the mismatch rows on a hold-only bench, which would save about 30 core-minutes, 15 minutes of wall time on 2 cores.
 
+## Trim
+
+We ran `make trim` on commit b4c2f86 on the 8-core machine with nothing else running. It made 236 ngspice runs in 13 min 48 s. They used 87.5 core-minutes, the user and system time of trim's ngspice processes, and `time` gave 88.7 for the whole target with its extraction. Of the runs, 26 were state runs, about 32 core-minutes at today's price. The rest were the tone sweeps, one process a point that reads up to 33 bank codes with the pair on, and the pair's DC sweeps and tank networks of the qualifier. Three dies closed after two checks, and the two open dies used all three.
+
+That is over the plan's 20 to 60 core-minutes, and the row `zarso:budget:trim_cost` stays listed. Trim runs outside CI, so CI's time does not change. The first lever is the tone sweep, whose 33 codes a point could shrink to the few about the centre that the pick ever takes.
+
 ## Budget from the runs
 
-The plan's budget table, corrected from the runs of this note. The noise, trim and verdict rows are not built, and their figures are the plan's, with trim's state runs costed at today's price.
+The plan's budget table, corrected from the runs of this note. The noise and verdict rows are not built, and their figures are the plan's.
 
 | Step | Runs | Plan, core-minutes | From the runs, core-minutes |
 |---|---|---|---|
 | one `state1` or `state2` run, extracted, 3.2 µs at 40 ps | 1 | 0.7 | 1.2 to 1.3 |
 | spec rows (2 states at 3 corners and 40 samples, margin) | 86 state runs, 3 margin runs | 60 | 98 to 105 |
 | noise (stretch, tt) | 2 | 10 | not built |
-| trim table rebuilt, outside CI | 10 to 30 state runs and the AC and DC searches | 20 to 60 | 13 to 38 for the state runs alone |
+| trim table rebuilt, outside CI | 26 state runs and 210 AC and DC runs | 20 to 60 | 88.7 |
 | verdict transients rebuilt (12 cases, schematic) | 24 short runs | 6 | not built |
 | pytest, DRC, LVS and PEX, faults, builds | | 15 | 10 to 19 |
 

@@ -10,23 +10,23 @@ This table follows the findings of the plan's design review and of the second re
 | DR-2 | hold detector read the forced response as a growing victim | hold is judged by the two tones' components in 20-period windows. `tests/test_measure.py` holds a state whose forced victim voltage is half the aggressor's, and `tests/test_bench.py` runs state 1 with Q1 = 8 on the schematic, which reads as held |
 | DR-3 | states that cannot exist or start had no outcome | the margin step checks existence and start before any margin and gives them as verdicts of their own (`zarso/margin.py`). `tests/test_tank.py` runs the tank bench on the schematic, where state 1 has no zero-phase point within 3% at Q1 = 5 and has one at Q1 = 12. `tests/test_margin.py` predicts a synthetic state that cannot exist and one that cannot start. The fit window has its ±0.3 V floor (`tests/test_pair.py`). A block that never starts prints swing 0 and hold 0 (`tests/test_measure.py`), and state 1 with Q1 = 6 reads as lost in `tests/test_bench.py`. The verdict sweep that keeps every generated case is not built |
 | DR-4 | the sign-off run did not fit 60 minutes | one bench a state, 3.2 µs at 40 ps. `docs/budget.md` gives the timed state run (0.61 to 0.65 core-minutes) and the 40 ps against 20 ps run, both from `make time-step`, and the core-minutes of the whole sign-off run, all on the first layout. On the sized block with its tail DAC, `.ci/run` took 20 min 52 s on 8 cores, over the 20-minute budget, which stays open in `signoff/pending`. The DAC was redrawn with one 40 µm finger an LSB, which took the extracted netlist from 218 to 146 MOS instances. `docs/budget.md` gives the state runs before and after from `make state-cost`, whose cost fell to 0.67 to 0.68 of its value and not to half, and the reason. That miss stays open in `signoff/pending` |
-| DR-5 | trim, verdict and fault builds repeated the transients | partly. The Makefile has the narrow targets `netlists` and `gds`. Trim, the verdict table and the fault builds are not built |
-| DR-6 | trim always picked the top tail code | trim's qualifier, `trim.lowest_code`, takes the lowest code that meets all four bars (both margins at least 0.2 mS, swing at least 1.1 V, start-up at most 0.8 µs, supply at most 2.7 mA) at all five points of a die, and stops naming the die and the point where none does. `tests/test_sizing.py` covers code 0 and code 15, each bar just inside and just outside, and points whose codes never meet. Sizing calls it and keeps each die's code two codes inside the DAC's range (`docs/sizing.md`). The trim table itself is not built |
+| DR-5 | trim, verdict and fault builds repeated the transients | partly. Trim searches the bank codes by AC runs and runs the state benches only in its checks, at most three a die, and it runs outside CI as `make trim`. Its run for this version made 236 ngspice runs, 26 of them state runs, in 87.5 core-minutes (`reports/trim.md`). The fault builds are the narrow targets `netlists` and `gds`, and the tail_width_doubled build reads the committed trim table. The verdict table is not built |
+| DR-6 | trim always picked the top tail code | trim's qualifier, `trim.lowest_code`, takes the lowest code that meets all four bars (both margins at least 0.2 mS, swing at least 1.1 V, start-up at most 0.8 µs, supply at most 2.7 mA) at all five points of a die, and stops naming the die and the point where none does. `tests/test_sizing.py` covers code 0 and code 15, each bar just inside and just outside, and points whose codes never meet. Sizing calls it and keeps each die's code two codes inside the DAC's range (`docs/sizing.md`). Trim calls `trim.choose_tail`, which takes the same code and, where none qualifies, the code that misses fewest bars instead of stopping |
 | DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | the entry has `fails = "spec:hold2"` and is built with `make netlists gds` on the committed codes. The tail-current sweep with the real DAC (`reports/tail-sweep.md`) holds state 2 at every code and corner with the patch, so the fault cannot be caught. It stays listed in `signoff/pending` and blocks the release |
 | DR-8 | removing one contact would not fail LVS | each group of trim units joins its switch node through a single via2 stack (`layout/cap_bank.py`). `tests/faults/cut_trim_contact.patch` removes the stack of bank 1's bit 0 on its XA side, which leaves that group's bottom plates floating, and the sign-off run's fault check finds that LVS fails under it. `tests/test_cap_bank.py` counts one stack a group and finds the plates floating without it, and `tests/test_faults.py` finds that the patch removes the stack of that group only |
 | DR-9 | the swapped-loss patch might not reach the verdict | partly. `margin_state1` and `margin_state2` are the only margin functions, in full form, and the margin bench calls them. `tests/test_margin.py` swaps R1 and R2 in both orders and finds that the sign of the state-2 margin changes exactly when k1 lies between the two boundaries. The generator with three cases of 12 in that band and the fault are not built |
-| DR-10 | the trim table was keyed by corner name | none yet, and the second review's first case changes the key again (below) |
+| DR-10 | the trim table was keyed by corner name | `trim/dual_osc.csv` has one row for each of the five dies of the corners and of `signoff/crossings.toml`, keyed by process, R and C corner and the two scales. The benches look their codes up by die only and stop on a die with no row or two (`tests/test_bench.py`). `tests/test_trim_table.py` fails when the committed table lacks its generator line, lacks a die, repeats one, holds another, or has a code out of range |
 | DR-11 | the hot corner sat near the limit of the state's existence | the corners in the locked limits stop at 85 °C, and the sign-off's lock check holds them. The margin bench checks existence at every corner in sign-off and stops where a state cannot exist. Both states exist at ss_hot |
 | DR-12 | the tail fault did not change the tail current | the patch doubles W of the output units and dummies only. `tests/test_faults.py` runs the DAC's DC run on the clean and the patched schematic at the tt code and finds twice the current within 10%. The sweep runs state 2 at each corner's code on the extracted netlist with the same patch |
 | DR-13 | sizing could accept a design that trim then refuses | sizing calls trim's qualifier at the five dies of the corners and of `signoff/crossings.toml`, with all four bars, and applies the two-code guard to that code set. Bank sizing reruns the same qualifier with each die's banks at its codes, so their loss is in the tank resistances. That rerun raised three dies' tail codes, the ss die with low C by three codes to 11, still inside the guard (`docs/sizing.md`) |
-| DR-14 | the swing guard was smaller than the accepted prediction error | partly. `make swing-study` sets the predicted swing beside the transient at each corner die's binding point (`docs/theory.md`). Five of the six lie within 9%, and the ff die's state 2 reads 9.1% high, which stays open in `signoff/pending` with the mend that we propose. Trim's own transient check is not built |
+| DR-14 | the swing guard was smaller than the accepted prediction error | partly. Trim's transient check runs both state benches at each die's binding point and raises the tail code one step where the swing is under 1.1 V or the start-up over 0.8 µs (`tests/test_trim.py`). In the trim run of this version the predicted state 1 swing lay within 2.7% of the transient at every check. The predicted state 2 swing read 26.0% high at the tt die's binding point, 85 °C and 3.0 V, and 18.9% high at the ss die's, where the transient swings were 1.212 and 1.361 V. The ff die lost state 2 at that point. The prediction miss stays open in `signoff/pending` with these figures |
 | DR-15 | the verdict transients depended on the trim table | none yet, the verdict sweep is not built |
 | DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check (`zarso/tone_code.py`, `make tone-code`) judges each tone against its own bank's code with the other bank at the tt die's code, and bounds the other tone's movement over the whole range apart. `tests/test_tone_code.py` covers a reversed step, steps and movements just past and just under 1%, and missing and garbled tables. On the extracted block the check fails, and the misses stay listed in `signoff/pending` (`reports/tone-code.md`) |
-| DR-17 | trim set the tones from a network with the pair switched off | none yet, trim is not built. Bank sizing reads the network with the pair off and subtracts the held-tone offsets that the state benches give on the extracted block at the tt die (`docs/sizing.md`). Two AC runs at tt with the pair on at the tt tail code read tone 2 2.4 and 3.6% below the network with the pair off, further from the held tone than that network, so the planned fix would land tone 2 low. This stays open under `zarso:trim:table` |
+| DR-17 | trim set the tones from a network with the pair switched off | trim reads the held tones from AC runs of the series network as released, with the pair on at the tail code and the extracted parasitics, at all five points (`zarso/calibration.py`). It shifts them by the offset that the die's transient check shows and picks the cap codes against 1% at 27 °C and 3.3 V and 1.5% at every point. At the tt die the predictions before the offset lie −0.39% and +0.40% from the state benches' tones at 27 °C and 3.3 V, inside the 0.5% asked (`reports/trim.md`). At the codes 5, 11 and 10, two tank-bench runs at tt read tone 2 at 682.0 MHz with the pair off and 660.8 MHz with it on, where the sign-off run held 663.6 MHz |
 | DR-18 | a skipped `alterparam` passed a rule of exit code and vectors | `runner.simulate` fails a run on a non-zero exit, on a log line that begins with `Error` or holds the word error, and on any output file, vector or measure that the run asked for and did not get. `tests/test_runner.py` runs ngspice on a deck that exits non-zero, on one that lacks a requested measure, on one whose wrdata file lacks a requested vector and on one whose `alterparam` names a parameter that the deck lacks, and each fails |
 | DR-19 | the CI budget would be closed before trim joined CI | CI was timed on 8 cores and pinned to 2 after the DAC redraw (`docs/budget.md`). The row `zarso:budget:ci_time` gives both runs and stays open in `signoff/pending` until calibration and the layout check have landed and CI has been timed again on both |
 | DR-20 | the guard ring's tie could not be traced through li and met1 | none yet, the guard-ring check is not built |
-| DR-21 | a trim stop would fail CI, so no row could be listed | none yet, trim is not built |
+| DR-21 | a trim stop would fail CI, so no row could be listed | where trim cannot close a die it writes the die's best set, and names the die, the point and each missed bar in `reports/trim.md` and in its own rows of `signoff/pending`. It stops only on missing or garbled input or a failed run. `tests/test_trim.py` reaches the check limit on a model die and finds the best set written with its misses named. Two dies are open, ff and ss with low R and C, both because state 2 is lost at 85 °C and 3.0 V |
 
 ## Second review
 
@@ -39,7 +39,7 @@ Both cases held for the plan. We ran the shortest simulation that shows each, on
 | `fixed_trim_27`, `fixed_trim_85` | 60 µA | 1.17 V | 0.91 V |
 | `fixed_trim_27`, `fixed_trim_85` | 65 µA | 1.27 V | 0.99 V |
 
-The plan now keys the trim table by die only (process, R and C corner, inductor and reference scales). A code set qualifies only when it meets trim's bars from −40 to 85 °C and from 3.0 to 3.6 V, and every bench uses the die's set at every temperature and supply. Trim is not built yet, so the rule stands in the `zarso:trim:table` row of `signoff/pending`.
+The plan now keys the trim table by die only (process, R and C corner, inductor and reference scales). A code set qualifies only when it meets trim's bars from −40 to 85 °C and from 3.0 to 3.6 V, and every bench uses the die's set at every temperature and supply. Trim now picks one code set a die and judges it at all five points, and every bench reads the die's set at every temperature and supply (`reports/trim.md`).
 
 **Start-up against the settled swing.** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.91 V against 2.27 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.001 µs, just past the 1.0 µs row.
 

@@ -181,7 +181,7 @@ At 5 MHz the pair follows its DC I-V within 1.2%, so the excess is dynamic. It r
 
 ### Mend
 
-We made no mend. No swing misses 9% at the codes that trim takes, and the misses at code 1 are on the conservative side. A mend confined to `zarso/envelope.py` or `predict_state` cannot reach the cause either, because the DC sweep and the tank network of `sizing.run_point` hold neither the pair's capacitance nor its dynamic conductance. Moving the load to the running tone alone would make it worse, taking state 2 at code 1 to 0.83 to 0.88 of the transient.
+We made no mend. On the schematic no swing misses 9% at the codes that sizing took, and the misses at code 1 are on the conservative side. On the extracted block with the trimmed codes, trim's checks at 85 °C and 3.0 V read the predicted state 2 swing 16.2 to 26.0% above the transient at the three dies that hold it, and state 1 within 2.7% (`reports/trim.md`). That miss stays listed. A mend confined to `zarso/envelope.py` or `predict_state` cannot reach the cause either, because the DC sweep and the tank network of `sizing.run_point` hold neither the pair's capacitance nor its dynamic conductance. Moving the load to the running tone alone would make it worse, taking state 2 at code 1 to 0.83 to 0.88 of the transient.
 
 We propose two additions to `sizing.run_point`, which must come together.
 
