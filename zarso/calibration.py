@@ -17,6 +17,7 @@ TABLE = runner.ROOT / "trim" / "dual_osc.csv"
 REPORT = runner.ROOT / "reports" / "trim.md"
 PENDING = runner.ROOT / "signoff" / "pending"
 GENERATOR = "zarso trim (make trim)"
+NOMINAL_DIE = trim.Die("tt", "typ", "typ", 1.0, 1.0)
 
 SWEEP_START = 400e6
 SWEEP_STOP = 850e6
@@ -451,7 +452,10 @@ def main(arguments=None):
             futures = [die_pool.submit(trim_die, context, index, die, start)
                        for index, (die, start) in enumerate(zip(dies, starts))]
             results = [future.result() for future in futures]
-            results[0].second = second_simulation(context, results[0])
+            nominal = [result for result in results if result.die == NOMINAL_DIE]
+            if len(nominal) != 1:
+                raise CalibrationError(f"no die {NOMINAL_DIE.describe()} among the corners")
+            nominal[0].second = second_simulation(context, nominal[0])
     except (CalibrationError, trim.TrimError, sizing.SizingError, runner.SimulationError, measure.MeasureError,
             envelope.EnvelopeError) as failure:
         print(f"trim: {failure}", file=sys.stderr)
