@@ -55,6 +55,8 @@ The spec check is about 98 of the 107.5 core-minutes on 2 cores, and a run of `s
 
 We ran `make trim` on commit b4c2f86 on the 8-core machine with nothing else running. It made 236 ngspice runs in 13 min 48 s. They used 87.5 core-minutes, the user and system time of trim's ngspice processes, and `time` gave 88.7 for the whole target with its extraction. Of the runs, 26 were state runs, about 32 core-minutes at today's price. The rest were the tone sweeps, one process a point that reads up to 33 bank codes with the pair on, and the pair's DC sweeps and tank networks of the qualifier. Three dies closed after two checks, and the two open dies used all three.
 
+A clean clone of commit dad2c97 ran `make trim` with an empty HOME, pinned to six cores beside a CI run pinned to the other two. It wrote the same table, the same pending rows and the same report but for the report's line on the run, in 23 min 24 s and 104.2 core-minutes while the machine was shared.
+
 That is over the plan's 20 to 60 core-minutes, and the row `zarso:budget:trim_cost` stays listed. Trim runs outside CI, so CI's time does not change. The first lever is the tone sweep, whose 33 codes a point could shrink to the few about the centre that the pick ever takes.
 
 ## Budget from the runs

@@ -32,15 +32,15 @@ This table follows the findings of the plan's design review and of the second re
 
 Both cases held for the plan. We ran the shortest simulation that shows each, on the schematic netlist at tt with the bench's inductors, from the project's root with `make netlists` and `ngspice -b reports/second-review/NAME.spice`. Those runs were made on the first version of the block, with nine pins and the fixed mirror. The decks instantiate that block, so they no longer run on the present netlist with its TAIL pins.
 
-**Fixed trim.** A die is trimmed once and then sees the whole temperature and supply range, but the plan looked up new codes for each bench condition. With the tail bias fixed at a current that qualifies at 27 °C (swing above trim's 1.1 V), state 1 falls below the 1.0 V swing row when the die warms to 85 °C.
+**Fixed trim (SR-1).** A die is trimmed once and then sees the whole temperature and supply range, but the plan looked up new codes for each bench condition. With the tail bias fixed at a current that qualifies at 27 °C (swing above trim's 1.1 V), state 1 falls below the 1.0 V swing row when the die warms to 85 °C.
 
 | Run | IBIAS | Swing at 27 °C | Swing at 85 °C |
 |---|---|---|---|
 | `fixed_trim_27`, `fixed_trim_85` | 60 µA | 1.17 V | 0.91 V |
 | `fixed_trim_27`, `fixed_trim_85` | 65 µA | 1.27 V | 0.99 V |
 
-The plan now keys the trim table by die only (process, R and C corner, inductor and reference scales). A code set qualifies only when it meets trim's bars from −40 to 85 °C and from 3.0 to 3.6 V, and every bench uses the die's set at every temperature and supply. Trim now picks one code set a die and judges it at all five points, and every bench reads the die's set at every temperature and supply (`reports/trim.md`).
+The plan now keys the trim table by die only (process, R and C corner, inductor and reference scales). A code set qualifies only when it meets trim's bars from −40 to 85 °C and from 3.0 to 3.6 V, and every bench uses the die's set at every temperature and supply. Trim now picks one code set a die and judges it at all five points, and every bench reads the die's set at every temperature and supply. With its one set, the tt die's check at 85 °C and 3.0 V read swings of 1.863 V in state 1 and 1.212 V in state 2 (`reports/trim.md`).
 
-**Start-up against the settled swing.** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.91 V against 2.27 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.001 µs, just past the 1.0 µs row.
+**Start-up against the settled swing (SR-2).** The plan timed start-up to 90% of the swing before release, which is reached before 1.0 µs by any oscillation that grows. In `startup_slow_bias` the reference current rises with a 0.5 µs time constant. The swing before release is 1.91 V against 2.27 V settled. The plan's rule reads 0.71 µs, while 90% of the settled swing is first reached at 1.001 µs, just past the 1.0 µs row.
 
 The start-up figure is now taken against the swing settled over the last 200 ns of the run, and the 90% crossing is searched from EN over the whole run, release included. The state benches time it this way (`docs/benches.md`), and `tests/test_measure.py` checks the rule against a hand value on a slowly rising record.
