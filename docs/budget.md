@@ -40,16 +40,18 @@ The next lever is the plan's third, the mismatch rows on a hold-only bench that 
 
 ## CI on 8 and 2 cores
 
-We ran `.ci/run` on clean clones of commit bf2df02, the block after the DAC redraw, with an empty HOME and nothing else running. The first run had all 8 cores. The second was pinned to two of them with `taskset -c 0,1`. The core-minutes are the user and system time of `.ci/run` and all its children, from the shell's `times`.
+We ran `.ci/run` on clean clones with an empty HOME and nothing else running, first after the DAC redraw on commit bf2df02 and again after trim on commit aef5d13. Each time one run had all 8 cores and the other was pinned to two of them with `taskset -c 0,1`. The core-minutes are the user and system time of `.ci/run` and all its children, from the shell's `times`.
 
-| Run | Wall time | Core-minutes | pytest | Spec check | Faults check |
-|---|---|---|---|---|---|
-| 8 cores | 21 min 52 s | 123.5 | 264 s | 892 s | 124 s |
-| 2 cores | 57 min 51 s | 107.5 | 222 s | 2931 s | 293 s |
+| Commit | Run | Wall time | Core-minutes | pytest | Spec check | Faults check |
+|---|---|---|---|---|---|---|
+| bf2df02 | 8 cores | 21 min 52 s | 123.5 | 264 s | 892 s | 124 s |
+| bf2df02 | 2 cores | 57 min 51 s | 107.5 | 222 s | 2931 s | 293 s |
+| aef5d13 | 8 cores | 20 min 38 s | 115.2 | 270 s | 812 s | 127 s |
+| aef5d13 | 2 cores | 57 min 51 s | 107.0 | 215 s | 2918 s | 310 s |
 
-Both runs passed, with the faults check open on the listed tail_width_doubled fault. On 2 cores CI fits the 60 minutes with 2 min 9 s to spare, and on 8 cores it misses the 20 minutes by 1 min 52 s. The 8-core run used 16 more core-minutes for the same work, since eight runs at once share the cores' caches and memory. The row `zarso:budget:ci_time` gives both runs and stays listed until calibration and the layout check have landed and CI has been timed again on both.
+All four passed, with the faults check open on the listed tail_width_doubled fault. On 2 cores CI fits the 60 minutes with 2 min 9 s to spare, and on 8 cores it misses the 20 minutes by 38 s. Trim's rebuild is outside CI and adds nothing, and its table test is one of pytest's. An earlier 2-core run of commit dad2c97 took 64 min 50 s, but `make trim` shared the machine for its first 23 minutes, and pytest alone took 502 s in it. It is not counted. The 8-core runs use more core-minutes for the same work, since eight runs at once share the cores' caches and memory. The row `zarso:budget:ci_time` gives the last two runs and stays listed until the layout check has landed and CI has been timed again on both.
 
-The spec check is about 98 of the 107.5 core-minutes on 2 cores, and a run of `signoff run signoff/dual_osc.toml --only spec` on the same block took 830 s and 104.6 core-minutes on 8. The next lever is therefore the one named above, the mismatch rows on a hold-only bench, which would save about 30 core-minutes, 15 minutes of wall time on 2 cores.
+The spec check is about 98 of the 107 core-minutes on 2 cores. The next lever is therefore the one named above, the mismatch rows on a hold-only bench, which would save about 30 core-minutes, 15 minutes of wall time on 2 cores.
 
 ## Trim
 

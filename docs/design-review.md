@@ -24,7 +24,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check (`zarso/tone_code.py`, `make tone-code`) judges each tone against its own bank's code with the other bank at the tt die's code, and bounds the other tone's movement over the whole range apart. `tests/test_tone_code.py` covers a reversed step, steps and movements just past and just under 1%, and missing and garbled tables. On the extracted block the check fails, and the misses stay listed in `signoff/pending` (`reports/tone-code.md`) |
 | DR-17 | trim set the tones from a network with the pair switched off | trim reads the held tones from AC runs of the series network as released, with the pair on at the tail code and the extracted parasitics, at all five points (`zarso/calibration.py`). It shifts them by the offset that the die's transient check shows and picks the cap codes against 1% at 27 °C and 3.3 V and 1.5% at every point. At the tt die the predictions before the offset lie −0.39% and +0.40% from the state benches' tones at 27 °C and 3.3 V, inside the 0.5% asked (`reports/trim.md`). At the codes 5, 11 and 10, two tank-bench runs at tt read tone 2 at 682.0 MHz with the pair off and 660.8 MHz with it on, where the sign-off run held 663.6 MHz |
 | DR-18 | a skipped `alterparam` passed a rule of exit code and vectors | `runner.simulate` fails a run on a non-zero exit, on a log line that begins with `Error` or holds the word error, and on any output file, vector or measure that the run asked for and did not get. `tests/test_runner.py` runs ngspice on a deck that exits non-zero, on one that lacks a requested measure, on one whose wrdata file lacks a requested vector and on one whose `alterparam` names a parameter that the deck lacks, and each fails |
-| DR-19 | the CI budget would be closed before trim joined CI | CI was timed on 8 cores and pinned to 2 after the DAC redraw (`docs/budget.md`). The row `zarso:budget:ci_time` gives both runs and stays open in `signoff/pending` until calibration and the layout check have landed and CI has been timed again on both |
+| DR-19 | the CI budget would be closed before trim joined CI | trim's rebuild runs outside CI as `make trim`, and a clean clone reproduced the committed table (`docs/budget.md`). CI checks that the table has one row for every die with codes in range (`tests/test_trim_table.py`), and the sign-off judges its codes at the three corners. CI was timed on clean clones on 8 cores and pinned to 2 after the DAC redraw and again after trim. After trim it took 20 min 38 s on 8 cores, 38 s over, and 57 min 51 s on 2. The row `zarso:budget:ci_time` gives both and stays open in `signoff/pending` until the layout check has landed and CI has been timed again |
 | DR-20 | the guard ring's tie could not be traced through li and met1 | none yet, the guard-ring check is not built |
 | DR-21 | a trim stop would fail CI, so no row could be listed | where trim cannot close a die it writes the die's best set, and names the die, the point and each missed bar in `reports/trim.md` and in its own rows of `signoff/pending`. It stops only on missing or garbled input or a failed run. `tests/test_trim.py` reaches the check limit on a model die and finds the best set written with its misses named. Two dies are open, ff and ss with low R and C, both because state 2 is lost at 85 °C and 3.0 V |
 
