@@ -117,13 +117,9 @@ def sweep_point(context, die, point, tail_code, centre, folder):
 
 
 def pair_point(context, die, point, folder):
-    """The pair's sweep at every tail code, which the bank codes leave as it is."""
-    environment = sizing.point_environment(folder, context.netlist, die, point)
-    outputs = {f"sweep_{code}.txt": sizing.SWEEP_VECTORS for code in trim.CODES}
-    runner.simulate(sizing.code_sweep_deck(environment, context.sizes.ibias_nominal_ua * 1e-6), folder, "pair",
-                    outputs=outputs)
+    sweeps = sizing.run_pair_sweeps(context.netlist, context.sizes, die, point, folder)
     context.count("ngspice")
-    return {code: sizing.read_code_sweep(folder, code) for code in trim.CODES}
+    return sweeps
 
 
 def qualify_point(context, die, point, sweeps, cap_codes, folder):

@@ -283,14 +283,19 @@ def read_code_sweep(folder, code):
     return record["v-sweep"], record["i(vpair)"], -record["i(vsupply)"]
 
 
+def run_pair_sweeps(netlist, sizes, die, point, folder):
+    """The pair's sweep at every tail code of one die at one point, which the bank codes leave as it is."""
+    folder = Path(folder)
+    environment = point_environment(folder, netlist, die, point)
+    outputs = {f"sweep_{code}.txt": SWEEP_VECTORS for code in trim.CODES}
+    runner.simulate(code_sweep_deck(environment, sizes.ibias_nominal_ua * 1e-6), folder, "pair", outputs=outputs)
+    return {code: read_code_sweep(folder, code) for code in trim.CODES}
+
+
 def run_point(netlist, sizes, die, point, folder, cap_codes=(0, 0)):
     """The pair at every code and the tank network of one die at one point, with the banks at cap_codes."""
     folder = Path(folder)
-    environment = point_environment(folder / "pair", netlist, die, point)
-    outputs = {f"sweep_{code}.txt": SWEEP_VECTORS for code in trim.CODES}
-    runner.simulate(code_sweep_deck(environment, sizes.ibias_nominal_ua * 1e-6), folder / "pair", "pair",
-                    outputs=outputs)
-    sweeps = {code: read_code_sweep(folder / "pair", code) for code in trim.CODES}
+    sweeps = run_pair_sweeps(netlist, sizes, die, point, folder / "pair")
     environment = point_environment(folder / "tank", netlist, die, point)
     network = tank.run_network(environment, folder / "tank", cap_codes=cap_codes)
     return sweeps, network
