@@ -9,7 +9,7 @@ GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
-	state-cost saturation margin-study swing-study tail-sweep tone-code schematic-check clean
+	state-cost saturation margin-study swing-study tail-sweep tone-code crossings schematic-check clean
 
 all: netlists gds signoff
 
@@ -91,6 +91,15 @@ tail-sweep: netlists gds
 # Tones against bank codes on the extracted block at tt, outside CI, about 10 minutes on 2 cores.
 tone-code: netlists gds
 	$(PYTHON) -m zarso.tone_code
+
+# CROSSINGS
+# The state and margin benches at the six corners of signoff/crossings.toml, 18 signoff sim runs JOBS at a time,
+# about 12 minutes at 2. Each run extracts the layout again and must simulate the same netlist as build/extracted.
+JOBS ?= 2
+
+crossings: netlists gds
+	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
+	$(PYTHON) -m zarso.crossings --jobs $(JOBS)
 
 # TESTS AND SIGN-OFF
 test:

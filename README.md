@@ -24,6 +24,7 @@ These targets run outside CI.
 | `make time-step` | times both state benches on the extracted netlist and compares a 40 ps step with 20 ps |
 | `make state-cost` | times one `state1` and one `state2` run on the extracted netlist and counts its devices (`docs/budget.md`) |
 | `make saturation` | the DAC's output units against their saturation voltage at 3.0 V and full swing at every die (`reports/saturation.md`) |
+| `make crossings` | the state and margin benches at the six crossing corners against the locked limits (`reports/crossings.md`) |
 
 ## Tools
 
