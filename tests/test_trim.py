@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarso import calibration, measure, runner, tank, trim
+from zarso import calibration, existence, measure, runner, tank, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -160,17 +160,22 @@ def figures(swing=1.5, startup=0.1, hold=2.2, tone=540.0):
 
 @pytest.mark.parametrize("swing, raised", [(1.09, True), (1.11, False)])
 def test_low_transient_swing_raises_the_tail(swing, raised):
-    assert trim.needs_more_tail({1: figures(), 2: figures(swing=swing)}) == raised
-    assert trim.needs_more_tail({1: figures(swing=swing), 2: figures()}) == raised
+    assert trim.needs_more_tail({1: figures(), 2: figures(swing=swing)}, 2.2) == raised
+    assert trim.needs_more_tail({1: figures(swing=swing), 2: figures()}, 2.2) == raised
 
 
 @pytest.mark.parametrize("startup, raised", [(0.79, False), (0.81, True)])
 def test_slow_transient_start_up_raises_the_tail(startup, raised):
-    assert trim.needs_more_tail({1: figures(startup=startup), 2: figures()}) == raised
+    assert trim.needs_more_tail({1: figures(startup=startup), 2: figures()}, 2.2) == raised
 
 
 def test_block_that_never_started_raises_the_tail():
-    assert trim.needs_more_tail({1: {"swing_v": 0.0, "hold_us": 0.0, "supply_ma": 0.1}, 2: figures()})
+    assert trim.needs_more_tail({1: {"swing_v": 0.0, "hold_us": 0.0, "supply_ma": 0.1}, 2: figures()}, 2.2)
+
+
+@pytest.mark.parametrize("hold, raised", [(2.19, True), (2.2, False)])
+def test_lost_state_raises_the_tail(hold, raised):
+    assert trim.needs_more_tail({1: figures(), 2: figures(hold=hold)}, 2.2) == raised
 
 
 def test_offsets_from_the_held_tones():
@@ -185,13 +190,15 @@ def test_lost_state_keeps_the_earlier_offset():
 
 
 def test_transient_misses_name_each_bar():
-    found = trim.transient_misses({1: figures(swing=1.09), 2: figures(hold=1.0, startup=0.9)}, OTHER, 2.2)
+    found = trim.transient_misses({1: figures(swing=1.09), 2: figures(hold=1.0, startup=0.9)},
+                                  {1: NOMINAL, 2: OTHER}, 2.2)
     assert [miss.bar for miss in found] == ["swing1 transient", "hold2 transient", "startup2 transient"]
+    assert [miss.point for miss in found] == [NOMINAL, OTHER, OTHER]
 
 
 # BEST SET
 
-def trial(margin, checked=OTHER):
+def trial(margin, checked={1: OTHER, 2: OTHER}):
     prediction = trim.Prediction(5, (margin, 0.5e-3), (1.5, 1.5), (0.1e-6, 0.1e-6), (1.5e-3, 1.5e-3))
     return trim.Trial((5, 10, 12), tones_everywhere(540e6, 660e6), (0.0, 0.0),
                       {point: prediction for point in trim.POINTS}, checked, {1: figures(), 2: figures(tone=660.0)})
@@ -224,9 +231,10 @@ def test_no_trial_fails():
 class ModelDie:
     """Runs of a die whose tones fall linearly with each bank's code and whose state benches read set figures."""
 
-    def __init__(self, swing=lambda tail: 1.5, offsets=(0.0, 0.0)):
+    def __init__(self, swing=lambda tail: 1.5, offsets=(0.0, 0.0), hold=lambda tail, state: 2.2):
         self.swing = swing
         self.offsets = offsets
+        self.hold = hold
         self.checked = []
 
     def tones(self, codes):
@@ -241,15 +249,15 @@ class ModelDie:
     def pair_point(self, context, die, point, folder):
         return None
 
-    def qualify_point(self, context, die, point, sweeps, cap_codes, folder):
+    def qualify_point(self, context, die, point, sweeps, cap_codes, tail_code, folder):
         return {code: passing(code) if code >= 4 else
                 trim.Prediction(code, (0.1e-3, 0.5e-3), (1.5, 1.5), (0.1e-6, 0.1e-6), (1.5e-3, 1.5e-3))
                 for code in trim.CODES}
 
-    def state_point(self, context, die, point, codes, folder):
+    def state_point(self, context, die, points, codes, folder):
         self.checked.append(codes)
         tones = self.tones(codes[1:])
-        return {state: figures(swing=self.swing(codes[0]),
+        return {state: figures(swing=self.swing(codes[0]), hold=self.hold(codes[0], state),
                                tone=tones[state - 1] * (1 + self.offsets[state - 1]) / 1e6) for state in (1, 2)}
 
 
@@ -282,6 +290,17 @@ def test_model_die_follows_the_tone_offset(monkeypatch, tmp_path):
     assert result.written.codes == (4, LANDING[0], LANDING[1] + 1)
     assert model.checked == [(4, *LANDING), (4, LANDING[0], LANDING[1] + 1)]
     assert result.closed
+
+
+def test_model_die_that_loses_state_2_once_names_a_predictor_miss(monkeypatch, tmp_path):
+    model = ModelDie(hold=lambda tail, state: 0.07 if (tail, state) == (4, 2) else 2.2)
+    result = run_model(monkeypatch, tmp_path, model)
+    assert result.written.codes == (5, *LANDING)
+    assert result.closed
+    assert [(miss.check, miss.state, miss.codes) for miss in result.predictor_misses()] == [(1, 2, (4, *LANDING))]
+    rows = calibration.pending_rows([result])
+    assert [key for key, _ in rows] == ["zarso:trim:tt_typ_typ_1_1:predictor2"]
+    assert "state 2 lost at 0.070 us" in rows[0][1]
 
 
 def test_model_die_at_the_check_limit_writes_its_best_set(monkeypatch, tmp_path):
@@ -407,3 +426,56 @@ def test_table_and_report_of_a_model_die(monkeypatch, tmp_path):
     assert "| 2 | 660.00 | not held | none |" in report
     assert [row[0] for row in calibration.pending_rows([result])] == ["zarso:trim:tt_typ_typ_1_1",
                                                                        "zarso:trim:second_simulation2"]
+
+
+# EXISTENCE BAR AND CHECKED POINTS
+
+def with_existence(first, second, margins=(0.5e-3, 0.5e-3)):
+    return trim.Prediction(5, margins, (1.5, 1.5), (0.1e-6, 0.1e-6), (1.5e-3, 1.5e-3),
+                           existences=(existence.Existence(1, first, "window", 540e6),
+                                       existence.Existence(2, second, "window", 650e6)))
+
+
+@pytest.mark.parametrize("factor, missed", [(1.26, False), (1.24, True)])
+def test_existence_under_the_bar_misses(factor, missed):
+    for state, prediction in ((1, with_existence(factor, 2.0)), (2, with_existence(2.0, factor))):
+        found = prediction.misses(OTHER)
+        assert [miss.bar for miss in found] == ([f"existence{state}"] if missed else [])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_state_is_checked_where_its_existence_is_least(order):
+    weaker, stronger = with_existence(2.0, 1.3), with_existence(1.4, 1.9)
+    points = [OTHER, (-40.0, 3.0)]
+    predictions = {point: passing() for point in trim.POINTS}
+    for point, prediction in zip((points[order[0]], points[order[1]]), (weaker, stronger)):
+        predictions[point] = prediction
+    passing_existence = with_existence(3.0, 3.0)
+    for point in trim.POINTS:
+        if point not in points:
+            predictions[point] = passing_existence
+    chosen = trim.state_points(predictions)
+    assert chosen == {1: points[order[1]], 2: points[order[0]]}
+
+
+def test_lost_prediction_is_checked_first():
+    predictions = {point: with_existence(2.0, 2.0) for point in trim.POINTS}
+    predictions[NOMINAL] = trim.Prediction(5, (0.5e-3, None), (1.5, 0.0), (0.1e-6, math.inf), (1.5e-3, 1.5e-3),
+                                           verdicts=("held", "cannot exist"))
+    assert trim.state_points(predictions)[2] == NOMINAL
+
+
+def test_trim_qualifies_the_process_corners_with_typical_passives():
+    dies = trim.trim_dies()
+    assert dies[:len(trim.read_dies())] == trim.read_dies()
+    assert dies[-2:] == list(trim.EXTRA_DIES)
+    assert len(dies) == len(set(dies)) == 7
+
+
+@pytest.mark.parametrize("factor, miss", [(1.01, True), (0.99, False)])
+def test_lost_state_is_a_predictor_miss_only_where_it_exists(factor, miss):
+    prediction = with_existence(2.0, factor)
+    lost = trim.Trial((5, 10, 12), tones_everywhere(540e6, 660e6), (0.0, 0.0),
+                      {point: prediction for point in trim.POINTS}, {1: OTHER, 2: OTHER},
+                      {1: figures(), 2: figures(hold=0.07)})
+    assert [each.state for each in lost.predictor_misses(1, 2.2)] == ([2] if miss else [])

@@ -58,7 +58,7 @@ def table_problems(path, dies, bits):
 # COMMITTED TABLE
 
 def test_committed_table_has_one_sound_row_for_each_die():
-    assert table_problems(runner.CODES, trim.read_dies(), runner.bank_bits()) == []
+    assert table_problems(runner.CODES, trim.trim_dies(), runner.bank_bits()) == []
 
 
 # CHECK

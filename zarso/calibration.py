@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zarso import bench, envelope, measure, runner, sizing, tank, trim
+from zarso import bench, envelope, existence, measure, pending, runner, sizing, tank, trim
 
 NETLIST = runner.ROOT / "build" / "extracted" / "dual_osc.spice"
 FOLDER = runner.ROOT / "build" / "trim"
@@ -41,7 +41,7 @@ class CalibrationError(Exception):
 
 # TONES WITH THE PAIR ON
 
-def tone_deck(environment, point, tail_code, pairs):
+def tone_deck(environment, point, tail_code, pairs, losses=(1.0, 1.0)):
     """One ngspice process that reads the series network as released, with the pair on, at each pair of bank codes.
 
     The bank bits are set by altering their sources, not their parameters, so that each run starts from the
@@ -54,14 +54,17 @@ def tone_deck(environment, point, tail_code, pairs):
         control += [f"alter v{name} dc={value * point[1]:g}" for name, value in runner.cap_parameters(codes).items()]
         control += [f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
                     f"wrdata tones_{index}.txt " + " ".join(tank.NODES)]
-    parameters = {"loss1": 1.0, "loss2": 1.0, "enable": 1}
+    parameters = {"loss1": losses[0], "loss2": losses[1], "enable": 1}
     return runner.bench_deck("tone bench of dual_osc with the pair on", environment, tank.TESTBENCH, parameters,
                              control, tail_code, cap_codes=pairs[0])
 
 
 def held_tones(path):
     """Both held tones from one record of the series network with the pair on, None for a state without one."""
-    network = tank.read_network(path)
+    return held_tones_of(tank.read_network(path))
+
+
+def held_tones_of(network):
     zeros = tank.falling_zeros(network.frequency, network.series.imag)
     tones = []
     for target in runner.TONES:
@@ -122,18 +125,22 @@ def pair_point(context, die, point, folder):
     return sweeps
 
 
-def qualify_point(context, die, point, sweeps, cap_codes, folder):
-    environment = sizing.point_environment(folder, context.netlist, die, point)
-    network = tank.run_network(environment, folder, cap_codes=cap_codes)
-    context.count("ngspice")
-    return sizing.predict_point(sweeps, network)
+def qualify_point(context, die, point, sweeps, cap_codes, tail_code, folder):
+    """Predictions of every tail code at one point, with the pair's susceptance read at tail_code."""
+    networks = {}
+    for name, enabled in (("off", None), ("on", tail_code)):
+        where = Path(folder) / f"network_{name}"
+        environment = sizing.point_environment(where, context.netlist, die, point)
+        networks[name] = tank.run_network(environment, where, cap_codes=cap_codes, tail_code=enabled)
+        context.count("ngspice")
+    return sizing.predict_point(sweeps, networks["off"], networks["on"])
 
 
-def state_point(context, die, point, codes, folder):
-    """Figures of both state benches at one point, each a run of its own."""
+def state_point(context, die, points, codes, folder):
+    """Figures of both state benches, each a run of its own at its own point."""
     def work(state):
         where = Path(folder) / f"state{state}"
-        environment = sizing.point_environment(where, context.netlist, die, point)
+        environment = sizing.point_environment(where, context.netlist, die, points[state])
         deck = bench.state_deck(state, environment, codes[0], cap_codes=tuple(codes[1:]))
         record = runner.simulate(deck, where, f"state{state}", outputs={"record.txt": bench.RECORD_VECTORS})
         context.count("ngspice")
@@ -159,6 +166,13 @@ class DieResult:
     def misses(self):
         return self.written.misses(WINDOW_US)
 
+    def predictor_misses(self):
+        return [miss for number, trial in enumerate(self.checked_trials(), start=1)
+                for miss in trial.predictor_misses(number, WINDOW_US)]
+
+    def checked_trials(self):
+        return [trial for trial in self.trials if trial.checked is not None]
+
 
 def trim_die(context, index, die, start, log=print):
     """Tail and bank codes of one die, from the codes that sizing chose for it."""
@@ -175,16 +189,17 @@ def trim_die(context, index, die, start, log=print):
                 lambda point: sweep_point(context, die, point, tail_code, centre, point_folder(where, point)))
         return sweeps[key]
 
-    def predictions(cap_codes):
+    def predictions(cap_codes, tail_code):
         if not pair_sweeps:
             pair_sweeps.update(context.each_point(
                 lambda point: pair_point(context, die, point, point_folder(folder / "pair", point))))
-        if cap_codes not in predicted:
-            where = folder / f"qualifier_caps{cap_codes[0]}_{cap_codes[1]}"
-            predicted[cap_codes] = context.each_point(
-                lambda point: qualify_point(context, die, point, pair_sweeps[point], cap_codes,
+        key = (cap_codes, tail_code)
+        if key not in predicted:
+            where = folder / f"qualifier_tail{tail_code}_caps{cap_codes[0]}_{cap_codes[1]}"
+            predicted[key] = context.each_point(
+                lambda point: qualify_point(context, die, point, pair_sweeps[point], cap_codes, tail_code,
                                             point_folder(where, point)))
-        return predicted[cap_codes]
+        return predicted[key]
 
     def exact_tones(tail_code, cap_codes):
         return {point: found.bank1[cap_codes[0]] for point, found in sweep(tail_code, cap_codes).items()}
@@ -194,7 +209,7 @@ def trim_die(context, index, die, start, log=print):
     rounds = 0
     for rounds in range(1, trim.ROUNDS + 1):
         chosen_caps, _ = trim.pick_cap_codes(sweep(tail_code, cap_codes))
-        chosen_tail, _ = trim.choose_tail(die, predictions(chosen_caps))
+        chosen_tail, _ = trim.choose_tail(die, predictions(chosen_caps, tail_code))
         changed = (chosen_tail, chosen_caps) != (tail_code, cap_codes)
         log(f"trim: {die.describe()}, round {rounds}: tail {chosen_tail}, caps {chosen_caps[0]} and {chosen_caps[1]}")
         tail_code, cap_codes = chosen_tail, chosen_caps
@@ -205,24 +220,27 @@ def trim_die(context, index, die, start, log=print):
     trials = []
     offsets = (0.0, 0.0)
     for check in range(1, trim.CHECKS + 1):
-        by_point = predictions(cap_codes)
+        by_point = predictions(cap_codes, tail_code)
         tones = exact_tones(tail_code, cap_codes)
-        point = trim.binding_point(by_point)
+        chosen = {each: by_point[each][tail_code] for each in trim.POINTS}
+        points = trim.state_points(chosen)
         codes = (tail_code, *cap_codes)
-        figures = state_point(context, die, point, codes, folder / f"check{check}")
-        offsets = trim.transient_offsets(figures, tones[point], WINDOW_US, offsets)
-        trials.append(trim.Trial(codes, tones, offsets, {each: by_point[each][tail_code] for each in trim.POINTS},
-                                 point, figures))
-        log(f"trim: {die.describe()}, check {check} at {trim.describe_point(point)}: codes {codes}, offsets "
-            f"{offsets[0]:+.3%} and {offsets[1]:+.3%}, {len(trials[-1].misses(WINDOW_US))} misses")
-        if trim.needs_more_tail(figures) and tail_code < trim.CODES[-1]:
+        figures = state_point(context, die, points, codes, folder / f"check{check}")
+        trial = trim.Trial(codes, tones, offsets, chosen, points, figures)
+        offsets = trim.transient_offsets(figures, trial.predicted_tones(), WINDOW_US, offsets)
+        trial.offsets = offsets
+        trials.append(trial)
+        log(f"trim: {die.describe()}, check {check} at {trim.describe_point(points[1])} and "
+            f"{trim.describe_point(points[2])}: codes {codes}, offsets {offsets[0]:+.3%} and {offsets[1]:+.3%}, "
+            f"{len(trial.misses(WINDOW_US))} misses")
+        if trim.needs_more_tail(figures, WINDOW_US) and tail_code < trim.CODES[-1]:
             tail_code += 1
         cap_codes, _ = trim.pick_cap_codes(sweep(tail_code, cap_codes), offsets)
         if (tail_code, *cap_codes) == codes:
             break
     else:
         # The last re-pick changed the set, which the checks can no longer reach.
-        by_point = predictions(cap_codes)
+        by_point = predictions(cap_codes, tail_code)
         trials.append(trim.Trial((tail_code, *cap_codes), exact_tones(tail_code, cap_codes), offsets,
                                  {each: by_point[each][tail_code] for each in trim.POINTS}))
 
@@ -234,7 +252,8 @@ def trim_die(context, index, die, start, log=print):
 def second_simulation(context, result):
     """The state benches at 27 C and 3.3 V on the written set, beside the tones predicted there before the offset."""
     folder = context.folder / "second_simulation"
-    figures = state_point(context, result.die, trim.NOMINAL_POINT, result.written.codes, folder)
+    figures = state_point(context, result.die, {1: trim.NOMINAL_POINT, 2: trim.NOMINAL_POINT},
+                          result.written.codes, folder)
     predicted = result.written.tones[trim.NOMINAL_POINT]
     rows = {}
     for state in (1, 2):
@@ -275,6 +294,13 @@ def pending_rows(results):
         rows.append((die_key(result.die), f"trim cannot close {result.die.describe()}. Its best set, tail {tail} "
                      f"and caps {first} and {second}, misses {missed} (reports/trim.md)"))
     for result in results:
+        for state in (1, 2):
+            missed = [miss for miss in result.predictor_misses() if miss.state == state]
+            if missed:
+                rows.append((f"{die_key(result.die)}:predictor{state}",
+                             f"the transient lost state {state} where ZARSO predicted it held, in "
+                             + "; ".join(miss.describe() for miss in missed) + " (reports/trim.md)"))
+    for result in results:
         for state, row in (result.second or {}).items():
             difference = row["difference"]
             if difference is None or abs(difference) > AGREEMENT:
@@ -287,13 +313,7 @@ def pending_rows(results):
 
 def pending_text(text, rows):
     """The pending list with every zarso:trim row replaced by rows, under trim's own section."""
-    kept = [line for line in text.splitlines() if not line.startswith("zarso:trim:") and line != PENDING_SECTION]
-    while kept and not kept[-1].strip():
-        kept.pop()
-    if rows:
-        width = max(len(key) for key, _ in rows) + 2
-        kept += ["", PENDING_SECTION, *(f"{key.ljust(width)}{reason}" for key, reason in rows)]
-    return "\n".join(kept) + "\n"
+    return pending.rewrite(text, rows, "zarso:trim", PENDING_SECTION)
 
 
 # REPORT
@@ -312,15 +332,17 @@ def optional(value, scale, digits):
 
 def prediction_rows(result):
     trial = result.written
-    rows = ["| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Swing 1, V | Swing 2, V "
-            "| Start-up 1, us | Start-up 2, us | Supply, mA |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 "
+            "| Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in trim.POINTS:
         tones = trim.shifted(trial.tones[point], trial.offsets)
         prediction = trial.predictions[point]
-        cells = [trim.describe_point(point) + (", checked" if point == trial.checked else "")]
+        states = [str(state) for state in (1, 2) if trial.checked and trial.checked[state] == point]
+        cells = [trim.describe_point(point) + (f", state {' and '.join(states)} checked" if states else "")]
         cells += [megahertz(tone) + error_text(tone, target) for tone, target in zip(tones, runner.TONES)]
         cells += [optional(value, 1e3, 3) for value in prediction.margins]
+        cells += ["none" if found is None else f"{found.factor:.3f}" for found in prediction.existences]
         cells += [optional(value, 1, 3) for value in prediction.swings]
         cells += [optional(value, 1e6, 3) for value in prediction.startups]
         cells.append(f"{prediction.supply * 1e3:.3f}")
@@ -336,15 +358,16 @@ def check_rows(results):
         for number, trial in enumerate(result.trials, start=1):
             if trial.checked is None:
                 continue
-            prediction = trial.predictions[trial.checked]
             for state in (1, 2):
+                point = trial.checked[state]
+                prediction = trial.predictions[point]
                 found = trial.transient[state]
                 index = state - 1
                 held = found.get("hold_us", 0.0) >= WINDOW_US * (1 - 1e-6)
                 swing, predicted = found.get("swing_v", 0.0), prediction.swings[index]
                 cells = [result.die.describe() if number == 1 and state == 1 else "", str(number),
-                         trim.describe_point(trial.checked), " ".join(map(str, trial.codes)), str(state),
-                         megahertz(trial.tones[trial.checked][index]),
+                         trim.describe_point(point), " ".join(map(str, trial.codes)), str(state),
+                         megahertz(trial.tones[point][index]),
                          f"{found['freq_mhz']:.2f}" if held else f"lost at {found.get('hold_us', 0.0):.3f} us",
                          f"{trial.offsets[index]:+.3%}" if held else "kept",
                          optional(predicted, 1, 3), f"{swing:.3f}",
@@ -362,7 +385,7 @@ def report_text(results, command, commit, cost):
              "extracted block, and every bench reads them from `trim/dual_osc.csv` by die. The held tones are "
              "read from AC runs of the series network as released, with the pair on at the tail code. The "
              "margins, swing, start-up and supply current come from the pair sweeps and the tank networks, and "
-             "each die's set is then run through both state benches at its binding point.", "",
+             "each state bench is then run on the die's set at the point where that state is predicted weakest.", "",
              f"These figures were made by `{command}` on {commit}. It made {cost['ngspice']} ngspice runs, of "
              f"which {cost['state']} were state runs, in {cost['wall'] / 60:.1f} minutes and "
              f"{cost['core'] / 60:.1f} core-minutes on {cost['jobs']} jobs.", "",
@@ -376,16 +399,27 @@ def report_text(results, command, commit, cost):
                      f"{'yes' if result.closed else 'no'} |")
     lines += ["", "## Predictions with each die's set", "",
               "Tones carry the offset that the die's last transient check showed, and the error is against "
-              "540 and 660 MHz. The bars are 1% at 27 C and 3.3 V and 1.5% elsewhere, margins of 0.2 mS, a swing "
-              "of 1.1 V, a start-up of 0.8 us and 2.7 mA of supply current."]
+              "540 and 660 MHz. The bars are 1% at 27 C and 3.3 V and 1.5% elsewhere, margins of 0.2 mS, "
+              f"existence margins of {existence.EXISTENCE_MIN:g}, a swing of 1.1 V, a start-up of 0.8 us and 2.7 mA "
+              "of supply current. The existence margins take the pair's susceptance from an AC run with the pair on "
+              "at the written tail code."]
     for result in results:
         lines += ["", f"### {result.die.describe()}", "",
                   f"Codes {' '.join(map(str, result.written.codes))}, offsets {result.written.offsets[0]:+.3%} and "
                   f"{result.written.offsets[1]:+.3%}.", "", *prediction_rows(result)]
     lines += ["", "## Transient checks", "",
-              "Each check runs both state benches at the die's binding point. The offset is the held tone "
+              "Each check runs each state bench at the point where that state is predicted weakest, the least "
+              "existence margin first and then the least margin. The offset is the held tone "
               "against the tone predicted there, and the swing error is the predicted swing against the "
               "transient's. A state that the bench lost keeps the offset from before.", "", *check_rows(results)]
+    lines += ["", "## Predictor misses", "",
+              "A predictor miss is a state that a transient check lost where ZARSO predicted it held. Each is kept "
+              "here even when a later check closed the die.", ""]
+    predictor = [(result, miss) for result in results for miss in result.predictor_misses()]
+    if not predictor:
+        lines.append("No transient check lost a state that ZARSO predicted held.")
+    for result, miss in predictor:
+        lines.append(f"- {result.die.describe()}, {miss.describe()}.")
     lines += ["", "## Second simulation at the tt die", ""]
     for result in results:
         if result.second is None:
@@ -422,8 +456,10 @@ def describe_commit():
 # COMMAND
 
 def starting_codes(die):
+    """The die's codes in the sizes file, or the tt die's for a die that sizing did not qualify."""
+    sized = die if die not in trim.EXTRA_DIES else NOMINAL_DIE
     try:
-        return (sizing.previous_tail_code(die), *sizing.sized_bank_codes(die))
+        return (sizing.previous_tail_code(sized), *sizing.sized_bank_codes(sized))
     except sizing.SizingError as failure:
         raise CalibrationError(str(failure)) from None
 
@@ -439,7 +475,7 @@ def main(arguments=None):
     try:
         if not options.netlist.is_file():
             raise CalibrationError(f"{options.netlist}: no extracted netlist, run signoff extract")
-        dies = trim.read_dies()
+        dies = trim.trim_dies()
         starts = [starting_codes(die) for die in dies]
         with ThreadPoolExecutor(max_workers=options.jobs) as pool, \
                 ThreadPoolExecutor(max_workers=len(dies)) as die_pool:

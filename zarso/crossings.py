@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from zarso import calibration, runner, tail_sweep, trim
+from zarso import calibration, pending, runner, tail_sweep, trim
 
 CONFIGURATION = trim.CROSSINGS
 NETLIST = runner.ROOT / "build" / "extracted" / "dual_osc.spice"
@@ -273,23 +273,8 @@ def pending_rows(judgements):
             for each in judgements if not each.met]
 
 
-def pending_text(text, rows, key=KEY, section=PENDING_SECTION):
-    """The pending list without the key's own row or any row under it, with rows under the section heading."""
-    def own(line):
-        first = line.split(maxsplit=1)[0] if line.strip() else ""
-        return first == key or first.startswith(key + ":")
-
-    kept = []
-    for line in text.splitlines():
-        if own(line) or line == section or not line.strip() and (not kept or not kept[-1].strip()):
-            continue
-        kept.append(line)
-    while kept and not kept[-1].strip():
-        kept.pop()
-    if rows:
-        width = max(len(name) for name, _ in rows) + 2
-        kept += ["", section, *(f"{name.ljust(width)}{reason}" for name, reason in rows)]
-    return "\n".join(kept) + "\n"
+def pending_text(text, rows):
+    return pending.rewrite(text, rows, KEY, PENDING_SECTION)
 
 
 # REPORT
@@ -379,9 +364,9 @@ def main(arguments=None):
                 "core": after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime,
                 "seconds": [seconds for _, seconds in results]}
         report = report_text(corners, codes, runs, judged, command, calibration.describe_commit(), cost)
-        pending = pending_text(PENDING.read_text(), pending_rows(judged))
+        listed = pending_text(PENDING.read_text(), pending_rows(judged))
         REPORT.write_text(report)
-        PENDING.write_text(pending)
+        PENDING.write_text(listed)
     except (CrossingsError, tail_sweep.SweepError, runner.SimulationError, OSError) as failure:
         print(f"crossings: {failure}", file=sys.stderr)
         return 1

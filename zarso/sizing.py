@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zarso import banks as bank_sizing
-from zarso import bench, envelope, margin, measure, pair, runner, schematic, tank, trim
+from zarso import bench, envelope, existence, margin, measure, pair, runner, schematic, tank, trim
 from zarso.trim import Die
 
 NETLIST = runner.ROOT / "build" / "netlist" / "dual_osc.spice"
@@ -317,9 +317,14 @@ def predict_state(state, voltage, current, supply, network, resistances):
     return prediction, swing, startup, envelope.cycle_average(voltage, supply, swing)
 
 
-def predict_code(code, voltage, current, supply, network):
+def predict_code(code, voltage, current, supply, network, network_on=None):
+    """Prediction of one tail code, with both existence margins where the network with the pair on is given."""
     resistances = margin.Resistances.from_network(network)
     states = [predict_state(state, voltage, current, supply, network, resistances) for state in (1, 2)]
+    existences = (None, None)
+    if network_on is not None:
+        existences = existence.state_margins(network, network_on,
+                                             pair.fit_cubic(voltage, current, pair.WINDOW_FLOOR).k1)
     return trim.Prediction(
         code=code,
         margins=tuple(prediction.margin for prediction, *_ in states),
@@ -328,11 +333,12 @@ def predict_code(code, voltage, current, supply, network):
         supplies=tuple(supply for *_, supply in states),
         verdicts=tuple(prediction.verdict for prediction, *_ in states),
         reasons=tuple(prediction.reason for prediction, *_ in states),
+        existences=existences,
     )
 
 
-def predict_point(sweeps, network):
-    return {code: predict_code(code, *sweeps[code], network) for code in trim.CODES}
+def predict_point(sweeps, network, network_on=None):
+    return {code: predict_code(code, *sweeps[code], network, network_on) for code in trim.CODES}
 
 
 # CHOICE

@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zarso import runner
+from zarso import existence, runner
 
 LIMITS = runner.ROOT / "signoff" / "dual_osc.limits.toml"
 CROSSINGS = runner.ROOT / "signoff" / "crossings.toml"
@@ -65,6 +65,10 @@ def _corner_tables(path, seen=()):
     return corners
 
 
+# The process corners with typical passives, as most ss and ff dies are. Trim qualifies them beside the corners' dies.
+EXTRA_DIES = (Die("ss", "typ", "typ", 1.0, 1.0), Die("ff", "typ", "typ", 1.0, 1.0))
+
+
 def read_dies(paths=(LIMITS, CROSSINGS)):
     """Every die of the corners in the configuration files, each once, in the order first met."""
     dies = []
@@ -81,6 +85,12 @@ def read_dies(paths=(LIMITS, CROSSINGS)):
     if not dies:
         raise TrimError(f"no corner in {', '.join(str(path) for path in paths)}")
     return dies
+
+
+def trim_dies(paths=(LIMITS, CROSSINGS)):
+    """The dies that trim writes a row for, the corners' and crossings' dies first."""
+    dies = read_dies(paths)
+    return dies + [die for die in EXTRA_DIES if die not in dies]
 
 
 # PREDICTION OF ONE CODE AT ONE POINT
@@ -112,6 +122,7 @@ class Prediction:
     supplies: tuple
     verdicts: tuple = ("held", "held")
     reasons: tuple = field(default=("", ""))
+    existences: tuple = (None, None)
 
     def misses(self, point=None):
         """Each bar that this prediction misses, empty when it qualifies."""
@@ -122,6 +133,10 @@ class Prediction:
                 missed.append(Miss(point, f"state {state}", f"{self.verdicts[index]} ({self.reasons[index]})",
                                    math.inf))
                 continue
+            found = self.existences[index]
+            if found is not None and found.factor < existence.EXISTENCE_MIN:
+                missed.append(Miss(point, f"existence{state}", f"{found.factor:.3f} ({found.bound})",
+                                   (existence.EXISTENCE_MIN - found.factor) / existence.EXISTENCE_MIN))
             margin, swing, startup, supply = (self.margins[index], self.swings[index], self.startups[index],
                                               self.supplies[index])
             if margin < MARGIN_MIN:
@@ -157,6 +172,28 @@ def binding_point(predictions):
         passing = [each for each, prediction in predictions[point].items() if not prediction.shortfalls()]
         return min(passing) if passing else len(CODES)
     return max(POINTS, key=own_lowest)
+
+
+def state_point(predictions, state):
+    """The point where one state stands weakest at the code that predictions hold for each point.
+
+    The least existence margin decides, then the least eq. 9 margin, then the order of POINTS. A point where the
+    state is predicted not to hold at all comes first.
+    """
+    index = state - 1
+
+    def standing(point):
+        prediction = predictions[point]
+        found = prediction.existences[index]
+        margin = prediction.margins[index]
+        return (margin is not None, math.inf if found is None else found.factor,
+                -math.inf if margin is None else margin)
+
+    return min(POINTS, key=standing)
+
+
+def state_points(predictions):
+    return {state: state_point(predictions, state) for state in (1, 2)}
 
 
 def _passing(die, predictions):
@@ -294,13 +331,19 @@ def pick_cap_codes(sweeps, offsets=(0.0, 0.0)):
 
 # TRANSIENT CHECK
 
-def transient_misses(figures, point, window_us):
-    """Bars that the state benches miss at the checked point, where figures maps each state to its printed figures."""
+def is_held(found, window_us):
+    return found.get("hold_us", 0.0) >= window_us * (1 - 1e-6)
+
+
+def transient_misses(figures, points, window_us):
+    """Bars that the state benches miss, where figures maps each state to its printed figures and points each state
+    to the point it was run at."""
     missed = []
     for state in (1, 2):
         found = figures[state]
+        point = points[state]
         held = found.get("hold_us", 0.0)
-        if held < window_us * (1 - 1e-6):
+        if not is_held(found, window_us):
             missed.append(Miss(point, f"hold{state} transient", f"{held:.3f} us", (window_us - held) / window_us))
         swing = found.get("swing_v", 0.0)
         if swing < SWING_MIN:
@@ -312,34 +355,80 @@ def transient_misses(figures, point, window_us):
     return missed
 
 
-def needs_more_tail(figures):
-    """True where either state's transient swing is under the bar or its start-up over it."""
-    return any(found.get("swing_v", 0.0) < SWING_MIN or not found.get("startup_us", math.inf) * 1e-6 <= STARTUP_MAX
-               for found in figures.values())
+def needs_more_tail(figures, window_us):
+    """True where either state's transient lost its state, or its swing is under the bar or its start-up over it."""
+    return any(not is_held(found, window_us) or found.get("swing_v", 0.0) < SWING_MIN
+               or not found.get("startup_us", math.inf) * 1e-6 <= STARTUP_MAX for found in figures.values())
 
 
 def transient_offsets(figures, predicted, window_us, previous=(0.0, 0.0)):
-    """Each state's held tone against its predicted tone at the checked point, kept from before where it was lost."""
+    """Each state's held tone against its predicted tone at its checked point, kept from before where it was lost.
+
+    predicted holds each state's tone at the point where that state was run.
+    """
     offsets = []
     for state in (1, 2):
         found = figures[state]
         tone = predicted[state - 1]
-        held = found.get("hold_us", 0.0) >= window_us * (1 - 1e-6) and "freq_mhz" in found
+        held = is_held(found, window_us) and "freq_mhz" in found
         offsets.append(found["freq_mhz"] * 1e6 / tone - 1 if held and tone else previous[state - 1])
     return tuple(offsets)
 
 
 # CODE SETS
 
+def predicted_held(prediction, index):
+    """True where the margin predicts a hold and the state exists at its own loss, an existence margin of one."""
+    found = prediction.existences[index]
+    return prediction.verdicts[index] == "held" and (found is None or found.factor >= 1)
+
+
+@dataclass(frozen=True)
+class PredictorMiss:
+    """A state that the transient lost at a point where ZARSO predicted that it held."""
+    check: int
+    state: int
+    point: tuple
+    codes: tuple
+    hold_us: float
+    margin: float
+    existence: object
+
+    def describe(self):
+        where = "not computed" if self.existence is None else f"{self.existence.factor:.3f}"
+        return (f"check {self.check}, codes {' '.join(map(str, self.codes))}: state {self.state} lost at "
+                f"{self.hold_us:.3f} us at {describe_point(self.point)}, where ZARSO predicted a margin of "
+                f"{self.margin * 1e3:.3f} mS and an existence margin of {where}")
+
+
 @dataclass
 class Trial:
-    """One code set of a die, with what trim predicted and, where it was checked, what the state benches read."""
+    """One code set of a die, with what trim predicted and, where it was checked, what the state benches read.
+
+    checked maps each state to the point its bench was run at.
+    """
     codes: tuple
     tones: dict
     offsets: tuple
     predictions: dict
-    checked: tuple | None = None
+    checked: dict | None = None
     transient: dict | None = None
+
+    def predicted_tones(self):
+        """Each state's tone at its own checked point, before the offsets."""
+        return tuple(self.tones[self.checked[state]][state - 1] for state in (1, 2))
+
+    def predictor_misses(self, check, window_us):
+        missed = []
+        for state in (1, 2):
+            point = self.checked[state]
+            prediction = self.predictions[point]
+            index = state - 1
+            if predicted_held(prediction, index) and not is_held(self.transient[state], window_us):
+                missed.append(PredictorMiss(check, state, point, self.codes,
+                                            self.transient[state].get("hold_us", 0.0), prediction.margins[index],
+                                            prediction.existences[index]))
+        return missed
 
     def misses(self, window_us):
         missed = tone_misses(self.tones, self.offsets)

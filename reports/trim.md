@@ -2,97 +2,123 @@
 
 # Trim
 
-Trim picks one tail code and two bank codes for each die of the corners and the crossings, on the extracted block, and every bench reads them from `trim/dual_osc.csv` by die. The held tones are read from AC runs of the series network as released, with the pair on at the tail code. The margins, swing, start-up and supply current come from the pair sweeps and the tank networks, and each die's set is then run through both state benches at its binding point.
+Trim picks one tail code and two bank codes for each die of the corners and the crossings, on the extracted block, and every bench reads them from `trim/dual_osc.csv` by die. The held tones are read from AC runs of the series network as released, with the pair on at the tail code. The margins, swing, start-up and supply current come from the pair sweeps and the tank networks, and each state bench is then run on the die's set at the point where that state is predicted weakest.
 
-These figures were made by `make trim` on commit b4c2f86 with changes not yet committed. It made 236 ngspice runs, of which 26 were state runs, in 13.7 minutes and 87.5 core-minutes on 8 jobs.
+These figures were made by `make trim` on commit 2dd8cf4 with changes not yet committed. It made 380 ngspice runs, of which 30 were state runs, in 26.0 minutes and 133.1 core-minutes on 6 jobs.
 
 ## Code sets
 
 | Die | Tail | Cap 1 | Cap 2 | Start from sizing | Rounds | Checks | Closed |
 |---|---|---|---|---|---|---|---|
-| tt with typ R, typ C, inductors x1 and reference x1 | 5 | 13 | 11 | 5 11 10 | 2 | 2 | yes |
-| ss with high R, high C, inductors x1.02 and reference x0.9 | 6 | 3 | 2 | 6 2 2 | 2 | 2 | yes |
+| tt with typ R, typ C, inductors x1 and reference x1 | 6 | 13 | 10 | 5 11 10 | 2 | 2 | no |
+| ss with high R, high C, inductors x1.02 and reference x0.9 | 6 | 3 | 2 | 6 2 2 | 2 | 2 | no |
 | ff with low R, low C, inductors x0.98 and reference x1.1 | 6 | 25 | 21 | 4 22 21 | 2 | 3 | no |
-| ss with low R, low C, inductors x0.98 and reference x0.9 | 12 | 23 | 22 | 11 22 21 | 2 | 3 | no |
-| ff with high R, high C, inductors x1.02 and reference x1.1 | 2 | 3 | 2 | 2 2 2 | 2 | 2 | yes |
+| ss with low R, low C, inductors x0.98 and reference x0.9 | 15 | 23 | 21 | 11 22 21 | 2 | 2 | no |
+| ff with high R, high C, inductors x1.02 and reference x1.1 | 2 | 3 | 2 | 2 2 2 | 2 | 2 | no |
+| ss with typ R, typ C, inductors x1 and reference x1 | 8 | 13 | 10 | 5 11 10 | 2 | 1 | no |
+| ff with typ R, typ C, inductors x1 and reference x1 | 4 | 13 | 10 | 5 11 10 | 2 | 2 | no |
 
 ## Predictions with each die's set
 
-Tones carry the offset that the die's last transient check showed, and the error is against 540 and 660 MHz. The bars are 1% at 27 C and 3.3 V and 1.5% elsewhere, margins of 0.2 mS, a swing of 1.1 V, a start-up of 0.8 us and 2.7 mA of supply current.
+Tones carry the offset that the die's last transient check showed, and the error is against 540 and 660 MHz. The bars are 1% at 27 C and 3.3 V and 1.5% elsewhere, margins of 0.2 mS, existence margins of 1.25, a swing of 1.1 V, a start-up of 0.8 us and 2.7 mA of supply current. The existence margins take the pair's susceptance from an AC run with the pair on at the written tail code.
 
 ### tt with typ R, typ C, inductors x1 and reference x1
 
-Codes 5 13 11, offsets -0.162% and +0.729%.
+Codes 6 13 10, offsets -0.286% and +0.552%.
 
-| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 534.99 (-0.93%) | 667.68 (+1.16%) | 0.451 | 1.283 | 2.671 | 2.554 | 0.029 | 0.023 | 1.589 |
-| -40 C and 3.6 V | 535.16 (-0.90%) | 668.85 (+1.34%) | 0.305 | 1.055 | 2.949 | 2.712 | 0.036 | 0.022 | 1.670 |
-| 85 C and 3 V, checked | 537.20 (-0.52%) | 651.93 (-1.22%) | 0.202 | 1.095 | 1.834 | 1.527 | 0.039 | 0.026 | 1.634 |
-| 85 C and 3.6 V | 537.21 (-0.52%) | 653.58 (-0.97%) | 0.221 | 0.982 | 1.897 | 1.582 | 0.039 | 0.024 | 1.684 |
-| 27 C and 3.3 V | 536.19 (-0.71%) | 662.77 (+0.42%) | 0.297 | 1.029 | 2.260 | 2.005 | 0.035 | 0.023 | 1.663 |
+| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -40 C and 3 V | 534.34 (-1.05%) | 669.45 (+1.43%) | 0.565 | 1.391 | 16.000 | 1.260 | 2.727 | 2.651 | 0.027 | 0.022 | 1.646 |
+| -40 C and 3.6 V | 534.54 (-1.01%) | 670.73 (+1.63%) | 0.338 | 1.172 | 16.000 | 1.275 | 3.116 | 2.933 | 0.034 | 0.022 | 1.776 |
+| 85 C and 3 V, state 1 and 2 checked | 536.57 (-0.64%) | 655.32 (-0.71%) | 0.220 | 1.178 | 2.541 | 1.040 | 1.951 | 1.682 | 0.038 | 0.026 | 1.740 |
+| 85 C and 3.6 V | 536.57 (-0.63%) | 657.00 (-0.46%) | 0.233 | 1.006 | 2.565 | 1.047 | 2.033 | 1.746 | 0.038 | 0.024 | 1.801 |
+| 27 C and 3.3 V | 535.55 (-0.82%) | 665.01 (+0.76%) | 0.305 | 1.133 | 3.699 | 1.136 | 2.411 | 2.191 | 0.034 | 0.022 | 1.774 |
 
 ### ss with high R, high C, inductors x1.02 and reference x0.9
 
-Codes 6 3 2, offsets -0.159% and +0.535%.
+Codes 6 3 2, offsets -0.056% and +0.535%.
 
-| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 534.97 (-0.93%) | 665.07 (+0.77%) | 0.488 | 1.253 | 2.719 | 2.622 | 0.029 | 0.024 | 1.498 |
-| -40 C and 3.6 V | 535.25 (-0.88%) | 666.33 (+0.96%) | 0.297 | 1.039 | 3.067 | 2.831 | 0.036 | 0.023 | 1.603 |
-| 85 C and 3 V, checked | 536.86 (-0.58%) | 652.54 (-1.13%) | 0.212 | 1.057 | 1.908 | 1.617 | 0.039 | 0.027 | 1.561 |
-| 85 C and 3.6 V | 537.01 (-0.55%) | 654.06 (-0.90%) | 0.226 | 0.922 | 1.971 | 1.667 | 0.039 | 0.025 | 1.619 |
-| 27 C and 3.3 V | 536.08 (-0.73%) | 661.03 (+0.16%) | 0.289 | 1.007 | 2.353 | 2.104 | 0.035 | 0.024 | 1.597 |
+| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -40 C and 3 V | 535.52 (-0.83%) | 665.07 (+0.77%) | 0.488 | 1.253 | 16.000 | 1.294 | 2.719 | 2.622 | 0.029 | 0.024 | 1.498 |
+| -40 C and 3.6 V | 535.81 (-0.78%) | 666.33 (+0.96%) | 0.297 | 1.039 | 16.000 | 1.309 | 3.067 | 2.831 | 0.036 | 0.023 | 1.603 |
+| 85 C and 3 V, state 2 checked | 537.42 (-0.48%) | 652.54 (-1.13%) | 0.212 | 1.057 | 2.712 | 1.050 | 1.908 | 1.617 | 0.039 | 0.027 | 1.561 |
+| 85 C and 3.6 V, state 1 checked | 537.56 (-0.45%) | 654.06 (-0.90%) | 0.226 | 0.922 | 2.706 | 1.058 | 1.971 | 1.667 | 0.039 | 0.025 | 1.619 |
+| 27 C and 3.3 V | 536.63 (-0.62%) | 661.03 (+0.16%) | 0.289 | 1.007 | 3.983 | 1.156 | 2.353 | 2.104 | 0.035 | 0.024 | 1.597 |
 
 ### ff with low R, low C, inductors x0.98 and reference x1.1
 
 Codes 6 25 21, offsets -0.461% and +0.000%.
 
-| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 534.64 (-0.99%) | 667.38 (+1.12%) | 0.654 | 1.530 | 2.752 | 2.667 | 0.025 | 0.020 | 1.794 |
-| -40 C and 3.6 V | 534.75 (-0.97%) | 668.47 (+1.28%) | 0.392 | 1.296 | 3.183 | 2.998 | 0.031 | 0.020 | 1.947 |
-| 85 C and 3 V, checked | 537.04 (-0.55%) | 647.90 (-1.83%) | 0.242 | 1.294 | 2.028 | 1.710 | 0.036 | 0.024 | 1.919 |
-| 85 C and 3.6 V | 536.95 (-0.56%) | 650.16 (-1.49%) | 0.253 | 1.095 | 2.131 | 1.785 | 0.036 | 0.023 | 1.985 |
-| 27 C and 3.3 V | 535.90 (-0.76%) | 661.80 (+0.27%) | 0.328 | 1.259 | 2.504 | 2.243 | 0.032 | 0.021 | 1.952 |
+| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -40 C and 3 V | 534.64 (-0.99%) | 667.38 (+1.12%) | 0.654 | 1.530 | 16.000 | 1.200 | 2.752 | 2.667 | 0.025 | 0.020 | 1.794 |
+| -40 C and 3.6 V | 534.75 (-0.97%) | 668.47 (+1.28%) | 0.392 | 1.296 | 16.000 | 1.210 | 3.183 | 2.998 | 0.031 | 0.020 | 1.947 |
+| 85 C and 3 V, state 1 and 2 checked | 537.04 (-0.55%) | 647.90 (-1.83%) | 0.242 | 1.294 | 2.473 | 1.008 | 2.028 | 1.710 | 0.036 | 0.024 | 1.919 |
+| 85 C and 3.6 V | 536.95 (-0.56%) | 650.16 (-1.49%) | 0.253 | 1.095 | 2.510 | 1.012 | 2.131 | 1.785 | 0.036 | 0.023 | 1.985 |
+| 27 C and 3.3 V | 535.90 (-0.76%) | 661.80 (+0.27%) | 0.328 | 1.259 | 3.727 | 1.092 | 2.504 | 2.243 | 0.032 | 0.021 | 1.952 |
 
 ### ss with low R, low C, inductors x0.98 and reference x0.9
 
-Codes 12 23 22, offsets -0.475% and +0.000%.
+Codes 15 23 21, offsets -0.557% and +0.000%.
 
-| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 539.44 (-0.10%) | 662.17 (+0.33%) | 0.888 | 1.686 | 2.835 | 2.708 | 0.023 | 0.020 | 1.864 |
-| -40 C and 3.6 V | 539.62 (-0.07%) | 664.45 (+0.67%) | 0.655 | 1.526 | 3.364 | 3.186 | 0.025 | 0.019 | 2.132 |
-| 85 C and 3 V, checked | 542.06 (+0.38%) | none | 0.264 | 1.403 | 2.195 | 1.775 | 0.035 | 0.025 | 2.030 |
-| 85 C and 3.6 V | 541.88 (+0.35%) | none | 0.271 | 1.257 | 2.520 | 1.949 | 0.035 | 0.022 | 2.238 |
-| 27 C and 3.3 V | 540.76 (+0.14%) | 654.14 (-0.89%) | 0.441 | 1.455 | 2.758 | 2.439 | 0.029 | 0.021 | 2.170 |
+| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -40 C and 3 V | 539.03 (-0.18%) | 664.96 (+0.75%) | 1.088 | 1.861 | 16.000 | 1.141 | 2.885 | 2.787 | 0.022 | 0.019 | 1.938 |
+| -40 C and 3.6 V | 539.20 (-0.15%) | 667.01 (+1.06%) | 0.916 | 1.751 | 16.000 | 1.154 | 3.446 | 3.325 | 0.022 | 0.017 | 2.272 |
+| 85 C and 3 V, state 1 and 2 checked | 541.68 (+0.31%) | none | 0.343 | 1.509 | 2.258 | 0.970 | 2.266 | 1.938 | 0.034 | 0.024 | 2.154 |
+| 85 C and 3.6 V | 541.51 (+0.28%) | none | 0.318 | 1.461 | 2.325 | 0.979 | 2.752 | 2.278 | 0.032 | 0.021 | 2.528 |
+| 27 C and 3.3 V | 540.34 (+0.06%) | 657.31 (-0.41%) | 0.640 | 1.654 | 3.921 | 1.051 | 2.859 | 2.649 | 0.026 | 0.020 | 2.349 |
 
 ### ff with high R, high C, inductors x1.02 and reference x1.1
 
-Codes 2 3 2, offsets -0.109% and +0.521%.
+Codes 2 3 2, offsets +0.006% and +0.521%.
 
-| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 535.34 (-0.86%) | 666.21 (+0.94%) | 0.331 | 1.082 | 2.597 | 2.409 | 0.034 | 0.024 | 1.415 |
-| -40 C and 3.6 V | 535.50 (-0.83%) | 666.48 (+0.98%) | 0.289 | 0.846 | 2.726 | 2.464 | 0.041 | 0.022 | 1.456 |
-| 85 C and 3 V, checked | 537.10 (-0.54%) | 653.83 (-0.93%) | 0.219 | 0.946 | 1.704 | 1.416 | 0.039 | 0.026 | 1.435 |
-| 85 C and 3.6 V | 537.21 (-0.52%) | 654.08 (-0.90%) | 0.227 | 0.912 | 1.741 | 1.446 | 0.040 | 0.024 | 1.467 |
-| 27 C and 3.3 V | 536.33 (-0.68%) | 661.36 (+0.21%) | 0.287 | 0.850 | 2.084 | 1.835 | 0.036 | 0.023 | 1.451 |
+| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -40 C and 3 V | 535.96 (-0.75%) | 666.21 (+0.94%) | 0.331 | 1.082 | 16.000 | 1.301 | 2.597 | 2.409 | 0.034 | 0.024 | 1.415 |
+| -40 C and 3.6 V | 536.11 (-0.72%) | 666.48 (+0.98%) | 0.289 | 0.846 | 16.000 | 1.299 | 2.726 | 2.464 | 0.041 | 0.022 | 1.456 |
+| 85 C and 3 V, state 2 checked | 537.72 (-0.42%) | 653.83 (-0.93%) | 0.219 | 0.946 | 2.786 | 1.055 | 1.704 | 1.416 | 0.039 | 0.026 | 1.435 |
+| 85 C and 3.6 V, state 1 checked | 537.83 (-0.40%) | 654.08 (-0.90%) | 0.227 | 0.912 | 2.770 | 1.055 | 1.741 | 1.446 | 0.040 | 0.024 | 1.467 |
+| 27 C and 3.3 V | 536.95 (-0.57%) | 661.36 (+0.21%) | 0.287 | 0.850 | 4.133 | 1.153 | 2.084 | 1.835 | 0.036 | 0.023 | 1.451 |
+
+### ss with typ R, typ C, inductors x1 and reference x1
+
+Codes 8 13 10, offsets -0.370% and +0.431%.
+
+| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -40 C and 3 V | 533.84 (-1.14%) | 667.71 (+1.17%) | 0.758 | 1.552 | 16.000 | 1.251 | 2.791 | 2.732 | 0.025 | 0.021 | 1.718 |
+| -40 C and 3.6 V | 534.07 (-1.10%) | 669.56 (+1.45%) | 0.513 | 1.370 | 16.000 | 1.274 | 3.283 | 3.189 | 0.028 | 0.021 | 1.940 |
+| 85 C and 3 V, state 1 and 2 checked | 536.19 (-0.71%) | 652.75 (-1.10%) | 0.241 | 1.309 | 2.497 | 1.034 | 2.107 | 1.865 | 0.037 | 0.027 | 1.886 |
+| 85 C and 3.6 V | 536.16 (-0.71%) | 655.75 (-0.64%) | 0.258 | 1.133 | 2.536 | 1.047 | 2.295 | 1.990 | 0.037 | 0.024 | 2.022 |
+| 27 C and 3.3 V | 535.08 (-0.91%) | 663.17 (+0.48%) | 0.364 | 1.317 | 3.649 | 1.131 | 2.641 | 2.457 | 0.032 | 0.023 | 1.971 |
+
+### ff with typ R, typ C, inductors x1 and reference x1
+
+Codes 4 13 10, offsets -0.121% and +0.580%.
+
+| Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -40 C and 3 V | 535.33 (-0.87%) | 670.87 (+1.65%) | 0.359 | 1.179 | 16.000 | 1.273 | 2.598 | 2.459 | 0.032 | 0.023 | 1.511 |
+| -40 C and 3.6 V | 535.43 (-0.85%) | 671.30 (+1.71%) | 0.301 | 0.926 | 16.000 | 1.275 | 2.752 | 2.544 | 0.038 | 0.022 | 1.562 |
+| 85 C and 3 V, state 1 and 2 checked | 537.42 (-0.48%) | 657.12 (-0.44%) | 0.201 | 1.026 | 2.582 | 1.045 | 1.712 | 1.455 | 0.039 | 0.026 | 1.537 |
+| 85 C and 3.6 V | 537.43 (-0.48%) | 657.66 (-0.36%) | 0.214 | 0.978 | 2.596 | 1.047 | 1.760 | 1.496 | 0.039 | 0.024 | 1.574 |
+| 27 C and 3.3 V | 536.44 (-0.66%) | 665.74 (+0.87%) | 0.291 | 0.935 | 3.757 | 1.137 | 2.103 | 1.893 | 0.035 | 0.023 | 1.556 |
 
 ## Transient checks
 
-Each check runs both state benches at the die's binding point. The offset is the held tone against the tone predicted there, and the swing error is the predicted swing against the transient's. A state that the bench lost keeps the offset from before.
+Each check runs each state bench at the point where that state is predicted weakest, the least existence margin first and then the least margin. The offset is the held tone against the tone predicted there, and the swing error is the predicted swing against the transient's. A state that the bench lost keeps the offset from before.
 
 | Die | Check | Point | Codes | State | Tone predicted, MHz | Tone, MHz | Offset | Swing predicted, V | Swing, V | Swing error | Start-up predicted, us | Start-up, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 5 13 10 | 1 | 538.13 | 537.27 | -0.158% | 1.828 | 1.859 | -1.7% | 0.039 | 0.050 | 1.637 |
-|  | 1 | 85 C and 3 V | 5 13 10 | 2 | 652.29 | 656.29 | +0.613% | 1.567 | 1.258 | +24.6% | 0.026 | 0.055 | 1.641 |
-|  | 2 | 85 C and 3 V | 5 13 11 | 1 | 538.08 | 537.20 | -0.162% | 1.834 | 1.863 | -1.6% | 0.039 | 0.050 | 1.636 |
-|  | 2 | 85 C and 3 V | 5 13 11 | 2 | 647.21 | 651.93 | +0.729% | 1.527 | 1.212 | +26.0% | 0.026 | 0.055 | 1.640 |
-| ss with high R, high C, inductors x1.02 and reference x0.9 | 1 | 85 C and 3 V | 6 3 1 | 1 | 537.83 | 537.01 | -0.152% | 1.898 | 1.942 | -2.3% | 0.040 | 0.055 | 1.566 |
+| tt with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 6 13 10 | 1 | 538.11 | 536.57 | -0.286% | 1.951 | 1.956 | -0.3% | 0.038 | 0.050 | 1.740 |
+|  | 1 | 85 C and 3 V | 6 13 10 | 2 | 651.72 | 655.32 | +0.552% | 1.682 | 1.328 | +26.7% | 0.026 | 0.055 | 1.753 |
+|  | 2 | 85 C and 3 V | 6 13 11 | 1 | 538.06 | 536.50 | -0.290% | 1.957 | 1.960 | -0.1% | 0.038 | 0.050 | 1.741 |
+|  | 2 | 85 C and 3 V | 6 13 11 | 2 | 646.60 | 650.95 | +0.674% | 1.640 | 1.280 | +28.0% | 0.025 | 0.054 | 1.752 |
+| ss with high R, high C, inductors x1.02 and reference x0.9 | 1 | 85 C and 3.6 V | 6 3 1 | 1 | 537.97 | 537.70 | -0.050% | 1.960 | 2.018 | -2.9% | 0.039 | 0.050 | 1.621 |
 |  | 1 | 85 C and 3 V | 6 3 1 | 2 | 654.91 | 657.86 | +0.450% | 1.681 | 1.419 | +18.4% | 0.028 | 0.061 | 1.576 |
-|  | 2 | 85 C and 3 V | 6 3 2 | 1 | 537.72 | 536.86 | -0.159% | 1.908 | 1.949 | -2.1% | 0.039 | 0.055 | 1.567 |
+|  | 2 | 85 C and 3.6 V | 6 3 2 | 1 | 537.86 | 537.56 | -0.056% | 1.971 | 2.026 | -2.7% | 0.039 | 0.050 | 1.621 |
 |  | 2 | 85 C and 3 V | 6 3 2 | 2 | 649.06 | 652.54 | +0.535% | 1.617 | 1.361 | +18.9% | 0.027 | 0.061 | 1.574 |
 | ff with low R, low C, inductors x0.98 and reference x1.1 | 1 | 85 C and 3 V | 4 24 23 | 1 | 541.66 | 540.44 | -0.224% | 1.811 | 1.819 | -0.4% | 0.038 | 0.047 | 1.683 |
 |  | 1 | 85 C and 3 V | 4 24 23 | 2 | none | lost at 0.019 us | kept | 1.384 | 1.819 | none | 0.024 | 1.029 | 1.683 |
@@ -100,27 +126,46 @@ Each check runs both state benches at the die's binding point. The offset is the
 |  | 2 | 85 C and 3 V | 5 24 21 | 2 | none | lost at 0.032 us | kept | 1.576 | 1.917 | none | 0.024 | 1.046 | 1.801 |
 |  | 3 | 85 C and 3 V | 6 25 21 | 1 | 539.52 | 537.04 | -0.461% | 2.028 | 1.994 | +1.7% | 0.036 | 0.048 | 1.915 |
 |  | 3 | 85 C and 3 V | 6 25 21 | 2 | 647.90 | lost at 0.061 us | kept | 1.710 | 1.994 | none | 0.024 | 1.074 | 1.914 |
-| ss with low R, low C, inductors x0.98 and reference x0.9 | 1 | 85 C and 3 V | 10 24 22 | 1 | 541.91 | 540.12 | -0.330% | 2.069 | 2.052 | +0.8% | 0.038 | 0.065 | 1.895 |
-|  | 1 | 85 C and 3 V | 10 24 22 | 2 | none | lost at 0.019 us | kept | 1.681 | 2.052 | none | 0.026 | 1.029 | 1.895 |
-|  | 2 | 85 C and 3 V | 11 24 21 | 1 | 542.00 | 539.92 | -0.384% | 2.117 | 2.093 | +1.2% | 0.037 | 0.065 | 1.951 |
-|  | 2 | 85 C and 3 V | 11 24 21 | 2 | none | lost at 0.023 us | kept | 1.797 | 2.093 | none | 0.026 | 1.030 | 1.951 |
-|  | 3 | 85 C and 3 V | 12 23 22 | 1 | 544.64 | 542.06 | -0.475% | 2.195 | 2.164 | +1.4% | 0.035 | 0.066 | 1.986 |
-|  | 3 | 85 C and 3 V | 12 23 22 | 2 | none | lost at 0.000 us | kept | 1.775 | 2.164 | none | 0.025 | 1.020 | 1.988 |
-| ff with high R, high C, inductors x1.02 and reference x1.1 | 1 | 85 C and 3 V | 2 3 1 | 1 | 537.79 | 537.24 | -0.103% | 1.695 | 1.742 | -2.7% | 0.039 | 0.042 | 1.436 |
-|  | 1 | 85 C and 3 V | 2 3 1 | 2 | 656.30 | 659.13 | +0.431% | 1.472 | 1.267 | +16.2% | 0.026 | 0.042 | 1.441 |
-|  | 2 | 85 C and 3 V | 2 3 2 | 1 | 537.69 | 537.10 | -0.109% | 1.704 | 1.748 | -2.5% | 0.039 | 0.042 | 1.437 |
+| ss with low R, low C, inductors x0.98 and reference x0.9 | 1 | 85 C and 3 V | 15 24 22 | 1 | 541.88 | 539.03 | -0.526% | 2.244 | 2.205 | +1.8% | 0.034 | 0.069 | 2.087 |
+|  | 1 | 85 C and 3 V | 15 24 22 | 2 | none | lost at 0.000 us | kept | 1.929 | 2.205 | none | 0.025 | 1.021 | 2.088 |
+|  | 2 | 85 C and 3 V | 15 23 21 | 1 | 544.72 | 541.68 | -0.557% | 2.266 | 2.229 | +1.7% | 0.034 | 0.068 | 2.078 |
+|  | 2 | 85 C and 3 V | 15 23 21 | 2 | none | lost at 0.000 us | kept | 1.938 | 2.229 | none | 0.024 | 1.020 | 2.079 |
+| ff with high R, high C, inductors x1.02 and reference x1.1 | 1 | 85 C and 3.6 V | 2 3 1 | 1 | 537.90 | 537.96 | +0.011% | 1.732 | 1.788 | -3.1% | 0.040 | 0.040 | 1.469 |
+|  | 1 | 85 C and 3.6 V | 2 3 1 | 2 | 656.54 | 659.96 | +0.521% | 1.501 | 1.316 | +14.1% | 0.025 | 0.035 | 1.472 |
+|  | 2 | 85 C and 3.6 V | 2 3 2 | 1 | 537.80 | 537.83 | +0.006% | 1.741 | 1.794 | -3.0% | 0.040 | 0.040 | 1.468 |
 |  | 2 | 85 C and 3 V | 2 3 2 | 2 | 650.45 | 653.83 | +0.521% | 1.416 | 1.216 | +16.5% | 0.026 | 0.042 | 1.441 |
+| ss with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 8 13 10 | 1 | 538.18 | 536.19 | -0.370% | 2.107 | 2.094 | +0.6% | 0.037 | 0.059 | 1.879 |
+|  | 1 | 85 C and 3 V | 8 13 10 | 2 | 649.95 | 652.75 | +0.431% | 1.865 | 1.420 | +31.4% | 0.027 | 0.066 | 1.915 |
+| ff with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 4 13 10 | 1 | 538.07 | 537.42 | -0.121% | 1.712 | 1.747 | -2.0% | 0.039 | 0.047 | 1.539 |
+|  | 1 | 85 C and 3 V | 4 13 10 | 2 | 653.34 | 657.12 | +0.580% | 1.455 | 1.180 | +23.3% | 0.026 | 0.049 | 1.544 |
+|  | 2 | 85 C and 3 V | 4 13 11 | 1 | 538.03 | 537.36 | -0.124% | 1.717 | 1.750 | -1.9% | 0.039 | 0.047 | 1.538 |
+|  | 2 | 85 C and 3 V | 4 13 11 | 2 | 648.35 | 652.81 | +0.689% | 1.418 | 1.138 | +24.6% | 0.025 | 0.049 | 1.543 |
+
+## Predictor misses
+
+A predictor miss is a state that a transient check lost where ZARSO predicted it held. Each is kept here even when a later check closed the die.
+
+- ff with low R, low C, inductors x0.98 and reference x1.1, check 1, codes 4 24 23: state 2 lost at 0.019 us at 85 C and 3 V, where ZARSO predicted a margin of 1.116 mS and an existence margin of 0.972.
+- ff with low R, low C, inductors x0.98 and reference x1.1, check 2, codes 5 24 21: state 2 lost at 0.032 us at 85 C and 3 V, where ZARSO predicted a margin of 1.204 mS and an existence margin of 0.997.
+- ff with low R, low C, inductors x0.98 and reference x1.1, check 3, codes 6 25 21: state 2 lost at 0.061 us at 85 C and 3 V, where ZARSO predicted a margin of 1.294 mS and an existence margin of 1.008.
+- ss with low R, low C, inductors x0.98 and reference x0.9, check 1, codes 15 24 22: state 2 lost at 0.000 us at 85 C and 3 V, where ZARSO predicted a margin of 1.515 mS and an existence margin of 0.972.
+- ss with low R, low C, inductors x0.98 and reference x0.9, check 2, codes 15 23 21: state 2 lost at 0.000 us at 85 C and 3 V, where ZARSO predicted a margin of 1.509 mS and an existence margin of 0.970.
 
 ## Second simulation at the tt die
 
-The state benches were run on tt with typ R, typ C, inductors x1 and reference x1 at 27 C and 3.3 V with codes 5 13 11, and set beside the tones that trim predicted there before the offset. They must agree within 0.5%.
+The state benches were run on tt with typ R, typ C, inductors x1 and reference x1 at 27 C and 3.3 V with codes 6 13 10, and set beside the tones that trim predicted there before the offset. They must agree within 0.5%.
 
 | State | Predicted, MHz | State bench, MHz | Difference |
 |---|---|---|---|
-| 1 | 537.06 | 534.99 | -0.386% |
-| 2 | 657.97 | 660.60 | +0.399% |
+| 1 | 537.09 | 534.19 | -0.540% |
+| 2 | 661.36 | 663.08 | +0.260% |
 
 ## Misses
 
-- ff with low R, low C, inductors x0.98 and reference x1.1, codes 6 25 21: tone2 at 85 C and 3 V, 647.90 MHz, -1.83% against 1.5%; hold2 transient at 85 C and 3 V, 0.061 us; startup2 transient at 85 C and 3 V, 1.074 us.
-- ss with low R, low C, inductors x0.98 and reference x0.9, codes 12 23 22: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
+- tt with typ R, typ C, inductors x1 and reference x1, codes 6 13 10: tone2 at -40 C and 3.6 V, 670.73 MHz, +1.63% against 1.5%; existence2 at 85 C and 3 V, 1.040 (window); existence2 at 85 C and 3.6 V, 1.047 (window); existence2 at 27 C and 3.3 V, 1.136 (window).
+- ss with high R, high C, inductors x1.02 and reference x0.9, codes 6 3 2: existence2 at 85 C and 3 V, 1.050 (window); existence2 at 85 C and 3.6 V, 1.058 (window); existence2 at 27 C and 3.3 V, 1.156 (window).
+- ff with low R, low C, inductors x0.98 and reference x1.1, codes 6 25 21: tone2 at 85 C and 3 V, 647.90 MHz, -1.83% against 1.5%; existence2 at -40 C and 3 V, 1.200 (window); existence2 at -40 C and 3.6 V, 1.210 (window); existence2 at 85 C and 3 V, 1.008 (window); existence2 at 85 C and 3.6 V, 1.012 (window); existence2 at 27 C and 3.3 V, 1.092 (window); hold2 transient at 85 C and 3 V, 0.061 us; startup2 transient at 85 C and 3 V, 1.074 us.
+- ss with low R, low C, inductors x0.98 and reference x0.9, codes 15 23 21: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; existence2 at -40 C and 3 V, 1.141 (window); existence2 at -40 C and 3.6 V, 1.154 (window); existence2 at 85 C and 3 V, 0.970 (start); existence2 at 85 C and 3.6 V, 0.979 (window); existence2 at 27 C and 3.3 V, 1.051 (window); hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
+- ff with high R, high C, inductors x1.02 and reference x1.1, codes 2 3 2: existence2 at 85 C and 3 V, 1.055 (window); existence2 at 85 C and 3.6 V, 1.055 (window); existence2 at 27 C and 3.3 V, 1.153 (window).
+- ss with typ R, typ C, inductors x1 and reference x1, codes 8 13 10: existence2 at 85 C and 3 V, 1.034 (window); existence2 at 85 C and 3.6 V, 1.047 (window); existence2 at 27 C and 3.3 V, 1.131 (window).
+- ff with typ R, typ C, inductors x1 and reference x1, codes 4 13 10: tone2 at -40 C and 3 V, 670.87 MHz, +1.65% against 1.5%; tone2 at -40 C and 3.6 V, 671.30 MHz, +1.71% against 1.5%; existence2 at 85 C and 3 V, 1.045 (window); existence2 at 85 C and 3.6 V, 1.047 (window); existence2 at 27 C and 3.3 V, 1.137 (window).
