@@ -9,7 +9,7 @@ GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
-	state-cost saturation margin-study swing-study tail-sweep tone-code crossings schematic-check clean
+	state-cost saturation margin-study swing-study tail-sweep tone-code crossings hold-study schematic-check clean
 
 all: netlists gds signoff
 
@@ -100,6 +100,12 @@ JOBS ?= 2
 crossings: netlists gds
 	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.crossings --jobs $(JOBS)
+
+# State 2 at the ff die, 85 C and 3.0 V, with one element changed at a time, then the mend attempts by AC runs.
+hold-study: netlists gds
+	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
+	$(PYTHON) -m zarso.hold_study --jobs $(JOBS)
+	$(PYTHON) -m zarso.hold_study --attempts --jobs $(JOBS)
 
 # TESTS AND SIGN-OFF
 test:

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarso import bench, measure, saturation, trim
+from zarso import bench, measure, runner, saturation, trim
 
 CASES = Path(__file__).resolve().parent / "cases"
 MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -213,3 +213,45 @@ def test_vdsat_agrees_with_the_gate_overdrive(tmp_path):
     overdrive = values["v(gate)"] - values[unit.quantity("vth")]
     assert 0.1 < overdrive < 0.4
     assert values[unit.vdsat] == pytest.approx(overdrive, rel=0.15)
+
+
+# CODES FROM THE TRIM TABLE
+
+def write_table(path, rows):
+    path.write_text(f"{runner.GENERATOR} test\nprocess,res,cap,inductor_scale,reference_scale,tail,cap1,cap2\n"
+                    + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_codes_come_from_the_trim_table(tmp_path):
+    table = write_table(tmp_path / "table.csv", ["tt,typ,typ,1.0,1.0,5,13,11", "ss,typ,typ,1.0,1.0,7,9,8"])
+    assert saturation.trimmed_codes(trim.Die("ss", "typ", "typ", 1.0, 1.0), table) == (7, (9, 8))
+
+
+def test_die_missing_from_the_trim_table_fails(tmp_path):
+    table = write_table(tmp_path / "table.csv", ["tt,typ,typ,1.0,1.0,5,13,11"])
+    with pytest.raises(runner.SimulationError):
+        saturation.trimmed_codes(trim.Die("ff", "typ", "typ", 1.0, 1.0), table)
+
+
+# MEND ATTEMPTS
+
+MIRROR = """.subckt dual_osc VDD VSS IBIAS
+X1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=12 pd=80.6 as=12 ps=80.6 w=40 l=1
+X2 sink xdac_nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=12 pd=80.6 as=12 ps=80.6 w=40 l=1
+X3 VSS xdac_g3 sink VSS sky130_fd_pr__nfet_g5v0d10v5 ad=12 pd=80.6 as=12 ps=80.6 w=40 l=1
+X4 xdac_g0 xdac_tailb0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.6 pd=4.6 as=0.6 ps=4.6 w=4 l=0.5
+X5 xdac_nbias EN IBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.3 pd=2.3 as=0.6 ps=4.6 w=2 l=0.5
+.ends
+"""
+
+
+def test_wide_mirror_scales_the_reference_and_the_units_only():
+    edited = saturation.CHANGES["wide_mirror"][1](MIRROR).splitlines()
+    widths = {line.split()[0]: re.search(r"\bw=(\S+)", line).group(1) for line in edited if line.startswith("X")}
+    assert widths == {"X1": "80", "X2": "80", "X3": "80", "X4": "4", "X5": "2"}
+
+
+def test_tail_capacitor_goes_inside_the_cell():
+    edited = saturation.CHANGES["tail_cap"][1](MIRROR)
+    assert edited.index("Cstudy sink VSS 10p") < edited.index(".ends")

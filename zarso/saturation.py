@@ -1,12 +1,12 @@
 import argparse
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
-from zarso import bench, measure, runner, sizing, trim
+from zarso import bench, hold_study, measure, runner, sizing, trim
 
 NETLIST = runner.ROOT / "build" / "extracted" / "dual_osc.spice"
 FOLDER = runner.ROOT / "build" / "saturation"
@@ -196,7 +196,39 @@ def table_lines(rows):
     return lines
 
 
+# MEND ATTEMPTS
+# Study copies of the block, each run only where the units leave saturation first, at -40 C in state 1.
+
+ATTEMPT_POINT = (-40.0, SUPPLY)
+ATTEMPT_STATE = 1
+
+
+def is_dac_mirror(match):
+    """A mirror device of the DAC, the reference diode or an output unit, from its gate and its other diffusion."""
+    ends = {match.group(2), match.group(4)}
+    gate = match.group(3)
+    mirror_gate = re.fullmatch(r"IBIAS|xdac_(nbias|g\d)", gate) is not None
+    return mirror_gate and "VSS" in ends and bool(ends & {SINK, "IBIAS"})
+
+
+CHANGES = {
+    "tail_cap": ("10 pF from the tail node to VSS",
+                 lambda text: hold_study.add_element(text, "Cstudy sink VSS 10p")),
+    "wide_mirror": ("the DAC's reference and output units twice as wide",
+                    lambda text: hold_study.scale_devices(text, 2.0, is_dac_mirror)),
+    "both": ("both changes",
+             lambda text: hold_study.add_element(hold_study.scale_devices(text, 2.0, is_dac_mirror),
+                                                 "Cstudy sink VSS 10p")),
+}
+
+
 # RUNS
+
+def trimmed_codes(die, path=None):
+    """The die's tail code and bank codes from the trim table."""
+    codes = runner.codes_for_die(asdict(die), path)
+    return codes["tail"], runner.bank_codes(codes)
+
 
 def run_state(netlist, unit, die, point, state, codes, where):
     environment = sizing.point_environment(where, netlist, die, point)
@@ -211,7 +243,7 @@ def run_state(netlist, unit, die, point, state, codes, where):
                               f"{failure}") from None
 
 
-def study(netlist, folder, jobs, log=print):
+def study(netlist, folder, jobs, log=print, change=None):
     # ngspice runs in each run folder, so every path in a deck is absolute, and the block is copied so that
     # every run sees the netlist that the unit was found in.
     folder = Path(folder).resolve()
@@ -219,17 +251,20 @@ def study(netlist, folder, jobs, log=print):
     unit = read_unit(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     block = folder / "dual_osc.spice"
-    block.write_text(netlist.read_text())
+    text = netlist.read_text()
+    block.write_text(CHANGES[change][1](text) if change else text)
 
     # Dies, points and codes
     sizes_text = runner.SIZES.read_text() if runner.SIZES.is_file() else None
-    dies = trim.read_dies()
+    dies = trim.trim_dies()
     points = [point for point in trim.POINTS if point[1] == SUPPLY]
     if not points:
         raise SaturationError(f"no point of the operating range at {SUPPLY:g} V")
-    codes = {die: (sizing.previous_tail_code(die), sizing.sized_bank_codes(die)) for die in dies}
+    codes = {die: trimmed_codes(die) for die in dies}
 
     tasks = [(index, die, point, state) for index, die in enumerate(dies) for point in points for state in STATES]
+    if change:
+        tasks = [task for task in tasks if (task[2], task[3]) == (ATTEMPT_POINT, ATTEMPT_STATE)]
     log(f"saturation: unit {unit.instance} of {netlist}, {len(tasks)} runs, {jobs} at a time")
 
     def work(task):
@@ -251,14 +286,17 @@ def main(arguments=None):
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="extracted netlist of dual_osc")
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--change", choices=sorted(CHANGES),
+                        help="run a study copy with this change, at -40 C in state 1 only")
     options = parser.parse_args(arguments)
     try:
         if options.jobs < 1:
             raise SaturationError(f"--jobs {options.jobs} is not a positive count")
-        rows = study(options.netlist, options.folder, options.jobs)
+        folder = options.folder / options.change if options.change else options.folder
+        rows = study(options.netlist, folder, options.jobs, change=options.change)
         code, last = verdict(rows)
-    except (SaturationError, sizing.SizingError, trim.TrimError, runner.SimulationError, measure.MeasureError,
-            OSError) as failure:
+    except (SaturationError, hold_study.StudyError, sizing.SizingError, trim.TrimError, runner.SimulationError,
+            measure.MeasureError, OSError) as failure:
         print(f"saturation: {failure}", file=sys.stderr)
         return 2
     print("\n".join(table_lines(rows)))

@@ -23,8 +23,9 @@ These targets run outside CI.
 | `make margin-study` | sets the margins of the margin bench beside the victim's decay in a transient at tt (`docs/theory.md`) |
 | `make time-step` | times both state benches on the extracted netlist and compares a 40 ps step with 20 ps |
 | `make state-cost` | times one `state1` and one `state2` run on the extracted netlist and counts its devices (`docs/budget.md`) |
-| `make saturation` | the DAC's output units against their saturation voltage at 3.0 V and full swing at every die (`reports/saturation.md`) |
+| `make saturation` | the DAC's output units against their saturation voltage at 3.0 V and full swing at every die with its trimmed codes (`reports/saturation.md`) |
 | `make crossings` | the state and margin benches at the six crossing corners against the locked limits (`reports/crossings.md`) |
+| `make hold-study` | state 2 at the ff die at 85 °C with one element changed at a time, and the mend attempts' existence margins (`docs/theory.md`) |
 
 ## Tools
 

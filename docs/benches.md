@@ -31,15 +31,15 @@ A block whose settled swing is under 10 mV never started. The bench then prints 
 
 ## Results
 
-These figures come from sign-off's spec checks on this version (`signoff run signoff/dual_osc.toml --only spec`, 903 s on 8 cores), on the extracted netlist, with the corner dies' codes of the trim table that `make trim` wrote on commit b4c2f86. The codes are given as tail, CAP1 and CAP2.
+These figures come from sign-off's spec checks on this version (`signoff run signoff/dual_osc.toml --only spec`, 1122 s on 8 cores), on the extracted netlist, with the corner dies' codes of the trim table that `make trim` wrote with the existence bar. The codes are given as tail, CAP1 and CAP2.
 
 | Corner | Codes | State | Hold, µs | Tone, MHz | Swing, V | Supply, mA | Start-up, µs |
 |---|---|---|---|---|---|---|---|
-| tt | 5, 13, 11 | 1 | 2.2 | 534.99 | 2.247 | 1.665 | 0.042 |
-| tt | 5, 13, 11 | 2 | 2.2 | 660.60 | 1.656 | 1.682 | 0.039 |
+| tt | 6, 13, 10 | 1 | 2.2 | 534.19 | 2.362 | 1.777 | 0.044 |
+| tt | 6, 13, 10 | 2 | 2.2 | 663.08 | 1.760 | 1.798 | 0.040 |
 | ss_hot | 6, 3, 2 | 1 | 2.2 | 536.88 | 1.948 | 1.566 | 0.055 |
 | ss_hot | 6, 3, 2 | 2 | 2.2 | 652.57 | 1.359 | 1.572 | 0.061 |
 | ff_cold | 6, 25, 21 | 1 | 2.2 | 530.71 | 2.906 | 1.984 | 0.044 |
 | ff_cold | 6, 25, 21 | 2 | 2.2 | 668.26 | 2.106 | 2.022 | 0.029 |
 
-Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.195 to 2.292 V in state 1 and from 1.619 to 1.687 V in state 2. Every row is met. The ff_cold tone 1 lies 1.72% under 540 MHz, near the row's 2%, where trim had predicted 0.97% under. Its offset was read at 85 °C and 3.0 V and does not carry to −40 °C and 3.6 V.
+Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.308 to 2.407 V in state 1 and from 1.721 to 1.792 V in state 2. Every row is met. The ff_cold tone 1 lies 1.72% under 540 MHz, near the row's 2%, where trim had predicted 0.97% under. Its offset was read at 85 °C and 3.0 V and does not carry to −40 °C and 3.6 V. The ff die's codes did not change in the trim with the existence bar, and the figure is the same.

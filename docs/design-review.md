@@ -15,7 +15,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-7 | the tail_width_doubled entry was invalid and may be uncatchable | the entry has `fails = "spec:hold2"` and is built with `make netlists gds` on the committed codes. The tail-current sweep with the real DAC (`reports/tail-sweep.md`) holds state 2 at every code and corner with the patch, so the fault cannot be caught. It stays listed in `signoff/pending` and blocks the release |
 | DR-8 | removing one contact would not fail LVS | each group of trim units joins its switch node through a single via2 stack (`layout/cap_bank.py`). `tests/faults/cut_trim_contact.patch` removes the stack of bank 1's bit 0 on its XA side, which leaves that group's bottom plates floating, and the sign-off run's fault check finds that LVS fails under it. `tests/test_cap_bank.py` counts one stack a group and finds the plates floating without it, and `tests/test_faults.py` finds that the patch removes the stack of that group only |
 | DR-9 | the swapped-loss patch might not reach the verdict | partly. `margin_state1` and `margin_state2` are the only margin functions, in full form, and the margin bench calls them. `tests/test_margin.py` swaps R1 and R2 in both orders and finds that the sign of the state-2 margin changes exactly when k1 lies between the two boundaries. The generator with three cases of 12 in that band and the fault are not built |
-| DR-10 | the trim table was keyed by corner name | `trim/dual_osc.csv` has one row for each of the five dies of the corners and of `signoff/crossings.toml`, keyed by process, R and C corner and the two scales. The benches look their codes up by die only and stop on a die with no row or two (`tests/test_bench.py`). `tests/test_trim_table.py` fails when the committed table lacks its generator line, lacks a die, repeats one, holds another, or has a code out of range |
+| DR-10 | the trim table was keyed by corner name | `trim/dual_osc.csv` has one row for each of the five dies of the corners and of `signoff/crossings.toml` and for ss and ff with typical R and C, keyed by process, R and C corner and the two scales. The benches look their codes up by die only and stop on a die with no row or two (`tests/test_bench.py`). `tests/test_trim_table.py` fails when the committed table lacks its generator line, lacks a die, repeats one, holds another, or has a code out of range |
 | DR-11 | the hot corner sat near the limit of the state's existence | the corners in the locked limits stop at 85 °C, and the sign-off's lock check holds them. The margin bench checks existence at every corner in sign-off and stops where a state cannot exist. Both states exist at ss_hot |
 | DR-12 | the tail fault did not change the tail current | the patch doubles W of the output units and dummies only. `tests/test_faults.py` runs the DAC's DC run on the clean and the patched schematic at the tt code and finds twice the current within 10%. The sweep runs state 2 at each corner's code on the extracted netlist with the same patch |
 | DR-13 | sizing could accept a design that trim then refuses | sizing calls trim's qualifier at the five dies of the corners and of `signoff/crossings.toml`, with all four bars, and applies the two-code guard to that code set. Bank sizing reruns the same qualifier with each die's banks at its codes, so their loss is in the tank resistances. That rerun raised three dies' tail codes, the ss die with low C by three codes to 11, still inside the guard (`docs/sizing.md`) |
@@ -26,7 +26,10 @@ This table follows the findings of the plan's design review and of the second re
 | DR-18 | a skipped `alterparam` passed a rule of exit code and vectors | `runner.simulate` fails a run on a non-zero exit, on a log line that begins with `Error` or holds the word error, and on any output file, vector or measure that the run asked for and did not get. `tests/test_runner.py` runs ngspice on a deck that exits non-zero, on one that lacks a requested measure, on one whose wrdata file lacks a requested vector and on one whose `alterparam` names a parameter that the deck lacks, and each fails |
 | DR-19 | the CI budget would be closed before trim joined CI | trim's rebuild runs outside CI as `make trim`, and a clean clone reproduced the committed table (`docs/budget.md`). CI checks that the table has one row for every die with codes in range (`tests/test_trim_table.py`), and the sign-off judges its codes at the three corners. CI was timed on clean clones on 8 cores and pinned to 2 after the DAC redraw and again after trim. After trim it took 20 min 38 s on 8 cores, 38 s over, and 57 min 51 s on 2. The row `zarso:budget:ci_time` gives both and stays open in `signoff/pending` until the layout check has landed and CI has been timed again |
 | DR-20 | the guard ring's tie could not be traced through li and met1 | none yet, the guard-ring check is not built |
-| DR-21 | a trim stop would fail CI, so no row could be listed | where trim cannot close a die it writes the die's best set, and names the die, the point and each missed bar in `reports/trim.md` and in its own rows of `signoff/pending`. It stops only on missing or garbled input or a failed run. `tests/test_trim.py` reaches the check limit on a model die and finds the best set written with its misses named. Two dies are open, ff and ss with low R and C, both because state 2 is lost at 85 °C and 3.0 V |
+| DR-21 | a trim stop would fail CI, so no row could be listed | where trim cannot close a die it writes the die's best set, and names the die, the point and each missed bar in `reports/trim.md` and in its own rows of `signoff/pending`. It stops only on missing or garbled input or a failed run. `tests/test_trim.py` reaches the check limit on a model die and finds the best set written with its misses named. With the existence bar every die is open, and ff and ss with low R and C also lose state 2 at 85 °C and 3.0 V (DR-24) |
+| DR-24 | the existence hand check was wrong by about half | `existence.existence_margin` bisects the factor on the AC result, and `tests/test_existence.py` compares it within 5% with a bisection on the closed-form impedance of two ideal tanks with 27 nH inductors and the same 3% window. The closed form puts the window's edge at R2 = 728.4 Ω for R1 = 989 Ω, and the function's factor agrees within 1%. The review's figure of about 680 Ω is 7% lower, and there our closed form puts the zero-phase point at 635.2 MHz, 3.8% under 660 MHz. The tests also take a network just above and just below a factor of 1.25, two unequal tanks in both orders and missing or garbled AC results. Trim counts a factor under 1.25 as a missed bar at every point, and every die misses it at 85 °C, from 0.970 to 1.058 (`reports/trim.md`). `make hold-study` finds no size of the block that reaches it (`docs/theory.md`) |
+| DR-25 | the verdict transients cost four times their budget row | this issue added no device to the block, since no mend was adopted, so the state runs cost what they did. CI was timed again on clean clones on 8 cores and pinned to 2 (`docs/budget.md`). The verdict transients and their digest are not built |
+| DR-27 | the process corners with typical passives were not trimmed | `trim.trim_dies` adds ss and ff with typical R and C and both scales at 1.0 to the five dies of the corners and crossings, and `make trim` writes a row for each of the seven. `tests/test_trim.py` and `tests/test_trim_table.py` check that the table has them. Both held state 2 in trim's checks at 85 °C and 3.0 V, ss at codes 8 13 10 and ff at codes 4 13 10, and both stay open on the existence bar (`reports/trim.md`) |
 
 ## Second review
 

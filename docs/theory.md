@@ -200,3 +200,62 @@ Before release the closed switch's on-resistance lies in series with the running
 
 With the trim banks drawn, the quarter switch failed the other way. Its on-resistance left tank 1 shorted so weakly that tank 1 still set the tone before release, and sign-off's state 2 at ss_hot did not hold. The switch is now at half its first width, 10 and 20 µm. In sign-off's spec checks on the version with the banks (`signoff run signoff/dual_osc.toml --only spec`), state 1 at ff_cold started in 0.052 µs and state 2 at ss_hot held the whole window.
 
+
+## The 660 MHz state at 85 °C
+
+Trim's transient checks lost state 2 at 85 °C and 3.0 V at the ff die with low R and C and at the ss die with low R and C, the two dies whose banks sit at codes 21 to 25. We looked for the mechanism before changing the block.
+
+### One element at a time
+
+`python3 -m zarso.hold_study --jobs 4` copies the extracted netlist into `build/hold_study`, changes one element in each copy, and runs the state 2 bench and the tank bench with the pair off and on at the ff die with low R and C, 85 °C and 3.0 V, codes 6 25 21. The product netlist is never edited. The zero-phase point is that of the series network with the pair on at the tail code, and the existence margin is defined below.
+
+| Change | Hold, µs | Tone, MHz | Held | Tank 2 alone, MHz | Zero-phase point, pair off, MHz | Pair on, MHz | Existence margin |
+|---|---|---|---|---|---|---|---|
+| none, the extracted block as drawn | 0.061 | 537.04 | no | 687.34 | 680.35 | 647.90 | 1.008 (window) |
+| closed bank switches replaced by 1 mΩ | 2.200 | 673.97 | yes | 694.39 | 689.46 | 675.71 | 1.233 (window) |
+| pull devices of the open bits four times longer | 0.050 | 536.23 | no | 686.01 | 679.05 | 643.48 | 1.001 (window) |
+| 100 fF added across TA and TB | 0.000 | 523.78 | no | 670.71 | 661.30 | none | 0.910 (window) |
+| 100 fF taken from TA and TB | 2.200 | 675.50 | yes | 705.26 | 698.87 | 676.35 | 1.240 (window) |
+| 10 pF from the tail node to VSS | 0.027 | 536.48 | no | 687.29 | 680.30 | 648.09 | 1.022 (window) |
+| tank 2's inductor loss times 0.8, Q up by a quarter | 2.200 | 662.29 | yes | 688.37 | 685.27 | 661.61 | 1.102 (start) |
+
+The pulls were lengthened four times and not ten, since the kit's ff models have no bin for a 0.5 µm wide pfet 40 µm long. The 1 mΩ copy removes the closed switches' capacitance as well as their on-resistance.
+
+Every copy that held ran with its zero-phase point at 661 MHz or above, and every copy that lost it had its point at 648 MHz or below, or none. The pulls and the tail node do not matter. The closed switches, the capacitance across TA and TB and the inductor's Q each move the point by 14 to 28 MHz.
+
+The state is lost because it runs too close to the point where it stops existing. At 660 MHz tank 1 is a capacitive reactance of about 226 Ω, which tank 2 must cancel with inductive reactance below its own resonance, and the pair's loading with the pair on adds to what tank 2 must supply. The tank bench shows the size of that loading. At codes 6 25 21 tank 2 alone resonates at 687.3 MHz, the series network with the pair off has its zero-phase point at 680.4 MHz and with the pair on at 647.9 MHz. Tank 2 then runs 5.7% below its resonance, near the top of its inductive reactance, where a little more loss moves the point down fast and then removes it.
+
+### Existence margin
+
+`existence.existence_margin` gives the factor by which the running tank's parallel resistance can fall before the state stops existing or starting. The extra conductance (F − 1)/R is put across the running tank, and the series network with the pair's admittance across it must keep a zero-phase point within 3% of the window's centre, with k1 above the network's conductance there. F is bisected on a log scale between 1/16 and 16, 40 times, from a factor of one in the direction that the state at one points. The bound that stops the state is reported with the factor.
+
+On the block the window is centred on the state's tone, 540 or 660 MHz, and not on the running tank's own resonance, because the pair holds the zero-phase point 2.7 to 6.2% below that resonance in the copies above. An earlier run of the same study with the window on the resonance read 0.704 for the copy with 100 fF taken off and 0.854 for the one with the better inductor, which would call both states that cannot exist, though both held. `existence.state_margins` takes only the pair's susceptance from the AC run with the pair on, so that trim can judge every tail code with its own k1 from the pair's DC fit.
+
+We compared the function with a bisection on the closed-form impedance of two ideal parallel tanks with 27 nH inductors, tank 1 at 540 MHz and 989 Ω and tank 2 at 660 MHz, with the same 3% window (`tests/test_existence.py`). The closed form puts the window's edge at R2 = 728.4 Ω, where the zero-phase point reaches 640.2 MHz, and the function's factor from 1480 Ω agrees with it within 1%. The design review and the architecture give about 680 Ω for this edge. Our closed form puts the zero at 635.2 MHz there, 3.8% under 660 MHz, and finds it vanishing between 630 and 640 Ω. We take 728 Ω as the edge for two ideal tanks.
+
+### Mend attempts
+
+`python3 -m zarso.hold_study --attempts --jobs 4` makes study copies of the block with one design change each, and reads the series network with the pair on and off at every bank 2 code from 8 to 31 at the ff die with low R and C, bank 1 at 25, at both ends of the range. The table gives the bank 2 code whose least existence margin over the two points is largest. Only AC runs are made, 32 ngspice processes in all, and k1 is the pair's small-signal conductance read from the same two runs.
+
+| Change | Tail | Bank 2 | Tone at 85 °C, 3.0 V, MHz | Existence | k1, mS | Tone at −40 °C, 3.6 V, MHz | Existence | k1, mS |
+|---|---|---|---|---|---|---|---|---|
+| none, the extracted block as drawn | 6 | 18 | 663.23 | 1.053 (start) | 2.77 | 677.69 | 1.283 (window) | 3.83 |
+| bank 2 switches twice as wide | 6 | 17 | 665.85 | 1.068 (start) | 2.78 | 678.96 | 1.291 (window) | 3.84 |
+| bank 2 switches half as wide | 6 | 18 | 661.66 | 1.035 (start) | 2.77 | 678.15 | 1.270 (window) | 3.83 |
+| pair devices three quarters as wide | 6 | 20 | 661.46 | 1.037 (start) | 2.19 | 676.87 | 1.315 (window) | 3.06 |
+| pair devices one and a half times as wide | 6 | 15 | 662.84 | 1.030 (window) | 3.70 | 678.55 | 1.230 (window) | 5.14 |
+| n pair one and a half times as wide, p pair half as wide | 6 | 18 | 660.36 | 1.035 (window) | 2.85 | 678.63 | 1.292 (window) | 4.19 |
+| n pair half as wide, p pair one and a half times as wide | 6 | 18 | 663.80 | 1.042 (start) | 2.32 | 677.76 | 1.290 (window) | 3.13 |
+| tail code 15 | 15 | 17 | 663.88 | 1.062 (window) | 3.07 | 679.06 | 1.285 (window) | 4.34 |
+
+No change reaches 1.25 at 85 °C. The best, 1.068 with the wider switches, comes at a code whose cold tone lies 2.9% above 660 MHz. We read the switch results as the lower on-resistance and the added switch capacitance nearly cancelling. A smaller pair puts the best code two steps higher at about the same tones, since its loading moves the zero-phase point up, but k1 falls with it, to 2.19 from 2.77 mS, and the start bound takes over. A larger pair does the reverse. The tail code barely moves k1 at 85 °C and 3.0 V, from 2.77 to 3.07 mS between codes 6 and 15.
+
+By the ideal closed form, a tank 2 of about 1.2 kΩ at 85 °C would have a factor near 1.65. The block's own loading takes it to about 1.05, and none of the block's own sizes that we tried moves it by more than 0.02. The inductors are bench elements and fixed. We therefore keep the block as drawn, and trim lists every die whose existence margin is under 1.25, which is every die at 85 °C (`reports/trim.md`). The rows `zarso:study:state2_hot` and the trim rows stay in `signoff/pending` with these figures.
+
+### Trim with the existence margin
+
+Trim now reads both existence margins at every qualification point, with the pair's susceptance from an AC run with the pair on at the candidate tail code, and counts a factor under 1.25 as a missed bar. It runs each state bench at the point where that state is weakest, the least existence margin first. A state that the bench loses where the margin predicted a hold and the state exists at its own loss (a factor of at least one) is a predictor miss, named in `reports/trim.md` and in `signoff/pending`.
+
+In `make trim` on the drawn block, the ff die with low R and C lost state 2 in all three checks, at codes 4 24 23, 5 24 21 and 6 25 21, with existence margins of 0.972, 0.997 and 1.008 at 85 °C and 3.0 V. The last is a predictor miss. The ss die with low R and C had no zero-phase point near 660 MHz at 85 °C in either of its checks (0.972 and 0.970), so the margin predicted correctly that the state cannot exist there. The five other dies held state 2 at 85 °C with existence margins of 1.034 to 1.058, and in the held checks the state 2 tone lay 0.43 to 0.69% above the AC prediction.
+
+In the same run the predicted state 2 swing lay 14.1 to 31.4% above the transient at the held checks, and state 1 within −3.1 to +1.8%. The swing prediction row stays open with these figures.
