@@ -4,7 +4,7 @@
 
 Trim picks one tail code and two bank codes for each die of the corners and the crossings, on the extracted block, and every bench reads them from `trim/dual_osc.csv` by die. The held tones are read from AC runs of the series network as released, with the pair on at the tail code. The margins, swing, start-up and supply current come from the pair sweeps and the tank networks, and each state bench is then run on the die's set at the point where that state is predicted weakest.
 
-These figures were made by `make trim` on commit 2dd8cf4 with changes not yet committed. It made 380 ngspice runs, of which 30 were state runs, in 26.0 minutes and 133.1 core-minutes on 6 jobs.
+These figures were made by `make trim` on commit 06ff405. It made 380 ngspice runs, of which 30 were state runs, in 21.3 minutes and 132.6 core-minutes on 8 jobs.
 
 ## Code sets
 
@@ -145,11 +145,7 @@ Each check runs each state bench at the point where that state is predicted weak
 
 A predictor miss is a state that a transient check lost where ZARSO predicted it held. Each is kept here even when a later check closed the die.
 
-- ff with low R, low C, inductors x0.98 and reference x1.1, check 1, codes 4 24 23: state 2 lost at 0.019 us at 85 C and 3 V, where ZARSO predicted a margin of 1.116 mS and an existence margin of 0.972.
-- ff with low R, low C, inductors x0.98 and reference x1.1, check 2, codes 5 24 21: state 2 lost at 0.032 us at 85 C and 3 V, where ZARSO predicted a margin of 1.204 mS and an existence margin of 0.997.
 - ff with low R, low C, inductors x0.98 and reference x1.1, check 3, codes 6 25 21: state 2 lost at 0.061 us at 85 C and 3 V, where ZARSO predicted a margin of 1.294 mS and an existence margin of 1.008.
-- ss with low R, low C, inductors x0.98 and reference x0.9, check 1, codes 15 24 22: state 2 lost at 0.000 us at 85 C and 3 V, where ZARSO predicted a margin of 1.515 mS and an existence margin of 0.972.
-- ss with low R, low C, inductors x0.98 and reference x0.9, check 2, codes 15 23 21: state 2 lost at 0.000 us at 85 C and 3 V, where ZARSO predicted a margin of 1.509 mS and an existence margin of 0.970.
 
 ## Second simulation at the tt die
 
