@@ -41,8 +41,10 @@ class CalibrationError(Exception):
 
 # TONES WITH THE PAIR ON
 
-def tone_deck(environment, point, tail_code, pairs, losses=(1.0, 1.0)):
+def tone_deck(environment, point, tail_code, pairs, losses=(1.0, 1.0), enable=1):
     """One ngspice process that reads the series network as released, with the pair on, at each pair of bank codes.
+
+    With enable at 0 the same runs read the network with the pair off.
 
     The bank bits are set by altering their sources, not their parameters, so that each run starts from the
     last operating point and skips the reset, which costs about 4 s a run on the extracted block.
@@ -54,8 +56,8 @@ def tone_deck(environment, point, tail_code, pairs, losses=(1.0, 1.0)):
         control += [f"alter v{name} dc={value * point[1]:g}" for name, value in runner.cap_parameters(codes).items()]
         control += [f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
                     f"wrdata tones_{index}.txt " + " ".join(tank.NODES)]
-    parameters = {"loss1": losses[0], "loss2": losses[1], "enable": 1}
-    return runner.bench_deck("tone bench of dual_osc with the pair on", environment, tank.TESTBENCH, parameters,
+    parameters = {"loss1": losses[0], "loss2": losses[1], "enable": enable}
+    return runner.bench_deck("tone bench of dual_osc at bank codes", environment, tank.TESTBENCH, parameters,
                              control, tail_code, cap_codes=pairs[0])
 
 

@@ -218,26 +218,14 @@ def run_variant(variant, netlist, folder):
     return variant, figures, tones, found, points
 
 
-def network_deck(environment, point, tail_code, enable, pairs):
-    """One ngspice process that reads the series network at each pair of bank codes, with the pair on or off."""
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for index, codes in enumerate(pairs):
-        control += [f"alter v{name} dc={value * point[1]:g}" for name, value in runner.cap_parameters(codes).items()]
-        control += [f"ac lin {tank.SWEEP_POINTS} {tank.SWEEP_START:g} {tank.SWEEP_STOP:g}",
-                    f"wrdata network_{index}.txt " + " ".join(tank.NODES)]
-    parameters = {"loss1": 1.0, "loss2": 1.0, "enable": enable}
-    return runner.bench_deck("network bench of dual_osc at bank 2 codes", environment, tank.TESTBENCH, parameters,
-                             control, tail_code, cap_codes=pairs[0])
-
-
 def run_attempt_point(attempt, study, point, enable, folder):
     where = Path(folder) / f"t{point[0]:g}_v{point[1]:g}_{'on' if enable else 'off'}"
     environment = sizing.point_environment(where, study, DIE, point)
     pairs = [(CODES[1], code) for code in ATTEMPT_CODES]
-    outputs = {f"network_{index}.txt": tank.NODES for index in range(len(pairs))}
-    runner.simulate(network_deck(environment, point, attempt.tail_code, enable, pairs), where, "networks",
-                    outputs=outputs)
-    return [tank.read_network(where / f"network_{index}.txt") for index in range(len(pairs))]
+    outputs = {f"tones_{index}.txt": tank.NODES for index in range(len(pairs))}
+    runner.simulate(calibration.tone_deck(environment, point, attempt.tail_code, pairs, enable=enable), where,
+                    "networks", outputs=outputs)
+    return [tank.read_network(where / f"tones_{index}.txt") for index in range(len(pairs))]
 
 
 def attempt_rows(attempt, networks):
@@ -288,7 +276,7 @@ def megahertz(frequency):
 
 
 def describe(variant, figures, tones, found, points):
-    held = figures.get("hold_us", 0.0) >= bench.WINDOW * 1e6 * (1 - 1e-6)
+    held = trim.is_held(figures, bench.WINDOW * 1e6)
     tone = figures.get("freq_mhz")
     return (f"| {variant.change} | {figures.get('hold_us', 0.0):.3f} | {tone:.2f} | {'yes' if held else 'no'} | "
             f"{megahertz(points[0])} | {megahertz(points[1])} | {megahertz(tones[STATE - 1])} | "
