@@ -15,7 +15,7 @@ These targets run outside CI.
 
 | Target | What it does |
 |---|---|
-| `make trim` | `zarso trim`, which picks each die's tail and bank codes on the extracted block and rewrites `trim/dual_osc.csv`, `reports/trim.md` and trim's rows of `signoff/pending`, in about 15 minutes on 8 cores |
+| `make trim` | `zarso trim`, which picks each die's tail and bank codes on the extracted block and rewrites `trim/dual_osc.csv`, `reports/trim.md` and trim's rows of `signoff/pending`, in about 22 minutes on 8 cores |
 | `make sizes` | `zarso sizing`, which sizes the pairs, the tail DAC and the trim banks, rewrites `sizes/dual_osc.toml` and regenerates the bank schematic (`docs/sizing.md`) |
 | `make tone-code` | both tones at every code of each bank on the extracted block at tt, and their check (`reports/tone-code.md`) |
 | `make swing-study` | sets the predicted swing and start-up beside the state benches' transients (`docs/theory.md`) |
@@ -52,6 +52,6 @@ The project needs these tools on the machine, as the chip image provides them.
 
 ## Status
 
-The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The benches read each die's codes from `trim/dual_osc.csv`, which `zarso trim` writes. `signoff/pending` lists every open item.
+The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The benches read each die's codes from `trim/dual_osc.csv`, which `zarso trim` writes for those five dies and for ss and ff with typical R and C. `signoff/pending` lists every open item.
 
 The fault `tail_width_doubled` cannot be caught. Its tail-current sweep holds state 2 at every code and corner with the output units doubled (`reports/tail-sweep.md`), so `spec:hold2` does not fail under it. The entry stays as written, the fault is listed in `signoff/pending`, and it blocks the release.

@@ -51,6 +51,17 @@ We ran `.ci/run` on clean clones with an empty HOME and nothing else running, fi
 
 All four passed, with the faults check open on the listed tail_width_doubled fault. On 2 cores CI fits the 60 minutes with 2 min 9 s to spare, and on 8 cores it misses the 20 minutes by 38 s. Trim's rebuild is outside CI and adds nothing, and its table test is one of pytest's. An earlier 2-core run of commit dad2c97 took 64 min 50 s, but `make trim` shared the machine for its first 23 minutes, and pytest alone took 502 s in it. It is not counted. The 8-core runs use more core-minutes for the same work, since eight runs at once share the cores' caches and memory. The row `zarso:budget:ci_time` gives the last two runs and stays listed until the layout check has landed and CI has been timed again on both.
 
+### After the existence margin
+
+We timed CI again in this session, on a machine that ran the same state bench about 1.6 times slower than in the timings above. The 8-core run was of a clean clone of commit 6850896, with an empty HOME and nothing else running. The 2-core run, pinned with `taskset -c 0,1`, was of commit 9bdf443, which differs from it only in the hold study's deck, a study that CI does not run. For its first 7 minutes one `make state-cost` run and the hold study's mend attempts shared the machine on the other six cores.
+
+| Commit | Run | Wall time | Core-minutes | pytest | Spec check | Faults check |
+|---|---|---|---|---|---|---|
+| 6850896 | 8 cores | 30 min 29 s | 174.7 | 385 s | 1217 s | 192 s |
+| 9bdf443 | 2 cores | 78 min 24 s | 145.2 | 349 s | 3926 s | 394 s |
+
+Both passed, with the faults check open on the listed tail_width_doubled fault. This issue added no device to the block and no run to CI, and pytest's new tests of the existence margin, trim and the studies run no simulation. The tt die's tail code rose from 5 to 6 in the trim with the existence bar, but a state 2 run at tt cost the same at both codes, 108.0 core-seconds at tail 5 and 106.9 at tail 6. Those two runs of `python3 -m zarso.bench state2` were timed side by side, one in a worktree whose trim table held the old tt row, while `make trim` ran on the machine. We read the growth as the machine's. A state run at tt costs 128.4 and 115.4 core-seconds in `make state-cost` on this machine, beside the 2-core CI run, against 73.4 and 71.1 in the table above, and pytest, the spec check and the faults check each took 1.3 to 1.6 times as long as on aef5d13, on either count of cores. CI misses the 20 minutes on 8 cores by 10 min 29 s and on 2 cores misses the 60 minutes by 18 min 24 s. The row `zarso:budget:ci_time` gives both and stays listed.
+
 The spec check is about 98 of the 107 core-minutes on 2 cores. The next lever is therefore the one named above, the mismatch rows on a hold-only bench, which would save about 30 core-minutes, 15 minutes of wall time on 2 cores.
 
 ## Trim

@@ -207,7 +207,7 @@ Trim's transient checks lost state 2 at 85 °C and 3.0 V at the ff die with low 
 
 ### One element at a time
 
-`python3 -m zarso.hold_study --jobs 4` copies the extracted netlist into `build/hold_study`, changes one element in each copy, and runs the state 2 bench and the tank bench with the pair off and on at the ff die with low R and C, 85 °C and 3.0 V, codes 6 25 21. The product netlist is never edited. The zero-phase point is that of the series network with the pair on at the tail code, and the existence margin is defined below.
+`python3 -m zarso.hold_study --jobs 7` copies the extracted netlist into `build/hold_study`, changes one element in each copy, and runs the state 2 bench and the tank bench with the pair off and on at the ff die with low R and C, 85 °C and 3.0 V, codes 6 25 21. The product netlist is never edited. The zero-phase point is that of the series network with the pair on at the tail code, and the existence margin is defined below.
 
 | Change | Hold, µs | Tone, MHz | Held | Tank 2 alone, MHz | Zero-phase point, pair off, MHz | Pair on, MHz | Existence margin |
 |---|---|---|---|---|---|---|---|
@@ -235,22 +235,22 @@ We compared the function with a bisection on the closed-form impedance of two id
 
 ### Mend attempts
 
-`python3 -m zarso.hold_study --attempts --jobs 4` makes study copies of the block with one design change each, and reads the series network with the pair on and off at every bank 2 code from 8 to 31 at the ff die with low R and C, bank 1 at 25, at both ends of the range. The table gives the bank 2 code whose least existence margin over the two points is largest. Only AC runs are made, 32 ngspice processes in all, and k1 is the pair's small-signal conductance read from the same two runs.
+`python3 -m zarso.hold_study --attempts --jobs 6` makes study copies of the block with one design change each, and reads the series network with the pair on and off at every bank 2 code from 8 to 31 with trim's tone deck, at the ff die with low R and C, bank 1 at 25, at both ends of the range. The table gives the bank 2 code whose least existence margin over the two points is largest. Only AC runs are made, 32 ngspice processes in all, and k1 is the pair's small-signal conductance read from the same two runs.
 
 | Change | Tail | Bank 2 | Tone at 85 °C, 3.0 V, MHz | Existence | k1, mS | Tone at −40 °C, 3.6 V, MHz | Existence | k1, mS |
 |---|---|---|---|---|---|---|---|---|
-| none, the extracted block as drawn | 6 | 18 | 663.23 | 1.053 (start) | 2.77 | 677.69 | 1.283 (window) | 3.83 |
+| none, the extracted block as drawn | 6 | 18 | 663.24 | 1.053 (start) | 2.77 | 677.69 | 1.283 (window) | 3.83 |
 | bank 2 switches twice as wide | 6 | 17 | 665.85 | 1.068 (start) | 2.78 | 678.96 | 1.291 (window) | 3.84 |
 | bank 2 switches half as wide | 6 | 18 | 661.66 | 1.035 (start) | 2.77 | 678.15 | 1.270 (window) | 3.83 |
-| pair devices three quarters as wide | 6 | 20 | 661.46 | 1.037 (start) | 2.19 | 676.87 | 1.315 (window) | 3.06 |
-| pair devices one and a half times as wide | 6 | 15 | 662.84 | 1.030 (window) | 3.70 | 678.55 | 1.230 (window) | 5.14 |
-| n pair one and a half times as wide, p pair half as wide | 6 | 18 | 660.36 | 1.035 (window) | 2.85 | 678.63 | 1.292 (window) | 4.19 |
-| n pair half as wide, p pair one and a half times as wide | 6 | 18 | 663.80 | 1.042 (start) | 2.32 | 677.76 | 1.290 (window) | 3.13 |
-| tail code 15 | 15 | 17 | 663.88 | 1.062 (window) | 3.07 | 679.06 | 1.285 (window) | 4.34 |
+| pair devices three quarters as wide | 6 | 20 | 661.48 | 1.037 (start) | 2.19 | 676.87 | 1.315 (window) | 3.06 |
+| pair devices one and a half times as wide | 6 | 15 | 662.84 | 1.030 (window) | 3.70 | 678.56 | 1.230 (window) | 5.14 |
+| n pair one and a half times as wide, p pair half as wide | 6 | 18 | 660.37 | 1.035 (window) | 2.85 | 678.64 | 1.292 (window) | 4.19 |
+| n pair half as wide, p pair one and a half times as wide | 6 | 18 | 663.81 | 1.042 (start) | 2.32 | 677.76 | 1.290 (window) | 3.13 |
+| tail code 15 | 15 | 17 | 663.89 | 1.062 (window) | 3.07 | 679.07 | 1.285 (window) | 4.34 |
 
 No change reaches 1.25 at 85 °C. The best, 1.068 with the wider switches, comes at a code whose cold tone lies 2.9% above 660 MHz. We read the switch results as the lower on-resistance and the added switch capacitance nearly cancelling. A smaller pair puts the best code two steps higher at about the same tones, since its loading moves the zero-phase point up, but k1 falls with it, to 2.19 from 2.77 mS, and the start bound takes over. A larger pair does the reverse. The tail code barely moves k1 at 85 °C and 3.0 V, from 2.77 to 3.07 mS between codes 6 and 15.
 
-By the ideal closed form, a tank 2 of about 1.2 kΩ at 85 °C would have a factor near 1.65. The block's own loading takes it to about 1.05, and none of the block's own sizes that we tried moves it by more than 0.02. The inductors are bench elements and fixed. We therefore keep the block as drawn, and trim lists every die whose existence margin is under 1.25, which is every die at 85 °C (`reports/trim.md`). The rows `zarso:study:state2_hot` and the trim rows stay in `signoff/pending` with these figures.
+By hand from the closed form's edge, a tank 2 of about 1.2 kΩ at 85 °C, the 1.48 kΩ of 27 °C with the copper's coefficient, would have a factor near 1.65. The block's own loading takes it to about 1.05, and none of the block's own sizes that we tried raises it by more than 0.015. The inductors are bench elements and fixed. We therefore keep the block as drawn, and trim lists every die whose existence margin is under 1.25, which is every die at 85 °C (`reports/trim.md`). The rows `zarso:study:state2_hot` and the trim rows stay in `signoff/pending` with these figures.
 
 ### Trim with the existence margin
 
