@@ -19,7 +19,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-11 | the hot corner sat near the limit of the state's existence | the corners in the locked limits stop at 85 °C, and the sign-off's lock check holds them. The margin bench checks existence at every corner in sign-off and stops where a state cannot exist. Both states exist at ss_hot |
 | DR-12 | the tail fault did not change the tail current | the patch doubles W of the output units and dummies only. `tests/test_faults.py` runs the DAC's DC run on the clean and the patched schematic at the tt code and finds twice the current within 10%. The sweep runs state 2 at each corner's code on the extracted netlist with the same patch |
 | DR-13 | sizing could accept a design that trim then refuses | sizing calls trim's qualifier at the five dies of the corners and of `signoff/crossings.toml`, with all four bars, and applies the two-code guard to that code set. Bank sizing reruns the same qualifier with each die's banks at its codes, so their loss is in the tank resistances. That rerun raised three dies' tail codes, the ss die with low C by three codes to 11, still inside the guard (`docs/sizing.md`) |
-| DR-14 | the swing guard was smaller than the accepted prediction error | partly. Trim's transient check runs both state benches at each die's binding point and raises the tail code one step where the swing is under 1.1 V or the start-up over 0.8 µs (`tests/test_trim.py`). In the trim run of this version the predicted state 1 swing lay within 2.7% of the transient at every check. The predicted state 2 swing read 26.0% high at the tt die's binding point, 85 °C and 3.0 V, and 18.9% high at the ss die's, where the transient swings were 1.212 and 1.361 V. The ff die lost state 2 at that point. The prediction miss stays open in `signoff/pending` with these figures |
+| DR-14 | the swing guard was smaller than the accepted prediction error | partly. Trim's transient check runs each state bench at the point where that state is predicted weakest, and raises the tail code one step where a state is lost, the swing is under 1.1 V or the start-up over 0.8 µs (`tests/test_trim.py`). In the trim run with the existence bar the predicted state 1 swing lay within −3.1 to +1.8% of the transient at every check, and the predicted state 2 swing lay 14.1 to 31.4% above it at every held check. The prediction miss stays open in `signoff/pending` with these figures |
 | DR-15 | the verdict transients depended on the trim table | none yet, the verdict sweep is not built |
 | DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check (`zarso/tone_code.py`, `make tone-code`) judges each tone against its own bank's code with the other bank at the tt die's code, and bounds the other tone's movement over the whole range apart. `tests/test_tone_code.py` covers a reversed step, steps and movements just past and just under 1%, and missing and garbled tables. On the extracted block the check fails, and the misses stay listed in `signoff/pending` (`reports/tone-code.md`) |
 | DR-17 | trim set the tones from a network with the pair switched off | trim reads the held tones from AC runs of the series network as released, with the pair on at the tail code and the extracted parasitics, at all five points (`zarso/calibration.py`). It shifts them by the offset that the die's transient check shows and picks the cap codes against 1% at 27 °C and 3.3 V and 1.5% at every point. At the tt die the predictions before the offset lie −0.39% and +0.40% from the state benches' tones at 27 °C and 3.3 V, inside the 0.5% asked (`reports/trim.md`). At the codes 5, 11 and 10, two tank-bench runs at tt read tone 2 at 682.0 MHz with the pair off and 660.8 MHz with it on, where the sign-off run held 663.6 MHz |
