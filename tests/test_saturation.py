@@ -255,3 +255,9 @@ def test_wide_mirror_scales_the_reference_and_the_units_only():
 def test_tail_capacitor_goes_inside_the_cell():
     edited = saturation.CHANGES["tail_cap"][1](MIRROR)
     assert edited.index("Cstudy sink VSS 10p") < edited.index(".ends")
+
+
+def test_both_changes_are_the_two_in_turn():
+    both = saturation.CHANGES["both"][1](MIRROR)
+    assert both == saturation.CHANGES["tail_cap"][1](saturation.CHANGES["wide_mirror"][1](MIRROR))
+    assert "w=80" in both and "Cstudy sink VSS 10p" in both

@@ -159,8 +159,8 @@ def block_margin(network_off, network_on, state, k1=None):
     """Existence margin of one state of the block, from its tank bench with the pair off and on.
 
     k1 defaults to the pair's negative conductance from the same two results. The window is centred on the
-    state's tone rather than on the running tank's own resonance, since the pair's capacitance holds the block's
-    zero-phase point 4 to 5% below that resonance at 660 MHz.
+    state's tone rather than on the running tank's own resonance, since the pair's loading holds the block's
+    zero-phase point several percent below that resonance.
     """
     if k1 is None:
         k1 = small_signal_k1(network_on, network_off, state)

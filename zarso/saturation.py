@@ -216,10 +216,8 @@ CHANGES = {
                  lambda text: hold_study.add_element(text, "Cstudy sink VSS 10p")),
     "wide_mirror": ("the DAC's reference and output units twice as wide",
                     lambda text: hold_study.scale_devices(text, 2.0, is_dac_mirror)),
-    "both": ("both changes",
-             lambda text: hold_study.add_element(hold_study.scale_devices(text, 2.0, is_dac_mirror),
-                                                 "Cstudy sink VSS 10p")),
 }
+CHANGES["both"] = ("both changes", hold_study.both(CHANGES["wide_mirror"][1], CHANGES["tail_cap"][1]))
 
 
 # RUNS
