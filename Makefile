@@ -6,14 +6,14 @@ NETLISTS := $(BUILD)/netlist/dual_osc.spice $(addprefix $(BUILD)/netlist/,tb_sta
 	tb_dac.spice)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 GDS := $(BUILD)/gds/dual_osc.gds
-LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
+LAYOUT_SOURCES := $(filter-out layout/check_guard_ring.py,$(wildcard layout/*.py layout/primitives/*.py))
 
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
 	state-cost saturation margin-study swing-study tail-sweep tone-code crossings hold-study schematic-check clean
 
 all: netlists gds signoff
 
-check: schematic-check netlists gds test dac-check signoff
+check: schematic-check netlists gds layout-check test dac-check signoff
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -39,6 +39,10 @@ $(GDS): $(LAYOUT_SOURCES) sizes/dual_osc.toml
 	@mkdir -p $(@D)
 	$(PYTHON) layout/dual_osc.py $@
 
+# Guard rings, their ties and the gate centroids of both core pairs.
+layout-check: $(GDS)
+	$(PYTHON) layout/check_guard_ring.py $(GDS)
+
 # TRIM
 # Trim runs outside CI, since its runs would take CI past 60 minutes on 2 cores.
 trim: netlists gds
@@ -46,7 +50,7 @@ trim: netlists gds
 	$(PYTHON) -m zarso trim
 
 # NOT BUILT YET
-lef verdict verdict-check layout-check:
+lef verdict verdict-check:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+import tomllib
 
 from test_cap_bank import group_stack_counts
 from zarso import dac, runner
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 TAIL_WIDTH_DOUBLED = FAULTS / "tail_width_doubled.patch"
 CUT_TRIM_CONTACT = FAULTS / "cut_trim_contact.patch"
+MISSING_GUARD_RING = FAULTS / "missing_guard_ring.patch"
 TT = {"process": "tt", "res": "typ", "cap": "typ", "inductor_scale": 1.0, "reference_scale": 1.0}
 
 TAIL_FILES = ["xschem/tail_dac.sch", "layout/tail_dac.py"]
@@ -21,7 +23,8 @@ DOUBLED_DEVICES = {("tail_dac", name) for name in ("XMBASE", "XMU0", "XMU1", "XM
 HEADER_LINES = 3
 
 # Files each patch touches, in order
-PATCHES = {TAIL_WIDTH_DOUBLED: TAIL_FILES, CUT_TRIM_CONTACT: ["layout/cap_bank.py"]}
+PATCHES = {TAIL_WIDTH_DOUBLED: TAIL_FILES, CUT_TRIM_CONTACT: ["layout/cap_bank.py"],
+           MISSING_GUARD_RING: ["layout/core_pair.py"]}
 
 # The group that cut_trim_contact leaves without its stack
 CUT_BANK = "cap_bank1"
@@ -110,6 +113,36 @@ def test_patch_leaves_only_the_cut_group_without_its_stack(tmp_path):
         assert after[name].keys() == counts.keys()
         for group, count in after[name].items():
             assert count == (0 if (name, group) == (CUT_BANK, CUT_GROUP) else 1), (name, group)
+
+
+# GUARD RING DROPPED BY THE PATCH
+
+def fault_says(name):
+    config = tomllib.loads((ROOT / "signoff" / "dual_osc.toml").read_text())
+    return next(fault["says"] for fault in config["fault"] if fault["name"] == name)
+
+
+def layout_check(project):
+    """Build a copy's block and run its guard-ring check, as make layout-check does."""
+    gds = project / "dual_osc.gds"
+    build = subprocess.run([sys.executable, "layout/dual_osc.py", str(gds)], cwd=project, capture_output=True,
+                           text=True)
+    assert build.returncode == 0 and gds.is_file(), build.stdout + build.stderr
+    return subprocess.run([sys.executable, "layout/check_guard_ring.py", str(gds)], cwd=project,
+                          capture_output=True, text=True)
+
+
+def test_patch_fails_the_guard_ring_check_with_its_message(tmp_path):
+    clean = copy_for_layout(tmp_path / "clean")
+    patched = copy_for_layout(tmp_path / "patched")
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(MISSING_GUARD_RING)], cwd=patched,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert layout_check(clean).returncode == 0
+    failed = layout_check(patched)
+    assert failed.returncode == 1
+    assert fault_says("missing_guard_ring") in failed.stdout.splitlines()
+    assert "core_pair_p: n-tap ring 0.600 um wide on VDD" in failed.stdout
 
 
 # TAIL CURRENT WITH THE PATCH
