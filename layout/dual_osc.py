@@ -12,7 +12,9 @@ from cap_bank import TM_SIDES, draw_cap_bank, on_grid  # noqa: E402
 from core_pair import draw_core_pair  # noqa: E402
 from primitives.guard_ring import DEFAULT_WIDTH as RING_WIDTH  # noqa: E402
 from primitives.mim import MET4, via3_stack  # noqa: E402
-from primitives.mos import MET1, MET2, MET3, TAP, insert, port_boxes, to_dbu, via1_stack, via2_stack  # noqa: E402
+from primitives.mos import (  # noqa: E402
+    MET1, MET2, MET3, TAP, insert, port_boxes, snap, to_dbu, via1_stack, via2_stack,
+)
 from primitives.switch import draw_switch  # noqa: E402
 from sizes import read_sizes  # noqa: E402
 from tail_dac import draw_tail_dac, ptap_frame, tail_dac_ports  # noqa: E402
@@ -38,6 +40,7 @@ STRAP_START = 3.0
 ROUTE_HEIGHT = 2.5
 ROUTE_OVERLAP = 0.5
 FEED_SPACE = 0.4
+JUNCTION_HEIGHT = 0.8
 
 # The banks keep 0.3 um from the switches, met2 to met2, and the VDD climb
 # between them keeps 0.4 um from the switch's met3.
@@ -143,18 +146,18 @@ def draw_dual_osc(layout, sizes=None):
     n_frame, p_frame = frames["n"], frames["p"]
 
     # SWITCHES BESIDE THE PAIRS
-    # Switch 2 is placed so that its outer port, B on TB, is the mirror image
-    # of switch 1's outer port, A on TA.
+    # Switch 2 is switch 1 mirrored about the axis, so that TB meets at its outer port A the same wiring that
+    # TA meets at switch 1's. Its A port takes TB and its B port TM, the other way round from the schematic,
+    # which LVS accepts since the gate's devices are the same from either side.
     local = port_boxes(layout, switch)
     switch_frame = switch.bbox()
     pairs_left = min(n_frame.left, p_frame.left)
     pairs_right = max(n_frame.right, p_frame.right)
-    x1 = min(pairs_left - gap - switch_frame.right,
-             2 * axis - local["A"].right - local["B"].left + switch_frame.left - pairs_right - gap)
-    x2 = 2 * axis - x1 - local["A"].right - local["B"].left
+    x1 = min(pairs_left, 2 * axis - pairs_right) - gap - switch_frame.right
     switch_y = dac_frame.top + gap - switch_frame.bottom
     switch1_trans = place(top, switch, x1, switch_y)
-    switch2_trans = place(top, switch, x2, switch_y)
+    switch2_trans = db.Trans(db.Trans.M90, 2 * axis - x1, switch_y)
+    top.insert(db.CellInstArray(switch.cell_index(), switch2_trans))
     switch1 = {net: box.transformed(switch1_trans) for net, box in local.items()}
     switch2 = {net: box.transformed(switch2_trans) for net, box in local.items()}
     switch1_frame = switch_frame.transformed(switch1_trans)
@@ -202,24 +205,34 @@ def draw_dual_osc(layout, sizes=None):
     insert(layout, top, MET3, tm_bus)
 
     # TA AND TB TO THE TANKS
-    # Each tank node rises on met4 from the pair bars into its tank's top
-    # plate. The pairs put TA's bars below TB's, so both risers start at
-    # the lowest bar, which keeps their met4 a mirror image.
+    # Each tank node rises on met4 from the pairs into its tank's top plate. The pairs put TA's bars below
+    # TB's, so each bar takes a met3 lead of the same length to the pair's middle height, where a via3 stack
+    # meets the riser. TB's stacks and leads are TA's mirrored about the centre line and about each pair's
+    # middle, so both nodes see the same wiring.
     inset = min(axis - bars["n"]["TA"].left, axis - bars["p"]["TA"].left,
                 bars["n"]["TB"].right - axis, bars["p"]["TB"].right - axis)
-    low = min(bars[polarity][net].bottom for polarity in ("n", "p") for net in ("TA", "TB"))
-    ta_riser = db.Box(axis - inset, low, axis - inset + stack_width, tank1_frame.bottom + um(PLATE_OVERLAP))
+    junction = um(JUNCTION_HEIGHT)
+    junctions = {}
+    for polarity in ("n", "p"):
+        middle = snap(layout, (bars[polarity]["TA"].bottom + bars[polarity]["TB"].top) // 2)
+        junctions[polarity] = (middle - junction // 2, middle + junction // 2)
+    riser_bottom = junctions["n"][0]
+    ta_riser = db.Box(axis - inset, riser_bottom, axis - inset + stack_width, tank1_frame.bottom + um(PLATE_OVERLAP))
     for net, riser in (("TA", ta_riser), ("TB", mirrored(ta_riser, axis))):
         for polarity in ("n", "p"):
             bar = bars[polarity][net]
-            stack(layout, top, db.Box(riser.left, bar.bottom, riser.right, bar.top), 2, 4)
+            low, high = junctions[polarity]
+            stack(layout, top, db.Box(riser.left, bar.bottom, riser.right, bar.top), 2, 3)
+            insert(layout, top, MET3, db.Box(riser.left, min(bar.bottom, low), riser.right, max(bar.top, high)))
+            stack(layout, top, db.Box(riser.left, low, riser.right, high), 3, 4)
         insert(layout, top, MET4, riser)
 
     # SINK FROM THE DAC TO THE N PAIR, CLEAR OF THE TA AND TB STACKS
+    # The lead runs on past the sink bar to the top of TB's bar, so that it crosses both drain bars alike.
     sink_bar = bars["n"]["SINK"]
     sink_port = dac_ports["SINK"][0]
     half = inset - stack_width - um(SINK_MARGIN)
-    insert(layout, top, MET3, db.Box(axis - half, sink_port.top - um(1.0), axis + half, sink_bar.top))
+    insert(layout, top, MET3, db.Box(axis - half, sink_port.top - um(1.0), axis + half, bars["n"]["TB"].top))
     stack(layout, top, db.Box(axis - half, sink_bar.bottom, axis + half, sink_bar.top), 2, 3)
 
     # TA AND TB TO THE SWITCHES AND BANKS
@@ -232,7 +245,7 @@ def draw_dual_osc(layout, sizes=None):
         if strap.bottom < spine.bottom or strap.top > spine.top:
             raise ValueError("the tank straps miss a bank spine")
     insert(layout, top, MET4, [strap, mirrored(strap, axis)])
-    for ports, outer_port, inner_port in ((switch1, "A", "B"), (switch2, "B", "A")):
+    for ports, outer_port, inner_port in ((switch1, "A", "B"), (switch2, "A", "B")):
         outer_box = ports[outer_port]
         lead = db.Box(outer_box.left, outer_box.top - um(3.0), outer_box.right, strap.top)
         stack(layout, top, db.Box(lead.left, lead.bottom, lead.right, outer_box.top), 3, 4)
@@ -247,7 +260,7 @@ def draw_dual_osc(layout, sizes=None):
     # or TB plates start a little above its bottom edge.
     route_top = bank_y
     route_bottom = route_top - um(ROUTE_HEIGHT)
-    for spine, ports, inner_port in ((tm_spines[1], switch1, "B"), (tm_spines[2], switch2, "A")):
+    for spine, ports, inner_port in ((tm_spines[1], switch1, "B"), (tm_spines[2], switch2, "B")):
         port = ports[inner_port]
         route = db.Box(min(spine.left, port.left), route_bottom, max(spine.right, port.right), route_top)
         insert(layout, top, MET4, [route, db.Box(spine.left, route_top, spine.right, route_top + um(ROUTE_OVERLAP))])

@@ -9,6 +9,7 @@ if str(LAYOUT_DIR) not in sys.path:
     sys.path.insert(0, str(LAYOUT_DIR))
 
 from primitives.guard_ring import draw_ntap_ring, draw_ptap_bar, draw_ptap_ring  # noqa: E402
+from primitives.mim import MET4, via3_stack  # noqa: E402
 from primitives.mos import (  # noqa: E402
     DIFF, HVI, IMPLANT_OVER_DIFF, LABELS, LI1, MET1, MET2, MET3, NSDM, POLY, PSDM, TAP, draw_mos, insert, label,
     snap, to_dbu, via1_stack, via2_stack,
@@ -39,6 +40,9 @@ SINK_STRAP = (1.0, 2.5)
 PORT_WIDTH = 1.0
 SUPPLY_PORT_WIDTH = 1.5
 VSS_PORT_OFFSET = 3.5
+WELL_JOIN_WIDTH = 1.5
+VSS_REACH_SPACE = 0.3
+VSS_REACH_MIN = 1.0
 
 # An n-tap and a p-tap keep 0.76 um apart under the thick-oxide rules.
 NTAP_TO_PTAP = 0.8
@@ -491,6 +495,11 @@ def draw_tail_dac(layout, sizes=None, name="tail_dac"):
     supplies = {side: draw_pmos(layout, cell, p_devices, bands[side], p_x, (ptap_outer, ptap_sides[3]), sides[side],
                                 f"{name}_ntap_{side}") for side in SIDES}
 
+    # VSS BARS TO THE RING
+    # Each row's VSS bar runs on over both channels to the p-tap ring's sides, where the switch bands leave
+    # it room, so that the row is strapped to VSS at both of its ends. Both sides take the same heights.
+    vss_reach(layout, cell, [row_bars_here["VSS"] for row_bars_here in bars], ptap_sides[2], ptap_sides[3])
+
     # One hvi box covers the whole cell, since the gaps between the device
     # markers are narrower than the hvi spacing.
     insert(layout, cell, HVI, cell.bbox())
@@ -546,10 +555,54 @@ def draw_tail_dac(layout, sizes=None, name="tail_dac"):
             port = db.Box(column.left, frame.bottom, column.right, column.top)
             ports.append((band["nets"]["C"], db.Region(port), port))
 
+    # N-TAP RINGS JOINED
+    # A met4 strap across the top of the cell joins the two VDD ports, so that the rings are one net in the
+    # DAC itself and not only through the block's VDD rail. Met4 is the one layer free over the whole row.
+    vdd_ports = sorted((anchor for net, _, anchor in ports if net == "VDD"), key=lambda box: box.left)
+    join = db.Box(vdd_ports[0].left, frame.top - um(WELL_JOIN_WIDTH), vdd_ports[-1].right, frame.top)
+    insert(layout, cell, MET4, join)
+    for port in vdd_ports:
+        via3_stack(layout, cell, db.Box(port.left, join.bottom, port.right, join.top))
+
     for net, region, anchor in ports:
         cell.shapes(layout.layer(*MET3)).insert(region)
         label(layout, cell, MET3, anchor, net)
     return cell
+
+
+def vss_reach(layout, cell, vss_bars, left_side, right_side):
+    """Met2 from each VSS bar out to the p-tap ring's left and right sides, with via1 onto them.
+
+    Each strap takes the tallest part of its bar's height that keeps clear of the met2 already drawn
+    between the bar's ends and the ring on either side. Rows of 10 um fingers are no taller than the
+    switch bands, and their bars reach the ring only through the p-tap columns and the VSS ports.
+    """
+    space = to_dbu(layout, VSS_REACH_SPACE)
+    drawn = db.Region(cell.begin_shapes_rec(layout.layer(*MET2))).merged()
+    for bar in vss_bars:
+        reaches = [db.Box(left_side.left, bar.bottom, bar.left, bar.top),
+                   db.Box(bar.right, bar.bottom, right_side.right, bar.top)]
+
+        # Heights taken by other met2 beside the bar
+        blocked = []
+        for polygon in drawn.each():
+            box = polygon.bbox()
+            if box == bar:
+                continue
+            if any(box.left < reach.right + space and box.right > reach.left - space for reach in reaches):
+                blocked.append((box.bottom - space, box.top + space))
+        free = [(bar.bottom, bar.top)]
+        for low, high in blocked:
+            free = [piece for start, stop in free
+                    for piece in ((start, min(stop, low)), (max(start, high), stop)) if piece[1] > piece[0]]
+        free = [(-snap(layout, -low), snap(layout, high)) for low, high in free]
+        free = [(low, high) for low, high in free if high - low >= to_dbu(layout, VSS_REACH_MIN)]
+        if not free:
+            continue
+        low, high = max(free, key=lambda piece: piece[1] - piece[0])
+        for reach, side in zip(reaches, (left_side, right_side)):
+            insert(layout, cell, MET2, db.Box(reach.left, low, reach.right, high))
+            via1_stack(layout, cell, db.Box(side.left, low, side.right, high))
 
 
 def tail_dac_ports(layout, cell, metal=MET3):

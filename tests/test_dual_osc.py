@@ -131,17 +131,49 @@ def check_tank_routes_mirrored(layout, top):
     assert routes.merged().count() == 4
     assert (routes ^ mirrored(routes, frame)).is_empty()
 
-    # The vias onto each route mirror across in x, at the heights of the
-    # bars that the pair cells give TA and TB.
+    # The vias onto each route mirror across in x at the same heights.
     vias = own(layout, top, VIA3)
     assert not vias.interacting(routes).is_empty()
-    middle = frame.left + frame.right
     for route in routes.merged().each():
         mine = vias.interacting(db.Region(route))
         theirs = vias.interacting(mirrored(db.Region(route), frame))
         assert mine.count() == theirs.count()
-        assert sorted({(box.left, box.right) for box in (polygon.bbox() for polygon in mine.each())}) == \
-            sorted({(middle - box.right, middle - box.left) for box in (polygon.bbox() for polygon in theirs.each())})
+        assert (mine ^ mirrored(theirs, frame)).is_empty()
+
+
+def check_pair_stacks_level(layout, top):
+    """TA's and TB's stacks on the pairs meet their risers at equal heights, with leads that mirror in height.
+
+    On each pair TB's via2 and met3 are TA's turned about the pair's middle and the centre line, and the via3
+    stacks of both sit at that middle.
+    """
+    frame = top.bbox()
+    centre = frame.left + frame.right
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        if cell.name not in ("core_pair_n", "core_pair_p"):
+            continue
+        box = instance.bbox()
+        # The pair's TA bar is its lowest met2 and its TB bar its highest.
+        bars = [polygon.bbox().transformed(instance.trans) for polygon in own(layout, cell, MET2).merged().each()]
+        twice_middle = min(bar.bottom for bar in bars) + max(bar.top for bar in bars)
+        vias = own(layout, top, VIA3) & db.Region(box)
+        columns = {}
+        for net, side in (("TA", vias & db.Region(db.Box(box.left, box.bottom, centre // 2, box.top))),
+                          ("TB", vias & db.Region(db.Box(centre // 2, box.bottom, box.right, box.top)))):
+            assert not side.is_empty(), net
+            reach = side.bbox()
+            assert abs(reach.bottom + reach.top - twice_middle) <= 20, net
+            columns[net] = db.Region(db.Box(reach.left - 1000, box.bottom, reach.right + 1000, box.top))
+        turn = db.Trans(db.Trans.R180, centre, twice_middle)
+        for layer in (VIA2, MET3):
+            ta = own(layout, top, layer) & columns["TA"]
+            tb = own(layout, top, layer) & columns["TB"]
+            assert not ta.is_empty(), layer
+            assert (tb ^ ta.transformed(turn)).is_empty(), layer
+        ta = own(layout, top, VIA3) & columns["TA"]
+        tb = own(layout, top, VIA3) & columns["TB"]
+        assert (tb ^ mirrored(ta, frame)).is_empty()
 
 
 # PINS
@@ -219,6 +251,18 @@ def test_ta_and_tb_routes_are_mirror_images(block):
     check_tank_routes_mirrored(*block)
 
 
+def test_ta_and_tb_stacks_at_the_same_heights(block):
+    check_pair_stacks_level(*block)
+
+
+def test_switches_mirror_each_other(block):
+    layout, top = block
+    frame = top.bbox()
+    switches = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name == "short_switch"]
+    left, right = sorted(switches, key=lambda instance: instance.bbox().left)
+    assert right.trans == db.Trans(db.Trans.M90, frame.left + frame.right, 0) * left.trans
+
+
 def test_dac_vss_strapped_to_the_rail_on_both_sides(block):
     layout, top = block
     frame = top.bbox()
@@ -241,6 +285,7 @@ def test_every_size_combination_draws(n_fingers, p_fingers, lsb_fingers):
     layout, top = draw(combination(n_fingers, p_fingers, lsb_fingers))
     check_pins(layout, top)
     check_tank_routes_mirrored(layout, top)
+    check_pair_stacks_level(layout, top)
     channels = db.Region(layout.cell("core_pair_n").begin_shapes_rec(layout.layer(66, 20))) & \
         db.Region(layout.cell("core_pair_n").begin_shapes_rec(layout.layer(65, 20)))
     assert channels.merged().count() == 2 * n_fingers + 2

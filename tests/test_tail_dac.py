@@ -303,6 +303,52 @@ def test_supplies_leave_both_sides(variant):
     assert (left.bottom, left.top) == (right.bottom, right.top)
 
 
+def test_ntap_rings_joined_by_own_metal():
+    layout, cell = build("committed")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    names = ("tap", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
+    specs = {**LAYERS, "via3": (70, 44), "met4": (71, 20)}
+    chain = [l2n.make_layer(layout.layer(*specs[name]), name) for name in names]
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower, upper)
+    for region in chain:
+        l2n.connect(region)
+    l2n.extract_netlist()
+
+    # A point on each n-tap ring's tap and one on the p-tap ring's
+    taps = shapes(layout, cell, mos.TAP).merged()
+    wells = shapes(layout, cell, mos.NWELL)
+    rings = sorted((polygon for polygon in taps.each() if polygon.holes() == 1),
+                   key=lambda polygon: polygon.bbox().left)
+    points = [polygon.bbox().p1 + db.Vector(1, 1) for polygon in rings]
+    kinds = ["n" if not (db.Region(polygon) & wells).is_empty() else "p" for polygon in rings]
+    assert kinds == ["n", "p", "n"]
+    nets = [l2n.probe_net(chain[0], point).cluster_id for point in points]
+    assert nets[0] == nets[2]
+    assert nets[1] != nets[0]
+
+
+def test_vss_bar_reaches_both_ring_sides():
+    layout, cell = build("committed")
+    row = layout.cell(f"{cell.name}_row")
+    bar = min((polygon.bbox() for polygon in shapes(layout, row, mos.MET2).merged().each()),
+              key=lambda box: box.bottom)
+    met2 = shapes(layout, cell, mos.MET2).merged()
+    strap = met2.interacting(db.Region(bar))
+    ring = tail_dac.ptap_frame(layout, cell)
+    width = round(tail_dac.RING_WIDTH * 1000)
+    sides = [db.Box(ring.left, ring.bottom, ring.left + width, ring.top),
+             db.Box(ring.right - width, ring.bottom, ring.right, ring.top)]
+    via1 = shapes(layout, cell, (68, 44))
+    heights = []
+    for side in sides:
+        landing = strap & db.Region(side)
+        assert not landing.is_empty()
+        assert not (via1 & landing).is_empty()
+        heights.append((landing.bbox().bottom, landing.bbox().top))
+    assert heights[0] == heights[1]
+
+
 def test_script_writes_gds(tmp_path):
     out = tmp_path / "tail_dac.gds"
     subprocess.run([sys.executable, str(ROOT / "layout" / "tail_dac.py"), str(out)], check=True, capture_output=True)
