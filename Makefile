@@ -9,11 +9,12 @@ GDS := $(BUILD)/gds/dual_osc.gds
 LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
-	state-cost saturation margin-study swing-study tail-sweep tone-code crossings hold-study schematic-check clean
+	state-cost saturation margin-study swing-study tail-sweep tone-code crossings hold-study schematic-check \
+	wiring-check clean
 
 all: netlists gds signoff
 
-check: schematic-check netlists gds test dac-check signoff
+check: schematic-check netlists gds wiring-check test dac-check signoff
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -38,6 +39,11 @@ gds: $(GDS)
 $(GDS): $(LAYOUT_SOURCES) sizes/dual_osc.toml
 	@mkdir -p $(@D)
 	$(PYTHON) layout/dual_osc.py $@
+
+# TA AND TB WIRING
+wiring-check: netlists gds
+	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
+	$(PYTHON) -m zarso.wiring $(BUILD)/extracted/dual_osc.spice
 
 # TRIM
 # Trim runs outside CI, since its runs would take CI past 60 minutes on 2 cores.
