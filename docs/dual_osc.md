@@ -60,7 +60,7 @@ The layout is drawn by `layout/dual_osc.py` from the cells below, with the finge
 | `tank1`, `tank2` | MIM units in one column, joined on met3 (TM) and met4 (TA or TB) |
 | `cap_bank1`, `cap_bank2` | one switched MIM bank each, its switches on the centre line under their unit groups |
 
-TA and TB rise on met4 from the pair bars into the top plates on paths that mirror each other about the centre line, and so do the leads from the two switches. TA and TB reach their banks through a strap in each tank's lowest unit, which also takes the switch's lead. TM is the met3 rail along the bottom of both arrays, and each bank's TM side reaches it on met4 through the gap above the DAC and the inner port of its switch. VDD reaches the DAC's corners and the banks through the same gap. Every pin is labelled on metal in the top cell, and the control and bias pins leave on met3 at the bottom edge.
+TA and TB rise on met4 from the pairs into the top plates on paths that mirror each other about the centre line. The pair cells put TA's bar below TB's, so each bar takes a met3 lead of the same length to its pair's middle, where a via3 stack meets the riser. The stacks of both nodes sit at the same heights, and TB's leads are TA's turned about each pair's middle. The SINK lead from the DAC runs on over the n pair's TB bar, so that it crosses both drain bars. Switch 2 is switch 1 mirrored about the centre line, with its A port on TB and its B port on TM, so that both tank nodes meet the same switch wiring. TA and TB reach their banks through a strap in each tank's lowest unit, which also takes the switch's lead. TM is the met3 rail along the bottom of both arrays, and each bank's TM side reaches it on met4 through the gap above the DAC and the inner port of its switch. VDD reaches the DAC's corners and the banks through the same gap. Every pin is labelled on metal in the top cell, and the control and bias pins leave on met3 at the bottom edge.
 
 ### Trim banks
 
@@ -72,7 +72,18 @@ The output units and the dummies sit in one row, since the single LSB finger can
 
 The output gates drop onto a bus of met2 tracks under the row, one for each of NBIAS, G0 to G3 and IBIAS. The enable switch and the switches of bits 2 and 3 sit right of the row, and those of bits 0 and 1 left of it. Each switch is one NMOS island holding the pass, pull-down and inverter devices, with its inverter PMOS level with it. A channel of met1 verticals on each side lifts the bus tracks to the switches. All NMOS share one p-tap ring, and the PMOS of each side sit in an n-tap ring of their own outside it.
 
-VSS leaves the row on met3 straight down to the VSS rail, in a column on each side of IBIAS, and VDD leaves both n-tap rings up to the VDD rail, so each supply reaches the cell twice. The VSS columns stay near the centre line so that the block's met3 leads from above may pass over the row further out. IBIAS enters at the middle of the bottom edge, under the reference diode.
+VSS leaves the row on met3 straight down to the VSS rail, in a column on each side of IBIAS, and VDD leaves both n-tap rings up to the VDD rail, so each supply reaches the cell twice. The row's VSS bar runs on over both channels to the sides of the p-tap ring, above the switch bands, so that the row is strapped to the ring at both of its ends. A met4 strap across the top of the cell joins the two VDD ports, so that the n-tap rings are joined in the DAC itself and not only through the block's VDD rail. The VSS columns stay near the centre line so that the block's met3 leads from above may pass over the row further out. IBIAS enters at the middle of the bottom edge, under the reference diode.
+
+### Wiring of TA and TB
+
+`make wiring-check` extracts the block with `signoff extract` and sums the parasitic capacitors on TA and on TB in `build/extracted/dual_osc.spice` with `python3 -m zarso.wiring`. Magic writes every capacitor between two nets, with the substrate on VSS, so a capacitor between TA and TB loads both nodes and is counted on each. The whole nets differ by nearly 30%, since they hold the arrays of C1 and C2, which differ by design. The check therefore judges the wiring outside the tanks, which leaves out each node's capacitors to TM and to the switch nodes of its own bank, and fails when TA and TB differ there by more than 2% of the larger.
+
+| Layout | Commit | TA, whole net | TB, whole net | Apart | TA, outside the tanks | TB, outside the tanks | Apart |
+|---|---|---|---|---|---|---|---|
+| before the repairs | b85acfb | 299.17 fF | 212.02 fF | 29.13% | 70.49 fF | 68.12 fF | 3.36% |
+| after the repairs | 1a29743 | 301.10 fF | 214.96 fF | 28.61% | 72.34 fF | 70.92 fF | 1.98% |
+
+Both rows come from `signoff extract --out build/extract signoff/dual_osc.toml` followed by `python3 -m zarso.wiring build/extracted/dual_osc.spice`, which is what `make wiring-check` runs. The repairs that moved the figure were the mirrored switch, which had put TA beside the switch's VSS port and TB beside its control port, and the SINK lead over both drain bars. The 1.4 fF that remain are mostly TA's larger array and bank over the substrate, so the check passes with little margin, and a change near either tank can tip it. Magic's capacitance for a lone met1 square matches the area and fringe values of the kit's tech file (`tests/test_wiring.py`).
 
 ## Status
 
