@@ -9,7 +9,7 @@ ZARSO is a sizing and trim tool for dual-resonator LC oscillators. We prove it o
 | `make` | builds every netlist and layout from source and runs the sign-off |
 | `make check` | builds what the tests need, runs pytest and runs `signoff run signoff/dual_osc.toml` whole |
 
-`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`) and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built. CI does not rebuild the trim table, but a test checks that it has one row with codes in range for every die.
+`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`) and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). `make wiring-check` extracts the block and fails when TA and TB differ by more than 2% in wiring outside the tanks (`docs/dual_osc.md`). The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built. CI does not rebuild the trim table, but a test checks that it has one row with codes in range for every die.
 
 These targets run outside CI.
 
