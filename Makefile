@@ -1,5 +1,6 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
+MAGIC ?= magic
 BUILD := build
 
 NETLISTS := $(BUILD)/netlist/dual_osc.spice $(addprefix $(BUILD)/netlist/,tb_state.spice tb_pair.spice tb_tank.spice \
@@ -11,9 +12,9 @@ LAYOUT_SOURCES := $(wildcard layout/*.py layout/primitives/*.py)
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
 	state-cost saturation margin-study swing-study tail-sweep tone-code crossings hold-study schematic-check clean
 
-all: netlists gds signoff
+all: netlists gds lef signoff
 
-check: schematic-check netlists gds test dac-check signoff
+check: schematic-check netlists gds lef test dac-check signoff
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -39,6 +40,22 @@ $(GDS): $(LAYOUT_SOURCES) sizes/dual_osc.toml
 	@mkdir -p $(@D)
 	$(PYTHON) layout/dual_osc.py $@
 
+# LEF
+LEF := $(BUILD)/lef/dual_osc.lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: $(LEF)
+
+# Magic exits 0 after an error in its script, so the script writes the LEF last and only after checking its pins.
+# A run that stops early leaves no LEF, which fails here.
+$(LEF): $(GDS) $(BUILD)/netlist/dual_osc.spice layout/write_lef.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@test -r "$(MAGICRC)" || { echo "make lef: no Magic setup at $(MAGICRC), set PDK_ROOT" >&2; exit 1; }
+	GDS=$(GDS) NETLIST=$(BUILD)/netlist/dual_osc.spice LEF=$@ timeout 300 $(MAGIC) -dnull -noconsole \
+		-rcfile $(MAGICRC) layout/write_lef.tcl </dev/null >$(@D)/magic.log
+	@test -s $@ || { echo "make lef: Magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+
 # TRIM
 # Trim runs outside CI, since its runs would take CI past 60 minutes on 2 cores.
 trim: netlists gds
@@ -46,7 +63,7 @@ trim: netlists gds
 	$(PYTHON) -m zarso trim
 
 # NOT BUILT YET
-lef verdict verdict-check layout-check:
+verdict verdict-check layout-check:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -111,7 +128,7 @@ hold-study: netlists gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists gds
+signoff: netlists gds lef
 	signoff run signoff/dual_osc.toml
 
 clean:
