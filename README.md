@@ -8,8 +8,9 @@ ZARSO is a sizing and trim tool for dual-resonator LC oscillators. We prove it o
 |---|---|
 | `make` | builds every netlist and layout from source and runs the sign-off |
 | `make check` | builds what the tests need, runs pytest and runs `signoff run signoff/dual_osc.toml` whole |
+| `make lef` | writes the block's LEF abstract, `build/lef/dual_osc.lef`, from the built layout with Magic |
 
-`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`) and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). The narrow targets `netlists` and `gds` serve fault builds. The targets `lef`, `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built. CI does not rebuild the trim table, but a test checks that it has one row with codes in range for every die.
+`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`) and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). The narrow targets `netlists` and `gds` serve fault builds. The targets `verdict`, `verdict-check` and `layout-check` stop with an error until their parts are built. CI does not rebuild the trim table, but a test checks that it has one row with codes in range for every die.
 
 These targets run outside CI.
 
@@ -27,6 +28,20 @@ These targets run outside CI.
 | `make crossings` | the state and margin benches at the six crossing corners against the locked limits (`reports/crossings.md`) |
 | `make hold-study` | state 2 at the ff die at 85 °C with one element changed at a time, and the mend attempts' existence margins (`docs/theory.md`) |
 
+## LEF abstract
+
+The LEF gives each port of the block's netlist a pin, in the netlist's order, on the metal that carries its label in the layout. The rest of the metal is covered by obstructions, as Magic's `lef write -hide` draws them.
+
+| Pins | USE | DIRECTION |
+|---|---|---|
+| VDD | POWER | INOUT |
+| VSS | GROUND | INOUT |
+| TA, TM, TB | ANALOG | INOUT |
+| IBIAS | ANALOG | INPUT |
+| EN, SHORT1, SHORT2, TAIL[3:0], CAP1[4:0], CAP2[4:0] | SIGNAL | INPUT |
+
+The committed `lef/dual_osc.lef` must equal the built one byte for byte, which sign-off's `rebuilt` check compares, and sign-off's `lef` check judges it against the layout. Whenever the layout changes, we run `make lef` and commit `build/lef/dual_osc.lef` again as `lef/dual_osc.lef`.
+
 ## Tools
 
 The project needs these tools on the machine, as the chip image provides them.
@@ -43,7 +58,8 @@ The project needs these tools on the machine, as the chip image provides them.
 | `models/` | the off-block inductor model of the benches |
 | `sizes/` | `dual_osc.toml`, the sizes that `zarso sizing` writes and the schematic and layout follow |
 | `trim/` | `dual_osc.csv`, the trim table that `make trim` writes and every bench reads by die |
-| `layout/` | KLayout Python primitives and cells |
+| `layout/` | KLayout Python primitives and cells, and `write_lef.tcl`, the Magic script that writes the LEF |
+| `lef/` | `dual_osc.lef`, the block's LEF abstract that `make lef` writes |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
 | `docs/` | design notes, benches, theory, budget and the review table |
 | `reports/` | short run reports with their decks |
