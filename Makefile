@@ -1,5 +1,6 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
+MAGIC ?= magic
 BUILD := build
 
 NETLISTS := $(BUILD)/netlist/dual_osc.spice $(addprefix $(BUILD)/netlist/,tb_state.spice tb_pair.spice tb_tank.spice \
@@ -12,9 +13,9 @@ LAYOUT_SOURCES := $(filter-out layout/check_guard_ring.py,$(wildcard layout/*.py
 	state-cost saturation margin-study swing-study tail-sweep tone-code crossings hold-study schematic-check \
 	wiring-check clean
 
-all: netlists gds signoff
+all: netlists gds lef signoff
 
-check: schematic-check netlists gds layout-check wiring-check test dac-check signoff
+check: schematic-check netlists gds layout-check wiring-check lef test dac-check signoff
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -49,6 +50,22 @@ wiring-check: netlists gds
 	signoff extract --out $(BUILD)/extract signoff/dual_osc.toml
 	$(PYTHON) -m zarso.wiring $(BUILD)/extracted/dual_osc.spice
 
+# LEF
+LEF := $(BUILD)/lef/dual_osc.lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: $(LEF)
+
+# Magic exits 0 after an error in its script, so the script writes the LEF last and only after checking its pins.
+# A run that stops early leaves no LEF, which fails here.
+$(LEF): $(GDS) $(BUILD)/netlist/dual_osc.spice layout/write_lef.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@test -r "$(MAGICRC)" || { echo "make lef: no Magic setup at $(MAGICRC), set PDK_ROOT" >&2; exit 1; }
+	GDS=$(GDS) NETLIST=$(BUILD)/netlist/dual_osc.spice LEF=$@ timeout 300 $(MAGIC) -dnull -noconsole \
+		-rcfile $(MAGICRC) layout/write_lef.tcl </dev/null >$(@D)/magic.log
+	@test -s $@ || { echo "make lef: Magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+
 # TRIM
 # Trim runs outside CI, since its runs would take CI past 60 minutes on 2 cores.
 trim: netlists gds
@@ -56,7 +73,7 @@ trim: netlists gds
 	$(PYTHON) -m zarso trim
 
 # NOT BUILT YET
-lef verdict verdict-check:
+verdict verdict-check:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -121,7 +138,7 @@ hold-study: netlists gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists gds
+signoff: netlists gds lef
 	signoff run signoff/dual_osc.toml
 
 clean:
