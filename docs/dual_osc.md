@@ -74,6 +74,21 @@ The output gates drop onto a bus of met2 tracks under the row, one for each of N
 
 VSS leaves the row on met3 straight down to the VSS rail, in a column on each side of IBIAS, and VDD leaves both n-tap rings up to the VDD rail, so each supply reaches the cell twice. The row's VSS bar runs on over both channels to the sides of the p-tap ring, above the switch bands, so that the row is strapped to the ring at both of its ends. A met4 strap across the top of the cell joins the two VDD ports, so that the n-tap rings are joined in the DAC itself and not only through the block's VDD rail. The VSS columns stay near the centre line so that the block's met3 leads from above may pass over the row further out. IBIAS enters at the middle of the bottom edge, under the reference diode.
 
+### Guard rings and centroids
+
+`make layout-check` runs `layout/check_guard_ring.py` on the built GDS, and CI runs it after the layout build. For each core pair it looks for a tap ring of the pair's kind within 3 µm of the pair's diffusion, a p-tap ring for `core_pair_n` and an n-tap ring for `core_pair_p`. It fails when there is none, when the ring is open, or when no hole of it holds every diffusion and gate of the pair and its dummies. A gap of one grid step in the tap opens the ring. The ring's net is traced with KLayout's netlist extraction on the flattened block through taps, poly, contacts, li and every metal and via, and only the top cell's own labels name it. The ring passes only when that net carries its supply's label and no other.
+
+Wells, diffusion and the substrate are left out of the connectivity, so a ring tied only through them reads as untied. A via3 or via4 over a MIM's capm is left out as well, since it lands on the top plate and not on the metal under the dielectric. Without that, TA, TB and TM read as one net through the tank arrays.
+
+The same check sorts each pair's gates by their net. Gates on TB belong to device A, gates on TA to device B, and the rest are dummies. The area-weighted centroids of the A and B gates must agree within one grid step, 5 nm, in both axes, and each diffusion row must begin and end with a dummy gate. On the repaired block `make layout-check` printed the figures below.
+
+| Pair | Ring | Width | Net | Centroid of A and of B |
+|---|---|---|---|---|
+| `core_pair_n` | p-tap | 0.600 µm | VSS | (0.0000, 61.5250) µm |
+| `core_pair_p` | n-tap | 0.600 µm | VDD | (0.0000, 77.3400) µm |
+
+The check does not look for the n-well under the n-tap ring, nor for gaps in the ring's li or met1.
+
 ### Wiring of TA and TB
 
 `make wiring-check` extracts the block with `signoff extract` and sums the parasitic capacitors on TA and on TB in `build/extracted/dual_osc.spice` with `python3 -m zarso.wiring`. Magic writes every capacitor between two nets, with the substrate on VSS, so a capacitor between TA and TB loads both nodes and is counted on each. The whole nets differ by nearly 30%, since they hold the arrays of C1 and C2, which differ by design. The check therefore judges the wiring outside the tanks, which leaves out each node's capacitors to TM and to the switch nodes of its own bank, and fails when TA and TB differ there by more than 2% of the larger.
