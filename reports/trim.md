@@ -4,18 +4,18 @@
 
 Trim picks one tail code and two bank codes for each die of the corners and the crossings, on the extracted block, and every bench reads them from `trim/dual_osc.csv` by die. The held tones are read from AC runs of the series network as released, with the pair on at the tail code. The margins, swing, start-up and supply current come from the pair sweeps and the tank networks, and each state bench is then run on the die's set at the point where that state is predicted weakest.
 
-These figures were made by `make trim` on commit 06ff405. It made 380 ngspice runs, of which 30 were state runs, in 21.3 minutes and 132.6 core-minutes on 8 jobs.
+These figures were made by `make trim` on commit 8a63490 with changes not yet committed. It made 380 ngspice runs, of which 30 were state runs, in 21.5 minutes and 133.1 core-minutes on 8 jobs.
 
 ## Code sets
 
 | Die | Tail | Cap 1 | Cap 2 | Start from sizing | Rounds | Checks | Closed |
 |---|---|---|---|---|---|---|---|
-| tt with typ R, typ C, inductors x1 and reference x1 | 6 | 13 | 10 | 5 11 10 | 2 | 2 | no |
+| tt with typ R, typ C, inductors x1 and reference x1 | 5 | 13 | 10 | 5 11 10 | 2 | 2 | no |
 | ss with high R, high C, inductors x1.02 and reference x0.9 | 6 | 3 | 2 | 6 2 2 | 2 | 2 | no |
-| ff with low R, low C, inductors x0.98 and reference x1.1 | 6 | 25 | 21 | 4 22 21 | 2 | 3 | no |
+| ff with low R, low C, inductors x0.98 and reference x1.1 | 6 | 23 | 22 | 4 22 21 | 3 | 3 | no |
 | ss with low R, low C, inductors x0.98 and reference x0.9 | 15 | 23 | 21 | 11 22 21 | 2 | 2 | no |
 | ff with high R, high C, inductors x1.02 and reference x1.1 | 2 | 3 | 2 | 2 2 2 | 2 | 2 | no |
-| ss with typ R, typ C, inductors x1 and reference x1 | 8 | 13 | 10 | 5 11 10 | 2 | 1 | no |
+| ss with typ R, typ C, inductors x1 and reference x1 | 7 | 13 | 10 | 5 11 10 | 2 | 1 | no |
 | ff with typ R, typ C, inductors x1 and reference x1 | 4 | 13 | 10 | 5 11 10 | 2 | 2 | no |
 
 ## Predictions with each die's set
@@ -24,87 +24,87 @@ Tones carry the offset that the die's last transient check showed, and the error
 
 ### tt with typ R, typ C, inductors x1 and reference x1
 
-Codes 6 13 10, offsets -0.286% and +0.552%.
+Codes 5 13 10, offsets -0.160% and +0.625%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 534.34 (-1.05%) | 669.45 (+1.43%) | 0.565 | 1.391 | 16.000 | 1.260 | 2.727 | 2.651 | 0.027 | 0.022 | 1.646 |
-| -40 C and 3.6 V | 534.54 (-1.01%) | 670.73 (+1.63%) | 0.338 | 1.172 | 16.000 | 1.275 | 3.116 | 2.933 | 0.034 | 0.022 | 1.776 |
-| 85 C and 3 V, state 1 and 2 checked | 536.57 (-0.64%) | 655.32 (-0.71%) | 0.220 | 1.178 | 2.541 | 1.040 | 1.951 | 1.682 | 0.038 | 0.026 | 1.740 |
-| 85 C and 3.6 V | 536.57 (-0.63%) | 657.00 (-0.46%) | 0.233 | 1.006 | 2.565 | 1.047 | 2.033 | 1.746 | 0.038 | 0.024 | 1.801 |
-| 27 C and 3.3 V | 535.55 (-0.82%) | 665.01 (+0.76%) | 0.305 | 1.133 | 3.699 | 1.136 | 2.411 | 2.191 | 0.034 | 0.022 | 1.774 |
+| -40 C and 3 V | 534.92 (-0.94%) | 670.02 (+1.52%) | 0.454 | 1.283 | 16.000 | 1.261 | 2.671 | 2.573 | 0.029 | 0.023 | 1.583 |
+| -40 C and 3.6 V | 535.09 (-0.91%) | 671.18 (+1.69%) | 0.307 | 1.053 | 16.000 | 1.275 | 2.953 | 2.743 | 0.036 | 0.022 | 1.669 |
+| 85 C and 3 V, state 1 and 2 checked | 537.11 (-0.54%) | 655.95 (-0.61%) | 0.202 | 1.097 | 2.564 | 1.040 | 1.830 | 1.561 | 0.039 | 0.026 | 1.634 |
+| 85 C and 3.6 V | 537.11 (-0.53%) | 657.38 (-0.40%) | 0.216 | 0.984 | 2.587 | 1.046 | 1.893 | 1.615 | 0.039 | 0.025 | 1.684 |
+| 27 C and 3.3 V | 536.10 (-0.72%) | 665.48 (+0.83%) | 0.293 | 1.031 | 3.742 | 1.135 | 2.258 | 2.038 | 0.035 | 0.023 | 1.663 |
 
 ### ss with high R, high C, inductors x1.02 and reference x0.9
 
-Codes 6 3 2, offsets -0.056% and +0.535%.
+Codes 6 3 2, offsets -0.057% and +0.544%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 535.52 (-0.83%) | 665.07 (+0.77%) | 0.488 | 1.253 | 16.000 | 1.294 | 2.719 | 2.622 | 0.029 | 0.024 | 1.498 |
-| -40 C and 3.6 V | 535.81 (-0.78%) | 666.33 (+0.96%) | 0.297 | 1.039 | 16.000 | 1.309 | 3.067 | 2.831 | 0.036 | 0.023 | 1.603 |
-| 85 C and 3 V, state 2 checked | 537.42 (-0.48%) | 652.54 (-1.13%) | 0.212 | 1.057 | 2.712 | 1.050 | 1.908 | 1.617 | 0.039 | 0.027 | 1.561 |
-| 85 C and 3.6 V, state 1 checked | 537.56 (-0.45%) | 654.06 (-0.90%) | 0.226 | 0.922 | 2.706 | 1.058 | 1.971 | 1.667 | 0.039 | 0.025 | 1.619 |
-| 27 C and 3.3 V | 536.63 (-0.62%) | 661.03 (+0.16%) | 0.289 | 1.007 | 3.983 | 1.156 | 2.353 | 2.104 | 0.035 | 0.024 | 1.597 |
+| -40 C and 3 V | 535.37 (-0.86%) | 664.88 (+0.74%) | 0.488 | 1.253 | 16.000 | 1.290 | 2.720 | 2.618 | 0.029 | 0.024 | 1.500 |
+| -40 C and 3.6 V | 535.65 (-0.80%) | 666.14 (+0.93%) | 0.297 | 1.039 | 16.000 | 1.305 | 3.069 | 2.823 | 0.036 | 0.023 | 1.603 |
+| 85 C and 3 V, state 2 checked | 537.26 (-0.51%) | 652.22 (-1.18%) | 0.212 | 1.057 | 2.736 | 1.047 | 1.910 | 1.611 | 0.040 | 0.027 | 1.561 |
+| 85 C and 3.6 V, state 1 checked | 537.40 (-0.48%) | 653.75 (-0.95%) | 0.226 | 0.922 | 2.730 | 1.056 | 1.972 | 1.661 | 0.039 | 0.025 | 1.619 |
+| 27 C and 3.3 V | 536.47 (-0.65%) | 660.80 (+0.12%) | 0.289 | 1.007 | 4.044 | 1.154 | 2.354 | 2.097 | 0.035 | 0.024 | 1.597 |
 
 ### ff with low R, low C, inductors x0.98 and reference x1.1
 
-Codes 6 25 21, offsets -0.461% and +0.000%.
+Codes 6 23 22, offsets -0.546% and +0.000%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 534.64 (-0.99%) | 667.38 (+1.12%) | 0.654 | 1.530 | 16.000 | 1.200 | 2.752 | 2.667 | 0.025 | 0.020 | 1.794 |
-| -40 C and 3.6 V | 534.75 (-0.97%) | 668.47 (+1.28%) | 0.392 | 1.296 | 16.000 | 1.210 | 3.183 | 2.998 | 0.031 | 0.020 | 1.947 |
-| 85 C and 3 V, state 1 and 2 checked | 537.04 (-0.55%) | 647.90 (-1.83%) | 0.242 | 1.294 | 2.473 | 1.008 | 2.028 | 1.710 | 0.036 | 0.024 | 1.919 |
-| 85 C and 3.6 V | 536.95 (-0.56%) | 650.16 (-1.49%) | 0.253 | 1.095 | 2.510 | 1.012 | 2.131 | 1.785 | 0.036 | 0.023 | 1.985 |
-| 27 C and 3.3 V | 535.90 (-0.76%) | 661.80 (+0.27%) | 0.328 | 1.259 | 3.727 | 1.092 | 2.504 | 2.243 | 0.032 | 0.021 | 1.952 |
+| -40 C and 3 V | 538.93 (-0.20%) | 663.82 (+0.58%) | 0.675 | 1.513 | 16.000 | 1.134 | 2.782 | 2.622 | 0.024 | 0.019 | 1.821 |
+| -40 C and 3.6 V | 539.05 (-0.18%) | 664.87 (+0.74%) | 0.411 | 1.277 | 16.000 | 1.140 | 3.239 | 2.896 | 0.030 | 0.020 | 1.956 |
+| 85 C and 3 V, state 1 and 2 checked | 541.26 (+0.23%) | none | 0.263 | 1.277 | 2.424 | 0.963 | 2.099 | 1.601 | 0.035 | 0.022 | 1.920 |
+| 85 C and 3.6 V | 541.19 (+0.22%) | none | 0.254 | 1.080 | 2.467 | 0.967 | 2.217 | 1.671 | 0.036 | 0.021 | 1.986 |
+| 27 C and 3.3 V | 540.17 (+0.03%) | 656.03 (-0.60%) | 0.340 | 1.242 | 4.340 | 1.040 | 2.584 | 2.142 | 0.032 | 0.020 | 1.955 |
 
 ### ss with low R, low C, inductors x0.98 and reference x0.9
 
-Codes 15 23 21, offsets -0.557% and +0.000%.
+Codes 15 23 21, offsets -0.559% and +0.000%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 539.03 (-0.18%) | 664.96 (+0.75%) | 1.088 | 1.861 | 16.000 | 1.141 | 2.885 | 2.787 | 0.022 | 0.019 | 1.938 |
-| -40 C and 3.6 V | 539.20 (-0.15%) | 667.01 (+1.06%) | 0.916 | 1.751 | 16.000 | 1.154 | 3.446 | 3.325 | 0.022 | 0.017 | 2.272 |
-| 85 C and 3 V, state 1 and 2 checked | 541.68 (+0.31%) | none | 0.343 | 1.509 | 2.258 | 0.970 | 2.266 | 1.938 | 0.034 | 0.024 | 2.154 |
-| 85 C and 3.6 V | 541.51 (+0.28%) | none | 0.318 | 1.461 | 2.325 | 0.979 | 2.752 | 2.278 | 0.032 | 0.021 | 2.528 |
-| 27 C and 3.3 V | 540.34 (+0.06%) | 657.31 (-0.41%) | 0.640 | 1.654 | 3.921 | 1.051 | 2.859 | 2.649 | 0.026 | 0.020 | 2.349 |
+| -40 C and 3 V | 538.87 (-0.21%) | 664.70 (+0.71%) | 1.088 | 1.861 | 16.000 | 1.139 | 2.885 | 2.785 | 0.022 | 0.019 | 1.940 |
+| -40 C and 3.6 V | 539.04 (-0.18%) | 666.75 (+1.02%) | 0.916 | 1.751 | 16.000 | 1.152 | 3.446 | 3.322 | 0.022 | 0.017 | 2.274 |
+| 85 C and 3 V, state 1 and 2 checked | 541.51 (+0.28%) | none | 0.343 | 1.509 | 2.287 | 0.969 | 2.267 | 1.932 | 0.034 | 0.024 | 2.155 |
+| 85 C and 3.6 V | 541.34 (+0.25%) | none | 0.318 | 1.461 | 2.355 | 0.977 | 2.753 | 2.269 | 0.032 | 0.021 | 2.528 |
+| 27 C and 3.3 V | 540.18 (+0.03%) | 656.95 (-0.46%) | 0.640 | 1.654 | 4.011 | 1.050 | 2.859 | 2.644 | 0.026 | 0.020 | 2.351 |
 
 ### ff with high R, high C, inductors x1.02 and reference x1.1
 
-Codes 2 3 2, offsets +0.006% and +0.521%.
+Codes 2 3 2, offsets +0.005% and +0.530%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 535.96 (-0.75%) | 666.21 (+0.94%) | 0.331 | 1.082 | 16.000 | 1.301 | 2.597 | 2.409 | 0.034 | 0.024 | 1.415 |
-| -40 C and 3.6 V | 536.11 (-0.72%) | 666.48 (+0.98%) | 0.289 | 0.846 | 16.000 | 1.299 | 2.726 | 2.464 | 0.041 | 0.022 | 1.456 |
-| 85 C and 3 V, state 2 checked | 537.72 (-0.42%) | 653.83 (-0.93%) | 0.219 | 0.946 | 2.786 | 1.055 | 1.704 | 1.416 | 0.039 | 0.026 | 1.435 |
-| 85 C and 3.6 V, state 1 checked | 537.83 (-0.40%) | 654.08 (-0.90%) | 0.227 | 0.912 | 2.770 | 1.055 | 1.741 | 1.446 | 0.040 | 0.024 | 1.467 |
-| 27 C and 3.3 V | 536.95 (-0.57%) | 661.36 (+0.21%) | 0.287 | 0.850 | 4.133 | 1.153 | 2.084 | 1.835 | 0.036 | 0.023 | 1.451 |
+| -40 C and 3 V | 535.81 (-0.78%) | 666.03 (+0.91%) | 0.331 | 1.082 | 16.000 | 1.298 | 2.598 | 2.403 | 0.034 | 0.024 | 1.416 |
+| -40 C and 3.6 V | 535.96 (-0.75%) | 666.30 (+0.95%) | 0.289 | 0.846 | 16.000 | 1.296 | 2.728 | 2.457 | 0.041 | 0.022 | 1.457 |
+| 85 C and 3 V, state 2 checked | 537.55 (-0.45%) | 653.53 (-0.98%) | 0.219 | 0.946 | 2.811 | 1.052 | 1.706 | 1.411 | 0.039 | 0.026 | 1.435 |
+| 85 C and 3.6 V, state 1 checked | 537.67 (-0.43%) | 653.78 (-0.94%) | 0.227 | 0.912 | 2.795 | 1.053 | 1.743 | 1.440 | 0.040 | 0.024 | 1.467 |
+| 27 C and 3.3 V | 536.79 (-0.59%) | 661.15 (+0.17%) | 0.287 | 0.850 | 4.206 | 1.151 | 2.085 | 1.829 | 0.036 | 0.023 | 1.451 |
 
 ### ss with typ R, typ C, inductors x1 and reference x1
 
-Codes 8 13 10, offsets -0.370% and +0.431%.
+Codes 7 13 10, offsets -0.287% and +0.539%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 533.84 (-1.14%) | 667.71 (+1.17%) | 0.758 | 1.552 | 16.000 | 1.251 | 2.791 | 2.732 | 0.025 | 0.021 | 1.718 |
-| -40 C and 3.6 V | 534.07 (-1.10%) | 669.56 (+1.45%) | 0.513 | 1.370 | 16.000 | 1.274 | 3.283 | 3.189 | 0.028 | 0.021 | 1.940 |
-| 85 C and 3 V, state 1 and 2 checked | 536.19 (-0.71%) | 652.75 (-1.10%) | 0.241 | 1.309 | 2.497 | 1.034 | 2.107 | 1.865 | 0.037 | 0.027 | 1.886 |
-| 85 C and 3.6 V | 536.16 (-0.71%) | 655.75 (-0.64%) | 0.258 | 1.133 | 2.536 | 1.047 | 2.295 | 1.990 | 0.037 | 0.024 | 2.022 |
-| 27 C and 3.3 V | 535.08 (-0.91%) | 663.17 (+0.48%) | 0.364 | 1.317 | 3.649 | 1.131 | 2.641 | 2.457 | 0.032 | 0.023 | 1.971 |
+| -40 C and 3 V | 534.18 (-1.08%) | 668.40 (+1.27%) | 0.658 | 1.466 | 16.000 | 1.250 | 2.757 | 2.690 | 0.026 | 0.022 | 1.675 |
+| -40 C and 3.6 V | 534.40 (-1.04%) | 670.23 (+1.55%) | 0.415 | 1.273 | 16.000 | 1.274 | 3.217 | 3.086 | 0.031 | 0.022 | 1.865 |
+| 85 C and 3 V, state 1 and 2 checked | 536.50 (-0.65%) | 653.41 (-1.00%) | 0.218 | 1.242 | 2.518 | 1.033 | 2.030 | 1.766 | 0.038 | 0.027 | 1.803 |
+| 85 C and 3.6 V | 536.46 (-0.65%) | 656.35 (-0.55%) | 0.229 | 1.064 | 2.557 | 1.046 | 2.161 | 1.861 | 0.038 | 0.024 | 1.908 |
+| 27 C and 3.3 V | 535.41 (-0.85%) | 663.99 (+0.60%) | 0.318 | 1.226 | 3.688 | 1.131 | 2.538 | 2.324 | 0.033 | 0.023 | 1.872 |
 
 ### ff with typ R, typ C, inductors x1 and reference x1
 
-Codes 4 13 10, offsets -0.121% and +0.580%.
+Codes 4 13 10, offsets -0.122% and +0.590%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 535.33 (-0.87%) | 670.87 (+1.65%) | 0.359 | 1.179 | 16.000 | 1.273 | 2.598 | 2.459 | 0.032 | 0.023 | 1.511 |
-| -40 C and 3.6 V | 535.43 (-0.85%) | 671.30 (+1.71%) | 0.301 | 0.926 | 16.000 | 1.275 | 2.752 | 2.544 | 0.038 | 0.022 | 1.562 |
-| 85 C and 3 V, state 1 and 2 checked | 537.42 (-0.48%) | 657.12 (-0.44%) | 0.201 | 1.026 | 2.582 | 1.045 | 1.712 | 1.455 | 0.039 | 0.026 | 1.537 |
-| 85 C and 3.6 V | 537.43 (-0.48%) | 657.66 (-0.36%) | 0.214 | 0.978 | 2.596 | 1.047 | 1.760 | 1.496 | 0.039 | 0.024 | 1.574 |
-| 27 C and 3.3 V | 536.44 (-0.66%) | 665.74 (+0.87%) | 0.291 | 0.935 | 3.757 | 1.137 | 2.103 | 1.893 | 0.035 | 0.023 | 1.556 |
+| -40 C and 3 V | 535.17 (-0.89%) | 670.70 (+1.62%) | 0.359 | 1.179 | 16.000 | 1.270 | 2.599 | 2.454 | 0.032 | 0.023 | 1.511 |
+| -40 C and 3.6 V | 535.28 (-0.87%) | 671.12 (+1.69%) | 0.301 | 0.926 | 16.000 | 1.272 | 2.754 | 2.537 | 0.038 | 0.022 | 1.562 |
+| 85 C and 3 V, state 1 and 2 checked | 537.26 (-0.51%) | 656.79 (-0.49%) | 0.201 | 1.026 | 2.604 | 1.043 | 1.713 | 1.449 | 0.039 | 0.026 | 1.537 |
+| 85 C and 3.6 V | 537.27 (-0.51%) | 657.34 (-0.40%) | 0.214 | 0.978 | 2.618 | 1.045 | 1.761 | 1.491 | 0.039 | 0.024 | 1.574 |
+| 27 C and 3.3 V | 536.28 (-0.69%) | 665.53 (+0.84%) | 0.292 | 0.935 | 3.808 | 1.135 | 2.105 | 1.887 | 0.035 | 0.023 | 1.556 |
 
 ## Transient checks
 
@@ -112,56 +112,56 @@ Each check runs each state bench at the point where that state is predicted weak
 
 | Die | Check | Point | Codes | State | Tone predicted, MHz | Tone, MHz | Offset | Swing predicted, V | Swing, V | Swing error | Start-up predicted, us | Start-up, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 6 13 10 | 1 | 538.11 | 536.57 | -0.286% | 1.951 | 1.956 | -0.3% | 0.038 | 0.050 | 1.740 |
-|  | 1 | 85 C and 3 V | 6 13 10 | 2 | 651.72 | 655.32 | +0.552% | 1.682 | 1.328 | +26.7% | 0.026 | 0.055 | 1.753 |
-|  | 2 | 85 C and 3 V | 6 13 11 | 1 | 538.06 | 536.50 | -0.290% | 1.957 | 1.960 | -0.1% | 0.038 | 0.050 | 1.741 |
-|  | 2 | 85 C and 3 V | 6 13 11 | 2 | 646.60 | 650.95 | +0.674% | 1.640 | 1.280 | +28.0% | 0.025 | 0.054 | 1.752 |
-| ss with high R, high C, inductors x1.02 and reference x0.9 | 1 | 85 C and 3.6 V | 6 3 1 | 1 | 537.97 | 537.70 | -0.050% | 1.960 | 2.018 | -2.9% | 0.039 | 0.050 | 1.621 |
-|  | 1 | 85 C and 3 V | 6 3 1 | 2 | 654.91 | 657.86 | +0.450% | 1.681 | 1.419 | +18.4% | 0.028 | 0.061 | 1.576 |
-|  | 2 | 85 C and 3.6 V | 6 3 2 | 1 | 537.86 | 537.56 | -0.056% | 1.971 | 2.026 | -2.7% | 0.039 | 0.050 | 1.621 |
-|  | 2 | 85 C and 3 V | 6 3 2 | 2 | 649.06 | 652.54 | +0.535% | 1.617 | 1.361 | +18.9% | 0.027 | 0.061 | 1.574 |
-| ff with low R, low C, inductors x0.98 and reference x1.1 | 1 | 85 C and 3 V | 4 24 23 | 1 | 541.66 | 540.44 | -0.224% | 1.811 | 1.819 | -0.4% | 0.038 | 0.047 | 1.683 |
-|  | 1 | 85 C and 3 V | 4 24 23 | 2 | none | lost at 0.019 us | kept | 1.384 | 1.819 | none | 0.024 | 1.029 | 1.683 |
-|  | 2 | 85 C and 3 V | 5 24 21 | 1 | 541.79 | 539.84 | -0.359% | 1.933 | 1.917 | +0.8% | 0.037 | 0.047 | 1.801 |
-|  | 2 | 85 C and 3 V | 5 24 21 | 2 | none | lost at 0.032 us | kept | 1.576 | 1.917 | none | 0.024 | 1.046 | 1.801 |
-|  | 3 | 85 C and 3 V | 6 25 21 | 1 | 539.52 | 537.04 | -0.461% | 2.028 | 1.994 | +1.7% | 0.036 | 0.048 | 1.915 |
-|  | 3 | 85 C and 3 V | 6 25 21 | 2 | 647.90 | lost at 0.061 us | kept | 1.710 | 1.994 | none | 0.024 | 1.074 | 1.914 |
-| ss with low R, low C, inductors x0.98 and reference x0.9 | 1 | 85 C and 3 V | 15 24 22 | 1 | 541.88 | 539.03 | -0.526% | 2.244 | 2.205 | +1.8% | 0.034 | 0.069 | 2.087 |
-|  | 1 | 85 C and 3 V | 15 24 22 | 2 | none | lost at 0.000 us | kept | 1.929 | 2.205 | none | 0.025 | 1.021 | 2.088 |
-|  | 2 | 85 C and 3 V | 15 23 21 | 1 | 544.72 | 541.68 | -0.557% | 2.266 | 2.229 | +1.7% | 0.034 | 0.068 | 2.078 |
-|  | 2 | 85 C and 3 V | 15 23 21 | 2 | none | lost at 0.000 us | kept | 1.938 | 2.229 | none | 0.024 | 1.020 | 2.079 |
-| ff with high R, high C, inductors x1.02 and reference x1.1 | 1 | 85 C and 3.6 V | 2 3 1 | 1 | 537.90 | 537.96 | +0.011% | 1.732 | 1.788 | -3.1% | 0.040 | 0.040 | 1.469 |
-|  | 1 | 85 C and 3.6 V | 2 3 1 | 2 | 656.54 | 659.96 | +0.521% | 1.501 | 1.316 | +14.1% | 0.025 | 0.035 | 1.472 |
-|  | 2 | 85 C and 3.6 V | 2 3 2 | 1 | 537.80 | 537.83 | +0.006% | 1.741 | 1.794 | -3.0% | 0.040 | 0.040 | 1.468 |
-|  | 2 | 85 C and 3 V | 2 3 2 | 2 | 650.45 | 653.83 | +0.521% | 1.416 | 1.216 | +16.5% | 0.026 | 0.042 | 1.441 |
-| ss with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 8 13 10 | 1 | 538.18 | 536.19 | -0.370% | 2.107 | 2.094 | +0.6% | 0.037 | 0.059 | 1.879 |
-|  | 1 | 85 C and 3 V | 8 13 10 | 2 | 649.95 | 652.75 | +0.431% | 1.865 | 1.420 | +31.4% | 0.027 | 0.066 | 1.915 |
-| ff with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 4 13 10 | 1 | 538.07 | 537.42 | -0.121% | 1.712 | 1.747 | -2.0% | 0.039 | 0.047 | 1.539 |
-|  | 1 | 85 C and 3 V | 4 13 10 | 2 | 653.34 | 657.12 | +0.580% | 1.455 | 1.180 | +23.3% | 0.026 | 0.049 | 1.544 |
-|  | 2 | 85 C and 3 V | 4 13 11 | 1 | 538.03 | 537.36 | -0.124% | 1.717 | 1.750 | -1.9% | 0.039 | 0.047 | 1.538 |
-|  | 2 | 85 C and 3 V | 4 13 11 | 2 | 648.35 | 652.81 | +0.689% | 1.418 | 1.138 | +24.6% | 0.025 | 0.049 | 1.543 |
+| tt with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 5 13 10 | 1 | 537.97 | 537.11 | -0.160% | 1.830 | 1.860 | -1.7% | 0.039 | 0.050 | 1.636 |
+|  | 1 | 85 C and 3 V | 5 13 10 | 2 | 651.88 | 655.95 | +0.625% | 1.561 | 1.252 | +24.7% | 0.026 | 0.055 | 1.641 |
+|  | 2 | 85 C and 3 V | 5 13 11 | 1 | 537.92 | 537.04 | -0.163% | 1.835 | 1.864 | -1.5% | 0.039 | 0.050 | 1.637 |
+|  | 2 | 85 C and 3 V | 5 13 11 | 2 | 646.73 | 651.56 | +0.747% | 1.521 | 1.205 | +26.3% | 0.026 | 0.055 | 1.641 |
+| ss with high R, high C, inductors x1.02 and reference x0.9 | 1 | 85 C and 3.6 V | 6 3 1 | 1 | 537.81 | 537.54 | -0.051% | 1.962 | 2.020 | -2.9% | 0.039 | 0.050 | 1.621 |
+|  | 1 | 85 C and 3 V | 6 3 1 | 2 | 654.58 | 657.56 | +0.456% | 1.674 | 1.414 | +18.4% | 0.028 | 0.062 | 1.576 |
+|  | 2 | 85 C and 3.6 V | 6 3 2 | 1 | 537.70 | 537.40 | -0.057% | 1.972 | 2.027 | -2.7% | 0.039 | 0.050 | 1.621 |
+|  | 2 | 85 C and 3 V | 6 3 2 | 2 | 648.70 | 652.22 | +0.544% | 1.611 | 1.355 | +18.9% | 0.027 | 0.061 | 1.574 |
+| ff with low R, low C, inductors x0.98 and reference x1.1 | 1 | 85 C and 3 V | 4 24 23 | 1 | 541.50 | 540.27 | -0.226% | 1.812 | 1.820 | -0.4% | 0.038 | 0.047 | 1.683 |
+|  | 1 | 85 C and 3 V | 4 24 23 | 2 | none | lost at 0.019 us | kept | 1.377 | 1.820 | none | 0.024 | 1.029 | 1.683 |
+|  | 2 | 85 C and 3 V | 5 24 21 | 1 | 541.63 | 539.67 | -0.361% | 1.934 | 1.918 | +0.8% | 0.037 | 0.047 | 1.800 |
+|  | 2 | 85 C and 3 V | 5 24 21 | 2 | none | lost at 0.036 us | kept | 1.569 | 1.918 | none | 0.024 | 1.047 | 1.801 |
+|  | 3 | 85 C and 3 V | 6 23 22 | 1 | 544.23 | 541.26 | -0.546% | 2.099 | 2.055 | +2.2% | 0.035 | 0.048 | 1.910 |
+|  | 3 | 85 C and 3 V | 6 23 22 | 2 | none | lost at 0.000 us | kept | 1.601 | 2.055 | none | 0.022 | 1.020 | 1.910 |
+| ss with low R, low C, inductors x0.98 and reference x0.9 | 1 | 85 C and 3 V | 15 24 22 | 1 | 541.72 | 538.86 | -0.527% | 2.245 | 2.206 | +1.8% | 0.034 | 0.069 | 2.088 |
+|  | 1 | 85 C and 3 V | 15 24 22 | 2 | none | lost at 0.000 us | kept | 1.923 | 2.206 | none | 0.025 | 1.020 | 2.087 |
+|  | 2 | 85 C and 3 V | 15 23 21 | 1 | 544.55 | 541.51 | -0.559% | 2.267 | 2.230 | +1.7% | 0.034 | 0.068 | 2.079 |
+|  | 2 | 85 C and 3 V | 15 23 21 | 2 | none | lost at 0.000 us | kept | 1.932 | 2.230 | none | 0.024 | 1.020 | 2.079 |
+| ff with high R, high C, inductors x1.02 and reference x1.1 | 1 | 85 C and 3.6 V | 2 3 1 | 1 | 537.74 | 537.80 | +0.010% | 1.733 | 1.789 | -3.1% | 0.040 | 0.040 | 1.468 |
+|  | 1 | 85 C and 3.6 V | 2 3 1 | 2 | 656.20 | 659.66 | +0.528% | 1.496 | 1.311 | +14.0% | 0.025 | 0.035 | 1.472 |
+|  | 2 | 85 C and 3.6 V | 2 3 2 | 1 | 537.64 | 537.67 | +0.005% | 1.743 | 1.796 | -3.0% | 0.040 | 0.041 | 1.469 |
+|  | 2 | 85 C and 3 V | 2 3 2 | 2 | 650.08 | 653.53 | +0.530% | 1.411 | 1.211 | +16.5% | 0.026 | 0.042 | 1.441 |
+| ss with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 7 13 10 | 1 | 538.04 | 536.50 | -0.287% | 2.030 | 2.031 | -0.0% | 0.038 | 0.054 | 1.804 |
+|  | 1 | 85 C and 3 V | 7 13 10 | 2 | 649.91 | 653.41 | +0.539% | 1.766 | 1.360 | +29.9% | 0.027 | 0.062 | 1.826 |
+| ff with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 4 13 10 | 1 | 537.92 | 537.26 | -0.122% | 1.713 | 1.748 | -2.0% | 0.039 | 0.047 | 1.539 |
+|  | 1 | 85 C and 3 V | 4 13 10 | 2 | 652.94 | 656.79 | +0.590% | 1.449 | 1.174 | +23.4% | 0.026 | 0.049 | 1.544 |
+|  | 2 | 85 C and 3 V | 4 13 11 | 1 | 537.87 | 537.19 | -0.125% | 1.718 | 1.751 | -1.9% | 0.039 | 0.048 | 1.540 |
+|  | 2 | 85 C and 3 V | 4 13 11 | 2 | 647.89 | 652.46 | +0.705% | 1.412 | 1.131 | +24.8% | 0.025 | 0.049 | 1.542 |
 
 ## Predictor misses
 
 A predictor miss is a state that a transient check lost where ZARSO predicted it held. Each is kept here even when a later check closed the die.
 
-- ff with low R, low C, inductors x0.98 and reference x1.1, check 3, codes 6 25 21: state 2 lost at 0.061 us at 85 C and 3 V, where ZARSO predicted a margin of 1.294 mS and an existence margin of 1.008.
+No transient check lost a state that ZARSO predicted held.
 
 ## Second simulation at the tt die
 
-The state benches were run on tt with typ R, typ C, inductors x1 and reference x1 at 27 C and 3.3 V with codes 6 13 10, and set beside the tones that trim predicted there before the offset. They must agree within 0.5%.
+The state benches were run on tt with typ R, typ C, inductors x1 and reference x1 at 27 C and 3.3 V with codes 5 13 10, and set beside the tones that trim predicted there before the offset. They must agree within 0.5%.
 
 | State | Predicted, MHz | State bench, MHz | Difference |
 |---|---|---|---|
-| 1 | 537.09 | 534.19 | -0.540% |
-| 2 | 661.36 | 663.08 | +0.260% |
+| 1 | 536.96 | 534.88 | -0.387% |
+| 2 | 661.35 | 663.77 | +0.365% |
 
 ## Misses
 
-- tt with typ R, typ C, inductors x1 and reference x1, codes 6 13 10: tone2 at -40 C and 3.6 V, 670.73 MHz, +1.63% against 1.5%; existence2 at 85 C and 3 V, 1.040 (window); existence2 at 85 C and 3.6 V, 1.047 (window); existence2 at 27 C and 3.3 V, 1.136 (window).
-- ss with high R, high C, inductors x1.02 and reference x0.9, codes 6 3 2: existence2 at 85 C and 3 V, 1.050 (window); existence2 at 85 C and 3.6 V, 1.058 (window); existence2 at 27 C and 3.3 V, 1.156 (window).
-- ff with low R, low C, inductors x0.98 and reference x1.1, codes 6 25 21: tone2 at 85 C and 3 V, 647.90 MHz, -1.83% against 1.5%; existence2 at -40 C and 3 V, 1.200 (window); existence2 at -40 C and 3.6 V, 1.210 (window); existence2 at 85 C and 3 V, 1.008 (window); existence2 at 85 C and 3.6 V, 1.012 (window); existence2 at 27 C and 3.3 V, 1.092 (window); hold2 transient at 85 C and 3 V, 0.061 us; startup2 transient at 85 C and 3 V, 1.074 us.
-- ss with low R, low C, inductors x0.98 and reference x0.9, codes 15 23 21: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; existence2 at -40 C and 3 V, 1.141 (window); existence2 at -40 C and 3.6 V, 1.154 (window); existence2 at 85 C and 3 V, 0.970 (start); existence2 at 85 C and 3.6 V, 0.979 (window); existence2 at 27 C and 3.3 V, 1.051 (window); hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
-- ff with high R, high C, inductors x1.02 and reference x1.1, codes 2 3 2: existence2 at 85 C and 3 V, 1.055 (window); existence2 at 85 C and 3.6 V, 1.055 (window); existence2 at 27 C and 3.3 V, 1.153 (window).
-- ss with typ R, typ C, inductors x1 and reference x1, codes 8 13 10: existence2 at 85 C and 3 V, 1.034 (window); existence2 at 85 C and 3.6 V, 1.047 (window); existence2 at 27 C and 3.3 V, 1.131 (window).
-- ff with typ R, typ C, inductors x1 and reference x1, codes 4 13 10: tone2 at -40 C and 3 V, 670.87 MHz, +1.65% against 1.5%; tone2 at -40 C and 3.6 V, 671.30 MHz, +1.71% against 1.5%; existence2 at 85 C and 3 V, 1.045 (window); existence2 at 85 C and 3.6 V, 1.047 (window); existence2 at 27 C and 3.3 V, 1.137 (window).
+- tt with typ R, typ C, inductors x1 and reference x1, codes 5 13 10: tone2 at -40 C and 3 V, 670.02 MHz, +1.52% against 1.5%; tone2 at -40 C and 3.6 V, 671.18 MHz, +1.69% against 1.5%; existence2 at 85 C and 3 V, 1.040 (window); existence2 at 85 C and 3.6 V, 1.046 (window); existence2 at 27 C and 3.3 V, 1.135 (window).
+- ss with high R, high C, inductors x1.02 and reference x0.9, codes 6 3 2: existence2 at 85 C and 3 V, 1.047 (window); existence2 at 85 C and 3.6 V, 1.056 (window); existence2 at 27 C and 3.3 V, 1.154 (window).
+- ff with low R, low C, inductors x0.98 and reference x1.1, codes 6 23 22: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; existence2 at -40 C and 3 V, 1.134 (window); existence2 at -40 C and 3.6 V, 1.140 (window); existence2 at 85 C and 3 V, 0.963 (window); existence2 at 85 C and 3.6 V, 0.967 (window); existence2 at 27 C and 3.3 V, 1.040 (window); hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
+- ss with low R, low C, inductors x0.98 and reference x0.9, codes 15 23 21: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; existence2 at -40 C and 3 V, 1.139 (window); existence2 at -40 C and 3.6 V, 1.152 (window); existence2 at 85 C and 3 V, 0.969 (start); existence2 at 85 C and 3.6 V, 0.977 (window); existence2 at 27 C and 3.3 V, 1.050 (window); hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
+- ff with high R, high C, inductors x1.02 and reference x1.1, codes 2 3 2: existence2 at 85 C and 3 V, 1.052 (window); existence2 at 85 C and 3.6 V, 1.053 (window); existence2 at 27 C and 3.3 V, 1.151 (window).
+- ss with typ R, typ C, inductors x1 and reference x1, codes 7 13 10: tone2 at -40 C and 3.6 V, 670.23 MHz, +1.55% against 1.5%; existence2 at 85 C and 3 V, 1.033 (window); existence2 at 85 C and 3.6 V, 1.046 (window); existence2 at 27 C and 3.3 V, 1.131 (window).
+- ff with typ R, typ C, inductors x1 and reference x1, codes 4 13 10: tone2 at -40 C and 3 V, 670.70 MHz, +1.62% against 1.5%; tone2 at -40 C and 3.6 V, 671.12 MHz, +1.69% against 1.5%; existence2 at 85 C and 3 V, 1.043 (window); existence2 at 85 C and 3.6 V, 1.045 (window); existence2 at 27 C and 3.3 V, 1.135 (window).
