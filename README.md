@@ -9,8 +9,10 @@ ZARSO is a sizing and trim tool for dual-resonator LC oscillators. We prove it o
 | `make` | builds every netlist and layout from source and runs the sign-off |
 | `make check` | builds what the tests need, runs pytest and runs `signoff run signoff/dual_osc.toml` whole |
 | `make lef` | writes the block's LEF abstract, `build/lef/dual_osc.lef`, from the built layout with Magic |
+| `make layout-check` | checks the guard ring around each core pair, its tie to its supply and the pair's gate centroids on the built GDS (`docs/dual_osc.md`) |
+| `make wiring-check` | extracts the block and fails when TA and TB differ by more than 2% in wiring outside the tanks (`docs/dual_osc.md`) |
 
-`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also runs the tail DAC's DC check over its 16 codes (`make dac-check`) and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). `make layout-check` checks the guard rings and gate centroids of both core pairs on the built GDS (`docs/dual_osc.md`). `make wiring-check` extracts the block and fails when TA and TB differ by more than 2% in wiring outside the tanks (`docs/dual_osc.md`). The narrow targets `netlists`, `gds`, `lef` and `layout-check` serve fault builds. The targets `verdict` and `verdict-check` stop with an error until their parts are built. CI does not rebuild the trim table, but a test checks that it has one row with codes in range for every die.
+`.ci/run` installs what it uses, runs `make check` and prints `signoff/pending`. `make check` also builds the LEF, runs the layout and wiring checks and the tail DAC's DC check over its 16 codes (`make dac-check`), and checks that the generated bank schematic and symbol follow the sizes file (`make schematic-check`). The narrow targets `netlists`, `gds`, `lef` and `layout-check` serve fault builds. The targets `verdict` and `verdict-check` stop with an error until their parts are built. CI does not rebuild the trim table, but a test checks that it has one row with codes in range for every die.
 
 These targets run outside CI.
 
@@ -58,7 +60,7 @@ The project needs these tools on the machine, as the chip image provides them.
 | `models/` | the off-block inductor model of the benches |
 | `sizes/` | `dual_osc.toml`, the sizes that `zarso sizing` writes and the schematic and layout follow |
 | `trim/` | `dual_osc.csv`, the trim table that `make trim` writes and every bench reads by die |
-| `layout/` | KLayout Python primitives and cells, and `write_lef.tcl`, the Magic script that writes the LEF |
+| `layout/` | KLayout Python primitives and cells, the guard-ring and centroid check `check_guard_ring.py`, and `write_lef.tcl`, the Magic script that writes the LEF |
 | `lef/` | `dual_osc.lef`, the block's LEF abstract that `make lef` writes |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
 | `docs/` | design notes, benches, theory, budget and the review table |
@@ -68,6 +70,6 @@ The project needs these tools on the machine, as the chip image provides them.
 
 ## Status
 
-The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The benches read each die's codes from `trim/dual_osc.csv`, which `zarso trim` writes for those five dies and for ss and ff with typical R and C. `signoff/pending` lists every open item.
+The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The benches read each die's codes from `trim/dual_osc.csv`, which `zarso trim` writes for those five dies and for ss and ff with typical R and C. The layout has its own check of the pairs' guard rings and centroids, planted with the fault `missing_guard_ring`, and a LEF abstract that sign-off compares with the built one. `signoff/pending` lists every open item.
 
 The fault `tail_width_doubled` cannot be caught. Its tail-current sweep holds state 2 at every code and corner with the output units doubled (`reports/tail-sweep.md`), so `spec:hold2` does not fail under it. The entry stays as written, the fault is listed in `signoff/pending`, and it blocks the release.
