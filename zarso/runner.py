@@ -231,7 +231,10 @@ def bench_deck(title, environment, testbench, parameters, control, tail_code, in
         ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items()),
         *testbench_lines(testbench, cell),
         *initial,
-        ".options reltol=1e-4",
+
+        # Every node has 1 Tohm to ground. Without it, tt mismatch sample 20 of state 1 stopped with a time step
+        # too small 10 ns after release on the layout whose switch 2 is mirrored.
+        ".options reltol=1e-4 rshunt=1e12",
         "",
         ".control",
         "set num_threads=1",
