@@ -12,6 +12,8 @@ A run goes as follows.
 - Opening the switch itself leaves 30 to 45 mV on the victim by 20 ns after release at tt, in the runs of `python3 -m zarso.growth` with kicks of 0, 20 and 60 mV. The kick therefore matters only where the release leaves less.
 - The run ends 2.2 µs after release, at 3.2 µs, with a 40 ps maximum step.
 
+Every deck puts 1 TΩ from each node to ground with ngspice's `rshunt` option. Without it, tt mismatch sample 20 of state 1 stopped with a time step too small at the kick, 10 ns after release, in the clean-clone CI run of commit 8e18e9c. With it that sample ran through, and the tt runs of both states moved by less than 0.0001% in tone, 0.02% in supply current and 0.2 ns in start-up, with the same swing to 10 µV.
+
 The bench looks up the die's codes in the trim table `trim/dual_osc.csv` by process, R and C corner and the two scale parameters, never by temperature or supply. It stops when the table lacks its generator line, when the die has no row or more than one, or when the row has no tail code. `zarso trim` writes the table (`reports/trim.md`). The bench drives TAIL[3:0], CAP1[4:0] and CAP2[4:0] with those codes.
 
 ## Figures
