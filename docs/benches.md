@@ -33,15 +33,15 @@ A block whose settled swing is under 10 mV never started. The bench then prints 
 
 ## Results
 
-These figures come from sign-off's spec checks on this version (`signoff run signoff/dual_osc.toml --only spec`, 1122 s on 8 cores), on the extracted netlist, with the corner dies' codes of the trim table that `make trim` wrote with the existence bar. The codes are given as tail, CAP1 and CAP2.
+These figures come from sign-off's spec checks in the clean-clone CI run of commit 1384d35 on 8 cores (1115 s), on the extracted netlist, with the corner dies' codes of the trim table that `make trim` wrote on the repaired layout. The codes are given as tail, CAP1 and CAP2.
 
 | Corner | Codes | State | Hold, µs | Tone, MHz | Swing, V | Supply, mA | Start-up, µs |
 |---|---|---|---|---|---|---|---|
-| tt | 6, 13, 10 | 1 | 2.2 | 534.19 | 2.362 | 1.777 | 0.044 |
-| tt | 6, 13, 10 | 2 | 2.2 | 663.08 | 1.760 | 1.798 | 0.040 |
-| ss_hot | 6, 3, 2 | 1 | 2.2 | 536.88 | 1.948 | 1.566 | 0.055 |
-| ss_hot | 6, 3, 2 | 2 | 2.2 | 652.57 | 1.359 | 1.572 | 0.061 |
-| ff_cold | 6, 25, 21 | 1 | 2.2 | 530.71 | 2.906 | 1.984 | 0.044 |
-| ff_cold | 6, 25, 21 | 2 | 2.2 | 668.26 | 2.106 | 2.022 | 0.029 |
+| tt | 5, 13, 10 | 1 | 2.2 | 534.89 | 2.247 | 1.665 | 0.042 |
+| tt | 5, 13, 10 | 2 | 2.2 | 663.77 | 1.676 | 1.683 | 0.039 |
+| ss_hot | 6, 3, 2 | 1 | 2.2 | 536.71 | 1.949 | 1.564 | 0.055 |
+| ss_hot | 6, 3, 2 | 2 | 2.2 | 652.25 | 1.353 | 1.571 | 0.061 |
+| ff_cold | 6, 23, 22 | 1 | 2.2 | 534.83 | 2.963 | 1.982 | 0.047 |
+| ff_cold | 6, 23, 22 | 2 | 2.2 | 665.25 | 2.047 | 2.024 | 0.028 |
 
-Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.308 to 2.407 V in state 1 and from 1.721 to 1.792 V in state 2. Every row is met. The ff_cold tone 1 lies 1.72% under 540 MHz, near the row's 2%, where trim had predicted 0.97% under. Its offset was read at 85 °C and 3.0 V and does not carry to −40 °C and 3.6 V. The ff die's codes did not change in the trim with the existence bar, and the figure is the same.
+Both states held for the whole window in all 40 mismatch samples at tt. The swing of those samples spread from 2.214 to 2.280 V in state 1 and from 1.652 to 1.700 V in state 2. Every row is met. The ff_cold tone 1 lies 0.96% under 540 MHz, where trim had predicted 0.18% under. Its offset of −0.546% was read at 85 °C and 3.0 V and does not carry to −40 °C and 3.6 V. In the run before the repair, at codes 6, 25 and 21, the same tone lay 1.72% under against a prediction of 0.97% under, so trim's prediction at ff_cold read high by 0.75% then and by 0.78% now.

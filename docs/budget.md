@@ -72,6 +72,8 @@ A clean clone of commit dad2c97 ran `make trim` with an empty HOME, pinned to si
 
 With the existence bar and the two dies with typical R and C, a clean clone of commit 06ff405 ran `make trim` with an empty HOME and nothing else running. Trim made 380 ngspice runs in 21.3 minutes, of which 30 were state runs, and wrote the same table as the run in the working checkout before it. Its ngspice processes used 132.6 core-minutes. The whole command with the venv, the build and the extraction took 21 min 47 s and, by the shell's `times`, 135.9 core-minutes. The qualifier now reads the tank network with the pair on as well as off at every point, which doubles its AC runs, and seven dies take seven sets of sweeps where five did.
 
+On the repaired layout `make trim` ran first in the working checkout with nothing else running, before commit 8e18e9c. It made the same 380 runs in 21.5 minutes, and its ngspice processes used 133.1 core-minutes. A clean clone of commit ef78b6e, whose decks carry the `rshunt` option, then ran it with an empty HOME, pinned with `taskset -c 2-7` beside a CI run pinned to the other two cores. It wrote the same table. Its ngspice processes used 150.2 core-minutes in 29.4 minutes, and the whole command took 30 min 0 s and 152.9 core-minutes by the shell's `times`. Trim runs 8 jobs, so on six cores the runs shared them.
+
 That is over the plan's 20 to 60 core-minutes, and the row `zarso:budget:trim_cost` stays listed. Trim runs outside CI, so CI's time does not change. The first lever is the tone sweep, whose 33 codes a point could shrink to the few about the centre that the pick ever takes.
 
 ## Budget from the runs
@@ -83,7 +85,7 @@ The plan's budget table, corrected from the runs of this note. The noise and ver
 | one `state1` or `state2` run, extracted, 3.2 µs at 40 ps | 1 | 0.7 | 1.2 to 1.3 |
 | spec rows (2 states at 3 corners and 40 samples, margin) | 86 state runs, 3 margin runs | 60 | 98 to 105 |
 | noise (stretch, tt) | 2 | 10 | not built |
-| trim table rebuilt, outside CI | 30 state runs and 350 AC and DC runs | 20 to 60 | 135.9 |
+| trim table rebuilt, outside CI | 30 state runs and 350 AC and DC runs | 20 to 60 | 133.1 to 152.9 |
 | verdict transients rebuilt (12 cases, schematic) | 24 short runs | 6 | not built |
 | pytest, DRC, LVS and PEX, faults, builds | | 15 | 10 to 19 |
 

@@ -102,6 +102,6 @@ Both rows come from `signoff extract --out build/extract signoff/dual_osc.toml` 
 
 ## Status
 
-Sign-off's physical checks on this version (`signoff run signoff/dual_osc.toml --only drc,lvs,pex,lock`) pass DRC on both decks, LVS and extraction, and measure an area of 21,406 µm². Its spec checks on the extracted block, with the tail and banks at the codes of the trim table, met all 15 rows at the three corners and in the mismatch samples (`docs/benches.md`).
+Sign-off's physical checks on this version (`signoff run signoff/dual_osc.toml --only drc,lvs,pex,lef,rebuilt,lock`) pass DRC on both decks, LVS, extraction, the LEF check and the rebuild of the committed LEF, and measure an area of 21,406 µm². Our layout check finds each pair inside a closed ring on its supply with coinciding centroids, and the wiring check puts TA and TB 1.98% apart outside the tanks. In the clean-clone CI run of commit 1384d35 the spec checks on the extracted block, with the tail and banks at the codes of the trim table, met all 15 rows at the three corners and in the mismatch samples (`docs/benches.md`).
 
 Trim now qualifies seven dies, the five of the corners and crossings and ss and ff with typical R and C, and requires an existence margin of 1.25 for both states at every point. No die closes, since every die's state 2 existence margin at 85 °C lies between 0.963 and 1.056, and no size of the block that we tried reaches the bar (`docs/theory.md`). Ff and ss with low R and C lose state 2 at 85 °C and 3.0 V, outside the sign-off corners, in trim's checks and at the crossings ff_hot and ss_lowc_hot (`reports/trim.md`, `reports/crossings.md`). The five other dies hold it there. The DAC's output units leave saturation at five of the seven dies at 3.0 V and full swing (`reports/saturation.md`), and the tone-against-code check still fails where state 2 has no zero-phase point at the ends of the banks (`reports/tone-code.md`).

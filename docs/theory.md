@@ -260,4 +260,4 @@ In `make trim` on the drawn block, the ff die with low R and C lost state 2 in a
 
 In the same run the predicted state 2 swing lay 14.1 to 31.4% above the transient at the held checks, and state 1 within −3.1 to +1.8%. The swing prediction row stays open with these figures.
 
-`make trim` on the repaired layout, committed as 8e18e9c, moved the ff die with low R and C to codes 6 23 22. It lost state 2 at 85 °C and 3.0 V in all three checks, at 4 24 23, 5 24 21 and 6 23 22, and at each the AC prediction found no zero-phase point near 660 MHz, so no predictor miss was counted. Its existence margin at the written codes is 0.963. The ss die with low R and C again had none in either check. The five other dies held state 2 at 85 °C with existence margins of 1.033 to 1.056 at their written codes, the state 2 tone 0.46 to 0.75% above the AC prediction, and the predicted state 2 swing 14.0 to 29.9% above the transient. State 1 lay within −3.1 to +2.2%.
+`make trim` on the repaired layout, committed as 8e18e9c and run again on a clean clone of commit ef78b6e, moved the ff die with low R and C to codes 6 23 22. It lost state 2 at 85 °C and 3.0 V in all three checks, at 4 24 23, 5 24 21 and 6 23 22, and at each the AC prediction found no zero-phase point near 660 MHz, so no predictor miss was counted. Its existence margin at the written codes is 0.963. The ss die with low R and C again had none in either check. The five other dies held state 2 at 85 °C with existence margins of 1.033 to 1.056 at their written codes, the state 2 tone 0.46 to 0.75% above the AC prediction, and the predicted state 2 swing 14.0 to 29.9% above the transient. State 1 lay within −3.1 to +2.2%. The clean clone's decks carry ngspice's `rshunt` option (`docs/benches.md`), which moved the predicted figures in the third place and no code. There the ss die with typical R and C reads a state 2 existence margin just under 1.25 at −40 °C and 3.0 V, printed as 1.250, and that point joins its misses.

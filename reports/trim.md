@@ -4,7 +4,7 @@
 
 Trim picks one tail code and two bank codes for each die of the corners and the crossings, on the extracted block, and every bench reads them from `trim/dual_osc.csv` by die. The held tones are read from AC runs of the series network as released, with the pair on at the tail code. The margins, swing, start-up and supply current come from the pair sweeps and the tank networks, and each state bench is then run on the die's set at the point where that state is predicted weakest.
 
-These figures were made by `make trim` on commit 8a63490 with changes not yet committed. It made 380 ngspice runs, of which 30 were state runs, in 21.5 minutes and 133.1 core-minutes on 8 jobs.
+These figures were made by `make trim` on commit ef78b6e. It made 380 ngspice runs, of which 30 were state runs, in 29.4 minutes and 150.2 core-minutes on 8 jobs.
 
 ## Code sets
 
@@ -28,11 +28,11 @@ Codes 5 13 10, offsets -0.160% and +0.625%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 534.92 (-0.94%) | 670.02 (+1.52%) | 0.454 | 1.283 | 16.000 | 1.261 | 2.671 | 2.573 | 0.029 | 0.023 | 1.583 |
-| -40 C and 3.6 V | 535.09 (-0.91%) | 671.18 (+1.69%) | 0.307 | 1.053 | 16.000 | 1.275 | 2.953 | 2.743 | 0.036 | 0.022 | 1.669 |
+| -40 C and 3 V | 534.92 (-0.94%) | 670.02 (+1.52%) | 0.454 | 1.283 | 16.000 | 1.260 | 2.672 | 2.570 | 0.029 | 0.023 | 1.584 |
+| -40 C and 3.6 V | 535.09 (-0.91%) | 671.18 (+1.69%) | 0.307 | 1.053 | 16.000 | 1.274 | 2.955 | 2.737 | 0.036 | 0.022 | 1.669 |
 | 85 C and 3 V, state 1 and 2 checked | 537.11 (-0.54%) | 655.95 (-0.61%) | 0.202 | 1.097 | 2.564 | 1.040 | 1.830 | 1.561 | 0.039 | 0.026 | 1.634 |
 | 85 C and 3.6 V | 537.11 (-0.53%) | 657.38 (-0.40%) | 0.216 | 0.984 | 2.587 | 1.046 | 1.893 | 1.615 | 0.039 | 0.025 | 1.684 |
-| 27 C and 3.3 V | 536.10 (-0.72%) | 665.48 (+0.83%) | 0.293 | 1.031 | 3.742 | 1.135 | 2.258 | 2.038 | 0.035 | 0.023 | 1.663 |
+| 27 C and 3.3 V | 536.10 (-0.72%) | 665.48 (+0.83%) | 0.293 | 1.031 | 3.751 | 1.135 | 2.259 | 2.036 | 0.035 | 0.023 | 1.663 |
 
 ### ss with high R, high C, inductors x1.02 and reference x0.9
 
@@ -40,11 +40,11 @@ Codes 6 3 2, offsets -0.057% and +0.544%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 535.37 (-0.86%) | 664.88 (+0.74%) | 0.488 | 1.253 | 16.000 | 1.290 | 2.720 | 2.618 | 0.029 | 0.024 | 1.500 |
-| -40 C and 3.6 V | 535.65 (-0.80%) | 666.14 (+0.93%) | 0.297 | 1.039 | 16.000 | 1.305 | 3.069 | 2.823 | 0.036 | 0.023 | 1.603 |
-| 85 C and 3 V, state 2 checked | 537.26 (-0.51%) | 652.22 (-1.18%) | 0.212 | 1.057 | 2.736 | 1.047 | 1.910 | 1.611 | 0.040 | 0.027 | 1.561 |
-| 85 C and 3.6 V, state 1 checked | 537.40 (-0.48%) | 653.75 (-0.95%) | 0.226 | 0.922 | 2.730 | 1.056 | 1.972 | 1.661 | 0.039 | 0.025 | 1.619 |
-| 27 C and 3.3 V | 536.47 (-0.65%) | 660.80 (+0.12%) | 0.289 | 1.007 | 4.044 | 1.154 | 2.354 | 2.097 | 0.035 | 0.024 | 1.597 |
+| -40 C and 3 V | 535.37 (-0.86%) | 664.88 (+0.74%) | 0.488 | 1.253 | 16.000 | 1.289 | 2.721 | 2.615 | 0.029 | 0.024 | 1.501 |
+| -40 C and 3.6 V | 535.65 (-0.80%) | 666.14 (+0.93%) | 0.297 | 1.039 | 16.000 | 1.304 | 3.071 | 2.816 | 0.036 | 0.023 | 1.603 |
+| 85 C and 3 V, state 2 checked | 537.25 (-0.51%) | 652.22 (-1.18%) | 0.212 | 1.057 | 2.736 | 1.047 | 1.910 | 1.611 | 0.040 | 0.027 | 1.561 |
+| 85 C and 3.6 V, state 1 checked | 537.40 (-0.48%) | 653.75 (-0.95%) | 0.226 | 0.922 | 2.731 | 1.056 | 1.973 | 1.660 | 0.039 | 0.025 | 1.619 |
+| 27 C and 3.3 V | 536.47 (-0.65%) | 660.81 (+0.12%) | 0.289 | 1.007 | 4.059 | 1.153 | 2.355 | 2.095 | 0.035 | 0.024 | 1.597 |
 
 ### ff with low R, low C, inductors x0.98 and reference x1.1
 
@@ -52,11 +52,11 @@ Codes 6 23 22, offsets -0.546% and +0.000%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 538.93 (-0.20%) | 663.82 (+0.58%) | 0.675 | 1.513 | 16.000 | 1.134 | 2.782 | 2.622 | 0.024 | 0.019 | 1.821 |
-| -40 C and 3.6 V | 539.05 (-0.18%) | 664.87 (+0.74%) | 0.411 | 1.277 | 16.000 | 1.140 | 3.239 | 2.896 | 0.030 | 0.020 | 1.956 |
-| 85 C and 3 V, state 1 and 2 checked | 541.26 (+0.23%) | none | 0.263 | 1.277 | 2.424 | 0.963 | 2.099 | 1.601 | 0.035 | 0.022 | 1.920 |
+| -40 C and 3 V | 538.93 (-0.20%) | 663.82 (+0.58%) | 0.675 | 1.513 | 16.000 | 1.133 | 2.783 | 2.619 | 0.024 | 0.019 | 1.822 |
+| -40 C and 3.6 V | 539.05 (-0.18%) | 664.87 (+0.74%) | 0.411 | 1.277 | 16.000 | 1.139 | 3.240 | 2.890 | 0.030 | 0.020 | 1.957 |
+| 85 C and 3 V, state 1 and 2 checked | 541.26 (+0.23%) | none | 0.263 | 1.277 | 2.424 | 0.963 | 2.099 | 1.600 | 0.035 | 0.022 | 1.920 |
 | 85 C and 3.6 V | 541.19 (+0.22%) | none | 0.254 | 1.080 | 2.467 | 0.967 | 2.217 | 1.671 | 0.036 | 0.021 | 1.986 |
-| 27 C and 3.3 V | 540.17 (+0.03%) | 656.03 (-0.60%) | 0.340 | 1.242 | 4.340 | 1.040 | 2.584 | 2.142 | 0.032 | 0.020 | 1.955 |
+| 27 C and 3.3 V | 540.17 (+0.03%) | 656.03 (-0.60%) | 0.340 | 1.242 | 4.360 | 1.040 | 2.585 | 2.141 | 0.032 | 0.020 | 1.955 |
 
 ### ss with low R, low C, inductors x0.98 and reference x0.9
 
@@ -64,11 +64,11 @@ Codes 15 23 21, offsets -0.559% and +0.000%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 538.87 (-0.21%) | 664.70 (+0.71%) | 1.088 | 1.861 | 16.000 | 1.139 | 2.885 | 2.785 | 0.022 | 0.019 | 1.940 |
-| -40 C and 3.6 V | 539.04 (-0.18%) | 666.75 (+1.02%) | 0.916 | 1.751 | 16.000 | 1.152 | 3.446 | 3.322 | 0.022 | 0.017 | 2.274 |
+| -40 C and 3 V | 538.87 (-0.21%) | 664.70 (+0.71%) | 1.088 | 1.861 | 16.000 | 1.139 | 2.886 | 2.783 | 0.022 | 0.019 | 1.942 |
+| -40 C and 3.6 V | 539.04 (-0.18%) | 666.75 (+1.02%) | 0.916 | 1.751 | 16.000 | 1.152 | 3.447 | 3.319 | 0.022 | 0.017 | 2.277 |
 | 85 C and 3 V, state 1 and 2 checked | 541.51 (+0.28%) | none | 0.343 | 1.509 | 2.287 | 0.969 | 2.267 | 1.932 | 0.034 | 0.024 | 2.155 |
-| 85 C and 3.6 V | 541.34 (+0.25%) | none | 0.318 | 1.461 | 2.355 | 0.977 | 2.753 | 2.269 | 0.032 | 0.021 | 2.528 |
-| 27 C and 3.3 V | 540.18 (+0.03%) | 656.95 (-0.46%) | 0.640 | 1.654 | 4.011 | 1.050 | 2.859 | 2.644 | 0.026 | 0.020 | 2.351 |
+| 85 C and 3.6 V | 541.34 (+0.25%) | none | 0.318 | 1.461 | 2.356 | 0.977 | 2.754 | 2.269 | 0.032 | 0.021 | 2.528 |
+| 27 C and 3.3 V | 540.18 (+0.03%) | 656.95 (-0.46%) | 0.640 | 1.654 | 4.032 | 1.049 | 2.860 | 2.643 | 0.026 | 0.020 | 2.352 |
 
 ### ff with high R, high C, inductors x1.02 and reference x1.1
 
@@ -76,11 +76,11 @@ Codes 2 3 2, offsets +0.005% and +0.530%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 535.81 (-0.78%) | 666.03 (+0.91%) | 0.331 | 1.082 | 16.000 | 1.298 | 2.598 | 2.403 | 0.034 | 0.024 | 1.416 |
-| -40 C and 3.6 V | 535.96 (-0.75%) | 666.30 (+0.95%) | 0.289 | 0.846 | 16.000 | 1.296 | 2.728 | 2.457 | 0.041 | 0.022 | 1.457 |
-| 85 C and 3 V, state 2 checked | 537.55 (-0.45%) | 653.53 (-0.98%) | 0.219 | 0.946 | 2.811 | 1.052 | 1.706 | 1.411 | 0.039 | 0.026 | 1.435 |
-| 85 C and 3.6 V, state 1 checked | 537.67 (-0.43%) | 653.78 (-0.94%) | 0.227 | 0.912 | 2.795 | 1.053 | 1.743 | 1.440 | 0.040 | 0.024 | 1.467 |
-| 27 C and 3.3 V | 536.79 (-0.59%) | 661.15 (+0.17%) | 0.287 | 0.850 | 4.206 | 1.151 | 2.085 | 1.829 | 0.036 | 0.023 | 1.451 |
+| -40 C and 3 V | 535.81 (-0.78%) | 666.03 (+0.91%) | 0.331 | 1.082 | 16.000 | 1.297 | 2.599 | 2.398 | 0.034 | 0.024 | 1.416 |
+| -40 C and 3.6 V | 535.96 (-0.75%) | 666.30 (+0.95%) | 0.289 | 0.846 | 16.000 | 1.294 | 2.730 | 2.451 | 0.041 | 0.022 | 1.457 |
+| 85 C and 3 V, state 2 checked | 537.55 (-0.45%) | 653.53 (-0.98%) | 0.219 | 0.946 | 2.812 | 1.052 | 1.706 | 1.411 | 0.039 | 0.026 | 1.435 |
+| 85 C and 3.6 V, state 1 checked | 537.67 (-0.43%) | 653.78 (-0.94%) | 0.227 | 0.912 | 2.796 | 1.053 | 1.743 | 1.440 | 0.040 | 0.024 | 1.467 |
+| 27 C and 3.3 V | 536.79 (-0.59%) | 661.15 (+0.17%) | 0.287 | 0.850 | 4.219 | 1.150 | 2.086 | 1.828 | 0.036 | 0.023 | 1.451 |
 
 ### ss with typ R, typ C, inductors x1 and reference x1
 
@@ -88,11 +88,11 @@ Codes 7 13 10, offsets -0.287% and +0.539%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 534.18 (-1.08%) | 668.40 (+1.27%) | 0.658 | 1.466 | 16.000 | 1.250 | 2.757 | 2.690 | 0.026 | 0.022 | 1.675 |
-| -40 C and 3.6 V | 534.40 (-1.04%) | 670.23 (+1.55%) | 0.415 | 1.273 | 16.000 | 1.274 | 3.217 | 3.086 | 0.031 | 0.022 | 1.865 |
-| 85 C and 3 V, state 1 and 2 checked | 536.50 (-0.65%) | 653.41 (-1.00%) | 0.218 | 1.242 | 2.518 | 1.033 | 2.030 | 1.766 | 0.038 | 0.027 | 1.803 |
-| 85 C and 3.6 V | 536.46 (-0.65%) | 656.35 (-0.55%) | 0.229 | 1.064 | 2.557 | 1.046 | 2.161 | 1.861 | 0.038 | 0.024 | 1.908 |
-| 27 C and 3.3 V | 535.41 (-0.85%) | 663.99 (+0.60%) | 0.318 | 1.226 | 3.688 | 1.131 | 2.538 | 2.324 | 0.033 | 0.023 | 1.872 |
+| -40 C and 3 V | 534.18 (-1.08%) | 668.40 (+1.27%) | 0.658 | 1.466 | 16.000 | 1.250 | 2.758 | 2.688 | 0.026 | 0.022 | 1.676 |
+| -40 C and 3.6 V | 534.40 (-1.04%) | 670.23 (+1.55%) | 0.415 | 1.273 | 16.000 | 1.273 | 3.219 | 3.081 | 0.031 | 0.022 | 1.866 |
+| 85 C and 3 V, state 1 and 2 checked | 536.50 (-0.65%) | 653.41 (-1.00%) | 0.218 | 1.242 | 2.519 | 1.033 | 2.030 | 1.766 | 0.038 | 0.027 | 1.803 |
+| 85 C and 3.6 V | 536.46 (-0.65%) | 656.35 (-0.55%) | 0.229 | 1.064 | 2.558 | 1.046 | 2.161 | 1.861 | 0.038 | 0.024 | 1.908 |
+| 27 C and 3.3 V | 535.41 (-0.85%) | 663.99 (+0.60%) | 0.318 | 1.226 | 3.698 | 1.131 | 2.539 | 2.322 | 0.033 | 0.023 | 1.872 |
 
 ### ff with typ R, typ C, inductors x1 and reference x1
 
@@ -100,11 +100,11 @@ Codes 4 13 10, offsets -0.122% and +0.590%.
 
 | Point | Tone 1, MHz | Tone 2, MHz | Margin 1, mS | Margin 2, mS | Existence 1 | Existence 2 | Swing 1, V | Swing 2, V | Start-up 1, us | Start-up 2, us | Supply, mA |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C and 3 V | 535.17 (-0.89%) | 670.70 (+1.62%) | 0.359 | 1.179 | 16.000 | 1.270 | 2.599 | 2.454 | 0.032 | 0.023 | 1.511 |
-| -40 C and 3.6 V | 535.28 (-0.87%) | 671.12 (+1.69%) | 0.301 | 0.926 | 16.000 | 1.272 | 2.754 | 2.537 | 0.038 | 0.022 | 1.562 |
+| -40 C and 3 V | 535.17 (-0.89%) | 670.70 (+1.62%) | 0.359 | 1.179 | 16.000 | 1.269 | 2.600 | 2.450 | 0.032 | 0.023 | 1.512 |
+| -40 C and 3.6 V | 535.28 (-0.87%) | 671.12 (+1.69%) | 0.301 | 0.926 | 16.000 | 1.271 | 2.756 | 2.532 | 0.038 | 0.022 | 1.562 |
 | 85 C and 3 V, state 1 and 2 checked | 537.26 (-0.51%) | 656.79 (-0.49%) | 0.201 | 1.026 | 2.604 | 1.043 | 1.713 | 1.449 | 0.039 | 0.026 | 1.537 |
-| 85 C and 3.6 V | 537.27 (-0.51%) | 657.34 (-0.40%) | 0.214 | 0.978 | 2.618 | 1.045 | 1.761 | 1.491 | 0.039 | 0.024 | 1.574 |
-| 27 C and 3.3 V | 536.28 (-0.69%) | 665.53 (+0.84%) | 0.292 | 0.935 | 3.808 | 1.135 | 2.105 | 1.887 | 0.035 | 0.023 | 1.556 |
+| 85 C and 3.6 V | 537.27 (-0.51%) | 657.34 (-0.40%) | 0.214 | 0.978 | 2.619 | 1.045 | 1.761 | 1.491 | 0.039 | 0.024 | 1.574 |
+| 27 C and 3.3 V | 536.28 (-0.69%) | 665.53 (+0.84%) | 0.292 | 0.935 | 3.817 | 1.135 | 2.105 | 1.885 | 0.035 | 0.023 | 1.556 |
 
 ## Transient checks
 
@@ -115,31 +115,31 @@ Each check runs each state bench at the point where that state is predicted weak
 | tt with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 5 13 10 | 1 | 537.97 | 537.11 | -0.160% | 1.830 | 1.860 | -1.7% | 0.039 | 0.050 | 1.636 |
 |  | 1 | 85 C and 3 V | 5 13 10 | 2 | 651.88 | 655.95 | +0.625% | 1.561 | 1.252 | +24.7% | 0.026 | 0.055 | 1.641 |
 |  | 2 | 85 C and 3 V | 5 13 11 | 1 | 537.92 | 537.04 | -0.163% | 1.835 | 1.864 | -1.5% | 0.039 | 0.050 | 1.637 |
-|  | 2 | 85 C and 3 V | 5 13 11 | 2 | 646.73 | 651.56 | +0.747% | 1.521 | 1.205 | +26.3% | 0.026 | 0.055 | 1.641 |
+|  | 2 | 85 C and 3 V | 5 13 11 | 2 | 646.73 | 651.56 | +0.747% | 1.521 | 1.205 | +26.2% | 0.026 | 0.055 | 1.641 |
 | ss with high R, high C, inductors x1.02 and reference x0.9 | 1 | 85 C and 3.6 V | 6 3 1 | 1 | 537.81 | 537.54 | -0.051% | 1.962 | 2.020 | -2.9% | 0.039 | 0.050 | 1.621 |
 |  | 1 | 85 C and 3 V | 6 3 1 | 2 | 654.58 | 657.56 | +0.456% | 1.674 | 1.414 | +18.4% | 0.028 | 0.062 | 1.576 |
-|  | 2 | 85 C and 3.6 V | 6 3 2 | 1 | 537.70 | 537.40 | -0.057% | 1.972 | 2.027 | -2.7% | 0.039 | 0.050 | 1.621 |
+|  | 2 | 85 C and 3.6 V | 6 3 2 | 1 | 537.70 | 537.40 | -0.057% | 1.973 | 2.027 | -2.7% | 0.039 | 0.050 | 1.621 |
 |  | 2 | 85 C and 3 V | 6 3 2 | 2 | 648.70 | 652.22 | +0.544% | 1.611 | 1.355 | +18.9% | 0.027 | 0.061 | 1.574 |
 | ff with low R, low C, inductors x0.98 and reference x1.1 | 1 | 85 C and 3 V | 4 24 23 | 1 | 541.50 | 540.27 | -0.226% | 1.812 | 1.820 | -0.4% | 0.038 | 0.047 | 1.683 |
 |  | 1 | 85 C and 3 V | 4 24 23 | 2 | none | lost at 0.019 us | kept | 1.377 | 1.820 | none | 0.024 | 1.029 | 1.683 |
 |  | 2 | 85 C and 3 V | 5 24 21 | 1 | 541.63 | 539.67 | -0.361% | 1.934 | 1.918 | +0.8% | 0.037 | 0.047 | 1.800 |
 |  | 2 | 85 C and 3 V | 5 24 21 | 2 | none | lost at 0.036 us | kept | 1.569 | 1.918 | none | 0.024 | 1.047 | 1.801 |
 |  | 3 | 85 C and 3 V | 6 23 22 | 1 | 544.23 | 541.26 | -0.546% | 2.099 | 2.055 | +2.2% | 0.035 | 0.048 | 1.910 |
-|  | 3 | 85 C and 3 V | 6 23 22 | 2 | none | lost at 0.000 us | kept | 1.601 | 2.055 | none | 0.022 | 1.020 | 1.910 |
+|  | 3 | 85 C and 3 V | 6 23 22 | 2 | none | lost at 0.000 us | kept | 1.600 | 2.055 | none | 0.022 | 1.020 | 1.910 |
 | ss with low R, low C, inductors x0.98 and reference x0.9 | 1 | 85 C and 3 V | 15 24 22 | 1 | 541.72 | 538.86 | -0.527% | 2.245 | 2.206 | +1.8% | 0.034 | 0.069 | 2.088 |
 |  | 1 | 85 C and 3 V | 15 24 22 | 2 | none | lost at 0.000 us | kept | 1.923 | 2.206 | none | 0.025 | 1.020 | 2.087 |
 |  | 2 | 85 C and 3 V | 15 23 21 | 1 | 544.55 | 541.51 | -0.559% | 2.267 | 2.230 | +1.7% | 0.034 | 0.068 | 2.079 |
 |  | 2 | 85 C and 3 V | 15 23 21 | 2 | none | lost at 0.000 us | kept | 1.932 | 2.230 | none | 0.024 | 1.020 | 2.079 |
 | ff with high R, high C, inductors x1.02 and reference x1.1 | 1 | 85 C and 3.6 V | 2 3 1 | 1 | 537.74 | 537.80 | +0.010% | 1.733 | 1.789 | -3.1% | 0.040 | 0.040 | 1.468 |
-|  | 1 | 85 C and 3.6 V | 2 3 1 | 2 | 656.20 | 659.66 | +0.528% | 1.496 | 1.311 | +14.0% | 0.025 | 0.035 | 1.472 |
-|  | 2 | 85 C and 3.6 V | 2 3 2 | 1 | 537.64 | 537.67 | +0.005% | 1.743 | 1.796 | -3.0% | 0.040 | 0.041 | 1.469 |
+|  | 1 | 85 C and 3.6 V | 2 3 1 | 2 | 656.20 | 659.66 | +0.528% | 1.495 | 1.311 | +14.0% | 0.025 | 0.035 | 1.472 |
+|  | 2 | 85 C and 3.6 V | 2 3 2 | 1 | 537.64 | 537.67 | +0.005% | 1.743 | 1.796 | -3.0% | 0.040 | 0.040 | 1.469 |
 |  | 2 | 85 C and 3 V | 2 3 2 | 2 | 650.08 | 653.53 | +0.530% | 1.411 | 1.211 | +16.5% | 0.026 | 0.042 | 1.441 |
 | ss with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 7 13 10 | 1 | 538.04 | 536.50 | -0.287% | 2.030 | 2.031 | -0.0% | 0.038 | 0.054 | 1.804 |
 |  | 1 | 85 C and 3 V | 7 13 10 | 2 | 649.91 | 653.41 | +0.539% | 1.766 | 1.360 | +29.9% | 0.027 | 0.062 | 1.826 |
 | ff with typ R, typ C, inductors x1 and reference x1 | 1 | 85 C and 3 V | 4 13 10 | 1 | 537.92 | 537.26 | -0.122% | 1.713 | 1.748 | -2.0% | 0.039 | 0.047 | 1.539 |
 |  | 1 | 85 C and 3 V | 4 13 10 | 2 | 652.94 | 656.79 | +0.590% | 1.449 | 1.174 | +23.4% | 0.026 | 0.049 | 1.544 |
 |  | 2 | 85 C and 3 V | 4 13 11 | 1 | 537.87 | 537.19 | -0.125% | 1.718 | 1.751 | -1.9% | 0.039 | 0.048 | 1.540 |
-|  | 2 | 85 C and 3 V | 4 13 11 | 2 | 647.89 | 652.46 | +0.705% | 1.412 | 1.131 | +24.8% | 0.025 | 0.049 | 1.542 |
+|  | 2 | 85 C and 3 V | 4 13 11 | 2 | 647.89 | 652.46 | +0.705% | 1.412 | 1.131 | +24.8% | 0.025 | 0.048 | 1.542 |
 
 ## Predictor misses
 
@@ -159,9 +159,9 @@ The state benches were run on tt with typ R, typ C, inductors x1 and reference x
 ## Misses
 
 - tt with typ R, typ C, inductors x1 and reference x1, codes 5 13 10: tone2 at -40 C and 3 V, 670.02 MHz, +1.52% against 1.5%; tone2 at -40 C and 3.6 V, 671.18 MHz, +1.69% against 1.5%; existence2 at 85 C and 3 V, 1.040 (window); existence2 at 85 C and 3.6 V, 1.046 (window); existence2 at 27 C and 3.3 V, 1.135 (window).
-- ss with high R, high C, inductors x1.02 and reference x0.9, codes 6 3 2: existence2 at 85 C and 3 V, 1.047 (window); existence2 at 85 C and 3.6 V, 1.056 (window); existence2 at 27 C and 3.3 V, 1.154 (window).
-- ff with low R, low C, inductors x0.98 and reference x1.1, codes 6 23 22: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; existence2 at -40 C and 3 V, 1.134 (window); existence2 at -40 C and 3.6 V, 1.140 (window); existence2 at 85 C and 3 V, 0.963 (window); existence2 at 85 C and 3.6 V, 0.967 (window); existence2 at 27 C and 3.3 V, 1.040 (window); hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
-- ss with low R, low C, inductors x0.98 and reference x0.9, codes 15 23 21: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; existence2 at -40 C and 3 V, 1.139 (window); existence2 at -40 C and 3.6 V, 1.152 (window); existence2 at 85 C and 3 V, 0.969 (start); existence2 at 85 C and 3.6 V, 0.977 (window); existence2 at 27 C and 3.3 V, 1.050 (window); hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
-- ff with high R, high C, inductors x1.02 and reference x1.1, codes 2 3 2: existence2 at 85 C and 3 V, 1.052 (window); existence2 at 85 C and 3.6 V, 1.053 (window); existence2 at 27 C and 3.3 V, 1.151 (window).
-- ss with typ R, typ C, inductors x1 and reference x1, codes 7 13 10: tone2 at -40 C and 3.6 V, 670.23 MHz, +1.55% against 1.5%; existence2 at 85 C and 3 V, 1.033 (window); existence2 at 85 C and 3.6 V, 1.046 (window); existence2 at 27 C and 3.3 V, 1.131 (window).
+- ss with high R, high C, inductors x1.02 and reference x0.9, codes 6 3 2: existence2 at 85 C and 3 V, 1.047 (window); existence2 at 85 C and 3.6 V, 1.056 (window); existence2 at 27 C and 3.3 V, 1.153 (window).
+- ff with low R, low C, inductors x0.98 and reference x1.1, codes 6 23 22: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; existence2 at -40 C and 3 V, 1.133 (window); existence2 at -40 C and 3.6 V, 1.139 (window); existence2 at 85 C and 3 V, 0.963 (window); existence2 at 85 C and 3.6 V, 0.967 (window); existence2 at 27 C and 3.3 V, 1.040 (window); hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
+- ss with low R, low C, inductors x0.98 and reference x0.9, codes 15 23 21: tone2 at 85 C and 3 V, none, no zero-phase point near the tone; tone2 at 85 C and 3.6 V, none, no zero-phase point near the tone; existence2 at -40 C and 3 V, 1.139 (window); existence2 at -40 C and 3.6 V, 1.152 (window); existence2 at 85 C and 3 V, 0.969 (start); existence2 at 85 C and 3.6 V, 0.977 (window); existence2 at 27 C and 3.3 V, 1.049 (window); hold2 transient at 85 C and 3 V, 0.000 us; startup2 transient at 85 C and 3 V, 1.020 us.
+- ff with high R, high C, inductors x1.02 and reference x1.1, codes 2 3 2: existence2 at 85 C and 3 V, 1.052 (window); existence2 at 85 C and 3.6 V, 1.053 (window); existence2 at 27 C and 3.3 V, 1.150 (window).
+- ss with typ R, typ C, inductors x1 and reference x1, codes 7 13 10: tone2 at -40 C and 3.6 V, 670.23 MHz, +1.55% against 1.5%; existence2 at -40 C and 3 V, 1.250 (window); existence2 at 85 C and 3 V, 1.033 (window); existence2 at 85 C and 3.6 V, 1.046 (window); existence2 at 27 C and 3.3 V, 1.131 (window).
 - ff with typ R, typ C, inductors x1 and reference x1, codes 4 13 10: tone2 at -40 C and 3 V, 670.70 MHz, +1.62% against 1.5%; tone2 at -40 C and 3.6 V, 671.12 MHz, +1.69% against 1.5%; existence2 at 85 C and 3 V, 1.043 (window); existence2 at 85 C and 3.6 V, 1.045 (window); existence2 at 27 C and 3.3 V, 1.135 (window).
