@@ -64,6 +64,18 @@ Both passed, with the faults check open on the listed tail_width_doubled fault. 
 
 The spec check is about 98 of the 107 core-minutes on 2 cores. The next lever is therefore the one named above, the mismatch rows on a hold-only bench, which would save about 30 core-minutes, 15 minutes of wall time on 2 cores.
 
+### After the layout check
+
+The layout check, the LEF and the layout repairs added the LEF build, the layout and wiring checks and their tests to CI, and one fault to the faults check. We timed CI on clean clones with an empty HOME and nothing else running. Commit 1384d35 ran on 8 cores in an earlier boot of the machine, on which no state run was timed. Commit 9b673d7, which differs from it only in documents, reports and `signoff/pending`, ran pinned to 2 cores with `taskset -c 0,1` and then on 8 cores.
+
+| Commit | Run | Wall time | Core-minutes | pytest | Spec check | Faults check |
+|---|---|---|---|---|---|---|
+| 1384d35 | 8 cores, earlier boot | 29 min 17 s | 158.8 | 328 s | 1115 s | 274 s |
+| 9b673d7 | 2 cores | 58 min 13 s | 107.2 | 253 s | 2891 s | 308 s |
+| 9b673d7 | 8 cores | 22 min 5 s | 117.2 | 266 s | 821 s | 204 s |
+
+All three passed, with the faults check open on the listed tail_width_doubled fault. After the 8-core run of 9b673d7, `make state-cost` in the same clone with nothing else running gave 75.0 and 68.0 core-seconds for the state runs at tt, as in the table above, so this boot ran at the machine's earlier speed. On it CI misses the 20 minutes on 8 cores by 2 min 5 s and meets the 60 minutes on 2 cores with 1 min 47 s to spare. The row `zarso:budget:ci_time` gives both and stays listed for the 8-core miss.
+
 ## Trim
 
 We ran `make trim` on commit b4c2f86 on the 8-core machine with nothing else running. It made 236 ngspice runs in 13 min 48 s. They used 87.5 core-minutes, the user and system time of trim's ngspice processes, and `time` gave 88.7 for the whole target with its extraction. Of the runs, 26 were state runs, about 32 core-minutes at today's price. The rest were the tone sweeps, one process a point that reads up to 33 bank codes with the pair on, and the pair's DC sweeps and tank networks of the qualifier. Three dies closed after two checks, and the two open dies used all three.

@@ -24,7 +24,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-16 | two checks of the new parts could not pass as worded | the DAC check asks for a rising current and every step within 0.5 LSB of one LSB (`zarso/dac.py`, `make dac-check`, `tests/test_dac.py`). The banks' check (`zarso/tone_code.py`, `make tone-code`) judges each tone against its own bank's code with the other bank at the tt die's code, and bounds the other tone's movement over the whole range apart. `tests/test_tone_code.py` covers a reversed step, steps and movements just past and just under 1%, and missing and garbled tables. On the extracted block the check fails, and the misses stay listed in `signoff/pending` (`reports/tone-code.md`) |
 | DR-17 | trim set the tones from a network with the pair switched off | trim reads the held tones from AC runs of the series network as released, with the pair on at the tail code and the extracted parasitics, at all five points (`zarso/calibration.py`). It shifts them by the offset that the die's transient check shows and picks the cap codes against 1% at 27 °C and 3.3 V and 1.5% at every point. At the tt die the predictions before the offset lie −0.39% and +0.40% from the state benches' tones at 27 °C and 3.3 V, inside the 0.5% asked (`reports/trim.md`). At the codes 5, 11 and 10, two tank-bench runs at tt read tone 2 at 682.0 MHz with the pair off and 660.8 MHz with it on, where the sign-off run held 663.6 MHz |
 | DR-18 | a skipped `alterparam` passed a rule of exit code and vectors | `runner.simulate` fails a run on a non-zero exit, on a log line that begins with `Error` or holds the word error, and on any output file, vector or measure that the run asked for and did not get. `tests/test_runner.py` runs ngspice on a deck that exits non-zero, on one that lacks a requested measure, on one whose wrdata file lacks a requested vector and on one whose `alterparam` names a parameter that the deck lacks, and each fails |
-| DR-19 | the CI budget would be closed before trim joined CI | trim's rebuild runs outside CI as `make trim`, and a clean clone reproduced the committed table (`docs/budget.md`). CI checks that the table has one row for every die with codes in range (`tests/test_trim_table.py`), and the sign-off judges its codes at the three corners. CI was timed on clean clones on 8 cores and pinned to 2 after the DAC redraw and again after trim. After trim it took 20 min 38 s on 8 cores, 38 s over, and 57 min 51 s on 2. The row `zarso:budget:ci_time` gives both and stays open in `signoff/pending` until the layout check has landed and CI has been timed again |
+| DR-19 | the CI budget would be closed before trim joined CI | trim's rebuild runs outside CI as `make trim`, and a clean clone reproduced the committed table (`docs/budget.md`). CI checks that the table has one row for every die with codes in range (`tests/test_trim_table.py`), and the sign-off judges its codes at the three corners. CI was timed on clean clones on 8 cores and pinned to 2 after the DAC redraw and again after trim. After trim it took 20 min 38 s on 8 cores, 38 s over, and 57 min 51 s on 2. After the layout check a clean clone of commit 9b673d7 took 22 min 5 s on 8 cores, 2 min 5 s over, and 58 min 13 s on 2. The row `zarso:budget:ci_time` gives both and stays open in `signoff/pending` for the 8-core miss |
 | DR-20 | the guard ring's tie could not be traced through li and met1 | `layout/check_guard_ring.py`, run by `make layout-check` in CI after the layout build, traces each ring's net with KLayout's netlist extraction on the flattened block through taps, contacts, li and every metal and via, with no well, diffusion or substrate in the connectivity, and names it from the top cell's own labels only. On the block the n pair's ring reads VSS and the p pair's ring VDD. The tests draw both pairs in a top cell with the inner labels stripped, and a ring with no label, a p-tap ring labelled VDD and a VSS label left in the pair cell each fail the check (`tests/test_check_guard_ring.py`). The fault `missing_guard_ring` deletes the n pair's ring, and the sign-off run's fault check finds the check failing under it |
 | DR-21 | a trim stop would fail CI, so no row could be listed | where trim cannot close a die it writes the die's best set, and names the die, the point and each missed bar in `reports/trim.md` and in its own rows of `signoff/pending`. It stops only on missing or garbled input or a failed run. `tests/test_trim.py` reaches the check limit on a model die and finds the best set written with its misses named. With the existence bar every die is open, and ff and ss with low R and C also lose state 2 at 85 °C and 3.0 V (DR-24) |
 | DR-24 | the existence hand check was wrong by about half | `existence.existence_margin` bisects the factor on the AC result, and `tests/test_existence.py` compares it within 5% with a bisection on the closed-form impedance of two ideal tanks with 27 nH inductors and the same 3% window. The closed form puts the window's edge at R2 = 728.4 Ω for R1 = 989 Ω, and the function's factor agrees within 1%. The review's figure of about 680 Ω is 7% lower, and there our closed form puts the zero-phase point at 635.2 MHz, 3.8% under 660 MHz. The tests also take a network just above and just below a factor of 1.25, two unequal tanks in both orders and missing or garbled AC results. Trim counts a factor under 1.25 as a missed bar at every point, and every die misses it at 85 °C, from 0.963 to 1.056 (`reports/trim.md`). `make hold-study` finds no size of the block that reaches it (`docs/theory.md`) |
