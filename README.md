@@ -44,6 +44,8 @@ The LEF gives each port of the block's netlist a pin, in the netlist's order, on
 
 The committed `lef/dual_osc.lef` must equal the built one byte for byte, which sign-off's `rebuilt` check compares, and sign-off's `lef` check judges it against the layout. Whenever the layout changes, we run `make lef` and commit `build/lef/dual_osc.lef` again as `lef/dual_osc.lef`.
 
+Sign-off's size item compares the macro's SIZE with the layout but passed a copy whose VDD pin lay outside it, so `python3 -m zarso.lef lef/dual_osc.lef` checks that every pin rectangle lies inside SIZE, and pytest runs it on the committed LEF. The row `zarso:tool:lef_size` in `signoff/pending` holds the item open.
+
 ## Tools
 
 The project needs these tools on the machine, as the chip image provides them.
@@ -66,7 +68,7 @@ The project needs these tools on the machine, as the chip image provides them.
 | `docs/` | design notes, benches, theory, budget and the review table |
 | `reports/` | short run reports with their decks |
 | `tests/` | pytest tests, with their written inputs in `cases/` and the patches that plant faults in `faults/` |
-| `zarso/` | the package: the derivation, the pair fit, the tank resistances, the margins, the envelope predictor, trim's qualifier, sizing, the benches and their measures and the studies |
+| `zarso/` | the package: the derivation, the pair fit, the tank resistances, the margins, the envelope predictor, trim's qualifier, sizing, the benches and their measures, the studies and the wiring and LEF pin checks |
 
 ## Status
 
