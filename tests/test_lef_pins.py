@@ -88,6 +88,8 @@ def test_lef_without_size_fails(tmp_path):
     (VDD_RECT, "RECT -16.145 102.575 16.x45 104.575 ;"),
     ("SIZE 119.990 BY 178.395 ;", "SIZE 119.990 178.395 ;"),
     ("ORIGIN 59.995 1.500 ;", "ORIGIN 59.995 ;"),
+    ("ORIGIN 59.995 1.500 ;", "ORIGIN 59.995 1.500 0.000 ;"),
+    ("SIZE 119.990 BY 178.395 ;", "SIZE 119.990 BY 178.395 0.000 ;"),
 ])
 def test_garbled_line_fails(tmp_path, old, new):
     result = run(edited(tmp_path, old, new))
@@ -101,3 +103,10 @@ def test_lef_without_pins_fails(tmp_path):
     result = run(path)
     assert result.returncode == 1
     assert "no pin rectangle" in result.stderr
+
+
+@pytest.mark.parametrize("macro, count", [("", 0), ("MACRO dual_osc\nMACRO spare\n", 2)])
+def test_lef_needs_one_macro(tmp_path, macro, count):
+    result = run(edited(tmp_path, "MACRO dual_osc\n", macro))
+    assert result.returncode == 1
+    assert f"{count} macros" in result.stderr

@@ -17,6 +17,7 @@ def read_macro(path):
     path = Path(path)
     if not path.is_file():
         raise LefError(f"{path}: no LEF")
+    macros = 0
     origin = (0.0, 0.0)
     size = None
     pins = []
@@ -26,10 +27,14 @@ def read_macro(path):
         if not words or words[0].startswith("#"):
             continue
         try:
-            if words[0] == "ORIGIN":
+            if words[0] == "MACRO":
+                macros += 1
+            elif words[0] == "ORIGIN":
+                if len(words) != 4 or words[3] != ";":
+                    raise ValueError(line)
                 origin = (float(words[1]), float(words[2]))
             elif words[0] == "SIZE":
-                if words[2] != "BY":
+                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
                     raise ValueError(line)
                 size = (float(words[1]), float(words[3]))
             elif words[0] == "PIN":
@@ -45,6 +50,8 @@ def read_macro(path):
                 raise ValueError(line)
         except (IndexError, ValueError):
             raise LefError(f"{path}:{number}: unparsed line: {line.strip()}") from None
+    if macros != 1:
+        raise LefError(f"{path}: {macros} macros, where one is read")
     if size is None:
         raise LefError(f"{path}: no SIZE")
     if not pins:
