@@ -11,11 +11,11 @@ LAYOUT_SOURCES := $(filter-out layout/check_guard_ring.py,$(wildcard layout/*.py
 
 .PHONY: all check netlists gds lef trim verdict verdict-check layout-check signoff test dac-check sizes time-step \
 	state-cost saturation margin-study swing-study tail-sweep tone-code crossings hold-study schematic-check \
-	wiring-check clean
+	wiring-check views views-tables views-reference views-check clean
 
 all: netlists gds lef signoff
 
-check: schematic-check netlists gds layout-check wiring-check lef test dac-check signoff
+check: schematic-check netlists gds layout-check wiring-check lef views-check test dac-check signoff
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -65,6 +65,26 @@ $(LEF): $(GDS) $(BUILD)/netlist/dual_osc.spice layout/write_lef.tcl
 	GDS=$(GDS) NETLIST=$(BUILD)/netlist/dual_osc.spice LEF=$@ timeout 300 $(MAGIC) -dnull -noconsole \
 		-rcfile $(MAGICRC) layout/write_lef.tcl </dev/null >$(@D)/magic.log
 	@test -s $@ || { echo "make lef: Magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+
+# VERILOG-A MODEL
+OSDI := $(BUILD)/osdi/dual_osc.osdi
+
+views: $(OSDI)
+
+$(OSDI): models/dual_osc.va models/dual_osc_tables.va
+	$(PYTHON) -m zarso views compile
+
+# The tables are measured on the schematic at tt, outside CI, about 2 minutes.
+views-tables: netlists
+	$(PYTHON) -m zarso views tables
+
+# Both configurations with the block and with the model, one run at a time so that each is timed alone,
+# outside CI, about 5 minutes.
+views-reference: netlists views
+	$(PYTHON) -m zarso views reference
+
+views-check: netlists views
+	$(PYTHON) -m zarso views check
 
 # TRIM
 # Trim runs outside CI, since its runs would take CI past 60 minutes on 2 cores.

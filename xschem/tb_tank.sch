@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Tank bench of dual_osc} -400 -420 0 0 0.5 0.5 {}
-T {EN is low in x2 to x5, so their pairs are off. x1's EN1 follows enable, so that the series network can be read with the pair on. x1 gives the series network, x2 gives tank 1 with tank 2 shorted by VSHORT2, and x3 tank 2 with tank 1 shorted by VSHORT1. These bench shorts keep the block's own switch, open as in a held state, out of each tank's loss. x4 and x5 are the two states before release, with the block's switch closed, probed across TA and TB where the pair sees them. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
-T {loss1, loss2, enable, tail0 to tail3 and the bank bits cap1_0 to cap2_4 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
+T {EN follows tanks_enable in x2 to x5 and is low in trim's runs, so their pairs are off. x1's EN1 follows enable, so that the series network can be read with the pair on. x1 gives the series network, x2 gives tank 1 with tank 2 shorted by VSHORT2, and x3 tank 2 with tank 1 shorted by VSHORT1. These bench shorts keep the block's own switch, open as in a held state, out of each tank's loss. x4 and x5 are the two states before release, with the block's switch closed, probed across TA and TB where the pair sees them. Each probe drives 1 A of AC current.} -400 -370 0 0 0.3 0.3 {}
+T {loss1, loss2, enable, tanks_enable, tail0 to tail3 and the bank bits cap1_0 to cap2_4 are set by the tank bench.} -400 -330 0 0 0.3 0.3 {}
 C {dual_osc.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -140 -80 0 0 {name=lx1IBIAS sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -140 -40 0 0 {name=lx1EN sig_type=std_logic lab=EN1}
@@ -76,7 +76,7 @@ C {lab_pin.sym} -350 -220 2 0 {name=lIREF2m sig_type=std_logic lab=IBIAS2}
 C {isource.sym} -250 -250 0 0 {name=IREF3 value="\{ibias_nominal*reference_scale\}"}
 C {lab_pin.sym} -250 -280 2 0 {name=lIREF3p sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -250 -220 2 0 {name=lIREF3m sig_type=std_logic lab=IBIAS3}
-C {vsource.sym} -600 100 0 0 {name=VEN value=0 savecurrent=false}
+C {vsource.sym} -600 100 0 0 {name=VEN value="\{tanks_enable*vdd\}" savecurrent=false}
 C {lab_pin.sym} -600 70 2 0 {name=lVENp sig_type=std_logic lab=EN}
 C {lab_pin.sym} -600 130 2 0 {name=lVENm sig_type=std_logic lab=GND}
 C {vsource.sym} -450 100 0 0 {name=VOFF value=0 savecurrent=false}

@@ -56,7 +56,7 @@ def tone_deck(environment, point, tail_code, pairs, losses=(1.0, 1.0), enable=1)
         control += [f"alter v{name} dc={value * point[1]:g}" for name, value in runner.cap_parameters(codes).items()]
         control += [f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
                     f"wrdata tones_{index}.txt " + " ".join(tank.NODES)]
-    parameters = {"loss1": losses[0], "loss2": losses[1], "enable": enable}
+    parameters = {"loss1": losses[0], "loss2": losses[1], "enable": enable, "tanks_enable": 0}
     return runner.bench_deck("tone bench of dual_osc at bank codes", environment, tank.TESTBENCH, parameters,
                              control, tail_code, cap_codes=pairs[0])
 

@@ -3,6 +3,7 @@ import sys
 COMMANDS = {
     "sizing": "zarso.sizing",
     "trim": "zarso.calibration",
+    "views": "zarso.views",
 }
 
 

@@ -117,7 +117,7 @@ def tank_deck(environment, losses=(1.0, 1.0), cap_codes=(0, 0), tail_code=None):
         f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
         "wrdata network.txt " + " ".join(NODES),
     ]
-    parameters = {"loss1": losses[0], "loss2": losses[1], "enable": 0 if tail_code is None else 1}
+    parameters = {"loss1": losses[0], "loss2": losses[1], "enable": 0 if tail_code is None else 1, "tanks_enable": 0}
     return runner.bench_deck("tank bench of dual_osc", environment, TESTBENCH, parameters, control, tail_code or 0,
                              cap_codes=cap_codes)
 
@@ -129,8 +129,12 @@ def run_network(environment, folder, losses=(1.0, 1.0), cap_codes=(0, 0), tail_c
     return read_network(folder / "network.txt")
 
 
-def code_deck(environment, pairs):
-    """One ngspice process that reads the networks at each pair of bank codes, with EN low."""
+def code_deck(environment, pairs, tail_code=None):
+    """One ngspice process that reads the networks at each pair of bank codes.
+
+    EN is low in every instance, or high in every instance at tail_code when one is given, so that each tank is
+    read at the bias of a running block.
+    """
     if not pairs:
         raise runner.SimulationError("no bank codes to read the networks at")
     control = ["set wr_singlescale", "set wr_vecnames"]
@@ -139,15 +143,16 @@ def code_deck(environment, pairs):
                     "reset",
                     f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
                     f"wrdata network_{index}.txt " + " ".join(NODES)]
-    parameters = {"loss1": 1.0, "loss2": 1.0, "enable": 0}
-    return runner.bench_deck("tank bench of dual_osc at bank codes", environment, TESTBENCH, parameters, control, 0,
-                             cap_codes=pairs[0])
+    running = 0 if tail_code is None else 1
+    parameters = {"loss1": 1.0, "loss2": 1.0, "enable": running, "tanks_enable": running}
+    return runner.bench_deck("tank bench of dual_osc at bank codes", environment, TESTBENCH, parameters, control,
+                             tail_code or 0, cap_codes=pairs[0])
 
 
-def run_code_networks(environment, folder, pairs):
+def run_code_networks(environment, folder, pairs, tail_code=None):
     folder = Path(folder)
     outputs = {f"network_{index}.txt": NODES for index in range(len(pairs))}
-    runner.simulate(code_deck(environment, pairs), folder, "codes", outputs=outputs)
+    runner.simulate(code_deck(environment, pairs, tail_code), folder, "codes", outputs=outputs)
     return [read_network(folder / f"network_{index}.txt") for index in range(len(pairs))]
 
 

@@ -28,7 +28,19 @@ These targets run outside CI.
 | `make state-cost` | times one `state1` and one `state2` run on the extracted netlist and counts its devices (`docs/budget.md`) |
 | `make saturation` | the DAC's output units against their saturation voltage at 3.0 V and full swing at every die with its trimmed codes (`reports/saturation.md`) |
 | `make crossings` | the state and margin benches at the six crossing corners against the locked limits (`reports/crossings.md`) |
+| `make views-tables` | measures the Verilog-A model's tables on the schematic at tt and rewrites `models/dual_osc_tables.va` |
+| `make views-reference` | runs both states of both configurations with the block and with the model, one run at a time, and rewrites `reports/verilog-a.csv` and `reports/verilog-a.md` |
 | `make hold-study` | state 2 at the ff die at 85 °C with one element changed at a time, and the mend attempts' existence margins (`docs/theory.md`) |
+
+## Views
+
+| View | File | Made by |
+|---|---|---|
+| symbol | `xschem/dual_osc.sym` | drawn |
+| LEF abstract | `lef/dual_osc.lef` | `make lef`, committed |
+| Verilog-A model | `models/dual_osc.va`, with its tables in `models/dual_osc_tables.va` and the wrapper `models/dual_osc_model.spice` | drawn, tables by `make views-tables`, compiled by `make views` into `build/osdi/dual_osc.osdi` |
+
+The Verilog-A model stands in for the block in system benches and a state run with it cost 1/37 of one with the schematic in the run of `make views-reference` that wrote `reports/verilog-a.md`. A bench loads it with `pre_osdi build/osdi/dual_osc.osdi` in its control section and includes `models/dual_osc_model.spice` in place of the block's netlist, since the wrapper is a subcircuit `dual_osc` with the block's pins. The model leaves out noise, mismatch, the bias ramp after EN and temperature, and its tables hold one condition, tt at 27 °C and 3.3 V (`docs/dual_osc.md`). CI compiles it and runs both states of the product and loss configurations in `tests/cases/` against the committed transistor-level runs (`make views-check`).
 
 ## LEF abstract
 
@@ -51,7 +63,7 @@ Sign-off's size item compares the macro's SIZE with the layout but passed a copy
 The project needs these tools on the machine, as the chip image provides them.
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`.
-- xschem, Magic, Netgen, KLayout and ngspice, with the sky130A kit under `PDK_ROOT`.
+- xschem, Magic, Netgen, KLayout, ngspice and OpenVAF, with the sky130A kit under `PDK_ROOT`.
 - Python 3.11 with numpy, scipy, sympy, klayout and pytest, which `.ci/run` installs into `build/venv`.
 
 ## Layout of the repository
@@ -59,7 +71,7 @@ The project needs these tools on the machine, as the chip image provides them.
 | Folder | Contents |
 |---|---|
 | `xschem/` | schematics and symbols of the block and of its subcircuits `core_pair_n`, `core_pair_p`, `short_switch`, `tail_dac` and `cap_bank`, the state, pair, tank and DAC testbenches and the inductor's symbol, with an `xschemrc`. `cap_bank` is generated from the sizes file by `python3 -m zarso.schematic` |
-| `models/` | the off-block inductor model of the benches |
+| `models/` | the off-block inductor model of the benches and the block's Verilog-A model with its tables and wrapper |
 | `sizes/` | `dual_osc.toml`, the sizes that `zarso sizing` writes and the schematic and layout follow |
 | `trim/` | `dual_osc.csv`, the trim table that `make trim` writes and every bench reads by die |
 | `layout/` | KLayout Python primitives and cells, the guard-ring and centroid check `check_guard_ring.py`, and `write_lef.tcl`, the Magic script that writes the LEF |

@@ -100,6 +100,64 @@ The check does not look for the n-well under the n-tap ring, nor for gaps in the
 
 Both rows come from `signoff extract --out build/extract signoff/dual_osc.toml` followed by `python3 -m zarso.wiring build/extracted/dual_osc.spice`, which is what `make wiring-check` runs. The repairs that moved the figure were the mirrored switch, which had put TA beside the switch's VSS port and TB beside its control port, and the SINK lead over both drain bars. The 1.4 fF that remain are mostly TA's larger array and bank over the substrate, so the check passes with little margin, and a change near either tank can tip it. Magic's capacitance for a lone met1 square matches the area and fringe values of the kit's tech file (`tests/test_wiring.py`).
 
+## Behavioural model
+
+`models/dual_osc.va` is a Verilog-A model of the block for system benches. Its module `dual_osc` has the block's 23 pins in the netlist's order, with the bus bits as scalar pins. The wrapper `models/dual_osc_model.spice` is a subcircuit `dual_osc` around it, so a bench swaps the block for the model by including the wrapper in place of the block's netlist. `make views` compiles the model with OpenVAF into `build/osdi/dual_osc.osdi`, and the bench loads that file before the circuit is read.
+
+```
+.include models/inductor.spice
+.include models/dual_osc_model.spice
+.control
+pre_osdi build/osdi/dual_osc.osdi
+.endc
+```
+
+| Part | In the model |
+|---|---|
+| pair | f(v) = k1 v + k3 v³ from TA to TB for the tail code, scaled by EN, with the pair's capacitance across TA and TB |
+| tank capacitors | for each cap code, a capacitance in series with its loss, between TA and TM and between TM and TB |
+| shorting switches | the switch's on-resistance across its tank, scaled by its input |
+| supply | the block's own current from VDD to VSS for the tail code, scaled by EN |
+| IBIAS | a resistance to VSS that gives the reference's voltage at its nominal current |
+| common mode | 1 MΩ from TA and from TB to half the supply |
+
+Digital inputs are read against half the supply. EN and the shorting inputs act through a tanh over 0.1 V, so that their 1 ns ramps take a few time steps. A code that its table does not hold stops the run with `$fatal`, which fails the operating point with the code named in the log. The model never takes a neighbouring code.
+
+### Tables
+
+`zarso views tables` (`make views-tables`) writes the tables of one condition into `models/dual_osc_tables.va`, which the model includes when it is compiled. The committed tables are those of the tt die at 27 °C and 3.3 V on the schematic netlist. Where a table needs the other codes, it takes the die's own codes from the trim table, tail 5 and banks 13 and 10 at tt.
+
+- k1, k3 and the supply current at each tail code come from the pair sweep that sizing and trim run at every tail code. Each code's cubic is fitted over 1.2 times the mean of the two states' settled swings, found with the swept pair's describing function against the tanks' conductance at each state's zero-phase point. The supply current is the sweep's, averaged over a cycle of that swing, less the reference current.
+- The banks, the pair's capacitance and the switches come from the tank bench's runs at every code of each bank, with the other bank at the die's code. Every block in the bench runs at the die's tail code, since the bank switches' junctions follow the common-mode voltage, which a running block sets and a block with EN low does not.
+- The bench reads three floating admittances, across the series network, across tank 1 with tank 2 shorted and across tank 2 with tank 1 shorted. With the inductor's own admittance taken from an AC run of the inductor alone, they give the block's admittance across TA and TB and across each tank. Each bank's capacitance and series loss are taken at its own tone, and the pair's capacitance is the mean at both tones. The switch's on-resistance comes from the load before release of the state that closes it.
+
+`tests/test_views.py` splits a network built by hand from known parts and finds them again, and compares the inductor run with its hand value at 600 MHz.
+
+The model leaves out noise, mismatch, the bias ramp after EN (the pair and the supply current switch on with EN), temperature (only the inductors follow `.temp`), the charge that the opening switch leaves on the victim, and every capacitance to ground, which the split folds into the three floating admittances.
+
+### Against the transistors
+
+Two configurations in `tests/cases/` judge the model, both at tt on the schematic netlist. The product configuration is the block at the tt die's codes with the bench's inductors. The loss configuration has tail code 0, banks 18 and 10, Q1 = 34.3 and Q2 = 5.7, where ZARSO predicts state 2 lost with `margin_state2` at −0.386 mS. `make views-reference` runs both states of both with the block and with the model, one run at a time, and writes `reports/verilog-a.csv` and `reports/verilog-a.md`. `make views-check`, which CI runs, repeats the model's four runs and compares them with the committed transistor-level runs. Held tones must agree within 1% and held swings within 10%, and every run must show the same outcome, held, lost, or not running at release.
+
+In the product configuration the model holds both states, as the block does, with tones 0.15% above and 0.40% below the block's and swings 5.6% and 4.6% under. The dearest model run cost 1/37 of the cheapest transistor-level run. These figures are from the `make views-reference` run that wrote `reports/verilog-a.md`.
+
+In the loss configuration both hold state 1, but the model's swing is 34% under the block's. The model has one cubic a tail code, and at Q1 = 34 the block's pair, which limits its current, swings far past the window that the cubic was fitted over. The miss is listed as `zarso:views:loss:state1:swing`.
+
+Neither the block nor the model runs state 2 at release in the loss configuration. Before release, switch 1 closes tank 1 through 506 Ω, which does not short a tank 1 of Q1 = 20 or more, and the block runs the 540 MHz mode before release. The bench therefore reads a hold of 0, so the loss configuration shows no state 2 that is lost after running. We sought one with `python3 -m zarso views run tests/cases/views_loss.toml --state 2` and the options below, each a transistor-level state run.
+
+| Tail | Banks | Q1 | Q2 | ZARSO, state 2 | Tone at the window's end, MHz |
+|---|---|---|---|---|---|
+| 0 | 13, 10 | 40.0 | 6.3 | lost, −0.326 mS | 549.51 |
+| 0 | 13, 10 | 48.0 | 6.3 | lost, −0.377 mS | 548.78 |
+| 0 | 13, 10 | 30.0 | 6.3 | lost, −0.226 mS | 550.97 |
+| 0 | 13, 10 | 24.0 | 6.3 | cannot exist | 552.35 |
+| 0 | 28, 10 | 20.0 | 5.0 | lost, −0.302 mS | 513.05 |
+| 0 | 18, 10 | 34.3 | 5.7 | lost, −0.386 mS | 535.83 |
+| 2 | 18, 10 | 34.3 | 5.7 | lost, −0.328 mS | 534.01 |
+| 8 | 18, 10 | 34.3 | 5.7 | lost, −0.226 mS | 532.17 |
+
+Every run read a hold of 0 with the block on the 540 MHz mode. A lossier tank 2 is what makes `margin_state2` negative, and the same loss lets the weakly shorted tank 1 win before release. The item stays open as `zarso:views:loss_state2_released`, and ZARSO's missing start check before release as `zarso:theory:start_before_release`.
+
 ## Status
 
 Sign-off's physical checks on this version (`signoff run signoff/dual_osc.toml --only drc,lvs,pex,lef,rebuilt,lock`) pass DRC on both decks, LVS, extraction, the LEF check and the rebuild of the committed LEF, and measure an area of 21,406 µm². Our layout check finds each pair inside a closed ring on its supply with coinciding centroids, and the wiring check puts TA and TB 1.98% apart outside the tanks. In the clean-clone CI run of commit 1384d35 the spec checks on the extracted block, with the tail and banks at the codes of the trim table, met all 15 rows at the three corners and in the mismatch samples (`docs/benches.md`).
