@@ -1,10 +1,12 @@
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 from zarso import margin, measure, runner, tank, views
 
@@ -164,17 +166,17 @@ def test_table_without_a_parameter_fails():
 
 # NETWORK SPLIT
 
-def hand_parts(frequency):
+def hand_parts(frequency, capacitances=(2.74e-12, 1.60e-12)):
     omega = 2 * np.pi * frequency
     pair = -2.9e-3 + 1j * omega * 137e-15
-    bank1 = 1 / (1.9 + 1 / (1j * omega * 2.74e-12))
-    bank2 = 1 / (4.8 + 1 / (1j * omega * 1.60e-12))
-    inductor = 1 / (1 / (8.482 + 1j * omega * INDUCTANCE) + 1j * omega * 0.15e-12)
+    bank1 = 1 / (1.9 + 1 / (1j * omega * capacitances[0]))
+    bank2 = 1 / (4.8 + 1 / (1j * omega * capacitances[1]))
+    inductor = 1 / (8.482 + 1j * omega * INDUCTANCE) + 1j * omega * 0.15e-12
     return pair, bank1, bank2, inductor
 
 
-def hand_network(frequency, on_resistance=500.0):
-    pair, bank1, bank2, inductor = hand_parts(frequency)
+def hand_network(frequency, on_resistance=500.0, capacitances=(2.74e-12, 1.60e-12)):
+    pair, bank1, bank2, inductor = hand_parts(frequency, capacitances)
     tank1, tank2 = bank1 + inductor, bank2 + inductor
     series = 1 / (pair + 1 / (1 / tank1 + 1 / tank2))
     started = [1 / (pair + 1 / (1 / tank + 1 / (other + 1 / on_resistance))) for tank, other in
@@ -200,6 +202,32 @@ def test_switch_resistance_recovers_hand_value():
     parts = views.split(network, frequency, inductor)
     assert views.switch_resistance(network, parts, inductor, 1) == pytest.approx(480.0, rel=1e-6)
     assert views.switch_resistance(network, parts, inductor, 2) == pytest.approx(480.0, rel=1e-6)
+
+
+
+def test_state_loads_are_the_tanks_conductance_at_each_zero_phase_point():
+    capacitances = (3.0e-12, 1.8e-12)
+    frequency = np.linspace(tank.SWEEP_START, tank.SWEEP_STOP, tank.SWEEP_POINTS)
+    network = hand_network(frequency, capacitances=capacitances)
+    parts = views.split(network, frequency, hand_parts(frequency, capacitances)[3])
+
+    def load(at):
+        pair, bank1, bank2, inductor = hand_parts(np.array([at]), capacitances)
+        return (1 / (1 / (bank1 + inductor) + 1 / (bank2 + inductor)) + 1j * pair.imag)[0]
+
+    expected = []
+    for tone in runner.TONES:
+        zero = optimize.brentq(lambda at: (1 / load(at)).imag, 0.97 * tone, 1.03 * tone)
+        expected.append(load(zero).real)
+    assert views.state_loads(parts, network) == pytest.approx(expected, rel=1e-3)
+
+
+def test_state_without_a_zero_phase_point_in_its_band_fails():
+    frequency = np.linspace(tank.SWEEP_START, tank.SWEEP_STOP, tank.SWEEP_POINTS)
+    network = hand_network(frequency, capacitances=(2.9e-12, 1.0e-12))
+    parts = views.split(network, frequency, hand_parts(frequency, (2.9e-12, 1.0e-12))[3])
+    with pytest.raises(views.ViewsError, match="state 2 has no zero-phase point"):
+        views.state_loads(parts, network)
 
 
 def test_split_of_a_sweep_at_other_frequencies_fails():
@@ -290,6 +318,15 @@ def test_cost_ratio_takes_dearest_model_and_cheapest_transistor_run():
     reversed_first = {("a", 1): {"core_s": 50.0}, ("a", 2): {"core_s": 40.0}}
     reversed_second = {("a", 1): {"core_s": 2.0}, ("a", 2): {"core_s": 1.0}}
     assert views.cost_ratio(reversed_first, reversed_second) == pytest.approx(2.0 / 40.0)
+
+
+
+def test_timed_child_agrees_with_its_own_count():
+    code = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4: pass\n" \
+           "print(time.process_time())"
+    result, core_seconds = views.timed(subprocess.run, [sys.executable, "-c", code], capture_output=True, text=True)
+    assert core_seconds == pytest.approx(float(result.stdout), abs=0.1)
+    assert core_seconds >= 0.4
 
 
 # REFERENCE FILE

@@ -462,12 +462,22 @@ def state_run(configuration, state, folder, osdi=None, netlist=NETLIST):
                             cap_codes=configuration.caps)
     if osdi is not None:
         deck = with_osdi(deck, Path(osdi).resolve())
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    record = runner.simulate(deck, folder, f"state{state}", outputs={"record.txt": bench.RECORD_VECTORS})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    record, core_seconds = timed(runner.simulate, deck, folder, f"state{state}",
+                                 outputs={"record.txt": bench.RECORD_VECTORS})
     figures = bench.state_figures(record, state)
-    figures["core_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    figures["core_s"] = core_seconds
     return figures
+
+
+def timed(work, *arguments, **keywords):
+    """The result of work and the CPU time of the child processes that it waited for.
+
+    Only one run may be under way in the process, since the count covers every child that ends meanwhile.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = work(*arguments, **keywords)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 # COMPARISON

@@ -137,7 +137,7 @@ The model leaves out noise, mismatch, the bias ramp after EN (the pair and the s
 
 ### Against the transistors
 
-Two configurations in `tests/cases/` judge the model, both at tt on the schematic netlist. The product configuration is the block at the tt die's codes with the bench's inductors. The loss configuration has tail code 0, banks 18 and 10, Q1 = 34.3 and Q2 = 5.7, where ZARSO predicts state 2 lost with `margin_state2` at −0.386 mS. `make views-reference` runs both states of both with the block and with the model, one run at a time, and writes `reports/verilog-a.csv` and `reports/verilog-a.md`. `make views-check`, which CI runs, repeats the model's four runs and compares them with the committed transistor-level runs. Held tones must agree within 1% and held swings within 10%, and every run must show the same outcome, held, lost, or not running at release.
+Two configurations in `tests/cases/` judge the model, both at tt on the schematic netlist. The product configuration is the block at the tt die's codes with the bench's inductors. The loss configuration has tail code 0, banks 18 and 10, Q1 = 34.3 and Q2 = 5.7, where ZARSO predicts state 2 lost with `margin_state2` at −0.386 mS. `make views-reference` runs both states of both with the block and with the model, one run at a time, and writes `reports/verilog-a.csv` and `reports/verilog-a.md`. `make views-check`, which CI runs, repeats the model's four runs and compares them with the committed transistor-level runs. Held tones must agree within 1% and held swings within 10%, and both runs of a state must show the same of the bench's three outcomes, held, lost after release, or not running at release, which takes in a block that never started.
 
 In the product configuration the model holds both states, as the block does, with tones 0.15% above and 0.40% below the block's and swings 5.6% and 4.6% under. The dearest model run cost 1/37 of the cheapest transistor-level run. These figures are from the `make views-reference` run that wrote `reports/verilog-a.md`.
 
