@@ -811,6 +811,10 @@ def main(arguments=None):
                                                        options.folder.resolve())
             misses = [miss for key in models for miss in compare(*key, transistors[key], models[key])]
             misses += predicted_misses(configurations, predicted)
+            lost = transistors.get(("loss", 2))
+            if lost is not None and category(lost) != "lost":
+                misses.append(f"loss state 2: the transistors show the state {outcome(lost)}, where the loss "
+                              "configuration is meant to run it at release and lose it after")
             ratio = cost_ratio(transistors, models)
             if ratio > COST_RATIO:
                 misses.append(f"cost: a model run cost {ratio:.4f} of a transistor-level run, over 1/20")

@@ -76,6 +76,17 @@ The layout check, the LEF and the layout repairs added the LEF build, the layout
 
 All three passed, with the faults check open on the listed tail_width_doubled fault. After the 8-core run of 9b673d7, `make state-cost` in the same clone with nothing else running gave 75.0 and 68.0 core-seconds for the state runs at tt, as in the table above, so this boot ran at the machine's earlier speed. On it CI misses the 20 minutes on 8 cores by 2 min 5 s and meets the 60 minutes on 2 cores with 1 min 47 s to spare. The row `zarso:budget:ci_time` gives both and stays listed for the 8-core miss.
 
+### After the Verilog-A model
+
+The Verilog-A model added its compile, four model runs in `make views-check`, the tests in `tests/test_views.py` and the fault `model_without_pair_capacitance` to CI. The four model runs cost 0.89 to 0.94 core-seconds each in the 8-core run below, well under the budget row of one core-minute, and the fault adds a compile and the same four runs to the faults check. No lever was built with the model. We timed CI on clean clones with an empty HOME and nothing else running. Commit 277b1c8 differs from cb63081 only in a timing helper, the tests and documents.
+
+| Commit | Run | Wall time | Core-minutes | pytest | Spec check | Faults check |
+|---|---|---|---|---|---|---|
+| cb63081 | 8 cores | 20 min 27 s | 109.2 | 238 s | 768 s | 183 s |
+| 277b1c8 | 2 cores | 54 min 52 s | 101.6 | 226 s | 2753 s | 280 s |
+
+Both passed, with the faults check open on the listed tail_width_doubled fault and the new fault caught. CI misses the 20 minutes on 8 cores by 27 s and meets the 60 minutes on 2 cores with 5 min 8 s to spare. No `make state-cost` run was made on this boot, so the machine's speed against the earlier tables is not known. The row `zarso:budget:ci_time` gives both and stays listed for the 8-core miss.
+
 ## Trim
 
 We ran `make trim` on commit b4c2f86 on the 8-core machine with nothing else running. It made 236 ngspice runs in 13 min 48 s. They used 87.5 core-minutes, the user and system time of trim's ngspice processes, and `time` gave 88.7 for the whole target with its extraction. Of the runs, 26 were state runs, about 32 core-minutes at today's price. The rest were the tone sweeps, one process a point that reads up to 33 bank codes with the pair on, and the pair's DC sweeps and tank networks of the qualifier. Three dies closed after two checks, and the two open dies used all three.

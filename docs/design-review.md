@@ -29,7 +29,7 @@ This table follows the findings of the plan's design review and of the second re
 | DR-21 | a trim stop would fail CI, so no row could be listed | where trim cannot close a die it writes the die's best set, and names the die, the point and each missed bar in `reports/trim.md` and in its own rows of `signoff/pending`. It stops only on missing or garbled input or a failed run. `tests/test_trim.py` reaches the check limit on a model die and finds the best set written with its misses named. With the existence bar every die is open, and ff and ss with low R and C also lose state 2 at 85 °C and 3.0 V (DR-24) |
 | DR-24 | the existence hand check was wrong by about half | `existence.existence_margin` bisects the factor on the AC result, and `tests/test_existence.py` compares it within 5% with a bisection on the closed-form impedance of two ideal tanks with 27 nH inductors and the same 3% window. The closed form puts the window's edge at R2 = 728.4 Ω for R1 = 989 Ω, and the function's factor agrees within 1%. The review's figure of about 680 Ω is 7% lower, and there our closed form puts the zero-phase point at 635.2 MHz, 3.8% under 660 MHz. The tests also take a network just above and just below a factor of 1.25, two unequal tanks in both orders and missing or garbled AC results. Trim counts a factor under 1.25 as a missed bar at every point, and every die misses it at 85 °C, from 0.963 to 1.056 (`reports/trim.md`). `make hold-study` finds no size of the block that reaches it (`docs/theory.md`) |
 | DR-25 | the verdict transients cost four times their budget row | this issue added no device to the block, since no mend was adopted, so the state runs cost what they did. CI was timed again on clean clones on 8 cores and pinned to 2 (`docs/budget.md`). The verdict transients and their digest are not built |
-| DR-26 | a Verilog-A run could not cost a twentieth of a transistor run | a model run includes no kit library, only the corner's `.temp` and `.param` lines (`views.Condition.header`). In the `make views-reference` run that wrote `reports/verilog-a.md`, the dearest model run cost 1/37 of the cheapest transistor-level state run on the schematic. The loss configuration was chosen by `margin_state2` of at most −0.3 mS with state 2 existing and starting, as ZARSO predicts them, and sits at −0.386 mS. The block does not run state 2 at release there, nor in seven other recorded attempts, because switch 1 cannot short a tank 1 of high Q before release (`docs/dual_osc.md`). That stays open as `zarso:views:loss_state2_released` |
+| DR-26 | a Verilog-A run could not cost a twentieth of a transistor run | a model run includes no kit library, only the corner's `.temp` and `.param` lines (`views.Condition.header`). In the `make views-reference` run that wrote `reports/verilog-a.md`, the dearest model run cost 1/40 of the cheapest transistor-level state run on the schematic. The loss configuration was chosen by `margin_state2` of at most −0.3 mS with state 2 existing and starting, as ZARSO predicts them, and sits at −0.386 mS. The block does not run state 2 at release there, nor in seven other recorded attempts, because switch 1 cannot short a tank 1 of high Q before release (`docs/dual_osc.md`). That stays open as `zarso:views:loss_state2_released` |
 | DR-27 | the process corners with typical passives were not trimmed | `trim.trim_dies` adds ss and ff with typical R and C and both scales at 1.0 to the five dies of the corners and crossings, and `make trim` writes a row for each of the seven. `tests/test_trim.py` and `tests/test_trim_table.py` check that the table has them. Both held state 2 in trim's checks at 85 °C and 3.0 V, ss at codes 8 13 10 and ff at codes 4 13 10, and both stay open on the existence bar (`reports/trim.md`) |
 
 ## Second review

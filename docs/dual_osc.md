@@ -139,7 +139,7 @@ The model leaves out noise, mismatch, the bias ramp after EN (the pair and the s
 
 Two configurations in `tests/cases/` judge the model, both at tt on the schematic netlist. The product configuration is the block at the tt die's codes with the bench's inductors. The loss configuration has tail code 0, banks 18 and 10, Q1 = 34.3 and Q2 = 5.7, where ZARSO predicts state 2 lost with `margin_state2` at −0.386 mS. `make views-reference` runs both states of both with the block and with the model, one run at a time, and writes `reports/verilog-a.csv` and `reports/verilog-a.md`. `make views-check`, which CI runs, repeats the model's four runs and compares them with the committed transistor-level runs. Held tones must agree within 1% and held swings within 10%, and both runs of a state must show the same of the bench's three outcomes, held, lost after release, or not running at release, which takes in a block that never started.
 
-In the product configuration the model holds both states, as the block does, with tones 0.15% above and 0.40% below the block's and swings 5.6% and 4.6% under. The dearest model run cost 1/37 of the cheapest transistor-level run. These figures are from the `make views-reference` run that wrote `reports/verilog-a.md`.
+In the product configuration the model holds both states, as the block does, with tones 0.15% above and 0.40% below the block's and swings 5.6% and 4.6% under. The dearest model run cost 1/40 of the cheapest transistor-level run. These figures are from the `make views-reference` run that wrote `reports/verilog-a.md`.
 
 In the loss configuration both hold state 1, but the model's swing is 34% under the block's. The model has one cubic a tail code, and at Q1 = 34 the block's pair, which limits its current, swings far past the window that the cubic was fitted over. The miss is listed as `zarso:views:loss:state1:swing`.
 

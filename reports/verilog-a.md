@@ -15,17 +15,18 @@ The model's tables are those of tt with typ R, typ C, inductors x1 and reference
 
 | Configuration | State | View | Outcome | Tone, MHz | Tone error | Swing, V | Swing error | Supply, mA | Core-seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| product | 1 | transistors | held | 555.27 |  | 2.319 |  | 1.660 | 38.58 |
-| product | 1 | model | held | 556.09 | +0.15% | 2.190 | -5.57% | 1.663 | 1.04 |
-| product | 2 | transistors | held | 696.20 |  | 1.897 |  | 1.677 | 38.96 |
-| product | 2 | model | held | 693.42 | -0.40% | 1.811 | -4.57% | 1.663 | 1.00 |
-| loss | 1 | transistors | held | 535.83 |  | 2.603 |  | 1.075 | 43.63 |
-| loss | 1 | model | held | 537.47 | +0.31% | 1.707 | -34.41% | 1.079 | 1.04 |
-| loss | 2 | transistors | not running at release | 535.83 |  | 2.603 |  | 1.076 | 41.42 |
-| loss | 2 | model | not running at release | 537.47 |  | 1.707 |  | 1.079 | 0.98 |
+| product | 1 | transistors | held | 555.27 |  | 2.319 |  | 1.660 | 38.56 |
+| product | 1 | model | held | 556.09 | +0.15% | 2.190 | -5.57% | 1.663 | 0.89 |
+| product | 2 | transistors | held | 696.20 |  | 1.897 |  | 1.677 | 35.27 |
+| product | 2 | model | held | 693.42 | -0.40% | 1.811 | -4.57% | 1.663 | 0.74 |
+| loss | 1 | transistors | held | 535.83 |  | 2.603 |  | 1.075 | 41.63 |
+| loss | 1 | model | held | 537.47 | +0.31% | 1.707 | -34.41% | 1.079 | 0.76 |
+| loss | 2 | transistors | not running at release | 535.83 |  | 2.603 |  | 1.076 | 38.58 |
+| loss | 2 | model | not running at release | 537.47 |  | 1.707 |  | 1.079 | 0.76 |
 
-The dearest model run cost 0.0270 of the cheapest transistor-level run, 1/37, against at most 1/20.
+The dearest model run cost 0.0251 of the cheapest transistor-level run, 1/40, against at most 1/20.
 
 ## Misses
 
 - loss state 1: swing 1.707 V against 2.603 V, -34.4% where 10% is allowed
+- loss state 2: the transistors show the state not running at release, where the loss configuration is meant to run it at release and lose it after
