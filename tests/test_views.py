@@ -195,6 +195,19 @@ def test_split_recovers_hand_parts():
     assert views.series_rc(parts.at("bank2", 660e6), 660e6) == pytest.approx((1.60e-12, 4.8), rel=1e-4)
 
 
+
+def test_split_takes_the_least_lossy_root_of_either_sign(monkeypatch):
+    frequency = np.linspace(tank.SWEEP_START, tank.SWEEP_STOP, tank.SWEEP_POINTS)
+    pair, bank1, bank2, inductor = hand_parts(frequency)
+    network = hand_network(frequency)
+    square_root = np.sqrt
+    monkeypatch.setattr(np, "sqrt", lambda value: -square_root(value))
+    parts = views.split(network, frequency, inductor)
+    monkeypatch.undo()
+    assert np.allclose(parts.pair, pair, rtol=1e-9)
+    assert np.allclose(parts.bank1, bank1, rtol=1e-9)
+
+
 def test_switch_resistance_recovers_hand_value():
     frequency = np.linspace(tank.SWEEP_START, tank.SWEEP_STOP, tank.SWEEP_POINTS)
     inductor = hand_parts(frequency)[3]
@@ -221,6 +234,28 @@ def test_state_loads_are_the_tanks_conductance_at_each_zero_phase_point():
         expected.append(load(zero).real)
     assert views.state_loads(parts, network) == pytest.approx(expected, rel=1e-3)
 
+
+
+
+def zeros_network(frequency, roots):
+    """A series network whose reactance passes through zero at the roots, falling at the first and every other
+    one after it, with a resistance of 1 kohm at 500 MHz rising by 100 ohm a MHz."""
+    reactance = -1e3 * np.prod([(frequency - root) / 50e6 for root in roots], axis=0)
+    series = 1e3 + (frequency - 500e6) * 1e-4 + 1j * reactance
+    zero = np.zeros_like(frequency, dtype=complex)
+    return tank.Network(frequency, series, series, series), views.Split(frequency, zero, zero, zero)
+
+
+@pytest.mark.parametrize("roots, nearest", [
+    ((530e6, 538e6, 546e6, 600e6, 660e6), 546e6),
+    ((534e6, 542e6, 550e6, 600e6, 660e6), 534e6),
+])
+def test_state_loads_take_the_zero_phase_point_nearest_the_tone(roots, nearest):
+    frequency = np.linspace(tank.SWEEP_START, tank.SWEEP_STOP, tank.SWEEP_POINTS)
+    network, parts = zeros_network(frequency, roots)
+    first, second = views.state_loads(parts, network)
+    assert 1 / first == pytest.approx(1e3 + (nearest - 500e6) * 1e-4, rel=1e-3)
+    assert 1 / second == pytest.approx(1e3 + 160e6 * 1e-4, rel=1e-3)
 
 def test_state_without_a_zero_phase_point_in_its_band_fails():
     frequency = np.linspace(tank.SWEEP_START, tank.SWEEP_STOP, tank.SWEEP_POINTS)
