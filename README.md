@@ -40,7 +40,7 @@ These targets run outside CI.
 | LEF abstract | `lef/dual_osc.lef` | `make lef`, committed |
 | Verilog-A model | `models/dual_osc.va`, with its tables in `models/dual_osc_tables.va` and the wrapper `models/dual_osc_model.spice` | drawn, tables by `make views-tables`, compiled by `make views` into `build/osdi/dual_osc.osdi` |
 
-The Verilog-A model stands in for the block in system benches and a state run with it cost 1/40 of one with the schematic in the run of `make views-reference` that wrote `reports/verilog-a.md`. A bench loads it with `pre_osdi build/osdi/dual_osc.osdi` in its control section and includes `models/dual_osc_model.spice` in place of the block's netlist, since the wrapper is a subcircuit `dual_osc` with the block's pins. The model leaves out noise, mismatch, the bias ramp after EN and temperature, and its tables hold one condition, tt at 27 °C and 3.3 V (`docs/dual_osc.md`). CI compiles it and runs both states of the product and loss configurations in `tests/cases/` against the committed transistor-level runs (`make views-check`).
+The Verilog-A model stands in for the block in system benches and a state run with it cost 1/40 of one with the schematic in the run of `make views-reference` that wrote `reports/verilog-a.md`. A bench loads it with `pre_osdi build/osdi/dual_osc.osdi` in its control section and includes `models/dual_osc_model.spice` in place of the block's netlist, since the wrapper is a subcircuit `dual_osc` with the block's pins. The model leaves out noise, mismatch, the bias ramp after EN and temperature, and its tables hold one condition, tt at 27 °C and 3.3 V on the schematic netlist (`docs/dual_osc.md`). CI compiles it and runs both states of the product and loss configurations in `tests/cases/` against the committed transistor-level runs (`make views-check`).
 
 ## LEF abstract
 
@@ -84,6 +84,6 @@ The project needs these tools on the machine, as the chip image provides them.
 
 ## Status
 
-The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The benches read each die's codes from `trim/dual_osc.csv`, which `zarso trim` writes for those five dies and for ss and ff with typical R and C. The layout has its own check of the pairs' guard rings and centroids, planted with the fault `missing_guard_ring`, and a LEF abstract that sign-off compares with the built one. The Verilog-A model holds both states of the product configuration as the block does, within 0.40% in tone and 5.6% in swing, and CI compares it with the block's committed runs, planted with the fault `model_without_pair_capacitance`. Its swing misses by 34% in the loss configuration, and no loss configuration yet shows state 2 lost after release (`docs/dual_osc.md`). `signoff/pending` lists every open item.
+The block has the cross-coupled pairs, a 4-bit tail DAC mirrored from IBIAS and gated by EN, the two shorting switches and a fixed MIM array and a 5-bit trim bank on each tank. `zarso sizing` chose the pair and DAC sizes with trim's own qualifier over the five dies of the corners and crossings, and the banks so that every die reaches both tones. The state and margin benches measure the extracted block in sign-off at every corner, as `docs/benches.md` describes. The benches read each die's codes from `trim/dual_osc.csv`, which `zarso trim` writes for those five dies and for ss and ff with typical R and C. The layout has its own check of the pairs' guard rings and centroids, planted with the fault `missing_guard_ring`, and a LEF abstract that sign-off compares with the built one. The Verilog-A model holds both states of the product configuration as the schematic netlist does, within 0.40% in tone and 5.6% in swing, and CI compares it with the block's committed runs, planted with the fault `model_without_pair_capacitance`. Its swing misses by 34% in the loss configuration, and no loss configuration yet shows state 2 lost after release (`docs/dual_osc.md`). `signoff/pending` lists every open item.
 
 The fault `tail_width_doubled` cannot be caught. Its tail-current sweep holds state 2 at every code and corner with the output units doubled (`reports/tail-sweep.md`), so `spec:hold2` does not fail under it. The entry stays as written, the fault is listed in `signoff/pending`, and it blocks the release.

@@ -4,6 +4,8 @@
 
 The block is a complementary cross-coupled LC oscillator on the 5 V thick-oxide devices, run from 3.3 V. The NMOS pair's sources sit on SINK, the output of a 4-bit tail DAC mirrored from IBIAS, and the PMOS pair's sources go straight to VDD. The tank nodes TA, TM and TB carry the off-block inductors, with C1 across TA and TM and C2 across TB and TM. A transmission gate across each tank shorts it for state selection. The schematic `xschem/dual_osc.sch` draws the pairs, the DAC and the two switches as subcircuits with their own symbols.
 
+Each tank needs a 27 nH inductor with a Q of at least 12 at 600 MHz and 27 °C, the load that the link reflects into it included. With a Q of 8, state 2 is lost at tt. The extracted block loses it 0.03 µs after release in `python3 -m zarso views run tests/cases/views_product.toml --state 2 --losses 1.5 1.5 --netlist build/extracted/dual_osc.spice`, while the schematic netlist holds it.
+
 The tail DAC is gate-switched. EN passes the reference diode's gate voltage to NBIAS and, when low, pulls NBIAS to VSS. A base branch of 8 LSB always runs from NBIAS, and each code bit connects the gate of its binary branch to NBIAS or pulls it to VSS. The tail current at code c is (8 + c) LSB, and no switch sits in the tail current's path, which keeps the tail node's headroom for the pair.
 
 C1 and C2 are each a fixed MIM array and a 5-bit binary bank, both in the subcircuit `cap_bank`, whose schematic is generated from the sizes file. Bit b of a bank is two groups of 2^b MIM units, one from each tank node to a node of its own, XA or XB, with an NMOS switch between XA and XB. A closed switch puts the two groups in series across the tank. Each of XA and XB has a long NMOS to VSS and a long PMOS to VDD, both gated by the bit, so that a closed switch sits at 0 V with its full gate drive and an open one at VDD, where its junctions are reverse biased. The devices on XA and XB are equal, and the switch has an odd number of fingers, so both tank nodes see the same junctions. The pull devices are 0.5 by 4 µm, since the channel of a larger one added enough fixed capacitance to each node to make the bank far from binary.
@@ -15,7 +17,7 @@ The shorting switches are small on purpose (`docs/theory.md`, start-up at the co
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V and ground |
-| IBIAS | input | reference current into the DAC's diode, 60 µA nominal |
+| IBIAS | input | reference current into the DAC's diode, 120 µA nominal, within ±10% |
 | TA, TM, TB | inout | tank nodes, L1 between TA and TM, L2 between TM and TB |
 | EN | input | enables the tail DAC |
 | SHORT1, SHORT2 | input | close the switch across tank 1 or tank 2 |
@@ -140,6 +142,8 @@ The model leaves out noise, mismatch, the bias ramp after EN (the pair and the s
 Two configurations in `tests/cases/` judge the model, both at tt on the schematic netlist. The product configuration is the block at the tt die's codes with the bench's inductors. The loss configuration has tail code 0, banks 18 and 10, Q1 = 34.3 and Q2 = 5.7, where ZARSO predicts state 2 lost with `margin_state2` at −0.386 mS. `make views-reference` runs both states of both with the block and with the model, one run at a time, and writes `reports/verilog-a.csv` and `reports/verilog-a.md`. `make views-check`, which CI runs, repeats the model's four runs and compares them with the committed transistor-level runs. Held tones must agree within 1% and held swings within 10%, and both runs of a state must show the same of the bench's three outcomes, held, lost after release, or not running at release, which takes in a block that never started.
 
 In the product configuration the model holds both states, as the block does, with tones 0.15% above and 0.40% below the block's and swings 5.6% and 4.6% under. The dearest model run cost 1/40 of the cheapest transistor-level run. These figures are from the `make views-reference` run that wrote `reports/verilog-a.md`.
+
+The tables come from the schematic netlist and leave out the layout's parasitics, so at the trim table's codes the model's tones lie about 4% above the laid-out block's (555.27 and 696.20 MHz on the schematic against 534.89 and 663.77 MHz extracted, at tt).
 
 In the loss configuration both hold state 1, but the model's swing is 34% under the block's. The model has one cubic a tail code, and at Q1 = 34 the block's pair, which limits its current, swings far past the window that the cubic was fitted over. The miss is listed as `zarso:views:loss:state1:swing`.
 
