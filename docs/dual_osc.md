@@ -4,7 +4,7 @@
 
 The block is a complementary cross-coupled LC oscillator on the 5 V thick-oxide devices, run from 3.3 V. The NMOS pair's sources sit on SINK, the output of a 4-bit tail DAC mirrored from IBIAS, and the PMOS pair's sources go straight to VDD. The tank nodes TA, TM and TB carry the off-block inductors, with C1 across TA and TM and C2 across TB and TM. A transmission gate across each tank shorts it for state selection. The schematic `xschem/dual_osc.sch` draws the pairs, the DAC and the two switches as subcircuits with their own symbols.
 
-Each tank needs a 27 nH inductor with a Q of at least 12 at 600 MHz and 27 °C, the load that the link reflects into it included. With a Q of 8, state 2 is lost at tt. The extracted block loses it 0.03 µs after release in `python3 -m zarso views run tests/cases/views_product.toml --state 2 --losses 1.5 1.5 --netlist build/extracted/dual_osc.spice`, while the schematic netlist holds it.
+Each tank needs a 27 nH inductor with a Q of at least 12 at 600 MHz and 27 °C, the load that the link reflects into it included. With a Q of 8, state 2 is lost at tt. The extracted block that `make wiring-check` writes loses it 0.03 µs after release in `python3 -m zarso views run tests/cases/views_product.toml --state 2 --losses 1.5 1.5 --netlist build/extracted/dual_osc.spice`, while the schematic netlist holds it.
 
 The tail DAC is gate-switched. EN passes the reference diode's gate voltage to NBIAS and, when low, pulls NBIAS to VSS. A base branch of 8 LSB always runs from NBIAS, and each code bit connects the gate of its binary branch to NBIAS or pulls it to VSS. The tail current at code c is (8 + c) LSB, and no switch sits in the tail current's path, which keeps the tail node's headroom for the pair.
 
